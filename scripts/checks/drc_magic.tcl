@@ -1,0 +1,69 @@
+# Magic DRC, style drc(full), of each leaf cell in a tap|cell|tap row, and of an
+# abutment array where every cell (and kit hd cells) sits next to every other,
+# with a second, MX-flipped double row on top.
+# Writes the GDS of every test layout (for the KLayout deck) and prints
+#   DRC <layout> <count>   and   RULE <layout> <n> <message>
+# env: ULVLS_OUT (output dir), ULVLS_BUILD (build dir), ULVLS_CELLS (leaf cells)
+source [file join [file dirname [info script]] .. magic ulvls.tcl]
+source [file join [file dirname [info script]] .. magic place.tcl]
+
+set outdir $env(ULVLS_OUT)
+set cells  $env(ULVLS_CELLS)
+foreach c $cells { addpath [file join $env(ULVLS_BUILD) $c] }
+addpath $::KIT_MAG
+drc style drc(full)
+drc off
+
+proc run_drc {top} {
+    global outdir
+    # check the flattened layout: Magic's hierarchical nwell.4 check does not
+    # follow a kit cell's nwell into a neighbouring tap cell
+    load $top
+    flatten -nolabels ${top}_flat
+    load ${top}_flat
+    select top cell
+    drc check
+    drc catchup
+    # count error boxes from listall (includes subcells; "drc list count" does not)
+    set n 0
+    foreach {msg boxes} [drc listall why] {
+        set at [lmap v [lindex $boxes 0] {format %.3f [expr {$v * 0.005}]}]
+        puts "RULE $top [llength $boxes] $msg (first at $at um)"
+        incr n [llength $boxes]
+    }
+    puts "DRC $top $n"
+    load $top
+    gds write [file join $outdir $top.gds]
+}
+
+set tap sky130_ulvls__tap_1
+# 1. each cell between two taps
+foreach c $cells {
+    load drcrow__$c -silent
+    place::row [list $tap $c $tap] 0 0
+    save [file join $outdir drcrow__$c]
+    run_drc drcrow__$c
+}
+
+# 2. abutment array: the sequence a0 a1 a0 a2 .. visits every ordered pair (and
+# each cell next to itself); row 2 is the same sequence MX-flipped.
+set members [concat $cells sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__inv_1]
+set pairs {}
+foreach a $members {
+    foreach b $members { lappend pairs $a $b }
+}
+# a tap every ~12 um, as a placer would (latch-up rule LU: diff within 15 um of a tap)
+set seq [list $tap]
+set run 0.0
+foreach c $pairs {
+    lappend seq $c
+    set run [expr {$run + [place::width $c]}]
+    if {$run > 12.0} { lappend seq $tap; set run 0.0 }
+}
+lappend seq $tap
+load drcarray -silent
+place::row $seq 0 0
+place::row $seq $CELL_H 1
+save [file join $outdir drcarray]
+run_drc drcarray
+quit -noprompt

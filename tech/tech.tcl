@@ -1,0 +1,42 @@
+# sky130_ulvls tech numbers: the one place for rails, site, strap and rule values.
+# Sourced by Magic Tcl (layout, checks); scripts/technum reads it for shell/Python.
+# All lengths in um.
+
+set LIB        sky130_ulvls
+set SITE       sky130_ulvls_dbl     ;# own double-height site (declared in lef/)
+set SITE_W     0.46
+set ROW_H      2.72
+set CELL_H     5.44                 ;# two rows: VGND | VPWR | VGND
+
+# Rails (met1 + li1), full width, centred on the row boundaries as in sky130_fd_sc_hd.
+set RAIL_HW    0.24                 ;# met1 rail half-width (0.48 wide)
+set LIRAIL_HW  0.085                ;# li1 rail half-width (0.17 wide)
+
+# VDDH nwell band around the middle rail (hd cells: 1.305 .. 2.91 per row, mirrored).
+set NW_Y0      1.305
+set NW_Y1      4.135
+set NW_EXT     0.19                 ;# nwell overhang past the cell edge, as hd cells
+
+# VDDL strap: own met2 track, full width, never on a row rail.
+set VDDL_Y0    3.40
+set VDDL_Y1    3.74
+
+# Implant hints so our implants reach the cell edge like the kit's (TOOLCHAIN s.1).
+set NSDM_BOT   {-0.19 1.045}        ;# nsdm y-range in the bottom row
+set PSDM_MID   {1.405 4.035}        ;# psdm y-range around the middle rail
+set NSDM_TOP   {4.395 5.63}         ;# nsdm y-range in the top row
+
+# Rule values used by the generators (sky130 periphery rules).
+set NWELL_SPACE 1.27                ;# nwell.2a: nwell to nwell (different potential)
+set LICON       0.17
+set MCON        0.17
+set VIA1        0.15                ;# via.1a
+set POLY_EDGE   0.105               ;# keep poly this far from top/bottom edge (poly.2 across rows)
+
+# Routing grid of sky130hd (for pin access checks).
+set M1_PITCH   0.34
+set M1_OFFSET  0.17
+set M2_PITCH   0.46
+set M2_OFFSET  0.23
+set LI_PITCH   0.46
+set LI_OFFSET  0.23
