@@ -40,3 +40,9 @@ set M2_PITCH   0.46
 set M2_OFFSET  0.23
 set LI_PITCH   0.46
 set LI_OFFSET  0.23
+
+# PVT corners, named with both supplies: {name model-corner temp VDDH VDDL}
+set CORNERS {
+    {tt_025C_1v80_lv0v30 tt 25 1.80 0.30}
+    {ss_025C_1v60_lv0v27 ss 25 1.60 0.27}
+}

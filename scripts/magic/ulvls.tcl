@@ -8,6 +8,7 @@ source [file join $::ULVLS_ROOT tech tech.tcl]
 namespace eval ulvls {
     variable port_index 0
     variable width 0
+    namespace export rect cut pin
 }
 
 # Paint a rectangle (um).

@@ -1,0 +1,99 @@
+# sky130_ulvls: build the library from source (make) and run every check (make test).
+# Build output goes to build/; nothing here writes into the source folders.
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+.SUFFIXES:
+.SECONDEXPANSION:
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the directory holding sky130A)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A kit)
+endif
+
+LIB    := sky130_ulvls
+B      := build
+LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4
+CELLS  := $(addprefix $(LIB)__,$(LEAF))
+FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
+MAGIC  := scripts/magic/run.sh
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export PDK_ROOT
+
+.PHONY: all cells lef lef-update test clean cell
+all: cells lef
+
+cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c)_lvs.spice $(B)/$(c)/$(c)_rc.spice $(B)/$(c)/xschem/$(c).spice)
+
+# one cell by name: make cell CELL=sky130_ulvls__tie_1
+cell:
+	@[ -n "$(CELL)" ] || { echo "usage: make cell CELL=<name>; cells: $(CELLS)"; exit 2; }
+	@[ -d cells/$(CELL) ] || { echo "unknown cell '$(CELL)'; cells: $(CELLS)"; exit 2; }
+	$(MAKE) $(B)/$(CELL)/$(CELL).gds $(B)/$(CELL)/$(CELL)_lvs.spice $(B)/$(CELL)/$(CELL)_rc.spice $(B)/$(CELL)/xschem/$(CELL).spice
+
+# layout: Magic Tcl -> .mag + .gds
+$(B)/%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl $(FRAME)
+	@mkdir -p $(B)/$(notdir $*); rm -f $(B)/$(notdir $*)/*.mag $@
+	@echo "layout  $(notdir $*)"
+	@ULVLS_OUT=$(abspath $(B)/$(notdir $*)) $(MAGIC) $< $(B)/$(notdir $*)/layout.log
+	@[ -s $@ ] || { echo "layout $(notdir $*): no GDS written"; exit 1; }
+
+$(B)/%_lvs.spice: $(B)/%.gds scripts/magic/extract.tcl
+	@ULVLS_DIR=$(abspath $(dir $@)) ULVLS_CELL=$(notdir $*) ULVLS_FLAVOUR=lvs $(MAGIC) scripts/magic/extract.tcl $(dir $@)extract_lvs.log
+	@[ -s $@ ]
+$(B)/%_rc.spice: $(B)/%.gds scripts/magic/extract.tcl
+	@ULVLS_DIR=$(abspath $(dir $@)) ULVLS_CELL=$(notdir $*) ULVLS_FLAVOUR=rc $(MAGIC) scripts/magic/extract.tcl $(dir $@)extract_rc.log
+	@[ -s $@ ]
+$(B)/%.lef: $(B)/%.gds scripts/magic/lef.tcl
+	@ULVLS_DIR=$(abspath $(dir $@)) ULVLS_CELL=$(notdir $*) $(MAGIC) scripts/magic/lef.tcl $(dir $@)lef.log
+	@[ -s $@ ]
+
+# schematic netlist (the source of truth for LVS)
+$(B)/%.spice: cells/$$(notdir $$*)/$$(notdir $$*).sch
+	@mkdir -p $(dir $@)
+	@xschem -n -s -q -x -r --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) \
+	    --tcl "set top_is_subckt 1; set lvs_netlist 1" $< >$(dir $@)xschem.log 2>&1
+	@grep -qi "^.subckt $(notdir $*) " $@ || { echo "xschem: no .subckt $(notdir $*) in $@"; rm -f $@; exit 1; }
+
+# library LEF, regenerated from the layouts; lef/ holds the committed copy
+$(B)/lef/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) scripts/lef_assemble.py tech/tech.tcl
+	@mkdir -p $(dir $@)
+	@python3 scripts/lef_assemble.py tech/tech.tcl $@ $(filter %.lef,$^)
+lef: $(B)/lef/$(LIB).lef
+lef-update: lef
+	cp $(B)/lef/$(LIB).lef lef/$(LIB).lef
+
+# ---------------------------------------------------------------- checks
+R := $(B)/results
+CHECK := scripts/checks/record.sh
+
+$(R)/drc.done: cells
+	@$(CHECK) $(R)/drc scripts/checks/drc.sh $(CELLS)
+	@touch $@
+$(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
+	@$(CHECK) $(R)/lvs/$* scripts/checks/lvs.sh $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvs
+	@touch $@
+$(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice scripts/checks/dc.py
+	@$(CHECK) $(R)/dc/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim
+	@touch $@
+$(R)/lef.done: lef
+	@$(CHECK) $(R)/lef python3 scripts/checks/lef_check.py $(B)/lef/$(LIB).lef $(B) --equal lef/$(LIB).lef
+	@touch $@
+$(R)/xor.done: cells
+	@$(CHECK) $(R)/xor python3 scripts/checks/xor_kit.py $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
+	@touch $@
+
+.PHONY: test-build test-drc test-lvs test-dc test-lef test-xor
+test-build: all
+test-drc: $(R)/drc.done
+test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done)
+test-dc: $(foreach c,$(CELLS),$(R)/dc/$(c).done)
+test-lef: $(R)/lef.done
+test-xor: $(R)/xor.done
+
+test:
+	@scripts/run_tests.sh build drc lvs lef dc xor
+
+clean:
+	rm -rf $(B)

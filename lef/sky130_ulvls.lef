@@ -1,0 +1,304 @@
+VERSION 5.7 ;
+  DIVIDERCHAR "/" ;
+  BUSBITCHARS "[]" ;
+
+SITE sky130_ulvls_dbl
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.460 BY 5.440 ;
+END sky130_ulvls_dbl
+
+MACRO sky130_ulvls__tap_1
+  CLASS CORE ;
+  FOREIGN sky130_ulvls__tap_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sky130_ulvls_dbl ;
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 0.460 3.740 ;
+    END
+  END VDDL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 0.460 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 0.460 5.680 ;
+    END
+  END VGND
+  OBS
+      LAYER nwell ;
+        RECT 0.000 4.135 0.460 5.440 ;
+        RECT -0.190 1.305 0.650 4.135 ;
+        RECT 0.000 0.000 0.460 1.305 ;
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 5.525 ;
+  END
+END sky130_ulvls__tap_1
+
+MACRO sky130_ulvls__tie_1
+  CLASS CORE ;
+  FOREIGN sky130_ulvls__tie_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sky130_ulvls_dbl ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.128100 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.345 1.845 1.025 2.075 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.063000 ;
+    ANTENNADIFFAREA 0.128100 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.795 0.620 1.025 1.380 ;
+    END
+  END LO
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 1.380 3.740 ;
+    END
+  END VDDL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.380 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 1.380 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 1.570 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.305 ;
+      LAYER pwell ;
+        RECT 0.000 4.135 1.380 5.440 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.380 5.525 ;
+      LAYER met1 ;
+        RECT 0.345 0.830 0.515 1.565 ;
+  END
+END sky130_ulvls__tie_1
+
+MACRO sky130_ulvls__fill_1
+  CLASS CORE ;
+  FOREIGN sky130_ulvls__fill_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.460 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sky130_ulvls_dbl ;
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 0.460 3.740 ;
+    END
+  END VDDL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 0.460 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.460 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 0.460 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 0.650 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.460 1.305 ;
+      LAYER pwell ;
+        RECT 0.000 4.135 0.460 5.440 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.460 5.525 ;
+  END
+END sky130_ulvls__fill_1
+
+MACRO sky130_ulvls__fill_2
+  CLASS CORE ;
+  FOREIGN sky130_ulvls__fill_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.920 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sky130_ulvls_dbl ;
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 0.920 3.740 ;
+    END
+  END VDDL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 0.920 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.920 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 0.920 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 1.110 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.920 1.305 ;
+      LAYER pwell ;
+        RECT 0.000 4.135 0.920 5.440 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 0.920 5.525 ;
+  END
+END sky130_ulvls__fill_2
+
+MACRO sky130_ulvls__fill_4
+  CLASS CORE ;
+  FOREIGN sky130_ulvls__fill_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.840 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sky130_ulvls_dbl ;
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 1.840 3.740 ;
+    END
+  END VDDL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 1.840 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.840 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 1.840 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 2.030 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.840 1.305 ;
+      LAYER pwell ;
+        RECT 0.000 4.135 1.840 5.440 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.840 5.525 ;
+  END
+END sky130_ulvls__fill_4
+
+END LIBRARY

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""DC check of one cell on its Magic-extracted R+C netlist, at every corner.
+
+- The extracted netlist's port order must equal the xschem netlist's (benches
+  connect by position).
+- A cell with a bench cells/<cell>/<cell>_dc.spice: run it at every corner and
+  check its "* assert <name> <|> <value>" lines against the printed values.
+- A cell without devices (tap, fill): the netlist must hold no device and no
+  supply may draw current when every port sits at a different voltage
+  (a short between two supply nets would).
+usage: dc.py <cell> <rc.spice> <schematic.spice> <outdir>
+"""
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sim"))
+import spice  # noqa: E402
+
+LEAK_LIMIT = 1e-12   # A, per supply, for device-less cells
+
+
+def ports(path, cell):
+    for line in open(path):
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == cell:
+            return t[2:]
+    sys.exit(f"DC {cell} FAIL no .subckt {cell} in {path}")
+
+
+def main():
+    cell, rc, sch, outdir = sys.argv[1:5]
+    p_rc, p_sch = ports(rc, cell), ports(sch, cell)
+    if p_rc != p_sch:
+        print(f"DC {cell} FAIL port order differs: extracted {p_rc} schematic {p_sch}")
+        return 1
+    bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_dc.spice")
+    fails = []
+    if os.path.exists(bench):
+        asserts = re.findall(r"^\*\s*assert\s+(\w+)\s*([<>])\s*(\S+)", open(bench).read(), re.M)
+        if not asserts:
+            print(f"DC {cell} FAIL bench {bench} asserts nothing")
+            return 1
+        for corner in spice.corners():
+            res = spice.run(bench, corner, rc, os.path.join(outdir, f"dc_{corner}"))
+            shown = []
+            for name, op, lim in asserts:
+                v = res.get(name.lower())
+                ok = v is not None and (v < float(lim) if op == "<" else v > float(lim))
+                if not ok:
+                    fails.append(f"{corner} {name}={v} not {op} {lim}")
+                shown.append(f"{name}={v:.3g}" if v is not None else f"{name}=missing")
+            print(f"DC {cell} {corner} " + " ".join(dict.fromkeys(shown)))
+    else:
+        devs = [l for l in open(rc) if re.match(r"^[XxMmDdQq]", l)]
+        if devs:
+            print(f"DC {cell} FAIL has devices but no DC bench ({bench})")
+            return 1
+        corner = next(iter(spice.corners()))
+        lines = [".include @NETLIST@", ".option gmin=1e-15"]
+        for i, p in enumerate(p_rc):
+            lines.append(f"V{p} n_{p} 0 {0.1 + 0.25 * i:.2f}")
+        lines.append(f"X1 {' '.join('n_' + p for p in p_rc)} {cell}")
+        lines += [".control", "op"] + [f"let i_{p} = abs(i(V{p}))" for p in p_rc]
+        lines += ["print " + " ".join(f"i_{p}" for p in p_rc), ".endc", ".end"]
+        tb = os.path.join(outdir, "supply_dc.tpl")
+        os.makedirs(outdir, exist_ok=True)
+        open(tb, "w").write("* supply-short check\n" + "\n".join(lines) + "\n")
+        res = spice.run(tb, corner, rc, os.path.join(outdir, "supply_dc"))
+        for p in p_rc:
+            v = res.get(f"i_{p}".lower())
+            if v is None or v > LEAK_LIMIT:
+                fails.append(f"supply {p} draws {v} A (short to another supply?)")
+        print(f"DC {cell} no devices; max supply current {max(res.values()):.3g} A over {len(p_rc)} ports")
+    if fails:
+        print(f"DC {cell} FAIL " + "; ".join(fails))
+        return 1
+    print(f"DC {cell} ok")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

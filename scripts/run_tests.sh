@@ -1,0 +1,24 @@
+#!/usr/bin/env bash
+# Run the test stages in order, each one parallel inside (make -j), print the
+# wall time of each stage and the closing line "N passed, M failed".
+# usage: run_tests.sh <stage>...   (stages are make targets test-<stage>)
+set -uo pipefail
+cd "$(dirname "$0")/.."
+J=${JOBS:-$(nproc)}
+export JOBS=$J
+rm -rf build/results
+t0=$(date +%s.%N)
+for s in "$@"; do
+    t=$(date +%s.%N)
+    echo "=== stage $s (make -j$J test-$s)"
+    make --no-print-directory -k -j"$J" "test-$s"
+    st=$?
+    printf '=== stage %s: %s, %.1f s\n' "$s" "$([ $st -eq 0 ] && echo ok || echo FAILED)" "$(echo "$(date +%s.%N) - $t" | bc)"
+    [ $st -eq 0 ] || [ "$s" != build ] || { echo "build failed: later stages skipped"; break; }
+done
+pass=$(find build/results -name '*.pass' 2>/dev/null | wc -l)
+fail=$(find build/results -name '*.fail' 2>/dev/null | wc -l)
+[ -d build/results ] && find build/results -name '*.fail' | sed 's#build/results/#failed: #; s#\.fail$##'
+printf 'make test wall time %.1f s\n' "$(echo "$(date +%s.%N) - $t0" | bc)"
+echo "$pass passed, $fail failed"
+[ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]

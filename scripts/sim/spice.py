@@ -1,0 +1,65 @@
+"""Run an ngspice bench template at a corner and return its .meas results.
+
+A bench is a SPICE deck with @KEY@ placeholders: @PDK_ROOT@, @CORNER@ (model
+corner), @TEMP@, @VDDH@, @VDDL@, @NETLIST@ (cell netlist to include), @OUT@
+(output prefix), plus any keys the caller passes.
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+
+def corners():
+    text = open(os.path.join(ROOT, "tech", "tech.tcl")).read()
+    block = re.search(r"set CORNERS \{(.*?)\n\}", text, re.S).group(1)
+    out = {}
+    for m in re.finditer(r"\{(\S+) (\S+) (\S+) (\S+) (\S+)\}", block):
+        name, model, temp, vddh, vddl = m.groups()
+        out[name] = dict(name=name, model=model, temp=float(temp), vddh=float(vddh), vddl=float(vddl))
+    return out
+
+
+def pdk_root():
+    p = os.environ.get("PDK_ROOT")
+    if not p or not os.path.isdir(os.path.join(p, "sky130A")):
+        sys.exit("error: PDK_ROOT is not set to a directory holding sky130A")
+    return p
+
+
+def run(bench, corner, netlist, out, **keys):
+    """Fill the template, run ngspice in batch, return {meas: float}."""
+    c = corners()[corner] if isinstance(corner, str) else corner
+    subs = dict(PDK_ROOT=pdk_root(), CORNER=c["model"], TEMP=c["temp"], VDDH=c["vddh"],
+                VDDL=c["vddl"], NETLIST=os.path.abspath(netlist), OUT=os.path.abspath(out))
+    subs.update(keys)
+    deck = open(bench).read()
+    for k, v in subs.items():
+        deck = deck.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Z_]+@", deck)
+    if left:
+        raise ValueError(f"{bench}: unfilled placeholders {sorted(set(left))}")
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    deck_path = out + ".spice"
+    with open(deck_path, "w") as fh:
+        fh.write(deck)
+    # the kit's spinit (ngbehavior=hsa) beside the deck
+    spinit = os.path.join(subs["PDK_ROOT"], "sky130A", "libs.tech", "ngspice", "spinit")
+    with open(os.path.join(os.path.dirname(deck_path), ".spiceinit"), "w") as fh:
+        fh.write(open(spinit).read())
+    p = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=os.path.dirname(deck_path),
+                       capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(out + ".log", "w") as fh:
+        fh.write(log)
+    res = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log, re.M):
+        try:
+            res[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            pass
+    if p.returncode != 0 or re.search(r"^Error|fatal", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed on {deck_path} (see {out}.log)")
+    return res
