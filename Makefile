@@ -80,6 +80,11 @@ $(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice scripts/checks/dc.py
 $(R)/lef.done: lef
 	@$(CHECK) $(R)/lef python3 scripts/checks/lef_check.py $(B)/lef/$(LIB).lef $(B) --equal lef/$(LIB).lef
 	@touch $@
+$(R)/place.done: lef scripts/checks/place_rows.tcl
+	@mkdir -p $(B)/checks/place
+	@ULVLS_TMP=$(B)/checks/place ULVLS_LEF=lef/$(LIB).lef ULVLS_CELLS="$(CELLS)" \
+	    $(CHECK) $(R)/place openroad -no_init -no_splash -exit scripts/checks/place_rows.tcl
+	@touch $@
 $(R)/xor.done: cells
 	@$(CHECK) $(R)/xor python3 scripts/checks/xor_kit.py $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 	@touch $@
@@ -89,7 +94,7 @@ test-build: all
 test-drc: $(R)/drc.done
 test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done)
 test-dc: $(foreach c,$(CELLS),$(R)/dc/$(c).done)
-test-lef: $(R)/lef.done
+test-lef: $(R)/lef.done $(R)/place.done
 test-xor: $(R)/xor.done
 
 test:

@@ -8,7 +8,7 @@ source [file join $::ULVLS_ROOT tech tech.tcl]
 namespace eval ulvls {
     variable port_index 0
     variable width 0
-    namespace export rect cut pin
+    namespace export rect cut pin fet polycon via_li_m1 via_m1_m2 wire
 }
 
 # Paint a rectangle (um).
@@ -117,4 +117,96 @@ proc ulvls::finish {name outdir} {
     cd $outdir
     writeall force
     gds write $name.gds
+}
+
+# A MOSFET with vertical poly gates over a horizontal diffusion strip.
+#   type : nfet nfetlvt pfet pfethvt pfetlvt
+#   x    : left edge of the diffusion; y: bottom of the diffusion
+#   w, l : channel width (vertical) and length (horizontal) per finger; nf fingers
+#   sd   : list of nf+1 flags, 1 = contact column on that source/drain (0 = a
+#          series node shared by two stacked gates, no contact: pitch shrinks)
+# Each contacted column gets licons and an li1 stripe over them. Poly runs
+# 0.13 past the diffusion; callers extend it to their poly contacts.
+# Returns a list: {x of sd0} {x0 x1 of gate0} {x of sd1} ... (um).
+proc ulvls::fet {type x y w l nf {sd {}}} {
+    if {$sd eq {}} { set sd [lrepeat [expr {$nf + 1}] 1] }
+    if {[llength $sd] != $nf + 1} { error "fet: sd needs [expr {$nf + 1}] flags" }
+    switch -glob $type {
+        nfet* { set diff ndiff; set dc ndiffc }
+        pfet* { set diff pdiff; set dc pdiffc }
+        default { error "fet: unknown type $type" }
+    }
+    set c   $::LICON
+    set ce  0.06                ;# diff enclosure of licon at the strip ends (licon.5c)
+    set cg  0.055               ;# licon to gate spacing (licon.11)
+    set gg  0.25                ;# gate to gate over an uncontacted shared node (diff.? / poly.2 0.21)
+    set out {}
+    set cx  [expr {$x + $ce + $c / 2.0}]
+    if {![lindex $sd 0]} { set cx [expr {$x + 0.25 - $cg - $c / 2.0}] }
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend out $cx
+        if {$i == $nf} break
+        set contacted [lindex $sd $i]
+        set g0 [expr {$cx + ($contacted ? $c / 2.0 + $cg : ($i == 0 ? $c / 2.0 + $cg : $gg / 2.0))}]
+        set g1 [expr {$g0 + $l}]
+        lappend out [list $g0 $g1]
+        set nxt [lindex $sd [expr {$i + 1}]]
+        set cx [expr {$g1 + ($nxt ? $cg + $c / 2.0 : $gg / 2.0)}]
+    }
+    if {[lindex $sd end]} {
+        set xe [expr {[lindex $out end] + $c / 2.0 + $ce}]
+    } else {
+        set xe [expr {[lindex $out end-1 1] + 0.25}]   ;# diff past the last gate (poly.7)
+    }
+    rect $diff $x $y $xe [expr {$y + $w}]
+    for {set i 0} {$i < $nf} {incr i} {
+        lassign [lindex $out [expr {2 * $i + 1}]] g0 g1
+        rect poly $g0 [expr {$y - 0.13}] $g1 [expr {$y + $w + 0.13}]
+        rect $type $g0 $y $g1 [expr {$y + $w}]
+    }
+    # contacts: as many as fit at 0.34 pitch, centred on the strip
+    set n [expr {max(1, int(floor(($w - 0.08 - $c) / 0.34)) + 1)}]
+    set y0 [expr {$y + $w / 2.0 - ($n - 1) * 0.17}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        if {![lindex $sd $i]} continue
+        set cx [lindex $out [expr {2 * $i}]]
+        for {set k 0} {$k < $n} {incr k} { cut $dc $cx [expr {$y0 + 0.34 * $k}] }
+        rect li1 [expr {$cx - 0.085}] [expr {$y0 - 0.165}] [expr {$cx + 0.085}] [expr {$y0 + 0.34 * ($n - 1) + 0.165}]
+    }
+    return $out
+}
+
+# Poly contact at (x,y) with its poly pad and an li1 pad (li over licon 0.08
+# along dir: h = horizontal, v = vertical).
+proc ulvls::polycon {x y {dir v}} {
+    rect poly [expr {$x - 0.135}] [expr {$y - 0.135}] [expr {$x + 0.135}] [expr {$y + 0.135}]
+    cut pc $x $y
+    if {$dir eq "h"} {
+        rect li1 [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    } else {
+        rect li1 [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+    }
+}
+
+# li1 -> met1 via (mcon) at (x,y) with a met1 pad.
+proc ulvls::via_li_m1 {x y} {
+    cut mcon $x $y
+    rect met1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# met1 -> met2 via at (x,y) with pads on both layers.
+proc ulvls::via_m1_m2 {x y} {
+    cut via $x $y 0.15
+    rect met1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect met2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+# A wire of given width along a path of points {x y x y ...} (Manhattan).
+proc ulvls::wire {layer width pts} {
+    set h [expr {$width / 2.0}]
+    foreach {x0 y0} [lrange $pts 0 end-2] {x1 y1} [lrange $pts 2 end] {
+        if {$x1 eq ""} break
+        rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+                    [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    }
 }

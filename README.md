@@ -36,6 +36,6 @@ all cores (`JOBS=2 make test` to restrict).
 | build | every cell rebuilt from its Tcl and its schematic |
 | drc | Magic drc(full) = 0 on each cell in a tap\|cell\|tap row and on an abutment array (every cell next to every other and to kit `fill_1`/`inv_1`, second double row MX-flipped, taps every ~12 um); the kit KLayout deck with feol, beol, offgrid = 0 items on the same layouts |
 | lvs | netgen with the kit setup: "Circuits match uniquely", no property or pin errors; device-less cells: no devices and equal port sets |
-| lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect lies on a layout shape of its layer carrying its net's label |
+| lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect lies on a layout shape of its layer carrying its net's label; OpenROAD places 8 copies of every leaf cell among kit inv_1 from random starts: check_placement passes and every leaf cell sits on an even row (VGND bottom rail), which a cell declared with the single-height site would not |
 | dc | on the R+C extracted netlist at both corners: tie HI/LO within 1 mV of the rails (4 x inv_1 load); tap/fill have no device and no supply draws current with every port at a different voltage |
 | xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell (4 orientations): no equal cell |
