@@ -9,7 +9,8 @@ source [file join [file dirname [info script]] .. magic place.tcl]
 
 set outdir $env(ULVLS_OUT)
 set cells  $env(ULVLS_CELLS)
-foreach c $cells { addpath [file join $env(ULVLS_BUILD) $c] }
+set tap sky130_ulvls__tap_1
+foreach c [lsort -unique [concat $cells $tap]] { addpath [file join $env(ULVLS_BUILD) $c] }
 addpath $::KIT_MAG
 drc style drc(full)
 drc off
@@ -36,7 +37,6 @@ proc run_drc {top} {
     gds write [file join $outdir $top.gds]
 }
 
-set tap sky130_ulvls__tap_1
 # 1. each cell between two taps
 foreach c $cells {
     load drcrow__$c -silent

@@ -8,7 +8,7 @@ source [file join $::ULVLS_ROOT tech tech.tcl]
 namespace eval ulvls {
     variable port_index 0
     variable width 0
-    namespace export rect cut pin fet polycon via_li_m1 via_m1_m2 wire
+    namespace export rect cut pin fet polycon via_li_m1 via_m1_m2 route to_rail
 }
 
 # Paint a rectangle (um).
@@ -47,14 +47,18 @@ proc ulvls::rail_mcons {w y} {
     }
 }
 
-# Start a new cell of width w (um; multiple of the site width).
-#   nwell_x : list of {x0 x1} spans of the VDDH nwell band (default: full width + overhang)
-#   wells   : 1 = label VPB/VNB ports on the wells (cells with devices or floating wells)
-proc ulvls::begin {name w {nwell_x {}} {wells 1}} {
+# Start a new cell of width w (um; multiple of the site width). Options:
+#   -nwell {{x0 x1} ...} : x spans of the VDDH nwell band (default: full width + overhang)
+#   -lirails 0|1         : li1 rails under the met1 rails (default 1). Shifters drop
+#                          them so li1 can cross under the VPWR rail; their sources
+#                          reach the met1 rails through their own mcons.
+proc ulvls::begin {name w args} {
     variable port_index 0
     variable ports
     variable width $w
+    variable nwell_spans
     array unset ports
+    set opt [dict merge [dict create -nwell {} -lirails 1] $args]
     set n [expr {$w / $::SITE_W}]
     if {abs($n - round($n)) > 1e-6} {
         error "cell $name: width $w is not a multiple of the site width $::SITE_W"
@@ -71,25 +75,35 @@ proc ulvls::begin {name w {nwell_x {}} {wells 1}} {
     property LEFsite $::SITE
     property LEFsymmetry "X Y"
 
-    # wells
+    # wells: pwell everywhere, the VDDH nwell band over it
+    set nwell_x [dict get $opt -nwell]
     if {$nwell_x eq {}} { set nwell_x [list [list -$::NW_EXT [expr {$w + $::NW_EXT}]]] }
+    set nwell_spans $nwell_x
+    rect pwell 0 0 $w $H
     foreach span $nwell_x {
         rect nwell [lindex $span 0] $::NW_Y0 [lindex $span 1] $::NW_Y1
     }
-    rect pwell 0 0 $w [expr {$::NW_Y0 - 0.0}]
-    rect pwell 0 $::NW_Y1 $w $H
-    # rails: li1 + met1, VGND bottom and top, VPWR middle
+    # rails: met1 (+ li1), VGND bottom and top, VPWR middle
     foreach {net y} [list VGND 0 VPWR $::ROW_H VGND $H] {
-        rect li1 0 [expr {$y - $::LIRAIL_HW}] $w [expr {$y + $::LIRAIL_HW}]
         rect met1 0 [expr {$y - $::RAIL_HW}] $w [expr {$y + $::RAIL_HW}]
-        rail_mcons $w $y
+        if {[dict get $opt -lirails]} {
+            rect li1 0 [expr {$y - $::LIRAIL_HW}] $w [expr {$y + $::LIRAIL_HW}]
+            rail_mcons $w $y
+        }
     }
-    # implants to the cell edge, as the kit's cells, so abutment leaves no slivers
+    # implants to the cell edge, as the kit's cells, so abutment leaves no slivers;
+    # p+ only over the VDDH nwell spans (clipped to the cell)
     set nb [lmap v $::NSDM_BOT {expr {round($v / 0.005)}}]
     set pm [lmap v $::PSDM_MID {expr {round($v / 0.005)}}]
     set nt [lmap v $::NSDM_TOP {expr {round($v / 0.005)}}]
     property MASKHINTS_NSDM "0 [lindex $nb 0] $iw [lindex $nb 1] 0 [lindex $nt 0] $iw [lindex $nt 1]"
-    property MASKHINTS_PSDM "0 [lindex $pm 0] $iw [lindex $pm 1]"
+    set ps {}
+    foreach span $nwell_x {
+        set x0 [expr {max(0, round([lindex $span 0] / 0.005))}]
+        set x1 [expr {min($iw, round([lindex $span 1] / 0.005))}]
+        lappend ps $x0 [lindex $pm 0] $x1 [lindex $pm 1]
+    }
+    property MASKHINTS_PSDM $ps
     # VDDL strap on met2
     rect met2 0 $::VDDL_Y0 $w $::VDDL_Y1
 }
@@ -103,8 +117,11 @@ proc ulvls::frame_ports {{wells 1}} {
     pin VPWR met1 0 [expr {$::ROW_H - $::RAIL_HW}] $w [expr {$::ROW_H + $::RAIL_HW}] inout power
     pin VGND met1 0 -$::RAIL_HW $w $::RAIL_HW inout ground
     pin VGND met1 0 [expr {$H - $::RAIL_HW}] $w [expr {$H + $::RAIL_HW}] inout ground
+    variable nwell_spans
     if {$wells} {
-        pin VPB nwell 0 [expr {$::ROW_H - 0.1}] 0.2 [expr {$::ROW_H + 0.1}] inout power
+        # labels inside the (first) VDDH nwell span and on the pwell at the left edge
+        set x0 [expr {max(0.0, [lindex $nwell_spans 0 0])}]
+        pin VPB nwell $x0 [expr {$::ROW_H - 0.1}] [expr {$x0 + 0.2}] [expr {$::ROW_H + 0.1}] inout power
         pin VNB pwell 0 0.3 0.2 0.5 inout ground
         pin VNB pwell 0 4.9 0.2 5.1 inout ground
     }
@@ -202,11 +219,17 @@ proc ulvls::via_m1_m2 {x y} {
 }
 
 # A wire of given width along a path of points {x y x y ...} (Manhattan).
-proc ulvls::wire {layer width pts} {
+proc ulvls::route {layer width pts} {
     set h [expr {$width / 2.0}]
     foreach {x0 y0} [lrange $pts 0 end-2] {x1 y1} [lrange $pts 2 end] {
         if {$x1 eq ""} break
         rect $layer [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
                     [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
     }
+}
+
+# li1 from (x, y) to the centre of a met1 rail at height yr, and the mcon there.
+proc ulvls::to_rail {x y yr} {
+    rect li1 [expr {$x - 0.085}] [expr {min($y, $yr - 0.085)}] [expr {$x + 0.085}] [expr {max($y, $yr + 0.085)}]
+    cut mcon $x $yr
 }

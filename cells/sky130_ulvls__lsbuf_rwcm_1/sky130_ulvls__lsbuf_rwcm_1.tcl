@@ -1,0 +1,142 @@
+# sky130_ulvls__lsbuf_rwcm_1: revised Wilson current-mirror up-shifter (paper Fig. 8).
+# Nodes A, B, C, D of the paper are nets NA, NB, NC, ND (pin A is the input).
+# Device sizes follow the schematic (sky130_ulvls__lsbuf_rwcm_1.sch); LVS checks them.
+#
+# Floorplan (double height, 14 sites):
+#   left  (x < 3.87): no VDDH nwell. Bottom: tall lvt nfets M2, M1 and M7.
+#         Top: the VDDL nwell island with MIN_P and its ntap; band D: MIN_N.
+#         One poly column carries A from M1 up through MIN_P to MIN_N, and a
+#         poly bridge above band D takes it on to M8.
+#   right (x >= 3.87, VDDH nwell): bottom row = output inverters MO1, MO2
+#         (pfets over nfets on shared gate columns); top row = M4 | M3 (gates NB)
+#         and, in band D, M8 | M9 with M9's gate on M3's column.
+# li1 rails are left out so li can cross under the VPWR met1 rail (INB, NB, NA).
+# usage: ULVLS_OUT=<outdir> magic -dnull -noconsole -rcfile $RC <this file>
+source [file join [file dirname [info script]] .. .. scripts magic ulvls.tcl]
+namespace import ulvls::rect ulvls::cut ulvls::fet ulvls::polycon ulvls::via_m1_m2 ulvls::to_rail
+set cell sky130_ulvls__lsbuf_rwcm_1
+set W 6.44
+set ISL {1.46 2.60}                                 ;# VDDL island x span
+set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
+ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
+set H $CELL_H
+set R $ROW_H
+set yb 0.30                                  ;# bottom of band-A diffusions
+set yd 4.55                                  ;# bottom of band-D diffusions
+set yp 1.485                                 ;# bottom of lower pfets
+set yu 3.11                                  ;# bottom of upper pfets
+proc col {dev i} { lindex $dev [expr {2 * $i}] }          ;# x of S/D column i
+proc gate {dev i} { lindex $dev [expr {2 * $i + 1}] }     ;# {x0 x1} of gate i
+proc gx {dev i} { set g [gate $dev $i]; expr {([lindex $g 0] + [lindex $g 1]) / 2.0} }
+
+# ---- left, bottom: M2 | M1 | M7 (tall, lvt where the schematic says) --------
+set m2 [fet nfetlvt 0.65 $yb 1.26 0.15 1]    ;# VGND | INB | NA
+set m1 [fet nfetlvt 1.64 $yb 1.00 0.15 1]    ;# NB   | A   | NC
+set m7 [fet nfet    2.63 $yb 0.42 0.15 1]    ;# NC   | ND  | VGND
+to_rail [col $m2 0] 0.5 0
+to_rail [col $m7 1] 0.5 0
+# NC: M1 drain side to M7
+rect li1 [expr {[col $m1 1] - 0.085}] [expr {$yb + 0.075}] [expr {[col $m7 0] + 0.085}] [expr {$yb + 0.245}]
+
+# ---- left, top: VDDL island with MIN_P, band D: MIN_N ------------------------
+rect nwell [lindex $ISL 0] [expr {$R + $RAIL_HW + 0.06}] [lindex $ISL 1] 4.21
+set minp [fet pfet 1.64 3.20 0.42 0.15 1]    ;# INB | A | VDDL
+set minn [fet nfetlvt 1.64 $yd 0.42 0.15 1]  ;# INB | A | VGND
+# ntap of the island, butted to MIN_P's VDDL side
+set tx [expr {[col $minp 1] + 0.06}]
+rect nsubdiff [expr {$tx - 0.145}] 3.62 [expr {$tx + 0.145}] 4.03
+cut nsc $tx 3.825
+rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {$tx + 0.085}] 3.99
+# VDDL: li -> met1 -> met2 strap
+cut mcon [col $minp 1] 3.48
+via_m1_m2 [col $minp 1] 3.48
+to_rail [col $minn 1] 4.8 $H
+# A: one poly column from M1 through MIN_P to MIN_N (painted between the
+# gates only: poly painted over a gate would reset its device type)
+set ga [gate $m1 0]
+rect poly [lindex $ga 0] [expr {$yb + 1.0}] [lindex $ga 1] 3.20
+rect poly [lindex $ga 0] 3.62 [lindex $ga 1] $yd
+# INB: MIN_P and MIN_N sources (left column), down under the rail to M2's gate
+set xi [col $minp 0]
+rect li1 [expr {$xi - 0.085}] 2.315 [expr {$xi + 0.085}] [expr {$yd + 0.375}]
+set xg2 [gx $m2 0]
+polycon $xg2 1.835 v
+rect poly [lindex [gate $m2 0] 0] [expr {$yb + 1.26}] [lindex [gate $m2 0] 1] 1.835
+rect li1 [expr {$xg2 - 0.085}] 1.835 [expr {$xg2 + 0.085}] 2.485
+rect li1 [expr {$xg2 - 0.085}] 2.315 [expr {$xi + 0.085}] 2.485
+# A pin: poly contact on the column, met1 pad
+set xa [expr {[lindex $ga 1] + 0.055}]
+polycon $xa 2.0 v
+rect poly [lindex $ga 0] 1.865 [expr {$xa + 0.135}] 2.135
+cut mcon $xa 2.0
+rect met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30
+
+# ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
+set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR
+set mo2p [fet pfethvt [expr {[col $mo1p 1] - 0.14}] $yp 0.84 0.15 1]  ;# VPWR | ND | X
+set xn [expr {[lindex [gate $mo2p 0] 0] - 0.715}]
+set mon  [fet nfet $xn $yb 0.42 0.15 2]                           ;# ND | NA | VGND | ND | X
+to_rail [col $mo1p 1] 1.9 $R
+to_rail [col $mon 1] 0.5 0
+# MO1 gate: MO1_N's gate column up into MO1_P's long gate
+set g [gate $mon 0]
+rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
+# MO2 gate column joins band A to the lower pfet; ND poly contact between them
+set g [gate $mon 1]
+rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
+set xnd [gx $mon 1]
+polycon $xnd 1.1 v
+# ND li: MO2 gate contact, MO1_N drain, MO1_P drain, and on to M7's gate
+set xm7 [gx $m7 0]
+polycon $xm7 1.1 h
+rect poly [lindex [gate $m7 0] 0] [expr {$yb + 0.42}] [lindex [gate $m7 0] 1] 1.1
+rect li1 [expr {$xm7 - 0.085}] 1.015 $xnd 1.185
+rect li1 [expr {[col $mon 0] - 0.085}] [expr {$yb + 0.045}] [expr {[col $mon 0] + 0.085}] 1.185
+rect li1 [expr {[col $mo1p 0] - 0.085}] 1.015 [expr {[col $mo1p 0] + 0.085}] 1.86
+# X: both drains to a met1 pin
+set xx [col $mon 2]
+cut mcon $xx 0.51
+cut mcon $xx 1.905
+rect met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24
+
+# ---- right, top row: M4 | M3 over VDDH, band D: M8 | M9 -----------------------
+set m4 [fet pfethvt 4.05 $yu 0.84 0.15 1]                         ;# NA | NB | VPWR
+set m3 [fet pfethvt [expr {[col $m4 1] - 0.14}] $yu 0.42 0.15 1] ;# VPWR | NB | NB
+to_rail [col $m4 1] 3.3 $R
+set g3 [gate $m3 0]
+set x9 [expr {[lindex $g3 0] - 0.14 - 0.085 - 0.145}]            ;# M9 strip so its gate sits on M3's column
+set m9 [fet nfet $x9 $yd 0.42 0.15 1]                             ;# NE1 | NB | NB
+set m8 [fet nfetlvt [expr {[col $m9 0] - 0.575}] $yd 0.42 0.15 1] ;# VGND | A | NE1
+to_rail [col $m8 0] 4.8 $H
+# NB poly: M9 gate column down to M3, bridge to M4's gate, contact to the NB column
+rect poly [lindex $g3 0] [expr {$yu + 0.42}] [lindex $g3 1] $yd
+set g4 [gate $m4 0]
+rect poly [lindex $g4 0] 4.03 [lindex $g3 1] 4.20
+rect poly [lindex $g4 0] [expr {$yu + 0.84}] [lindex $g4 1] 4.20
+set xnb [col $m3 1]
+polycon [expr {$xnb - 0.055}] 4.25 h
+rect poly [lindex $g3 0] 4.115 [expr {$xnb + 0.08}] 4.385
+rect li1 [expr {$xnb - 0.085}] 3.155 [expr {$xnb + 0.085}] [expr {$yd + 0.375}]
+# A: poly bridge over band D from MIN_N's gate to M8's gate
+rect poly [lindex $ga 0] 5.10 [lindex [gate $m8 0] 1] 5.25
+# NB li: from the top row across under the rail to M1's drain
+set xv 3.45
+rect li1 [expr {$xv - 0.085}] 4.165 $xnb 4.335
+rect li1 [expr {$xv - 0.085}] 1.475 [expr {$xv + 0.085}] 4.335
+rect li1 [expr {[col $m1 0] - 0.085}] 1.475 [expr {$xv + 0.085}] 1.645
+rect li1 [expr {[col $m1 0] - 0.085}] 1.2 [expr {[col $m1 0] + 0.085}] 1.645
+# NA: M4 drain down under the rail to MO1's gate contact, met1 across to M2's drain
+set xna [col $m4 0]
+polycon $xna 2.225 v
+rect poly [expr {$xna - 0.135}] 2.035 [expr {[lindex [gate $mo1p 0] 0] + 0.3}] 2.36
+rect li1 [expr {$xna - 0.085}] 2.06 [expr {$xna + 0.085}] 3.3
+cut mcon $xna 2.225
+cut mcon [col $m2 1] 1.0
+rect met1 [expr {[col $m2 1] - 0.115}] 0.885 [expr {$xna + 0.115}] 1.115
+rect met1 [expr {$xna - 0.115}] 0.885 [expr {$xna + 0.115}] 2.34
+
+ulvls::pin A met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30 input signal
+ulvls::pin X met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24 output signal
+ulvls::frame_ports
+ulvls::finish $cell $env(ULVLS_OUT)
+quit -noprompt
