@@ -138,5 +138,13 @@ rect met1 [expr {$xna - 0.115}] 0.885 [expr {$xna + 0.115}] 2.34
 ulvls::pin A met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30 input signal
 ulvls::pin X met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24 output signal
 ulvls::frame_ports
+# internal nodes, named as in the paper (A..D -> NA..ND); after the ports,
+# since "port make" takes the labels inside its box
+ulvls::netlabel NA li1 $xna 2.6
+ulvls::netlabel NB li1 $xv 3.0
+ulvls::netlabel NC li1 [expr {[col $m1 1] + 0.2}] [expr {$yb + 0.16}]
+ulvls::netlabel ND li1 [expr {$xm7 + 0.5}] 1.1
+ulvls::netlabel INB li1 $xi 2.9
+ulvls::netlabel NE1 ndiff [expr {[col $m9 0]}] [expr {$yd + 0.21}]
 ulvls::finish $cell $env(ULVLS_OUT)
 quit -noprompt

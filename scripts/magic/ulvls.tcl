@@ -233,3 +233,10 @@ proc ulvls::to_rail {x y yr} {
     rect li1 [expr {$x - 0.085}] [expr {min($y, $yr - 0.085)}] [expr {$x + 0.085}] [expr {max($y, $yr + 0.085)}]
     cut mcon $x $yr
 }
+
+# Name an internal net (not a port) so extracted netlists and benches can use
+# the paper's node names: a label on layer at (x, y).
+proc ulvls::netlabel {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
