@@ -14,8 +14,9 @@ endif
 
 LIB    := sky130_ulvls
 B      := build
-LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4
+LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4 lsbuf_rwcm_1
 CELLS  := $(addprefix $(LIB)__,$(LEAF))
+PHYS   := $(addprefix $(LIB)__,tap_1 tie_1 fill_1 fill_2 fill_4)   # DC-checked cells (no logic)
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
 MAGIC  := scripts/magic/run.sh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -93,7 +94,7 @@ $(R)/xor.done: cells
 test-build: all
 test-drc: $(R)/drc.done
 test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done)
-test-dc: $(foreach c,$(CELLS),$(R)/dc/$(c).done)
+test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/place.done
 test-xor: $(R)/xor.done
 

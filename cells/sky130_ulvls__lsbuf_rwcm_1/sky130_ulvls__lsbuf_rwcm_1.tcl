@@ -90,7 +90,13 @@ polycon $xnd 1.1 v
 set xm7 [gx $m7 0]
 polycon $xm7 1.1 h
 rect poly [lindex [gate $m7 0] 0] [expr {$yb + 0.42}] [lindex [gate $m7 0] 1] 1.1
-rect li1 [expr {$xm7 - 0.085}] 1.015 $xnd 1.185
+if {[ulvls::mutant] eq "fbcut"} {
+    # damage: M7's gate cut from ND and tied to VGND (its own source column)
+    rect li1 [expr {[col $m7 1] - 0.085}] 0.5 [expr {[col $m7 1] + 0.085}] 1.185
+    rect li1 [expr {$xm7 + 0.5}] 1.015 $xnd 1.185
+} else {
+    rect li1 [expr {$xm7 - 0.085}] 1.015 $xnd 1.185
+}
 rect li1 [expr {[col $mon 0] - 0.085}] [expr {$yb + 0.045}] [expr {[col $mon 0] + 0.085}] 1.185
 rect li1 [expr {[col $mo1p 0] - 0.085}] 1.015 [expr {[col $mo1p 0] + 0.085}] 1.86
 # X: both drains to a met1 pin

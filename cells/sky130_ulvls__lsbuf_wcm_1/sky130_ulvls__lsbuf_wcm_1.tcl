@@ -108,7 +108,14 @@ rect li1 [expr {[col $m53 1] - 0.085}] 3.2 [expr {[col $m53 1] + 0.085}] 4.25
 # NA: one poly column from MO1's gate up under the rail to M5's gate, with the
 # contact for the li from M4's drain and the met1 to M2's drain
 set xna [gx $m53 0]
-rect poly [lindex $g5 0] [expr {$yp + 0.42 + 0.13}] [lindex $g5 1] [expr {$yu - 0.13}]
+if {[ulvls::mutant] eq "fbcut"} {
+    # damage: M5's gate cut from NA and tied to its source NB (always off)
+    rect poly [lindex $g5 0] [expr {$yp + 0.42 + 0.13}] [lindex $g5 1] 2.36
+    rect poly [lindex $g5 0] [expr {$yu + 0.42}] [lindex $g5 1] 4.20
+    rect poly [lindex $g5 0] 4.03 [lindex $g4 1] 4.20
+} else {
+    rect poly [lindex $g5 0] [expr {$yp + 0.42 + 0.13}] [lindex $g5 1] [expr {$yu - 0.13}]
+}
 rect poly [lindex [gate $mo1p 0] 0] [expr {$yp + 0.42}] [lindex $g5 1] [expr {$yp + 0.42 + 0.13}]
 polycon $xna 2.225 v
 set xm4 [col $m4 1]

@@ -240,3 +240,11 @@ proc ulvls::netlabel {name layer x y} {
     box ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
 }
+
+# Damaged copies for the checks that must reject them: a cell script asks
+# "ulvls::mutant" and draws the named damage instead of the real connection.
+# The mutant is built from the same source with ULVLS_MUTANT=<name>.
+proc ulvls::mutant {} {
+    if {[info exists ::env(ULVLS_MUTANT)]} { return $::env(ULVLS_MUTANT) }
+    return ""
+}
