@@ -14,7 +14,7 @@ endif
 
 LIB    := sky130_ulvls
 B      := build
-LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4 lsbuf_rwcm_1
+LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4 lsbuf_wcm_1 lsbuf_rwcm_1
 CELLS  := $(addprefix $(LIB)__,$(LEAF))
 PHYS   := $(addprefix $(LIB)__,tap_1 tie_1 fill_1 fill_2 fill_4)   # DC-checked cells (no logic)
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl

@@ -301,6 +301,94 @@ MACRO sky130_ulvls__fill_4
   END
 END sky130_ulvls__fill_4
 
+MACRO sky130_ulvls__lsbuf_wcm_1
+  CLASS CORE ;
+  FOREIGN sky130_ulvls__lsbuf_wcm_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.440 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sky130_ulvls_dbl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.276000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.985 1.620 2.275 2.300 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.359100 ;
+    PORT
+      LAYER met1 ;
+        RECT 5.795 0.400 6.025 2.240 ;
+    END
+  END X
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 6.440 3.740 ;
+    END
+  END VDDL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 6.440 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.440 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 6.440 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 3.870 1.305 6.630 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.870 3.020 ;
+      LAYER pwell ;
+        RECT 0.000 3.020 1.460 5.440 ;
+    END
+  END VNB
+  OBS
+      LAYER nwell ;
+        RECT 1.460 5.405 6.440 5.440 ;
+        RECT 1.460 0.035 2.600 5.405 ;
+        RECT 1.460 0.000 6.440 0.035 ;
+      LAYER li1 ;
+        RECT 2.130 5.440 2.300 5.525 ;
+        RECT 0.710 0.000 5.995 5.440 ;
+        RECT 0.710 -0.085 0.880 0.000 ;
+        RECT 1.700 -0.085 1.870 0.000 ;
+        RECT 5.395 -0.085 5.565 0.000 ;
+      LAYER met1 ;
+        RECT 1.110 3.240 5.590 3.610 ;
+        RECT 1.110 1.340 1.705 2.200 ;
+        RECT 2.555 1.340 5.515 2.200 ;
+        RECT 1.110 0.885 5.515 1.340 ;
+  END
+END sky130_ulvls__lsbuf_wcm_1
+
 MACRO sky130_ulvls__lsbuf_rwcm_1
   CLASS CORE ;
   FOREIGN sky130_ulvls__lsbuf_rwcm_1 ;

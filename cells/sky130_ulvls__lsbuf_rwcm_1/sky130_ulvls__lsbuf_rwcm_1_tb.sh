@@ -1,20 +1,24 @@
 #!/bin/bash
 # Bench runner for sky130_ulvls__lsbuf_rwcm_1 (schematic level).
-#   usage: cells/sky130_ulvls__lsbuf_rwcm_1/sky130_ulvls__lsbuf_rwcm_1_tb.sh [quick]
-#   quick = skip the minimum-VDDL sweep.  Output: build/sky130_ulvls__lsbuf_rwcm_1/sim/ (nothing in the cell folder).
-# Netlists the .sch with xschem (LVS flavour to check the pin list, simulation flavour with ad/as/pd/ps
-# for the benches), runs tt (25C, 1.80/0.30 V) and ss (25C, 1.60/0.27 V), the two feedback-cut mutants
-# (M7 gate tied to VGND / VPWR instead of ND), the FO4 reference and a VDDL sweep; exit 1 on any failed check.
+#   usage (from anywhere): cells/sky130_ulvls__lsbuf_rwcm_1/sky130_ulvls__lsbuf_rwcm_1_tb.sh [quick]
+#   quick = skip the minimum-VDDL sweep.  All output goes to build/sky130_ulvls__lsbuf_rwcm_1/sim/.
+# Netlists the .sch with xschem (LVS flavour to check the pin list; simulation flavour, which adds the
+# ad/as/pd/ps junction geometry, for the benches), fills in sky130_ulvls__lsbuf_rwcm_1_tb.spice and runs:
+#   tt 25C VDDH 1.80 VDDL 0.30 and ss 25C VDDH 1.60 VDDL 0.27, input slew 1 us (10-90 %), 4 x hd inv_1 load;
+#   feedback-cut mutants: M7 gate tied to VGND (always off) / VPWR (always on) instead of ND;
+#   FO4 reference (hd inv_1 FO4 at VDDL); VDDL sweep 0.30 -> 0.15 V in 10 mV steps at tt (400 us phases).
+# Exit 1 if the good cell breaks a bound or a mutant passes all of them.
 set -u
 CELL=sky130_ulvls__lsbuf_rwcm_1
-FB_DEV=XM7; FB_FROM='^XM7 NC ND '; FB_TO_VGND='XM7 NC VGND '; FB_TO_VPWR='XM7 NC VPWR '
-# pass bounds (good cell must meet them at both corners, every mutant must violate at least one)
-IHHI_MAX_tt=2e-9;  TPLH_MAX_tt=3e-6      # static VDDH current with A=1, tpLH
-IHHI_MAX_ss=0.2e-9; TPLH_MAX_ss=20e-6
-IHLO_MAX_tt=0.5e-9; IHLO_MAX_ss=0.1e-9   # static VDDH current with A=0
-TPHL_MAX_tt=6e-6;  TPHL_MAX_ss=50e-6
-DROP_MAX=0.018
-SLEW=1u; T1=20u; PH_tt=40u; PH_ss=150u
+FB_FROM='^XM7 NC ND '; FB_TO_VGND='XM7 NC VGND '; FB_TO_VPWR='XM7 NC VPWR '
+# Pass bounds. Good cell (measured): IHhi 0.54 nA / 27 pA, tpLH 1.02 / 8.0 us, IHlo 33 / 9 pA, tpHL 2.3 / 18.5 us (tt / ss).
+IHHI_MAX_tt=1.5e-9;  IHHI_MAX_ss=0.1e-9     # static VDDH current, A=1 (catches M7 stuck on: 3.3 nA / 0.23 nA)
+TPLH_MAX_tt=2.0e-6;  TPLH_MAX_ss=16e-6      # tpLH (catches M7 stuck off: 3.2 us / 44 us)
+IHLO_MAX_tt=0.2e-9;  IHLO_MAX_ss=0.05e-9    # static VDDH current, A=0
+TPHL_MAX_tt=5e-6;    TPHL_MAX_ss=40e-6
+DROP_MAX=0.018                              # VDDH - V(NA) after the rising edge has settled
+SLEW=1u; T1=20u; PH_tt=40u; PH_ss=150u      # input 10-90 % slew, first edge, phase length per corner
+QUICK=${1:-}
 HERE=$(dirname "$(readlink -f "$0")")
 ROOT=$(readlink -f "$HERE/../..")
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
@@ -44,7 +48,7 @@ for m in vgnd vpwr; do
   mk mut_${m}_ss "$OUT/net_sim/mut_$m.spice" ss 1.60 0.27 $PH_ss; run mut_${m}_ss
 done
 # FO4 reference: sky130_fd_sc_hd__inv_1 driving 4 inv_1, driven by an inv_1 FO4 stage, on VDDL
-for c in "tt 0.30" "ss 0.27"; do set -- $c
+for c in "tt 0.30 2m 2.001m 4m 200n" "ss 0.27 20m 20.001m 40m 2u"; do set -- $c
 cat > "$OUT/runs/fo4_$1.spice" <<EOT
 * FO4 reference: hd inv_1 -> inv_1 (x4 load) chain at VDDL=$2, corner $1, 25C; delay = avg(tpHL,tpLH) of stage 3
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $1
@@ -52,7 +56,7 @@ cat > "$OUT/runs/fo4_$1.spice" <<EOT
 .option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15
 .temp 25
 V1 v 0 $2
-VIN in 0 PWL(0 0 100u 0 101u $2 2.1m $2 2.101m 0)
+VIN in 0 PWL(0 0 100u 0 101u $2 $3 $2 $4 0)
 X1 in 0 0 v v n1 sky130_fd_sc_hd__inv_1
 X1b n1 0 0 v v d1 sky130_fd_sc_hd__inv_1
 X1c n1 0 0 v v d2 sky130_fd_sc_hd__inv_1
@@ -67,7 +71,7 @@ X3c n3 0 0 v v f2 sky130_fd_sc_hd__inv_1
 X3d n3 0 0 v v f3 sky130_fd_sc_hd__inv_1
 X4 n3 0 0 v v n4 sky130_fd_sc_hd__inv_1
 .control
-tran 50n 4.1m 0 200n
+tran 50n $5 0 $6
 meas tran a trig v(n2) val=$2/2 fall=1 targ v(n3) val=$2/2 rise=1
 meas tran b trig v(n2) val=$2/2 rise=1 targ v(n3) val=$2/2 fall=1
 meas tran sr trig v(n2) val={0.1*$2} rise=1 targ v(n2) val={0.9*$2} rise=1
@@ -77,7 +81,7 @@ echo "RES fo4= \$&a \$&b slew10_90_rise= \$&sr"
 EOT
 run fo4_$1; done
 # minimum VDDL at tt (10 mV steps), longer phases
-if [ "${1:-}" != quick ]; then
+if [ "$QUICK" != quick ]; then
   for v in 0.30 0.29 0.28 0.27 0.26 0.25 0.24 0.23 0.22 0.21 0.20 0.19 0.18 0.17 0.16 0.15; do
     mk vmin_$v "$NET" tt 1.80 $v 400u; run vmin_$v
     [ $(jobs -r | wc -l) -ge 8 ] && wait -n
@@ -109,12 +113,12 @@ for r in good_tt good_ss mut_vgnd_tt mut_vgnd_ss mut_vpwr_tt mut_vpwr_ss; do
   awk -v r=$r -v vh=$VH -v viol="$viol" -v s="$(cat $OUT/runs/$r.res)" 'BEGIN{ n=split(s,a," "); for(i=1;i<n;i++) if (a[i] ~ /=$/) { k=a[i]; sub("=","",k); m[k]=a[i+1] }
     printf "%-12s %8.3fu %8.3fu %8.4f %8.4f %8.4f %7.1f %10.4f %9.3gA %9.3gA %9.3gA %8.1f %8.2f %8.1f  %s\n", r, m["tplh"]*1e6, m["tphl"]*1e6, m["Xhi"], m["Xlo"], m["NAhi"], (vh-m["NAhi"])*1e3, m["NBhi"], -m["IHhi"], -m["IHlo"], -m["ILhi"], (m["EHr"]+m["EHf"])/2*1e15, (m["ELr"]+m["ELf"])/2*1e15, m["Etr"]*1e15, (viol==""?"none":viol) }'
   case $r in good*) [ -n "$viol" ] && { echo "FAIL: good cell violates:$viol ($r)"; FAIL=1; } ;;
-             mut*)  [ -z "$viol" ] && { echo "FAIL: mutant $r not detected"; FAIL=1; } ;; esac
+             mut*)  [ -z "${viol//drop/}" ] && { echo "FAIL: mutant $r not detected (drop alone does not count)"; FAIL=1; } ;; esac
 done
 echo "settled low state (A=0):"
 for r in good_tt good_ss; do echo "  $r NAlo=$(val $r NAlo) NBlo=$(val $r NBlo) IVDDL_A0=$(val $r ILlo)"; done
 echo "FO4 reference (tpHL tpLH, s): tt $(cat $OUT/runs/fo4_tt.res)  ss $(cat $OUT/runs/fo4_ss.res)"
-if [ "${1:-}" != quick ]; then
+if [ "$QUICK" != quick ]; then
   vmin=none
   for v in 0.30 0.29 0.28 0.27 0.26 0.25 0.24 0.23 0.22 0.21 0.20 0.19 0.18 0.17 0.16 0.15; do
     viol=$(chk vmin_$v tt 1.80 1 1 1 1)
