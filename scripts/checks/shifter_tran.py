@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Post-extraction transient check of an up-shifter, at every corner.
+
+Runs the cell's bench template cells/<cell>/<cell>_tb.spice on the Magic
+R+C extracted netlist and checks the limits in cells/<cell>/<cell>_tran.limits
+(lines "<corner|all> <metric> <|> <value>"). Metrics: the bench's RES values
+plus derived ones: drop = VDDH - V(NA) settled high, xhi = X/VDDH settled
+high, xlo = X/VDDH settled low, ihhi/ihlo/ilhi = static supply currents (A,
+positive = drawn), etr = energy per transition (J).
+With --mutant NETLIST the same runs must violate at least one limit at every
+corner (the mutant must be rejected).
+usage: shifter_tran.py <cell> <rc.spice> <outdir> [--mutant <rc.spice> ...]
+Prints one line per run and a summary; exit 1 on failure.
+"""
+import concurrent.futures as cf
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sim"))
+import spice  # noqa: E402
+
+# phase lengths per corner: each phase >= 5x the slowest edge at that corner
+PHASE = {"tt": "40u", "ss": "150u"}
+SLEW, T1 = "1u", "20u"
+
+
+def limits(cell):
+    path = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tran.limits")
+    out = []
+    for line in open(path):
+        t = line.split("#")[0].split()
+        if t:
+            out.append((t[0], t[1].lower(), t[2], float(t[3])))
+    if not out:
+        sys.exit(f"TRAN {cell} FAIL {path} holds no limits")
+    return out
+
+
+def measure(cell, corner, netlist, out):
+    c = spice.corners()[corner]
+    bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tb.spice")
+    ph = PHASE[c["model"]]
+    spice.run(bench, corner, netlist, out, CELL=cell, SLEW=SLEW, T1=T1, TH=ph, TL=ph,
+              VH=c["vddh"], VL=c["vddl"], VARIANT=os.path.basename(out))
+    log = open(out + ".log").read()
+    m = {k.lower(): float(v) for k, v in re.findall(r"(\w+)= ([-+0-9.eE]+)", " ".join(
+        l for l in log.splitlines() if l.startswith("RES")))}
+    if not m:
+        raise RuntimeError(f"no RES lines in {out}.log")
+    vh = c["vddh"]
+    m["drop"] = vh - m["nahi"]
+    m["xhi"] = m["xhi"] / vh
+    m["xlo"] = m["xlo"] / vh
+    for k in ("ihhi", "ihlo", "ilhi", "illo"):
+        m[k] = -m[k]
+    return m
+
+
+def violations(m, corner, lims):
+    model = spice.corners()[corner]["model"]
+    bad = []
+    for scope, key, op, val in lims:
+        if scope not in ("all", corner, model):
+            continue
+        v = m.get(key)
+        ok = v is not None and (v < val if op == "<" else v > val)
+        if not ok:
+            bad.append(f"{key}={v:.4g} not {op} {val:g}" if v is not None else f"{key} missing")
+    return bad
+
+
+def main():
+    cell, rc, outdir = sys.argv[1:4]
+    muts = sys.argv[sys.argv.index("--mutant") + 1:] if "--mutant" in sys.argv else []
+    lims = limits(cell)
+    jobs = {}
+    with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "2"))) as ex:
+        for corner in spice.corners():
+            jobs[("good", corner)] = ex.submit(measure, cell, corner, rc, os.path.join(outdir, f"good_{corner}"))
+            for i, mu in enumerate(muts):
+                tag = os.path.basename(os.path.dirname(os.path.dirname(mu))) or f"mut{i}"
+                jobs[(f"mutant:{tag}", corner)] = ex.submit(measure, cell, corner, mu,
+                                                           os.path.join(outdir, f"mut_{tag}_{corner}"))
+    fail = False
+    for (kind, corner), fut in jobs.items():
+        try:
+            m = fut.result()
+        except Exception as e:  # a run that cannot even simulate
+            print(f"TRAN {cell} {kind} {corner} FAIL simulation error: {e}")
+            fail = True
+            continue
+        bad = violations(m, corner, lims)
+        line = (f"tpLH={m['tplh']*1e6:.3f}us tpHL={m['tphl']*1e6:.3f}us X={m['xhi']:.4f}/{m['xlo']:.4f} VDDH "
+                f"drop={m['drop']*1e3:.2f}mV V(NA)={m['nahi']:.4f} V(NB)={m['nbhi']:.4f} "
+                f"I(VDDH) A=1 {m['ihhi']:.3g} A=0 {m['ihlo']:.3g} A  I(VDDL) A=1 {m['ilhi']:.3g} A  "
+                f"Etr={m['etr']*1e15:.1f}fJ")
+        if kind == "good":
+            print(f"TRAN {cell} {corner} {'ok' if not bad else 'FAIL ' + '; '.join(bad)} | {line}")
+            fail |= bool(bad)
+        else:
+            caught = bool(bad)
+            print(f"TRAN {cell} {kind} {corner} {'rejected' if caught else 'FAIL not rejected'}"
+                  f" ({'; '.join(bad) or 'all limits met'}) | {line}")
+            fail |= not caught
+    sys.exit(1 if fail else 0)
+
+
+if __name__ == "__main__":
+    main()
