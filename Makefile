@@ -17,6 +17,8 @@ B      := build
 LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4 lsbuf_wcm_1 lsbuf_rwcm_1
 CELLS  := $(addprefix $(LIB)__,$(LEAF))
 PHYS   := $(addprefix $(LIB)__,tap_1 tie_1 fill_1 fill_2 fill_4)   # DC-checked cells (no logic)
+SHIFT  := $(addprefix $(LIB)__,lsbuf_wcm_1 lsbuf_rwcm_1)           # transient-checked shifters
+MUT    := $(B)/mutants/fbcut
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
 MAGIC  := scripts/magic/run.sh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -78,6 +80,13 @@ $(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs
 $(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice scripts/checks/dc.py
 	@$(CHECK) $(R)/dc/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim
 	@touch $@
+$(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice cells/%/$$*_tran.limits scripts/checks/shifter_tran.py
+	@$(CHECK) $(R)/tran/$* python3 scripts/checks/shifter_tran.py $* $(B)/$*/$*_rc.spice $(B)/$*/tran --mutant $(MUT)/$*/$*_rc.spice
+	@touch $@
+# the mutant must fail LVS against the real schematic
+$(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
+	@$(CHECK) $(R)/mutlvs/$* scripts/checks/expect_fail.sh scripts/checks/lvs.sh $* $(MUT)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(MUT)/$*/lvs
+	@touch $@
 $(R)/lef.done: lef
 	@$(CHECK) $(R)/lef python3 scripts/checks/lef_check.py $(B)/lef/$(LIB).lef $(B) --equal lef/$(LIB).lef
 	@touch $@
@@ -90,16 +99,17 @@ $(R)/xor.done: cells
 	@$(CHECK) $(R)/xor python3 scripts/checks/xor_kit.py $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 	@touch $@
 
-.PHONY: test-build test-drc test-lvs test-dc test-lef test-xor
+.PHONY: test-build test-drc test-lvs test-dc test-tran test-lef test-xor
 test-build: all
 test-drc: $(R)/drc.done
-test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done)
+test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
+test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done)
 test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/place.done
 test-xor: $(R)/xor.done
 
 test:
-	@scripts/run_tests.sh build drc lvs lef dc xor
+	@scripts/run_tests.sh build drc lvs lef dc tran xor
 
 clean:
 	rm -rf $(B)

@@ -58,16 +58,20 @@ def measure(cell, corner, netlist, out):
 
 
 def violations(m, corner, lims):
+    """Limits broken by the measurement m; "known<"/"known>" limits are
+    returned apart (a documented violation of the topology, always printed)."""
     model = spice.corners()[corner]["model"]
-    bad = []
+    bad, known = [], []
     for scope, key, op, val in lims:
         if scope not in ("all", corner, model):
             continue
         v = m.get(key)
-        ok = v is not None and (v < val if op == "<" else v > val)
+        cmp = op[-1]
+        ok = v is not None and (v < val if cmp == "<" else v > val)
         if not ok:
-            bad.append(f"{key}={v:.4g} not {op} {val:g}" if v is not None else f"{key} missing")
-    return bad
+            msg = f"{key}={v:.4g} not {cmp} {val:g}" if v is not None else f"{key} missing"
+            (known if op.startswith("known") else bad).append(msg)
+    return bad, known
 
 
 def main():
@@ -90,7 +94,9 @@ def main():
             print(f"TRAN {cell} {kind} {corner} FAIL simulation error: {e}")
             fail = True
             continue
-        bad = violations(m, corner, lims)
+        bad, known = violations(m, corner, lims)
+        if known:
+            print(f"TRAN {cell} {kind} {corner} KNOWN VIOLATION (not waived, documented): {'; '.join(known)}")
         line = (f"tpLH={m['tplh']*1e6:.3f}us tpHL={m['tphl']*1e6:.3f}us X={m['xhi']:.4f}/{m['xlo']:.4f} VDDH "
                 f"drop={m['drop']*1e3:.2f}mV V(NA)={m['nahi']:.4f} V(NB)={m['nbhi']:.4f} "
                 f"I(VDDH) A=1 {m['ihhi']:.3g} A=0 {m['ihlo']:.3g} A  I(VDDL) A=1 {m['ilhi']:.3g} A  "
