@@ -14,10 +14,11 @@ endif
 
 LIB    := sky130_ulvls
 B      := build
-LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4 lsbuf_wcm_1 lsbuf_rwcm_1
+LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4 lsbuf_wcm_1 lsbuf_rwcm_1 lsbuf_rwcm_iso_1
 CELLS  := $(addprefix $(LIB)__,$(LEAF))
 PHYS   := $(addprefix $(LIB)__,tap_1 tie_1 fill_1 fill_2 fill_4)   # DC-checked cells (no logic)
-SHIFT  := $(addprefix $(LIB)__,lsbuf_wcm_1 lsbuf_rwcm_1)           # transient-checked shifters
+SHIFT  := $(addprefix $(LIB)__,lsbuf_wcm_1 lsbuf_rwcm_1 lsbuf_rwcm_iso_1)
+ISO    := $(LIB)__lsbuf_rwcm_iso_1           # transient-checked shifters
 MUT    := $(B)/mutants/fbcut
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
 MAGIC  := scripts/magic/run.sh
@@ -80,6 +81,9 @@ $(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs
 $(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice scripts/checks/dc.py
 	@$(CHECK) $(R)/dc/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim
 	@touch $@
+$(R)/iso/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice cells/%/$$*_iso.spice scripts/checks/dc.py
+	@$(CHECK) $(R)/iso/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim --bench iso
+	@touch $@
 $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice cells/%/$$*_tran.limits scripts/checks/shifter_tran.py
 	@$(CHECK) $(R)/tran/$* python3 scripts/checks/shifter_tran.py $* $(B)/$*/$*_rc.spice $(B)/$*/tran --mutant $(MUT)/$*/$*_rc.spice
 	@touch $@
@@ -103,7 +107,7 @@ $(R)/xor.done: cells
 test-build: all
 test-drc: $(R)/drc.done
 test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
-test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done)
+test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done) $(R)/iso/$(ISO).done
 test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/place.done
 test-xor: $(R)/xor.done

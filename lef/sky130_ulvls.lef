@@ -478,4 +478,105 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
   END
 END sky130_ulvls__lsbuf_rwcm_1
 
+MACRO sky130_ulvls__lsbuf_rwcm_iso_1
+  CLASS CORE ;
+  FOREIGN sky130_ulvls__lsbuf_rwcm_iso_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 7.360 BY 5.440 ;
+  SYMMETRY X Y ;
+  SITE sky130_ulvls_dbl ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.339000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.985 1.620 2.275 2.300 ;
+    END
+  END A
+  PIN SLEEP
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.189000 ;
+    PORT
+      LAYER met1 ;
+        RECT 6.755 3.900 7.045 4.620 ;
+    END
+  END SLEEP
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.359100 ;
+    PORT
+      LAYER met1 ;
+        RECT 5.795 0.400 6.025 2.240 ;
+    END
+  END X
+  PIN VDDL
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met2 ;
+        RECT 0.000 3.400 7.360 3.740 ;
+    END
+  END VDDL
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 7.360 2.960 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 7.360 0.240 ;
+      LAYER met1 ;
+        RECT 0.000 5.200 7.360 5.680 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 3.870 1.305 7.550 4.135 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.870 3.020 ;
+      LAYER pwell ;
+        RECT 0.000 3.020 1.460 5.440 ;
+    END
+  END VNB
+  OBS
+      LAYER nwell ;
+        RECT 1.460 5.405 7.360 5.440 ;
+        RECT 1.460 0.035 2.600 5.405 ;
+        RECT 1.460 0.000 7.360 0.035 ;
+      LAYER li1 ;
+        RECT 2.130 5.440 2.300 5.525 ;
+        RECT 3.150 5.440 3.320 5.525 ;
+        RECT 5.970 5.440 6.140 5.525 ;
+        RECT 0.710 0.000 6.985 5.440 ;
+        RECT 0.710 -0.085 0.880 0.000 ;
+        RECT 3.520 -0.085 3.690 0.000 ;
+        RECT 5.395 -0.085 5.565 0.000 ;
+      LAYER met1 ;
+        RECT 1.110 3.620 6.475 4.875 ;
+        RECT 1.110 3.240 6.600 3.620 ;
+        RECT 1.110 1.340 1.705 2.200 ;
+        RECT 2.555 1.340 5.515 2.200 ;
+        RECT 1.110 0.885 5.515 1.340 ;
+        RECT 6.305 0.885 6.600 2.200 ;
+  END
+END sky130_ulvls__lsbuf_rwcm_iso_1
+
 END LIBRARY

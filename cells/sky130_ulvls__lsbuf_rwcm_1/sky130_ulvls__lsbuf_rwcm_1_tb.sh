@@ -1,7 +1,7 @@
 #!/bin/bash
 # Bench runner for sky130_ulvls__lsbuf_rwcm_1 (schematic level).
 #   usage (from anywhere): cells/sky130_ulvls__lsbuf_rwcm_1/sky130_ulvls__lsbuf_rwcm_1_tb.sh [quick]
-#   quick = skip the minimum-VDDL sweep.  All output goes to build/sky130_ulvls__lsbuf_rwcm_1/sim/.
+#   quick = skip the minimum-VDDL sweep; REUSE=1 = keep runs whose result file exists (re-evaluate only).  All output goes to build/sky130_ulvls__lsbuf_rwcm_1/sim/.
 # Netlists the .sch with xschem (LVS flavour to check the pin list; simulation flavour, which adds the
 # ad/as/pd/ps junction geometry, for the benches), fills in sky130_ulvls__lsbuf_rwcm_1_tb.spice and runs:
 #   tt 25C VDDH 1.80 VDDL 0.30 and ss 25C VDDH 1.60 VDDL 0.27, input slew 1 us (10-90 %), 4 x hd inv_1 load;
@@ -40,7 +40,8 @@ for m in vgnd vpwr; do cmp -s "$NET" "$OUT/net_sim/mut_$m.spice" && { echo "FAIL
 mk() { # name netlist corner VH VL phase
   sed -e "s#@NETLIST@#$2#; s#@CELL@#$CELL#g; s#@CORNER@#$3#g; s#@VH@#$4#g; s#@VL@#$5#g; s#@TH@#$6#g; s#@TL@#$6#g; s#@SLEW@#$SLEW#g; s#@T1@#$T1#g; s#@VARIANT@#$1#" "$TMPL" > "$OUT/runs/$1.spice"
 }
-run() { ( cd "$OUT/runs" && ngspice -b "$1.spice" > "$1.log" 2>&1; grep '^RES' "$1.log" | tr '\n' ' ' > "$1.res" ) & }
+run() { [ -n "${REUSE:-}" ] && [ -s "$OUT/runs/$1.res" ] && return 0   # REUSE=1: keep finished runs
+  ( cd "$OUT/runs" && ngspice -b "$1.spice" > "$1.log" 2>&1; grep '^RES' "$1.log" | tr '\n' ' ' > "$1.res" ) & }
 mk good_tt "$NET" tt 1.80 0.30 $PH_tt;  run good_tt
 mk good_ss "$NET" ss 1.60 0.27 $PH_ss;  run good_ss
 for m in vgnd vpwr; do

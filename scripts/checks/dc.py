@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
-"""DC check of one cell on its Magic-extracted R+C netlist, at every corner.
+"""Bench check of one cell on its Magic-extracted R+C netlist, at every corner.
 
 - The extracted netlist's port order must equal the xschem netlist's (benches
   connect by position).
-- A cell with a bench cells/<cell>/<cell>_dc.spice: run it at every corner and
-  check its "* assert <name> <|> <value>" lines against the printed values.
+- A cell with a bench cells/<cell>/<cell>_<kind>.spice (kind "dc" unless
+  --bench <kind> is given): run it at every corner and check its
+  "* assert <name> <|> <value>" lines against the printed values.
 - A cell without devices (tap, fill): the netlist must hold no device and no
   supply may draw current when every port sits at a different voltage
   (a short between two supply nets would).
-usage: dc.py <cell> <rc.spice> <schematic.spice> <outdir>
+usage: dc.py <cell> <rc.spice> <schematic.spice> <outdir> [--bench <kind>]
 """
 import os
 import re
@@ -34,7 +35,11 @@ def main():
     if p_rc != p_sch:
         print(f"DC {cell} FAIL port order differs: extracted {p_rc} schematic {p_sch}")
         return 1
-    bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_dc.spice")
+    kind = sys.argv[sys.argv.index("--bench") + 1] if "--bench" in sys.argv else "dc"
+    bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_{kind}.spice")
+    if kind != "dc" and not os.path.exists(bench):
+        print(f"DC {cell} FAIL no bench {bench}")
+        return 1
     fails = []
     if os.path.exists(bench):
         asserts = re.findall(r"^\*\s*assert\s+(\w+)\s*([<>])\s*(\S+)", open(bench).read(), re.M)
@@ -42,7 +47,7 @@ def main():
             print(f"DC {cell} FAIL bench {bench} asserts nothing")
             return 1
         for corner in spice.corners():
-            res = spice.run(bench, corner, rc, os.path.join(outdir, f"dc_{corner}"))
+            res = spice.run(bench, corner, rc, os.path.join(outdir, f"{kind}_{corner}"))
             shown = []
             for name, op, lim in asserts:
                 v = res.get(name.lower())

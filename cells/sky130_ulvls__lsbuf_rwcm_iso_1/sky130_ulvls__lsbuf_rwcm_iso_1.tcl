@@ -1,0 +1,225 @@
+# sky130_ulvls__lsbuf_rwcm_iso_1: revised Wilson current-mirror up-shifter (paper Fig. 8)
+# with an isolation enable SLEEP (VDDH domain, active high): MS1 clamps NA to VGND
+# (-> X = 0); SLEEPB = NOT SLEEP (MSI_P/MSI_N) opens NB's pull-downs: MS2 between
+# M1's source (NC) and M7 (NC2), MS3 inside the diode chain (NE1 - NE2).
+# Adapted from sky130_ulvls__lsbuf_rwcm_1.tcl: the left part and the output
+# stage are unchanged.
+# Nodes A, B, C, D of the paper are nets NA, NB, NC, ND (pin A is the input).
+# Device sizes follow the schematic (sky130_ulvls__lsbuf_rwcm_iso_1.sch); LVS checks them.
+#
+# Floorplan (double height, 16 sites):
+#   left  (x < 3.87): no VDDH nwell. Bottom: tall lvt nfets M2, M1 and M7.
+#         Top: the VDDL nwell island with MIN_P and its ntap; band D: MIN_N.
+#         One poly column carries A from M1 up through MIN_P to MIN_N, and a
+#         poly bridge above band D takes it on to M8.
+#   right (x >= 3.87, VDDH nwell): bottom row = output inverters MO1, MO2
+#         (pfets over nfets on shared gate columns); top row = M4 | M3 (gates NB)
+#         and, just above the nwell, the strip M8 | MS3 | M9 with M9's gate on
+#         M3's column (MS3's SLEEPB contact on top, under the VGND rail).
+#   band A: MS2 joins M7's strip (NC | SLEEPB | NC2 | ND | VGND); its SLEEPB
+#         gate column rises to a poly contact, li under the VPWR rail, met1 on.
+#   far right: SLEEP inverter MSI_P (top row) over MSI_N | MS1 (band D) on
+#         SLEEP gate columns; SLEEPB on li (top, under the rail) and met1 to
+#         MS2; NA on met1 from M4's drain over to MS1; SLEEP pin on met1.
+# li1 rails are left out so li can cross under the VPWR met1 rail (INB, NB, NA).
+# usage: ULVLS_OUT=<outdir> magic -dnull -noconsole -rcfile $RC <this file>
+source [file join [file dirname [info script]] .. .. scripts magic ulvls.tcl]
+namespace import ulvls::rect ulvls::cut ulvls::fet ulvls::polycon ulvls::via_m1_m2 ulvls::to_rail
+set cell sky130_ulvls__lsbuf_rwcm_iso_1
+set W 7.36
+set ISL {1.46 2.60}                                 ;# VDDL island x span
+set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
+ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
+set H $CELL_H
+set R $ROW_H
+set yb 0.30                                  ;# bottom of band-A diffusions
+set yd 4.55                                  ;# bottom of band-D diffusions
+set yp 1.485                                 ;# bottom of lower pfets
+set yu 3.11                                  ;# bottom of upper pfets
+proc col {dev i} { lindex $dev [expr {2 * $i}] }          ;# x of S/D column i
+proc gate {dev i} { lindex $dev [expr {2 * $i + 1}] }     ;# {x0 x1} of gate i
+proc gx {dev i} { set g [gate $dev $i]; expr {([lindex $g 0] + [lindex $g 1]) / 2.0} }
+
+# ---- left, bottom: M2 | M1 | M7 (tall, lvt where the schematic says) --------
+set m2 [fet nfetlvt 0.65 $yb 1.26 0.15 1]    ;# VGND | INB | NA
+set m1 [fet nfetlvt 1.64 $yb 1.00 0.15 1]    ;# NB   | A   | NC
+set m7 [fet nfet    2.63 $yb 0.42 0.15 2 {1 0 1}]  ;# NC | SLEEPB (MS2) | NC2 | ND (M7) | VGND
+to_rail [col $m2 0] 0.5 0
+to_rail [col $m7 2] 0.5 0
+# NC: M1 drain side to M7
+rect li1 [expr {[col $m1 1] - 0.085}] [expr {$yb + 0.075}] [expr {[col $m7 0] + 0.085}] [expr {$yb + 0.245}]
+
+# ---- left, top: VDDL island with MIN_P, band D: MIN_N ------------------------
+rect nwell [lindex $ISL 0] [expr {$R + $RAIL_HW + 0.06}] [lindex $ISL 1] 4.21
+set minp [fet pfet 1.64 3.20 0.42 0.15 1]    ;# INB | A | VDDL
+set minn [fet nfetlvt 1.64 $yd 0.42 0.15 1]  ;# INB | A | VGND
+# ntap of the island, butted to MIN_P's VDDL side
+set tx [expr {[col $minp 1] + 0.06}]
+rect nsubdiff [expr {$tx - 0.145}] 3.62 [expr {$tx + 0.145}] 4.03
+cut nsc $tx 3.825
+rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {$tx + 0.085}] 3.99
+# VDDL: li -> met1 -> met2 strap
+cut mcon [col $minp 1] 3.48
+via_m1_m2 [col $minp 1] 3.48
+to_rail [col $minn 1] 4.8 $H
+# A: one poly column from M1 through MIN_P to MIN_N (painted between the
+# gates only: poly painted over a gate would reset its device type)
+set ga [gate $m1 0]
+rect poly [lindex $ga 0] [expr {$yb + 1.0}] [lindex $ga 1] 3.20
+rect poly [lindex $ga 0] 3.62 [lindex $ga 1] $yd
+# INB: MIN_P and MIN_N sources (left column), down under the rail to M2's gate
+set xi [col $minp 0]
+rect li1 [expr {$xi - 0.085}] 2.315 [expr {$xi + 0.085}] [expr {$yd + 0.375}]
+set xg2 [gx $m2 0]
+polycon $xg2 1.835 v
+rect poly [lindex [gate $m2 0] 0] [expr {$yb + 1.26}] [lindex [gate $m2 0] 1] 1.835
+rect li1 [expr {$xg2 - 0.085}] 1.835 [expr {$xg2 + 0.085}] 2.485
+rect li1 [expr {$xg2 - 0.085}] 2.315 [expr {$xi + 0.085}] 2.485
+# A pin: poly contact on the column, met1 pad
+set xa [expr {[lindex $ga 1] + 0.055}]
+polycon $xa 2.0 v
+rect poly [lindex $ga 0] 1.865 [expr {$xa + 0.135}] 2.135
+cut mcon $xa 2.0
+rect met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30
+
+# ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
+set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR
+set mo2p [fet pfethvt [expr {[col $mo1p 1] - 0.14}] $yp 0.84 0.15 1]  ;# VPWR | ND | X
+set xn [expr {[lindex [gate $mo2p 0] 0] - 0.715}]
+set mon  [fet nfet $xn $yb 0.42 0.15 2]                           ;# ND | NA | VGND | ND | X
+to_rail [col $mo1p 1] 1.9 $R
+to_rail [col $mon 1] 0.5 0
+# MO1 gate: MO1_N's gate column up into MO1_P's long gate
+set g [gate $mon 0]
+rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
+# MO2 gate column joins band A to the lower pfet; ND poly contact between them
+set g [gate $mon 1]
+rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
+set xnd [gx $mon 1]
+polycon $xnd 1.1 v
+# ND li: MO2 gate contact, MO1_N drain, MO1_P drain, and on to M7's gate
+set xm7 [expr {[gx $m7 1] + 0.03}]
+polycon $xm7 1.1 h
+rect poly [lindex [gate $m7 1] 0] [expr {$yb + 0.42}] [lindex [gate $m7 1] 1] 1.1
+# SLEEPB (MS2's gate): column up to a poly contact, li up under the VPWR rail
+set gms2 [gate $m7 0]
+set xs2 [gx $m7 0]
+set ys2 2.0
+rect poly [lindex $gms2 0] [expr {$yb + 0.42}] [lindex $gms2 1] $ys2
+polycon $xs2 $ys2 v
+rect li1 [expr {$xs2 - 0.085}] [expr {$ys2 - 0.165}] [expr {$xs2 + 0.085}] 3.785
+if {[ulvls::mutant] eq "fbcut"} {
+    # damage: M7's gate cut from ND and tied to VGND (its own source column)
+    rect li1 [expr {[col $m7 2] - 0.085}] 0.5 [expr {[col $m7 2] + 0.085}] 1.185
+    rect li1 [expr {[col $m7 2] + 0.26}] 1.015 $xnd 1.185
+} else {
+    rect li1 [expr {$xm7 - 0.165}] 1.015 $xnd 1.185
+}
+rect li1 [expr {[col $mon 0] - 0.085}] [expr {$yb + 0.045}] [expr {[col $mon 0] + 0.085}] 1.185
+rect li1 [expr {[col $mo1p 0] - 0.085}] 1.015 [expr {[col $mo1p 0] + 0.085}] 1.86
+# X: both drains to a met1 pin
+set xx [col $mon 2]
+cut mcon $xx 0.51
+cut mcon $xx 1.905
+rect met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24
+
+# ---- right, top row: M4 | M3 over VDDH, band D: M8 | M9 -----------------------
+set m4 [fet pfethvt 4.05 $yu 0.84 0.15 1]                         ;# NA | NB | VPWR
+set m3 [fet pfethvt [expr {[col $m4 1] - 0.14}] $yu 0.42 0.15 1] ;# VPWR | NB | NB
+to_rail [col $m4 1] 3.3 $R
+set g3 [gate $m3 0]
+# strip M8 | MS3 | M9 at yd2 (lowest band-D position over the VDDH nwell, so
+# MS3's gate contact fits on top): VGND | A | NE2 | SLEEPB | NE1 | NB | NB.
+# NE2, NE1 uncontacted; 0.45 between M8's lvt gate and MS3's gate.
+set yd2 4.475
+set m8  [fet nfetlvt 3.09 $yd2 0.42 0.15 1 {1 0}]                  ;# VGND | A | NE2
+set ms3 [fet nfet 3.725 $yd2 0.42 0.15 1 {0 0}]                    ;# NE2 | SLEEPB | NE1
+set m9  [fet nfet [expr {[lindex $g3 0] - 0.25}] $yd2 0.42 0.15 1 {0 1}] ;# NE1 | NB | NB
+rect ndiff [expr {[lindex [gate $ms3 0] 1] + 0.2}] $yd2 [expr {[lindex $g3 0] - 0.2}] [expr {$yd2 + 0.42}]
+to_rail [col $m8 0] 4.7 $H
+# NB poly: M9 gate column down to M3, bridge to M4's gate, contact to the NB column
+rect poly [lindex $g3 0] [expr {$yu + 0.42}] [lindex $g3 1] $yd2
+set g4 [gate $m4 0]
+rect poly [lindex $g4 0] 4.03 [lindex $g3 1] 4.20
+rect poly [lindex $g4 0] [expr {$yu + 0.84}] [lindex $g4 1] 4.20
+set xnb [col $m3 1]
+polycon $xnb 4.2 h
+rect poly [lindex $g3 0] 4.065 [expr {$xnb + 0.135}] 4.335
+rect li1 [expr {$xnb - 0.085}] 3.155 [expr {$xnb + 0.085}] [expr {$yd2 + 0.375}]
+# A: poly bridge over band D from MIN_N's gate to M8's gate
+set g8 [gate $m8 0]
+rect poly [lindex $ga 0] 5.10 [lindex $g8 1] 5.25
+rect poly [lindex $g8 0] 4.9 [lindex $g8 1] 5.25
+# NB li: from the top row across under the rail to M1's drain
+set xv 3.45
+rect li1 [expr {$xv - 0.085}] 4.165 $xnb 4.335
+rect li1 [expr {$xv - 0.085}] 1.475 [expr {$xv + 0.085}] 4.335
+rect li1 [expr {[col $m1 0] - 0.085}] 1.475 [expr {$xv + 0.085}] 1.645
+rect li1 [expr {[col $m1 0] - 0.085}] 1.2 [expr {[col $m1 0] + 0.085}] 1.645
+
+# NA: M4 drain down under the rail to MO1's gate contact, met1 across to M2's drain
+set xna [col $m4 0]
+polycon $xna 2.225 v
+rect poly [expr {$xna - 0.135}] 2.035 [expr {[lindex [gate $mo1p 0] 0] + 0.3}] 2.36
+rect li1 [expr {$xna - 0.085}] 2.06 [expr {$xna + 0.085}] 3.3
+cut mcon $xna 2.225
+cut mcon [col $m2 1] 1.0
+rect met1 [expr {[col $m2 1] - 0.115}] 0.885 [expr {$xna + 0.115}] 1.115
+rect met1 [expr {$xna - 0.115}] 0.885 [expr {$xna + 0.115}] 2.34
+
+# ---- far right: SLEEP inverter MSI_P (top row) over MSI_N | MS1 (band D) -----
+set xs 5.48
+set msip [fet pfethvt $xs $yu 0.42 0.15 1]                        ;# SLEEPB | SLEEP | VPWR
+set msn  [fet nfet    $xs $yd 0.42 0.15 2]                        ;# SLEEPB | SLEEP | VGND | SLEEP | NA
+to_rail [col $msip 1] 3.3 $R
+to_rail [col $msn 1] 4.8 $H
+# SLEEP: MSI's gate column through both rows, MS1's gate, stub to the contact and pin
+set gs [gate $msip 0]
+rect poly [lindex $gs 0] [expr {$yu + 0.42}] [lindex $gs 1] $yd
+set gs1 [gate $msn 1]
+rect poly [lindex $gs1 0] 4.25 [lindex $gs1 1] $yd
+set xsl 6.90
+set ysl 4.25
+rect poly [lindex $gs 0] [expr {$ysl - 0.135}] $xsl [expr {$ysl + 0.135}]
+polycon $xsl $ysl v
+cut mcon $xsl $ysl
+rect met1 [expr {$xsl - 0.145}] 3.90 [expr {$xsl + 0.145}] 4.62
+# SLEEPB: MSI drains joined on li, along the top under the VGND rail to MS3's
+# gate contact, met1 from there to MS2's gate contact
+set xsb [col $msip 0]
+rect li1 [expr {$xsb - 0.085}] 3.3 [expr {$xsb + 0.085}] 5.265
+set g3s [gate $ms3 0]
+set x3s [expr {([lindex $g3s 0] + [lindex $g3s 1]) / 2.0 + 0.03}]
+rect poly [lindex $g3s 0] 4.9 [lindex $g3s 1] 5.2
+polycon $x3s 5.18 v
+rect li1 [expr {$x3s - 0.085}] 5.095 [expr {$xsb + 0.085}] 5.265
+rect li1 [expr {$x3s - 0.085}] 4.615 [expr {$x3s + 0.085}] 5.265
+cut mcon $x3s 4.70
+cut mcon $xs2 3.70
+rect met1 [expr {$xs2 - 0.115}] 3.585 [expr {$xs2 + 0.115}] 4.815
+rect met1 [expr {$xs2 - 0.115}] 4.585 [expr {$x3s + 0.115}] 4.815
+# NA: met1 from M4's drain up and across to MS1's drain
+set xn1 [col $msn 2]
+cut mcon $xna 3.53
+cut mcon $xn1 [expr {$yd + 0.21}]
+rect met1 [expr {$xna - 0.115}] 3.415 [expr {$xna + 0.115}] 4.33
+rect met1 [expr {$xna - 0.115}] 4.10 [expr {$xn1 + 0.115}] 4.33
+rect met1 [expr {$xn1 - 0.115}] 4.10 [expr {$xn1 + 0.115}] [expr {$yd + 0.325}]
+
+ulvls::pin A met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30 input signal
+ulvls::pin SLEEP met1 [expr {$xsl - 0.145}] 3.90 [expr {$xsl + 0.145}] 4.62 input signal
+ulvls::pin X met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24 output signal
+ulvls::frame_ports
+# internal nodes, named as in the paper (A..D -> NA..ND); after the ports,
+# since "port make" takes the labels inside its box
+ulvls::netlabel NA li1 $xna 2.6
+ulvls::netlabel NB li1 $xv 3.0
+ulvls::netlabel SLEEPB li1 $xsb 3.9
+ulvls::netlabel NC li1 [expr {[col $m1 1] + 0.2}] [expr {$yb + 0.16}]
+ulvls::netlabel ND li1 [expr {[col $m7 2] + 0.4}] 1.1
+ulvls::netlabel NC2 ndiff [expr {([lindex [gate $m7 0] 1] + [lindex [gate $m7 1] 0]) / 2.0}] [expr {$yb + 0.21}]
+ulvls::netlabel INB li1 $xi 2.9
+ulvls::netlabel NE1 ndiff [expr {[lindex $g3s 1] + 0.3}] [expr {$yd2 + 0.21}]
+ulvls::netlabel NE2 ndiff [expr {[lindex $g3s 0] - 0.2}] [expr {$yd2 + 0.21}]
+ulvls::finish $cell $env(ULVLS_OUT)
+quit -noprompt
