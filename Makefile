@@ -4,6 +4,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .SUFFIXES:
 .SECONDEXPANSION:
+.SECONDARY:          # keep intermediate netlists: checks stay incremental
 
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the directory holding sky130A)
@@ -37,11 +38,18 @@ cell:
 	$(MAKE) $(B)/$(CELL)/$(CELL).gds $(B)/$(CELL)/$(CELL)_lvs.spice $(B)/$(CELL)/$(CELL)_rc.spice $(B)/$(CELL)/xschem/$(CELL).spice
 
 # layout: Magic Tcl -> .mag + .gds
-$(B)/%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl $(FRAME)
+$(B)/$(LIB)__%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl $(FRAME)
 	@mkdir -p $(B)/$(notdir $*); rm -f $(B)/$(notdir $*)/*.mag $@
 	@echo "layout  $(notdir $*)"
 	@ULVLS_OUT=$(abspath $(B)/$(notdir $*)) $(MAGIC) $< $(B)/$(notdir $*)/layout.log
 	@[ -s $@ ] || { echo "layout $(notdir $*): no GDS written"; exit 1; }
+
+# damaged copy (feedback gate cut and tied off), from the same source
+$(MUT)/%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl $(FRAME)
+	@mkdir -p $(dir $@); rm -f $(dir $@)*.mag $@
+	@echo "mutant  fbcut $(notdir $*)"
+	@ULVLS_MUTANT=fbcut ULVLS_OUT=$(abspath $(dir $@)) $(MAGIC) $< $(dir $@)layout.log
+	@[ -s $@ ] || { echo "mutant $(notdir $*): no GDS written"; exit 1; }
 
 $(B)/%_lvs.spice: $(B)/%.gds scripts/magic/extract.tcl
 	@ULVLS_DIR=$(abspath $(dir $@)) ULVLS_CELL=$(notdir $*) ULVLS_FLAVOUR=lvs $(MAGIC) scripts/magic/extract.tcl $(dir $@)extract_lvs.log
