@@ -92,6 +92,9 @@ $(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice scripts/checks/dc.py
 $(R)/iso/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice cells/%/$$*_iso.spice scripts/checks/dc.py
 	@$(CHECK) $(R)/iso/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim --bench iso
 	@touch $@
+$(R)/logic/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice verilog/$(LIB).v scripts/checks/logic_vs_verilog.py
+	@$(CHECK) $(R)/logic/$* python3 scripts/checks/logic_vs_verilog.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/logic
+	@touch $@
 $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice cells/%/$$*_tran.limits scripts/checks/shifter_tran.py
 	@$(CHECK) $(R)/tran/$* python3 scripts/checks/shifter_tran.py $* $(B)/$*/$*_rc.spice $(B)/$*/tran --mutant $(MUT)/$*/$*_rc.spice
 	@touch $@
@@ -115,7 +118,7 @@ $(R)/xor.done: cells
 test-build: all
 test-drc: $(R)/drc.done
 test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
-test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done) $(R)/iso/$(ISO).done
+test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done
 test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/place.done
 test-xor: $(R)/xor.done
