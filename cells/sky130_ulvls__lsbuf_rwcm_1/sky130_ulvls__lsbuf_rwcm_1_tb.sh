@@ -38,7 +38,7 @@ sed "s/$FB_FROM/$FB_TO_VPWR/" "$NET" > "$OUT/net_sim/mut_vpwr.spice"
 for m in vgnd vpwr; do cmp -s "$NET" "$OUT/net_sim/mut_$m.spice" && { echo "FAIL: mutant $m not created"; FAIL=1; }; done
 
 mk() { # name netlist corner VH VL phase
-  sed -e "s#@NETLIST@#$2#; s#@CELL@#$CELL#g; s#@CORNER@#$3#g; s#@VH@#$4#g; s#@VL@#$5#g; s#@TH@#$6#g; s#@TL@#$6#g; s#@SLEW@#$SLEW#g; s#@T1@#$T1#g; s#@VARIANT@#$1#" "$TMPL" > "$OUT/runs/$1.spice"
+  sed -e "s#@PDK_ROOT@#$PDK_ROOT#g; s#@NETLIST@#$2#; s#@CELL@#$CELL#g; s#@CORNER@#$3#g; s#@VH@#$4#g; s#@VL@#$5#g; s#@TH@#$6#g; s#@TL@#$6#g; s#@SLEW@#$SLEW#g; s#@T1@#$T1#g; s#@VARIANT@#$1#" "$TMPL" > "$OUT/runs/$1.spice"
 }
 run() { [ -n "${REUSE:-}" ] && [ -s "$OUT/runs/$1.res" ] && return 0   # REUSE=1: keep finished runs
   ( cd "$OUT/runs" && ngspice -b "$1.spice" > "$1.log" 2>&1; grep '^RES' "$1.log" | tr '\n' ' ' > "$1.res" ) & }
