@@ -37,8 +37,8 @@ sed "s/$FB_FROM/$FB_TO_VGND/" "$NET" > "$OUT/net_sim/mut_vgnd.spice"
 sed "s/$FB_FROM/$FB_TO_VPWR/" "$NET" > "$OUT/net_sim/mut_vpwr.spice"
 for m in vgnd vpwr; do cmp -s "$NET" "$OUT/net_sim/mut_$m.spice" && { echo "FAIL: mutant $m not created"; FAIL=1; }; done
 
-mk() { # name netlist corner VH VL phase
-  sed -e "s#@PDK_ROOT@#$PDK_ROOT#g; s#@NETLIST@#$2#; s#@CELL@#$CELL#g; s#@CORNER@#$3#g; s#@VH@#$4#g; s#@VL@#$5#g; s#@TH@#$6#g; s#@TL@#$6#g; s#@SLEW@#$SLEW#g; s#@T1@#$T1#g; s#@VARIANT@#$1#" "$TMPL" > "$OUT/runs/$1.spice"
+mk() { # name netlist corner VH VL phase [tstep]
+  sed -e "s#@PDK_ROOT@#$PDK_ROOT#g; s#@TMAX@#${7:-1n}#g; s#@NETLIST@#$2#; s#@CELL@#$CELL#g; s#@CORNER@#$3#g; s#@VH@#$4#g; s#@VL@#$5#g; s#@TH@#$6#g; s#@TL@#$6#g; s#@SLEW@#$SLEW#g; s#@T1@#$T1#g; s#@VARIANT@#$1#" "$TMPL" > "$OUT/runs/$1.spice"
 }
 run() { [ -n "${REUSE:-}" ] && [ -s "$OUT/runs/$1.res" ] && return 0   # REUSE=1: keep finished runs
   ( cd "$OUT/runs" && ngspice -b "$1.spice" > "$1.log" 2>&1; grep '^RES' "$1.log" | tr '\n' ' ' > "$1.res" ) & }
@@ -84,8 +84,8 @@ run fo4_$1; done
 # minimum VDDL at tt (10 mV steps), longer phases
 if [ "$QUICK" != quick ]; then
   for v in 0.30 0.29 0.28 0.27 0.26 0.25 0.24 0.23 0.22 0.21 0.20 0.19 0.18 0.17 0.16 0.15; do
-    mk vmin_$v "$NET" tt 1.80 $v 400u; run vmin_$v
-    [ $(jobs -r | wc -l) -ge 8 ] && wait -n
+    mk vmin_$v "$NET" tt 1.80 $v 400u 10n; run vmin_$v
+    while [ $(pgrep -c -P $$) -ge 6 ]; do sleep 2; done
   done
 fi
 wait

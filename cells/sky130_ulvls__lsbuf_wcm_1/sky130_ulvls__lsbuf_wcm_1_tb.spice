@@ -21,8 +21,8 @@ XL3 x 0 0 vld vld y3 sky130_fd_sc_hd__inv_1
 XL4 x 0 0 vld vld y4 sky130_fd_sc_hd__inv_1
 .control
 let tstop=@T1@+@TH@+@TL@
-* max step 1 ns over the whole run (edges included)
-tran 1n $&tstop 0 1n
+* max step @TMAX@ over the whole run: 1 ns for the delay/energy runs; coarser (5-10 ns) only where logic levels and us-scale delays are all that is read (mutants, VDDL sweep)
+tran @TMAX@ $&tstop 0 @TMAX@
 let pvh=-v(vh)*i(VH)
 let pvl=-v(vl)*i(VL)
 let t2=@T1@+@TH@

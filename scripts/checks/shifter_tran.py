@@ -37,12 +37,12 @@ def limits(cell):
     return out
 
 
-def measure(cell, corner, netlist, out):
+def measure(cell, corner, netlist, out, tmax="1n"):
     c = spice.corners()[corner]
     bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tb.spice")
     ph = PHASE[c["model"]]
     spice.run(bench, corner, netlist, out, CELL=cell, SLEW=SLEW, T1=T1, TH=ph, TL=ph,
-              VH=c["vddh"], VL=c["vddl"], VARIANT=os.path.basename(out))
+              VH=c["vddh"], VL=c["vddl"], VARIANT=os.path.basename(out), TMAX=tmax)
     log = open(out + ".log").read()
     m = {k.lower(): float(v) for k, v in re.findall(r"(\w+)= ([-+0-9.eE]+)", " ".join(
         l for l in log.splitlines() if l.startswith("RES")))}
@@ -84,8 +84,9 @@ def main():
             jobs[("good", corner)] = ex.submit(measure, cell, corner, rc, os.path.join(outdir, f"good_{corner}"))
             for i, mu in enumerate(muts):
                 tag = os.path.basename(os.path.dirname(os.path.dirname(mu))) or f"mut{i}"
+                # a mutant only has to break a bound: a 5 ns step is plenty for us-scale delays
                 jobs[(f"mutant:{tag}", corner)] = ex.submit(measure, cell, corner, mu,
-                                                           os.path.join(outdir, f"mut_{tag}_{corner}"))
+                                                           os.path.join(outdir, f"mut_{tag}_{corner}"), "5n")
     fail = False
     for (kind, corner), fut in jobs.items():
         try:

@@ -2,7 +2,8 @@
 
 A bench is a SPICE deck with @KEY@ placeholders: @PDK_ROOT@, @CORNER@ (model
 corner), @TEMP@, @VDDH@, @VDDL@, @NETLIST@ (cell netlist to include), @OUT@
-(output prefix), plus any keys the caller passes.
+(output prefix), @TMAX@ (max time step, 1n unless given), plus any keys the
+caller passes.
 """
 import os
 import re
@@ -34,6 +35,7 @@ def run(bench, corner, netlist, out, **keys):
     c = corners()[corner] if isinstance(corner, str) else corner
     subs = dict(PDK_ROOT=pdk_root(), CORNER=c["model"], TEMP=c["temp"], VDDH=c["vddh"],
                 VDDL=c["vddl"], NETLIST=os.path.abspath(netlist), OUT=os.path.abspath(out))
+    subs["TMAX"] = "1n"          # max time step; <= 1 ns keeps transition energies right
     subs.update(keys)
     deck = open(bench).read()
     for k, v in subs.items():

@@ -62,17 +62,17 @@ own supply, phases 40 µs (tt) / 150 µs (ss), settled values = mean of the last
 
 | | tt 25 °C, VDDH 1.80, VDDL 0.30 | ss 25 °C, VDDH 1.60, VDDL 0.27 |
 |---|---|---|
-| tpLH / tpHL | 1.18 µs / 3.37 µs | SS_TPLH / SS_TPHL |
+| tpLH / tpHL | 1.18 µs / 3.37 µs | 9.12 µs / 36.6 µs |
 | FO4 (hd inv_1 at VDDL) | 214 µs | 3.29 ms |
-| X high / low | 1.8000 V / 4 nV | SS_X |
-| V(NA) A=1 / VDDH − V(NA) | 1.460 V / **340 mV (FAIL, limit 18 mV)** | SS_NA |
-| V(NB) A=1 | 1.500 V | SS_NB |
-| V(NA), V(NB) A=0 | 1.4 mV, 1.509 V | SS_LO |
-| static I(VPWR) A=1 / A=0 | 10.9 pA / 34.2 pA | SS_IH |
-| static I(VDDL) A=1 / A=0 | 2.24 pA / 0.20 pA | SS_IL |
-| energy VPWR rise / fall | 286 / 1046 fJ | SS_EH |
-| energy VDDL rise / fall | ≈0 / 0.29 fJ | SS_EL |
-| energy per transition | **666 fJ** | SS_E |
+| X high / low | 1.8000 V / 4 nV | 1.6000 V / 1 nV |
+| V(NA) A=1 / VDDH − V(NA) | 1.460 V / **340 mV (FAIL, limit 18 mV)** | 1.204 V / **396 mV (FAIL)** |
+| V(NB) A=1 | 1.500 V | 1.265 V |
+| V(NA), V(NB) A=0 | 1.4 mV, 1.509 V | 5.1 mV, 1.240 V |
+| static I(VPWR) A=1 / A=0 | 10.9 pA / 34.2 pA | 1.7 pA / 12.8 pA |
+| static I(VDDL) A=1 / A=0 | 2.24 pA / 0.20 pA | 0.20 pA / 0.048 pA |
+| energy VPWR rise / fall | 286 / 1046 fJ | 255 / 516 fJ |
+| energy VDDL rise / fall | ≈0 / 0.29 fJ | ≈0 / 0.22 fJ |
+| energy per transition | **666 fJ** | **386 fJ** |
 
 ## Feedback-cut mutants (bench detects both)
 
@@ -80,10 +80,19 @@ M5 gate disconnected from NA and tied to VGND (M5 always on) or VPWR (M5 always 
 
 | bound (good must meet, mutant must break one) | tt | ss | good tt / ss | M5→VGND tt / ss | M5→VPWR tt / ss |
 |---|---|---|---|---|---|
-| static I(VPWR), A=1 ≤ | 0.5 nA | 0.10 nA | 10.9 pA / SS_GIH | **2.87 nA** / MV_IH | 2.9 pA / MP_IH |
-| tpLH ≤ | 2.5 µs | 20 µs | 1.18 µs / SS_TPLH | 1.08 µs / MV_TPLH | **never switches** / MP_TPLH |
-| static I(VPWR), A=0 ≤ | 0.2 nA | 0.05 nA | 34 pA / SS_GIL | 31 pA / MV_IL | 3.6 pA / MP_IL |
-| tpHL ≤ | 7 µs | 75 µs | 3.37 µs / SS_TPHL | 2.34 µs / MV_TPHL | — |
+| static I(VPWR), A=1 ≤ | 0.5 nA | 0.10 nA | 10.9 pA / 1.7 pA | **2.87 nA / 208 pA** | 2.9 pA / 0.85 pA |
+| tpLH ≤ | 2.5 µs | 20 µs | 1.18 / 9.12 µs | 1.08 / 8.34 µs | **never switches (both)** |
+| static I(VPWR), A=0 ≤ | 0.2 nA | 0.05 nA | 34 / 12.8 pA | 31 / 8.1 pA | 3.6 / 0.8 pA |
+| tpHL ≤ | 7 µs | 75 µs | 3.37 / 36.6 µs | 2.34 / 18.6 µs | — |
 | X within 1 % of rails, no glitch | | | pass | pass | **X stuck low** |
 
 (The drop check is not counted for mutant detection; M5→VGND actually removes the drop, at 260× the static current.)
+
+Margins: static A=1 good 46× (tt) / 58× (ss) below the limit, M5→VGND 5.7× / 2.1× above; tpLH good 2.1× / 2.2× below.
+Minimum VDDL: not measured for this cell (the sweep was stopped to free the machine; the cell already fails the drop
+limit at 0.30 V). Run the runner without `quick` to get it.
+
+## Layout notes
+
+5 NMOS (M1, M2, MIN_N, MO1_N, MO2_N) in the outer bands, 5 VDDH PMOS (M3, M4, M5, MO1_P L=1, MO2_P) in the middle
+band, MIN_P in its own VDDL nwell island. M5's body is VPB (VDDH nwell) as in the schematic.
