@@ -71,7 +71,10 @@ over the last 5 µs of each phase (≥ 20 µs after the slowest edge). Energy pe
 | energy per transition (both supplies) | **587 fJ** | **443 fJ** |
 
 Static A=1 current is the diode-chain current (M3–M9–M8), which is what holds NA at VDDH.
-Minimum VDDL at tt (full swing, no drop, no glitch, 400 µs phases): see the table at the end (runner output).
+**Minimum VDDL at tt (25 °C, VDDH 1.80; full swing, drop ≤ 18 mV, no glitch; 400 µs phases, 10 ns max step): 0.16 V.**
+At 0.15 V X still swings fully but the NA drop is 20 mV. Sweep (tpLH / tpHL): 0.30 V 1.02/2.34 µs, 0.25 V 2.16/5.92 µs,
+0.20 V 5.62/17.6 µs, 0.16 V 12.0/44.9 µs (drop 3.8 mV), 0.15 V 14.1/57.1 µs (drop 20.4 mV → fail).
+(The 10 ns step of the sweep reproduces the 1 ns tpLH at 0.30 V to 0.1 %; energies are only taken from the 1 ns runs.)
 
 Aim not met on energy: the paper's 39 fJ/transition is not reached. The energy is crowbar current in MO1 while
 NA moves at nA-level slew rates (NA is driven by a mirror of an lvt device at Vgs=0.3 V): with 1.8 V devices the

@@ -89,8 +89,10 @@ M5 gate disconnected from NA and tied to VGND (M5 always on) or VPWR (M5 always 
 (The drop check is not counted for mutant detection; M5→VGND actually removes the drop, at 260× the static current.)
 
 Margins: static A=1 good 46× (tt) / 58× (ss) below the limit, M5→VGND 5.7× / 2.1× above; tpLH good 2.1× / 2.2× below.
-Minimum VDDL: not measured for this cell (the sweep was stopped to free the machine; the cell already fails the drop
-limit at 0.30 V). Run the runner without `quick` to get it.
+Minimum VDDL (tt, VDDH 1.80, 400 µs phases, 10 ns max step): with the drop limit included there is none (the drop
+fails at every VDDL). Full swing alone holds down to the end of the sweep, 0.15 V (tpLH / tpHL 21.5 / 88.3 µs);
+0.20 V: 7.6 / 26.8 µs. Note the WCM drop creeps slowly: V(NA) is 1.460 V after 40 µs but 1.508 V after 400 µs
+(drop 292 mV at 0.30 V) — still 16× over the limit.
 
 ## Layout notes
 
