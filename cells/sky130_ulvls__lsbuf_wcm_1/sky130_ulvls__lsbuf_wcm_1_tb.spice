@@ -20,6 +20,7 @@ XL2 x 0 0 vld vld y2 sky130_fd_sc_hd__inv_1
 XL3 x 0 0 vld vld y3 sky130_fd_sc_hd__inv_1
 XL4 x 0 0 vld vld y4 sky130_fd_sc_hd__inv_1
 .control
+* one echo per value: a measurement that fails (e.g. X never rises) drops only its own line
 let tstop=@T1@+@TH@+@TL@
 * max step @TMAX@ over the whole run: 1 ns for the delay/energy runs; coarser (5-10 ns) only where logic levels and us-scale delays are all that is read (mutants, VDDL sweep)
 tran @TMAX@ $&tstop 0 @TMAX@
@@ -54,9 +55,26 @@ let EHfd = EHf - (-IHlo*@VH@)*@TL@
 let ELrd = ELr - (-ILhi*@VL@)*@TH@
 let ELfd = ELf - (-ILlo*@VL@)*@TL@
 let Etr = (EHrd+EHfd+ELrd+ELfd)/2
-echo "RES tplh= $&tplh tphl= $&tphl Xhi= $&Xhi Xlo= $&Xlo Xmax0= $&Xmax0 Xmaxlo= $&Xmaxlo Xminhi= $&Xminhi"
-echo "RES NAhi= $&NAhi NBhi= $&NBhi NAlo= $&NAlo NBlo= $&NBlo NAmin5= $&NAmin5"
-echo "RES IHhi= $&IHhi ILhi= $&ILhi IHlo= $&IHlo ILlo= $&ILlo"
-echo "RES EHr= $&EHrd ELr= $&ELrd EHf= $&EHfd ELf= $&ELfd Etr= $&Etr"
+echo "RES tplh= $&tplh"
+echo "RES tphl= $&tphl"
+echo "RES Xhi= $&Xhi"
+echo "RES Xlo= $&Xlo"
+echo "RES Xmax0= $&Xmax0"
+echo "RES Xmaxlo= $&Xmaxlo"
+echo "RES Xminhi= $&Xminhi"
+echo "RES NAhi= $&NAhi"
+echo "RES NBhi= $&NBhi"
+echo "RES NAlo= $&NAlo"
+echo "RES NBlo= $&NBlo"
+echo "RES NAmin5= $&NAmin5"
+echo "RES IHhi= $&IHhi"
+echo "RES ILhi= $&ILhi"
+echo "RES IHlo= $&IHlo"
+echo "RES ILlo= $&ILlo"
+echo "RES EHr= $&EHrd"
+echo "RES ELr= $&ELrd"
+echo "RES EHf= $&EHfd"
+echo "RES ELf= $&ELfd"
+echo "RES Etr= $&Etr"
 .endc
 .end

@@ -6,7 +6,7 @@ R+C extracted netlist and checks the limits in cells/<cell>/<cell>_tran.limits
 (lines "<corner|all> <metric> <|> <value>"). Metrics: the bench's RES values
 plus derived ones: drop = VDDH - V(NA) settled high, xhi = X/VDDH settled
 high, xlo = X/VDDH settled low, ihhi/ihlo/ilhi = static supply currents (A,
-positive = drawn), etr = energy per transition (J).
+positive = drawn).
 With --mutant NETLIST the same runs must violate at least one limit at every
 corner (the mutant must be rejected).
 usage: shifter_tran.py <cell> <rc.spice> <outdir> [--mutant <rc.spice> ...]
@@ -22,6 +22,10 @@ import spice  # noqa: E402
 
 # phase lengths per corner: each phase >= 5x the slowest edge at that corner
 PHASE = {"tt": "40u", "ss": "150u"}
+# max time step: levels, us-scale delays and static currents are settled at
+# 5 ns; transition energy needs <= 1 ns (TOOLCHAIN s.8), so it is measured by
+# scripts/report_compare_kit.py, not here
+TMAX = "5n"
 SLEW, T1 = "1u", "20u"
 
 
@@ -37,23 +41,26 @@ def limits(cell):
     return out
 
 
-def measure(cell, corner, netlist, out, tmax="1n"):
+def measure(cell, corner, netlist, out, tmax=TMAX):
     c = spice.corners()[corner]
     bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tb.spice")
     ph = PHASE[c["model"]]
     spice.run(bench, corner, netlist, out, CELL=cell, SLEW=SLEW, T1=T1, TH=ph, TL=ph,
-              VH=c["vddh"], VL=c["vddl"], VARIANT=os.path.basename(out), TMAX=tmax)
+              VH=c["vddh"], VL=c["vddl"], VARIANT=os.path.basename(out), TMAX=tmax, strict=False)
     log = open(out + ".log").read()
     m = {k.lower(): float(v) for k, v in re.findall(r"(\w+)= ([-+0-9.eE]+)", " ".join(
         l for l in log.splitlines() if l.startswith("RES")))}
     if not m:
         raise RuntimeError(f"no RES lines in {out}.log")
     vh = c["vddh"]
-    m["drop"] = vh - m["nahi"]
-    m["xhi"] = m["xhi"] / vh
-    m["xlo"] = m["xlo"] / vh
+    if "nahi" in m:
+        m["drop"] = vh - m["nahi"]
+    for k in ("xhi", "xlo"):
+        if k in m:
+            m[k] = m[k] / vh
     for k in ("ihhi", "ihlo", "ilhi", "illo"):
-        m[k] = -m[k]
+        if k in m:
+            m[k] = -m[k]
     return m
 
 
@@ -84,9 +91,8 @@ def main():
             jobs[("good", corner)] = ex.submit(measure, cell, corner, rc, os.path.join(outdir, f"good_{corner}"))
             for i, mu in enumerate(muts):
                 tag = os.path.basename(os.path.dirname(os.path.dirname(mu))) or f"mut{i}"
-                # a mutant only has to break a bound: a 5 ns step is plenty for us-scale delays
                 jobs[(f"mutant:{tag}", corner)] = ex.submit(measure, cell, corner, mu,
-                                                           os.path.join(outdir, f"mut_{tag}_{corner}"), "5n")
+                                                           os.path.join(outdir, f"mut_{tag}_{corner}"))
     fail = False
     for (kind, corner), fut in jobs.items():
         try:
@@ -98,10 +104,10 @@ def main():
         bad, known = violations(m, corner, lims)
         if known:
             print(f"TRAN {cell} {kind} {corner} KNOWN VIOLATION (not waived, documented): {'; '.join(known)}")
-        line = (f"tpLH={m['tplh']*1e6:.3f}us tpHL={m['tphl']*1e6:.3f}us X={m['xhi']:.4f}/{m['xlo']:.4f} VDDH "
-                f"drop={m['drop']*1e3:.2f}mV V(NA)={m['nahi']:.4f} V(NB)={m['nbhi']:.4f} "
-                f"I(VDDH) A=1 {m['ihhi']:.3g} A=0 {m['ihlo']:.3g} A  I(VDDL) A=1 {m['ilhi']:.3g} A  "
-                f"Etr={m['etr']*1e15:.1f}fJ")
+        g = lambda k, f=1, u="": f"{m[k] * f:.4g}{u}" if k in m else "n/a"  # noqa: E731
+        line = (f"tpLH={g('tplh', 1e6, 'us')} tpHL={g('tphl', 1e6, 'us')} X={g('xhi')}/{g('xlo')} VDDH "
+                f"drop={g('drop', 1e3, 'mV')} V(NA)={g('nahi')} V(NB)={g('nbhi')} "
+                f"I(VDDH) A=1 {g('ihhi')} A=0 {g('ihlo')} A  I(VDDL) A=1 {g('ilhi')} A=0 {g('illo')} A")
         if kind == "good":
             print(f"TRAN {cell} {corner} {'ok' if not bad else 'FAIL ' + '; '.join(bad)} | {line}")
             fail |= bool(bad)

@@ -30,8 +30,10 @@ def pdk_root():
     return p
 
 
-def run(bench, corner, netlist, out, **keys):
-    """Fill the template, run ngspice in batch, return {meas: float}."""
+def run(bench, corner, netlist, out, strict=True, **keys):
+    """Fill the template, run ngspice in batch, return {meas: float}.
+    strict=False: a failed measurement is not an error (its value is missing),
+    only a deck that does not load or simulate is."""
     c = corners()[corner] if isinstance(corner, str) else corner
     subs = dict(PDK_ROOT=pdk_root(), CORNER=c["model"], TEMP=c["temp"], VDDH=c["vddh"],
                 VDDL=c["vddl"], NETLIST=os.path.abspath(netlist), OUT=os.path.abspath(out))
@@ -62,6 +64,7 @@ def run(bench, corner, netlist, out, **keys):
             res[m.group(1).lower()] = float(m.group(2))
         except ValueError:
             pass
-    if p.returncode != 0 or re.search(r"^Error|fatal", log, re.M | re.I):
+    bad = r"fatal|^Error" if strict else r"fatal|^Error(?!: (measure|&\w+: no such variable))"
+    if re.search(bad, log, re.M | re.I) or (strict and p.returncode != 0):
         raise RuntimeError(f"ngspice failed on {deck_path} (see {out}.log)")
     return res
