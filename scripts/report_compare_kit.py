@@ -48,6 +48,10 @@ PAPER = {"rev": (1.03, 39, 160), "wil": (1.40, 588, 4650)}   # FO4, fJ, pW
 _sem = None
 
 
+class SimAbort(RuntimeError):
+    """ngspice aborted the transient (timestep too small)."""
+
+
 def pdk():
     p = os.environ.get("PDK_ROOT")
     if not p:
@@ -64,10 +68,12 @@ def kit_spice():
 def eng(x, unit, digits=3):
     if x is None or (isinstance(x, float) and math.isnan(x)):
         return "n/a"
-    for f, p in ((1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
-        if abs(x) < f * 1000:
-            return f"{x / f:.{digits}g} {p}{unit}"
-    return f"{x:.{digits}g} {unit}"
+    def num(v):
+        return f"{float(f'{v:.{digits}g}'):g}" if abs(v) < 10 ** digits else f"{v:.0f}"
+    for f, p in ((1e-18, "a"), (1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1, "")):
+        if abs(x) / f < 999.5:
+            return f"{num(x / f)} {p}{unit}"
+    return f"{num(x)} {unit}"
 
 
 # ------------------------------------------------------------------ netlists
@@ -152,6 +158,8 @@ let tw=@TW@
 let te=tw/50
 let tplh=-1
 let tphl=-1
+let Xhi=-1
+let Xlo=-1
 meas tran IHhi avg i(VH) from={t2-tw} to={t2-te}
 meas tran ILhi avg i(VL) from={t2-tw} to={t2-te}
 meas tran IHlo avg i(VH) from={tend-tw} to={tend-te}
@@ -160,14 +168,15 @@ meas tran Xhi find v(x) at={t2-te}
 meas tran Xlo find v(x) at={tend-te}
 meas tran tplh trig v(a) val={@VDDL@/2} rise=1 targ v(x) val={@VDDH@/2} rise=1
 meas tran tphl trig v(a) val={@VDDL@/2} fall=1 targ v(x) val={@VDDH@/2} fall=1
-meas tran EHr integ pvh from=@T1@ to={t2}
-meas tran ELr integ pvl from=@T1@ to={t2}
-meas tran EHf integ pvh from={t2} to={tend}
-meas tran ELf integ pvl from={t2} to={tend}
-let EHrd = EHr - (-IHhi*@VDDH@)*@TH@
-let EHfd = EHf - (-IHlo*@VDDH@)*@TL@
-let ELrd = ELr - (-ILhi*@VDDL@)*@TH@
-let ELfd = ELf - (-ILlo*@VDDL@)*@TL@
+* energy window: @TE@ s from each input edge (<= the phase)
+meas tran EHr integ pvh from=@T1@ to={@T1@+@TE@}
+meas tran ELr integ pvl from=@T1@ to={@T1@+@TE@}
+meas tran EHf integ pvh from={t2} to={t2+@TE@}
+meas tran ELf integ pvl from={t2} to={t2+@TE@}
+let EHrd = EHr - (-IHhi*@VDDH@)*@TE@
+let EHfd = EHf - (-IHlo*@VDDH@)*@TE@
+let ELrd = ELr - (-ILhi*@VDDL@)*@TE@
+let ELfd = ELf - (-ILlo*@VDDL@)*@TE@
 echo "RES tplh= $&tplh tphl= $&tphl Xhi= $&Xhi Xlo= $&Xlo"
 echo "RES IHhi= $&IHhi ILhi= $&ILhi IHlo= $&IHlo ILlo= $&ILlo"
 echo "RES EHr= $&EHrd ELr= $&ELrd EHf= $&EHfd ELf= $&ELfd"
@@ -184,8 +193,8 @@ VL0 vl0 0 {vl}
 VH1 vh1 0 {vh}
 VL1 vl1 0 {vl}
 VA1 a1 0 {vl}
-XD0 0  x0 vl0 vh0 0 vh0 dut
-XD1 a1 x1 vl1 vh1 0 vh1 dut
+XD0 0  x0 vl0 vh0 0 dut
+XD1 a1 x1 vl1 vh1 0 dut
 XL01 x0 0 0 vld vld y01 sky130_fd_sc_hd__inv_1
 XL02 x0 0 0 vld vld y02 sky130_fd_sc_hd__inv_1
 XL03 x0 0 0 vld vld y03 sky130_fd_sc_hd__inv_1
@@ -271,6 +280,8 @@ def run(bench, netlist, name, vddl, **keys):
             log = open(out + ".log").read()
             rest = [l for l in log.splitlines() if re.match(r"^Error|.*fatal", l, re.I)
                     and not l.startswith("Error: measure")]
+            if "Timestep too small" in log:
+                raise SimAbort(f"{out}.log: timestep too small, transient aborted")
             if rest or "RES " not in log:
                 raise
     log = open(out + ".log").read()
@@ -285,10 +296,10 @@ def fmt_t(x):
     return f"{x:.3g}"
 
 
-def tran(cell, net, vddl, slew, t1, ph, tw, tmax, tag):
+def tran(cell, net, vddl, slew, t1, ph, tw, tmax, tag, te=None):
     r = run(BENCH["tran"], net[cell], f"{SHORT[cell].replace(' ', '_')}_{tag}_{vddl:.2f}",
             vddl, WRAPPER=WRAP[cell], SLEW=fmt_t(slew), T1=fmt_t(t1), TH=fmt_t(ph), TL=fmt_t(ph),
-            TW=fmt_t(tw), TSTEP=fmt_t(tmax), TMAX=fmt_t(tmax))
+            TW=fmt_t(tw), TSTEP=fmt_t(tmax), TMAX=fmt_t(tmax), TE=fmt_t(te or ph))
     vh = spice.corners()[CORNER]["vddh"]
     r["vddl"] = vddl
     for k in ("ihhi", "ilhi", "ihlo", "illo"):
@@ -296,6 +307,18 @@ def tran(cell, net, vddl, slew, t1, ph, tw, tmax, tag):
     r["ok"] = (r["tplh"] > 0 and r["tphl"] > 0 and r["xhi"] > 0.99 * vh and r["xlo"] < 0.01 * vh)
     r["slew"] = slew
     return r
+
+
+def tran_retry(cell, net, vddl, slew, ph, tmax, te):
+    """Main run at the kit's lowest VDDL; an aborted transient is re-run with the max step x2, x4."""
+    for k in (1, 2, 4):
+        try:
+            r = tran(cell, net, vddl, slew, ph / 2, ph, ph / 4, tmax * k, "main", te)
+            r["tmax"] = tmax * k
+            return r
+        except SimAbort:
+            if k == 4:
+                raise
 
 
 def fo4(vddl, tag):
@@ -314,10 +337,14 @@ def fo4(vddl, tag):
 
 
 def sweep_point(cell, net, v):
-    """Full-swing test at VDDL v (slew 1 us); phase grown x4 (up to 3 tries) before a failure counts."""
+    """Full-swing test at VDDL v (slew 1 us); phase grown x4 (up to 4 tries) before a failure counts."""
     ph = max(40e-6, 40e-6 * 10 ** ((VLOW - v) / 0.10)) if v <= VLOW else 20e-6
-    for _ in range(3):
-        r = tran(cell, net, v, SLEW_LOW, 20e-6, ph, min(5e-6, ph / 8), max(1e-9, ph / 20000), f"sweep{ph:.0e}")
+    for _ in range(4):
+        try:
+            tmax = max(1e-9, ph / 20000)
+            r = tran(cell, net, v, SLEW_LOW, 20e-6, ph, min(ph / 8, max(5e-6, 50 * tmax)), tmax, f"sweep{ph:.0e}")
+        except SimAbort:
+            r = {"vddl": v, "ok": False, "abort": True}
         r["ph"] = ph
         if r["ok"]:
             return r
@@ -326,21 +353,35 @@ def sweep_point(cell, net, v):
 
 
 def sweep(cell, net, start, stop, ex):
-    """Highest-first 10 mV sweep from `start` towards `stop`; returns (lowest passing point, first failing V)."""
-    step = 0.01
-    vs = [round(start - i * step, 2) for i in range(int(round((start - stop) / step)) + 1)]
-    best, fail = None, None
-    n = _jobs
-    for i in range(0, len(vs), n):
-        futs = [ex.submit(sweep_point, cell, net, v) for v in vs[i:i + n]]
+    """Lowest VDDL with full swing, 10 mV resolution, from `start` down to `stop`: 50 mV steps until the
+    first failure, then 10 mV steps between the last pass and it (a monotonic pass/fail is assumed).
+    Returns (lowest passing point, highest failing VDDL, every passing point)."""
+    seen = []
+
+    def batch(vs):
+        futs = [ex.submit(sweep_point, cell, net, v) for v in vs]
         res = [f.result() for f in futs]
-        for r in res:
-            if r["ok"]:
+        seen.extend(r for r in res if r["ok"])
+        return res
+    coarse = [round(start - i * 0.05, 2) for i in range(int(round((start - stop) / 0.05)) + 1)]
+    best, fail = None, None
+    for i in range(0, len(coarse), _jobs):
+        for r in batch(coarse[i:i + _jobs]):
+            if r["ok"] and fail is None:
                 best = r
-            else:
+            elif fail is None:
                 fail = r["vddl"]
-                return best, fail
-    return best, fail
+        if fail is not None:
+            break
+    if best is None or fail is None:
+        return best, fail, seen
+    fine = [round(best["vddl"] - 0.01 * k, 2) for k in range(1, 5)]
+    fine = [v for v in fine if v > fail + 1e-6]
+    for r in sorted(batch(fine), key=lambda r: -r["vddl"]):
+        if not r["ok"]:
+            return best, r["vddl"], seen
+        best = r
+    return best, fail, seen
 
 
 # ------------------------------------------------------------------ main
@@ -373,22 +414,28 @@ def main():
                             WRAPPER=sleep_wrap)
         f_kmin = ex.submit(sweep, KIT, net, 0.90, 0.30, ex)
         f_min = {c: ex.submit(sweep, c, net, VLOW, 0.05, ex) for c in OURS}
-        kbest, kfail = f_kmin.result()
+        kbest, kfail, kpts = f_kmin.result()
         if kbest is None:
             sys.exit("error: the kit cell does not convert at VDDL 0.90 V in this bench")
         vk = kbest["vddl"]
         # phase 2: FO4 and all cells at the kit's lowest converting VDDL, input slew = FO4 slew there
         fo4_hi = fo4(vk, "kitmin")
         slew_hi = float(f"{fo4_hi['slew']:.2g}")
-        ph_hi = max(2e-6, 400 * slew_hi)
-        hi = {c: ex.submit(tran, c, net, vk, slew_hi, ph_hi / 2, ph_hi, ph_hi / 4, min(1e-9, slew_hi / 50), "main")
-              for c in CELLS}
+        # our cells: phase 40 us (settled leakage), max step slew/50, energy window 1 us after each edge (the
+        # static A=1 current of the rwcm cells at this VDDL, uW, would swamp a whole-phase integral);
+        # kit: phase >= 4 x its delay there (ms), max step phase/1e5, energy over the whole phase
+        ph_hi = {c: 40e-6 for c in OURS}
+        ph_hi[KIT] = float(f"{max(40e-6, 4 * max(kbest['tplh'], kbest['tphl'])):.2g}")
+        te_hi = {c: 1e-6 for c in OURS}
+        te_hi[KIT] = ph_hi[KIT]
+        hi = {c: ex.submit(tran_retry, c, net, vk, slew_hi, ph_hi[c], max(min(1e-9, slew_hi / 50), ph_hi[c] / 1e5),
+                           te_hi[c]) for c in CELLS}
         low = {c: f.result() for c, f in low.items()}
         hi = {c: f.result() for c, f in hi.items()}
         fo4_low = f_fo4_low.result()
         sl = f_sleep.result()
         mins = {c: f.result() for c, f in f_min.items()}
-    mins[KIT] = (kbest, kfail)
+    mins[KIT] = (kbest, kfail, kpts)
 
     # ---------------------------------------------------------------- report
     area = lef_areas()
@@ -409,13 +456,19 @@ def main():
       f"{eng(fo4_hi['fo4'], 's')} at {vk:.2f} V (stage slew {eng(fo4_low['slew'], 's')} / "
       f"{eng(fo4_hi['slew'], 's')}).")
     w("Energy per transition: mean over the rising and falling input edge of the integral of V*I of each supply "
-      "over the phase, minus the settled static current times the phase length. Leakage: supply currents averaged "
+      "over a window after the edge, minus the settled static current times the window length. Leakage: supply currents averaged "
       "near the end of each phase, P = I(VPWR)*VDDH + I(VDDL)*VDDL.")
     w("")
-    for vddl, res, f4, slew, ph in ((VLOW, low, fo4_low["fo4"], SLEW_LOW, 40e-6),
-                                    (vk, hi, fo4_hi["fo4"], slew_hi, ph_hi)):
-        title = "VDDL = 0.30 V" if vddl == VLOW else f"VDDL = {vk:.2f} V (lowest VDDL at which the kit cell converts)"
-        w(f"## {title}: input slew {eng(slew, 's')} (10-90 %), phases {eng(ph, 's')}")
+    for vddl, res, f4, slew, ph, tm in ((VLOW, low, fo4_low["fo4"], SLEW_LOW, 40e-6, 1e-9),
+                                        (vk, hi, fo4_hi["fo4"], slew_hi, ph_hi, None)):
+        if vddl == VLOW:
+            w(f"## VDDL = 0.30 V: input slew {eng(slew, 's')} (10-90 %, as the tran check), phases {eng(ph, 's')}, "
+              f"max step {eng(tm, 's')}, energy window = whole phase")
+        else:
+            w(f"## VDDL = {vk:.2f} V (lowest VDDL at which the kit cell converts): input slew {eng(slew, 's')} "
+              f"(10-90 %, = inv_1 FO4 stage slew there); phases / max step / energy window: ours "
+              f"{eng(ph[OURS[0]], 's')} / {eng(hi[OURS[0]]['tmax'], 's')} / 1 us after each edge, kit "
+              f"{eng(ph[KIT], 's')} (>= 4 x its delay) / {eng(hi[KIT]['tmax'], 's')} / whole phase")
         w("")
         w("| | " + " | ".join(SHORT[c] for c in CELLS) + " |")
         w("|---|" + "---|" * len(CELLS))
@@ -425,15 +478,27 @@ def main():
             ("tpLH", lambda r: eng(r["tplh"], "s") if r["tplh"] > 0 else "-"),
             ("tpHL", lambda r: eng(r["tphl"], "s") if r["tphl"] > 0 else "-"),
             ("mean delay", lambda r: eng((r["tplh"] + r["tphl"]) / 2, "s") if r["ok"] else "-"),
-            ("mean delay / FO4", lambda r: f"{(r['tplh'] + r['tphl']) / 2 / f4:.3g}" if r["ok"] else "-"),
-            ("E/transition VDDH", lambda r: f"{(r['ehr'] + r['ehf']) / 2 * 1e15:.3g} fJ"),
-            ("E/transition VDDL", lambda r: f"{(r['elr'] + r['elf']) / 2 * 1e15:.3g} fJ"),
-            ("E/transition total", lambda r: f"{(r['ehr'] + r['ehf'] + r['elr'] + r['elf']) / 2 * 1e15:.3g} fJ"),
-            ("leakage A=0 (VDDH + VDDL)", lambda r: leak(r["ihlo"], r["illo"], vh, vddl)),
-            ("leakage A=1 (VDDH + VDDL)", lambda r: leak(r["ihhi"], r["ilhi"], vh, vddl)),
+            ("mean delay / FO4", lambda r: sig((r["tplh"] + r["tphl"]) / 2 / f4) if r["ok"] else "-"),
+            ("E/transition from VDDH", lambda r: eng((r['ehr'] + r['ehf']) / 2, "J") + neg(r) if r["ok"] else "-"),
+            ("E/transition from VDDL", lambda r: eng((r['elr'] + r['elf']) / 2, "J") if r["ok"] else "-"),
+            ("E/transition total", lambda r: eng((r['ehr'] + r['ehf'] + r['elr'] + r['elf']) / 2, "J")
+             if r["ok"] else "-"),
+            ("leakage A=0 (VDDH + VDDL)", lambda r: leak(r["ihlo"], r["illo"], vh, vddl) + ("" if r["ok"] else " *")),
+            ("leakage A=1 (VDDH + VDDL)", lambda r: leak(r["ihhi"], r["ilhi"], vh, vddl) + ("" if r["ok"] else " *")),
         ]
         for name, f in rows:
             w(f"| {name} | " + " | ".join(f(res[c]) for c in CELLS) + " |")
+        if not all(res[c]["ok"] for c in CELLS):
+            w("")
+            w("\\* no conversion: static currents of the stuck state (X does not follow A).")
+        bad = [c for c in CELLS if res[c]["ok"] and neg(res[c])]
+        if bad:
+            w("")
+            w("† " + "; ".join(f"{SHORT[c]}: VDDH energy rising edge {eng(res[c]['ehr'], 'J')}, falling "
+                                    f"{eng(res[c]['ehf'], 'J')}" for c in bad)
+              + ". A negative part means the VDDH current after that edge stays below the settled static current "
+                "of the new state for a while (it only builds up after the edge), so subtracting that static current "
+                "over the whole window over-corrects: the mean is not a reliable transition energy.")
         w("")
     w("## Area and minimum VDDL (tt 25 C, same bench, input slew 1 us, 10 mV steps)")
     w("")
@@ -443,7 +508,7 @@ def main():
                                for c in CELLS) + " |")
     cells_min = []
     for c in CELLS:
-        best, fail = mins[c]
+        best, fail, _ = mins[c]
         if best is None:
             cells_min.append(f"fails at {fail:.2f} V (start)")
         elif fail is None:
@@ -454,8 +519,13 @@ def main():
     w("| min VDDL, full swing | " + " | ".join(cells_min) + " |")
     w("")
     w("Full swing = X within 1 % of VGND/VDDH at the end of each phase and both delays measurable. Sweeps: kit from "
-      "0.90 V down, ours from 0.30 V down; phase 40 us at 0.30 V, x10 per 100 mV below, a failing point is "
-      "re-run with phases x4 and x16 before it counts.")
+      "0.90 V down, ours from 0.30 V down, in 50 mV steps to the first failure, then 10 mV steps in that "
+      "interval; phase 40 us at 0.30 V (20 us above), x10 per 100 mV below 0.30 V, a failing point is re-run "
+      "with phases x4, x16, x64 before it counts (a transient that aborts with timestep too small counts as a "
+      "failure).")
+    w("Kit cell along its sweep (tpLH / tpHL): " + ", ".join(
+        f"{r['vddl']:.2f} V {eng(r['tplh'], 's', 2)} / {eng(r['tphl'], 's', 2)}"
+        for r in sorted(kpts, key=lambda r: -r["vddl"])) + ".")
     w("")
     # iso overhead
     r1, ri = low[OURS[1]], low[iso]
@@ -467,7 +537,7 @@ def main():
     w("- leakage, SLEEP = VPWR (40 us transient from the op point, mean of the last 5 us; op point in brackets): "
       f"A = 0 {leak(-sl['ih0'], -sl['il0'], vh, VLOW)} [{leak(sl['opih0'], sl['opil0'], vh, VLOW)}], "
       f"A = VDDL {leak(-sl['ih1'], -sl['il1'], vh, VLOW)} [{leak(sl['opih1'], sl['opil1'], vh, VLOW)}]; "
-      f"X = {sl['x0'] * 1e3:.3g} / {sl['x1'] * 1e3:.3g} mV.")
+      f"X = {eng(sl['x0'], 'V')} / {eng(sl['x1'], 'V')}.")
     w(f"- leakage, SLEEP = 0: A = 0 {leak(ri['ihlo'], ri['illo'], vh, VLOW)}, A = 1 "
       f"{leak(ri['ihhi'], ri['ilhi'], vh, VLOW)}; lsbuf_rwcm_1: A = 0 {leak(r1['ihlo'], r1['illo'], vh, VLOW)}, "
       f"A = 1 {leak(r1['ihhi'], r1['ilhi'], vh, VLOW)}.")
@@ -478,7 +548,7 @@ def main():
     w(f"Revised shifter: {rev[0]} FO4, {rev[1]} fJ, {rev[2]} pW; Wilson: {wil[0]} FO4, {wil[1]} fJ, "
       f"{wil[2] / 1000:.2f} nW.")
     w("")
-    w(stand(low, fo4_low["fo4"], vh))
+    w(stand(low, fo4_low["fo4"], vh, vk))
     w("")
     w(f"_Runtime {time.time() - t0:.0f} s, JOBS={jobs}._")
     os.makedirs(os.path.dirname(REPORT), exist_ok=True)
@@ -488,12 +558,22 @@ def main():
     print(f"wrote {REPORT} in {time.time() - t0:.0f} s")
 
 
+def neg(r):
+    """Marker for a transition energy with a negative part (static-subtraction artefact)."""
+    return " †" if min(r["ehr"], r["ehf"]) < 0 else ""
+
+
+def sig(x, digits=3):
+    """x to `digits` significant digits, no exponent."""
+    return f"{float(f'{x:.{digits}g}'):,g}" if abs(x) < 1e6 else f"{x:.{digits}g}"
+
+
 def leak(ih, il, vh, vl):
     ph, pl = ih * vh, il * vl
-    return f"{(ph + pl) * 1e12:.3g} pW ({ph * 1e12:.3g} + {pl * 1e12:.3g})"
+    return f"{eng(ph + pl, 'W')} ({eng(ph, 'W')} + {eng(pl, 'W')})"
 
 
-def stand(low, f4, vh):
+def stand(low, f4, vh, vk):
     def m(c):
         r = low[c]
         d = (r["tplh"] + r["tphl"]) / 2 / f4
@@ -502,12 +582,13 @@ def stand(low, f4, vh):
         return d, e, lk
     d, e, lk = m(OURS[1])
     dw, ew, lw = m(OURS[0])
-    kit = low[KIT]["ok"]
-    return (f"Where we stand: at VDDL 0.30 V (input slew 1 us) lsbuf_rwcm_1 converts with {d:.2g} FO4, {e:.3g} fJ "
-            f"and at most {lk:.3g} pW (paper revised: {PAPER['rev'][0]} FO4, {PAPER['rev'][1]} fJ, "
-            f"{PAPER['rev'][2]} pW), lsbuf_wcm_1 with {dw:.2g} FO4, {ew:.3g} fJ, {lw:.3g} pW (paper Wilson: "
-            f"{PAPER['wil'][0]} FO4, {PAPER['wil'][1]} fJ, {PAPER['wil'][2] / 1000:.2f} nW); the kit cell "
-            f"{'converts' if kit else 'does not convert'} at 0.30 V.")
+    rev, wil = PAPER["rev"], PAPER["wil"]
+    return (f"Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in {d:.2g} FO4 (paper "
+            f"{rev[0]}; sky130's std-Vt inv_1 FO4 is slow there, our input devices are lvt), with {e / rev[1]:.2g}x "
+            f"the paper's energy ({e:.3g} vs {rev[1]} fJ) and {lk / rev[2]:.2g}x its worst-state leakage "
+            f"({lk:.3g} vs {rev[2]} pW); lsbuf_wcm_1 is at {dw:.2g} FO4, {ew:.3g} fJ, {lw:.3g} pW (paper Wilson "
+            f"{wil[0]} FO4, {wil[1]} fJ, {wil[2]} pW); the kit cell "
+            f"{'converts' if low[KIT]['ok'] else 'does not convert'} at 0.30 V and needs VDDL >= {vk:.2f} V.")
 
 
 def lef_areas():
