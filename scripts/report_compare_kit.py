@@ -584,11 +584,12 @@ def stand(low, f4, vh, vk):
     dw, ew, lw = m(OURS[0])
     rev, wil = PAPER["rev"], PAPER["wil"]
     return (f"Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in {d:.2g} FO4 (paper "
-            f"{rev[0]}; sky130's std-Vt inv_1 FO4 is slow there, our input devices are lvt), with {e / rev[1]:.2g}x "
+            f"{rev[0]}; the sky130 inv_1 FO4 there is {eng(f4, 's')}), with {e / rev[1]:.2g}x "
             f"the paper's energy ({e:.3g} vs {rev[1]} fJ) and {lk / rev[2]:.2g}x its worst-state leakage "
             f"({lk:.3g} vs {rev[2]} pW); lsbuf_wcm_1 is at {dw:.2g} FO4, {ew:.3g} fJ, {lw:.3g} pW (paper Wilson "
             f"{wil[0]} FO4, {wil[1]} fJ, {wil[2]} pW); the kit cell "
-            f"{'converts' if low[KIT]['ok'] else 'does not convert'} at 0.30 V and needs VDDL >= {vk:.2f} V.")
+            f"{'converts' if low[KIT]['ok'] else 'does not convert'} at 0.30 V and needs VDDL >= {vk:.2f} V "
+            f"(with ms delays at that edge).")
 
 
 def lef_areas():

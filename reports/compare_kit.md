@@ -32,11 +32,13 @@ Energy per transition: mean over the rising and falling input edge of the integr
 | tpHL | 12.7 ns | 13.1 ns | 13.2 ns | 691 us |
 | mean delay | 30 ns | 10.4 ns | 10.7 ns | 918 us |
 | mean delay / FO4 | 1.99 | 0.687 | 0.707 | 60,700 |
-| E/transition from VDDH | 86.1 fJ | 14.7 fJ | 23 fJ | 45.3 nJ |
+| E/transition from VDDH | 86.1 fJ | 14.7 fJ † | 23 fJ † | 45.3 nJ |
 | E/transition from VDDL | 1.02 fJ | 1.07 fJ | 1.08 fJ | 1.16 fJ |
 | E/transition total | 87.1 fJ | 15.8 fJ | 24.1 fJ | 45.3 nJ |
 | leakage A=0 (VDDH + VDDL) | 79.6 pW (79.4 pW + 174 fW) | 89.3 pW (89.1 pW + 167 fW) | 117 pW (117 pW + 186 fW) | 14.7 pW (14.7 pW + 15.3 fW) |
 | leakage A=1 (VDDH + VDDL) | 39.1 pW (36.2 pW + 2.91 pW) | 4.41 uW (4.41 uW + 2.96 pW) | 4.28 uW (4.28 uW + 2.96 pW) | 7.11 pW (7.1 pW + 9.4 fW) |
+
+† lsbuf_rwcm_1: VDDH energy rising edge -24.4 fJ, falling 53.8 fJ; lsbuf_rwcm_iso_1: VDDH energy rising edge -16.4 fJ, falling 62.4 fJ. A negative part means the VDDH current after that edge stays below the settled static current of the new state for a while (it only builds up after the edge), so subtracting that static current over the whole window over-corrects: the mean is not a reliable transition energy.
 
 ## Area and minimum VDDL (tt 25 C, same bench, input slew 1 us, 10 mV steps)
 
@@ -60,4 +62,4 @@ Revised shifter: 1.03 FO4, 39 fJ, 160 pW; Wilson: 1.4 FO4, 588 fJ, 4.65 nW.
 
 Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in 0.012 FO4 (paper 1.03; sky130's std-Vt inv_1 FO4 is slow there, our input devices are lvt), with 19x the paper's energy (754 vs 39 fJ) and 6.1x its worst-state leakage (982 vs 160 pW); lsbuf_wcm_1 is at 0.018 FO4, 985 fJ, 102 pW (paper Wilson 1.4 FO4, 588 fJ, 4650 pW); the kit cell does not convert at 0.30 V and needs VDDL >= 0.76 V.
 
-_Runtime 552 s, JOBS=2._
+_Runtime 482 s, JOBS=2._
