@@ -60,6 +60,6 @@ Kit cell along its sweep (tpLH / tpHL): 0.90 V 597 ns / 317 ns, 0.85 V 934 ns / 
 
 Revised shifter: 1.03 FO4, 39 fJ, 160 pW; Wilson: 1.4 FO4, 588 fJ, 4.65 nW.
 
-Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in 0.012 FO4 (paper 1.03; sky130's std-Vt inv_1 FO4 is slow there, our input devices are lvt), with 19x the paper's energy (754 vs 39 fJ) and 6.1x its worst-state leakage (982 vs 160 pW); lsbuf_wcm_1 is at 0.018 FO4, 985 fJ, 102 pW (paper Wilson 1.4 FO4, 588 fJ, 4650 pW); the kit cell does not convert at 0.30 V and needs VDDL >= 0.76 V.
+Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in 0.012 FO4 (paper 1.03; the sky130 inv_1 FO4 there is 213 us), with 19x the paper's energy (754 vs 39 fJ) and 6.1x its worst-state leakage (982 vs 160 pW); lsbuf_wcm_1 is at 0.018 FO4, 985 fJ, 102 pW (paper Wilson 1.4 FO4, 588 fJ, 4650 pW); the kit cell does not convert at 0.30 V and needs VDDL >= 0.76 V (with ms delays at that edge).
 
-_Runtime 482 s, JOBS=2._
+_Runtime 469 s, JOBS=2._
