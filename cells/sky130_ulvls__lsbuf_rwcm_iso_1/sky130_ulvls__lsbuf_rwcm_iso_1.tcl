@@ -24,7 +24,7 @@
 # li1 rails are left out so li can cross under the VPWR met1 rail (INB, NB, NA).
 # usage: ULVLS_OUT=<outdir> magic -dnull -noconsole -rcfile $RC <this file>
 source [file join [file dirname [info script]] .. .. scripts magic ulvls.tcl]
-namespace import ulvls::rect ulvls::cut ulvls::fet ulvls::polycon ulvls::via_m1_m2 ulvls::to_rail
+namespace import ulvls::rect ulvls::cut ulvls::fet ulvls::polycon ulvls::via_m1_m2 ulvls::to_rail ulvls::col ulvls::gate ulvls::gx
 set cell sky130_ulvls__lsbuf_rwcm_iso_1
 set W 7.36
 set ISL {1.46 2.60}                                 ;# VDDL island x span
@@ -36,9 +36,6 @@ set yb 0.30                                  ;# bottom of band-A diffusions
 set yd 4.55                                  ;# bottom of band-D diffusions
 set yp 1.485                                 ;# bottom of lower pfets
 set yu 3.11                                  ;# bottom of upper pfets
-proc col {dev i} { lindex $dev [expr {2 * $i}] }          ;# x of S/D column i
-proc gate {dev i} { lindex $dev [expr {2 * $i + 1}] }     ;# {x0 x1} of gate i
-proc gx {dev i} { set g [gate $dev $i]; expr {([lindex $g 0] + [lindex $g 1]) / 2.0} }
 
 # ---- left, bottom: M2 | M1 | M7 (tall, lvt where the schematic says) --------
 set m2 [fet nfetlvt 0.65 $yb 1.26 0.15 1]    ;# VGND | INB | NA

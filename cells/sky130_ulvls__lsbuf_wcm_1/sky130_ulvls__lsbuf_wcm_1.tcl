@@ -12,7 +12,7 @@
 # The right-hand pfet sources reach VPWR through met1 so li1 can cross under the rail.
 # usage: ULVLS_OUT=<outdir> magic -dnull -noconsole -rcfile $RC <this file>
 source [file join [file dirname [info script]] .. .. scripts magic ulvls.tcl]
-namespace import ulvls::rect ulvls::cut ulvls::fet ulvls::polycon ulvls::via_m1_m2 ulvls::to_rail
+namespace import ulvls::rect ulvls::cut ulvls::fet ulvls::polycon ulvls::via_m1_m2 ulvls::to_rail ulvls::col ulvls::gate ulvls::gx
 set cell sky130_ulvls__lsbuf_wcm_1
 set W 6.44
 set W4 0.84                                         ;# M4 width (schematic)
@@ -25,9 +25,6 @@ set yb 0.30                                  ;# bottom of band-A diffusions
 set yd 4.55                                  ;# bottom of band-D diffusions
 set yp 1.485                                 ;# bottom of lower pfets
 set yu 3.11                                  ;# bottom of upper pfets
-proc col {dev i} { lindex $dev [expr {2 * $i}] }          ;# x of S/D column i
-proc gate {dev i} { lindex $dev [expr {2 * $i + 1}] }     ;# {x0 x1} of gate i
-proc gx {dev i} { set g [gate $dev $i]; expr {([lindex $g 0] + [lindex $g 1]) / 2.0} }
 # pfet source column to a met1 rail: mcon on the contact, met1 strip to the rail
 proc m1_to_rail {x y yr} {
     cut mcon $x $y

@@ -8,7 +8,7 @@ source [file join $::ULVLS_ROOT tech tech.tcl]
 namespace eval ulvls {
     variable port_index 0
     variable width 0
-    namespace export rect cut pin fet polycon via_li_m1 via_m1_m2 route to_rail
+    namespace export rect cut pin fet polycon via_li_m1 via_m1_m2 route to_rail col gate gx
 }
 
 # Paint a rectangle (um).
@@ -248,3 +248,9 @@ proc ulvls::mutant {} {
     if {[info exists ::env(ULVLS_MUTANT)]} { return $::env(ULVLS_MUTANT) }
     return ""
 }
+
+# Accessors for the list ulvls::fet returns: x of S/D column i, {x0 x1} of
+# gate i, and the gate's centre.
+proc ulvls::col {dev i} { lindex $dev [expr {2 * $i}] }
+proc ulvls::gate {dev i} { lindex $dev [expr {2 * $i + 1}] }
+proc ulvls::gx {dev i} { set g [ulvls::gate $dev $i]; expr {([lindex $g 0] + [lindex $g 1]) / 2.0} }
