@@ -123,8 +123,12 @@ test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/place.done
 test-xor: $(R)/xor.done
 
+# test stages in order; mk/NN_<stage>.mk files append their own stages
+STAGES := build drc lvs lef dc tran xor
+-include $(sort $(wildcard mk/*.mk))
+
 test:
-	@scripts/run_tests.sh build drc lvs lef dc tran xor
+	@scripts/run_tests.sh $(STAGES)
 
 clean:
 	rm -rf $(B)
