@@ -1,0 +1,27 @@
+# Mutation stage (issue 7): damaged copies of the built library, each of which
+# must be rejected by the check meant to catch it (scripts/mutate/run_stage.py,
+# table in build/mutate/table.md); plus the kit XOR on the tile and the macro.
+# Run after the lvs and tran stages: the feedback-cut rows read their results.
+MUTATE_SRC := $(wildcard scripts/mutate/*.py scripts/mutate/*.tcl)
+# Liberty files whose delay tables get a halved-value mutant (needs scripts/checks/lib_arc.py)
+MUTATE_LIBS := $(if $(wildcard scripts/checks/lib_arc.py),$(wildcard liberty/$(LIB)__*.lib))
+# tile and macro layouts, built by mk/20_bank.mk
+BANK_GDS := $(foreach b,bank8 bank32,$(B)/$(LIB)__$(b)/$(LIB)__$(b).gds)
+
+$(R)/mutate.done: cells lef $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done) $(MUTATE_SRC) $(MUTATE_LIBS)
+	@$(CHECK) $(R)/mutate python3 scripts/mutate/run_stage.py $(B) $(B)/mutate --jobs $${JOBS:-3} \
+	    $(foreach l,$(MUTATE_LIBS),--lib $(l))
+	@touch $@
+
+ifneq ($(wildcard mk/20_bank.mk),)
+$(R)/xor_macro.done: $(BANK_GDS) scripts/checks/xor_kit.py
+	@$(CHECK) $(R)/xor_macro scripts/mutate/timed.sh python3 scripts/checks/xor_kit.py $(BANK_GDS)
+	@touch $@
+else
+$(R)/xor_macro.done:
+	@$(CHECK) $(R)/xor_macro sh -c 'echo "XOR tile/macro FAIL: no mk/20_bank.mk, so no rule builds $(BANK_GDS)"; exit 1'
+endif
+
+.PHONY: test-mutate
+test-mutate: $(R)/mutate.done $(R)/xor_macro.done
+STAGES += mutate

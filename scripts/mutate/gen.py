@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+"""Build one damaged copy of a built cell, from the real build output.
+
+usage: gen.py <kind> <cell> <build-dir> <outdir>
+kinds:
+  m1space   two met1 shapes at the closest facing gap: one grows so the gap is
+            one grid step (0.005 um) under met1.2 (0.14 um)
+  polyspace the same for poly against poly.2 (0.21 um), away from diff
+  nocon     erase the only mcon joining a labelled met1 net to its li1 (the
+            connectivity of li1/met1/met2/poly/diff is traced to be sure the
+            removal splits a net that reaches a device)
+  swap      swap the names of two port labels: A<->SLEEP (iso cell), A<->X
+            (other shifters), HI<->LO (tie)
+  clean     no damage (the control, run through the same pipeline)
+The geometry is found with KLayout on build/<cell>/<cell>.gds; the damage is
+applied by Magic to a copy of build/<cell>/<cell>.mag (edit.tcl, sourced by
+scripts/mutate/mutant.tcl), so the checks see Magic's own representation.
+Writes <outdir>/<cell>.mag, <outdir>/edit.tcl, <outdir>/what.txt; exit 3 when
+the kind does not apply to the cell (nothing to damage), 1 on error.
+"""
+import os
+import re
+import shutil
+import sys
+
+import klayout.db as db
+
+GRID = 5          # nm, Magic internal unit and the manufacturing grid
+RULE = {"m1space": ((68, 20), 140, "met1.2"), "polyspace": ((66, 20), 210, "poly.2")}
+SWAPS = [("A", "SLEEP"), ("A", "X"), ("HI", "LO")]
+MAXGAP = 1000     # nm: a gap wider than this is not "at minimum spacing"
+
+
+def region(layout, top, ld):
+    li = layout.find_layer(*ld)
+    return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
+
+
+def texts(layout, top, ld):
+    li = layout.find_layer(*ld)
+    out = []
+    if li is None:
+        return out
+    it = top.begin_shapes_rec(li)
+    while not it.at_end():
+        s = it.shape()
+        if s.is_text():
+            out.append((s.text.string, it.trans() * s.text.trans.disp.to_p()))
+        it.next()
+    return out
+
+
+def mi(v):
+    """nm -> Magic internal units (0.005 um)."""
+    assert v % GRID == 0, f"{v} nm is off the 5 nm grid"
+    return v // GRID
+
+
+def spacing(kind, layout, top):
+    ld, rule, name = RULE[kind]
+    reg = region(layout, top, ld)
+    avoid = region(layout, top, (65, 20)) + region(layout, top, (65, 44)) if kind == "polyspace" else db.Region()
+    pairs = reg.isolated_check(MAXGAP, False, db.Metrics.Projection)
+    best = None
+    for ep in pairs.each():
+        e1, e2 = ep.first, ep.second
+        # Manhattan, facing, parallel edges only
+        if e1.dx() == 0 and e2.dx() == 0:
+            lo, hi = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y)), min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
+            d = abs(e1.p1.x - e2.p1.x)
+            grow = d - (rule - GRID)
+            x0 = e1.p1.x if e2.p1.x > e1.p1.x else e1.p1.x - grow
+            box = db.Box(x0, lo, x0 + grow, hi)
+        elif e1.dy() == 0 and e2.dy() == 0:
+            lo, hi = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x)), min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
+            d = abs(e1.p1.y - e2.p1.y)
+            grow = d - (rule - GRID)
+            y0 = e1.p1.y if e2.p1.y > e1.p1.y else e1.p1.y - grow
+            box = db.Box(lo, y0, hi, y0 + grow)
+        else:
+            continue
+        # the grown strip must be wide enough not to be a width error itself,
+        # lie in empty space and (poly) keep off diff so no device is made
+        if d < rule or hi - lo < rule or grow <= 0:
+            continue
+        r = db.Region(box)
+        if not (r & reg).is_empty() or not (r.sized(rule) & avoid).is_empty():
+            continue
+        key = (d, -(hi - lo), box.left, box.bottom)
+        if best is None or key < best[0]:
+            best = (key, box, d)
+    if best is None:
+        return None
+    _, b, d = best
+    layer = {"m1space": "metal1", "polyspace": "poly"}[kind]
+    edit = f"box {mi(b.left)}i {mi(b.bottom)}i {mi(b.right)}i {mi(b.top)}i\npaint {layer}\n"
+    what = (f"{name}: gap {d/1000:.3f} um at ({b.left/1000:.3f},{b.bottom/1000:.3f}) cut to "
+            f"{(rule-GRID)/1000:.3f} um (rule {rule/1000:.3f})")
+    return edit, what
+
+
+class UF:
+    def __init__(self):
+        self.p = {}
+
+    def find(self, a):
+        self.p.setdefault(a, a)
+        while self.p[a] != a:
+            self.p[a] = self.p[self.p[a]]
+            a = self.p[a]
+        return a
+
+    def join(self, a, b):
+        self.p[self.find(a)] = self.find(b)
+
+
+def nocon(layout, top):
+    poly = region(layout, top, (66, 20))
+    diff = (region(layout, top, (65, 20)) - poly).merged()   # source/drain pieces, split by gates
+    layers = {"li1": region(layout, top, (67, 20)), "met1": region(layout, top, (68, 20)),
+              "met2": region(layout, top, (69, 20)), "poly": poly, "diff": diff}
+    polys = {k: list(v.each()) for k, v in layers.items()}
+    cuts = [("mcon", (67, 44), "li1", "met1"), ("via", (68, 44), "met1", "met2"),
+            ("licon", (66, 44), "li1", "poly"), ("licon", (66, 44), "li1", "diff")]
+
+    def touching(layer, shape):
+        r = db.Region(shape)
+        return [i for i, p in enumerate(polys[layer]) if not (db.Region(p) & r).is_empty()]
+
+    links = []   # (cut name, cut polygon, node a, node b)
+    for name, ld, la, lb in cuts:
+        for c in region(layout, top, ld).each():
+            for a in touching(la, c):
+                for b in touching(lb, c):
+                    links.append((name, c, (la, a), (lb, b)))
+    labels = {}
+    for layer, ld in (("li1", (67, 5)), ("met1", (68, 5)), ("met2", (69, 5))):
+        for n, p in texts(layout, top, ld):
+            for i, pg in enumerate(polys[layer]):
+                if pg.inside(p):
+                    labels.setdefault((layer, i), set()).add(n)
+    gates = region(layout, top, (66, 20)) & region(layout, top, (65, 20))
+
+    def device_node(node):
+        layer, i = node
+        return layer == "diff" or (layer == "poly" and not (db.Region(polys["poly"][i]) & gates).is_empty())
+
+    def comps(skip):
+        uf = UF()
+        for k, (_, _, a, b) in enumerate(links):
+            if k != skip:
+                uf.join(a, b)
+        return uf
+
+    found = []
+    for k, (name, c, a, b) in enumerate(links):
+        if name != "mcon":
+            continue
+        uf = comps(k)
+        if uf.find(a) == uf.find(b):
+            continue   # another path joins the two sides: not a single contact
+        nodes = {n for l in polys for n in ((l, i) for i in range(len(polys[l])))}
+        side = {}
+        for n in nodes:
+            side.setdefault(uf.find(n), []).append(n)
+        sa, sb = side.get(uf.find(a), [a]), side.get(uf.find(b), [b])
+        names = set().union(*(labels.get(n, set()) for n in sa + sb))
+        if not any(device_node(n) for n in sa + sb):
+            continue
+        if not names:
+            continue
+        # prefer a signal pin's contact (A first), then any labelled node
+        pri = 0 if "A" in names else 1 if names & {"X", "SLEEP", "HI", "LO"} else 2
+        bb = c.bbox()
+        found.append((pri, bb.left, bb.bottom, bb, sorted(names)))
+    if not found:
+        return None
+    _, _, _, b, names = min(found)
+    # erase the cut and put back the li1 and met1 it stood on, so only the via goes
+    edit = (f"box {mi(b.left)}i {mi(b.bottom)}i {mi(b.right)}i {mi(b.top)}i\n"
+            "erase mcon\npaint locali\npaint metal1\n")
+    what = f"single mcon of net {'/'.join(names)} at ({b.left/1000:.3f},{b.bottom/1000:.3f}) removed"
+    return edit, what
+
+
+def swap(mag_text):
+    names = set(re.findall(r"^rlabel \S+ (?:-?\d+ ){4}\d+ (\S+)$", mag_text, re.M))
+    for a, b in SWAPS:
+        if a in names and b in names:
+            def sub(m):
+                return m.group(1) + {a: b, b: a}[m.group(2)]
+            text = re.sub(rf"^(rlabel \S+ (?:-?\d+ ){{4}}\d+ )({a}|{b})$", sub, mag_text, flags=re.M)
+            return text, f"port labels {a} and {b} swapped"
+    return None
+
+
+def main():
+    if len(sys.argv) != 5:
+        sys.exit(__doc__)
+    kind, cell, build, out = sys.argv[1:]
+    gds, mag = f"{build}/{cell}/{cell}.gds", f"{build}/{cell}/{cell}.mag"
+    for f in (gds, mag):
+        if not os.path.isfile(f):
+            sys.exit(f"gen: missing {f} (build the cell first)")
+    os.makedirs(out, exist_ok=True)
+    text = open(mag).read()
+    if "\nuse " in text:
+        sys.exit(f"gen: {cell} has subcells; the mutants expect a flat leaf cell")
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell(cell)
+    if abs(layout.dbu - 0.001) > 1e-9:
+        sys.exit(f"gen: {gds} dbu {layout.dbu}, expected 0.001")
+    edit, what = "", "no damage (control)"
+    if kind in RULE:
+        r = spacing(kind, layout, top)
+    elif kind == "nocon":
+        r = nocon(layout, top)
+    elif kind == "swap":
+        r = swap(text)
+        if r:
+            text, what = r
+            r = ("", what)
+    elif kind == "clean":
+        r = (edit, what)
+    else:
+        sys.exit(f"gen: unknown kind {kind}")
+    if r is None:
+        print(f"GEN {kind} {cell} n/a: nothing of this kind in the cell")
+        sys.exit(3)
+    edit, what = r
+    with open(f"{out}/{cell}.mag", "w") as f:
+        f.write(text)
+    with open(f"{out}/edit.tcl", "w") as f:
+        f.write(edit)
+    with open(f"{out}/what.txt", "w") as f:
+        f.write(what + "\n")
+    print(f"GEN {kind} {cell}: {what}")
+
+
+if __name__ == "__main__":
+    main()
