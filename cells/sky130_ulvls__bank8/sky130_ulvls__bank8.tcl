@@ -1,0 +1,204 @@
+# sky130_ulvls__bank8: 8 up-shifters in a column of 8 double-height rows.
+# Each row = shifter | tap_1 (the tap on the right joins the shifter's VDDH
+# nwell, which ends at the cell's right edge). Rows are stacked R0 (VGND rail
+# shared between rows).
+#   A[i]  : met3 pin on the left edge, row i, on sky130hd met3 track y = 1.70 + 5.44 i
+#   X[i]  : met3 pin on the right edge, same track
+#   VGND, VPWR, VDDL (+ SLEEP for iso): met4 stripes over the full height,
+#   stacked down to the met1 rails / met2 VDDL straps of every row.
+# Parameters (env):
+#   ULVLS_OUT          output dir (build/<name>)
+#   ULVLS_BANK_SHIFTER rwcm (default) | iso
+# usage: ULVLS_OUT=<dir> scripts/magic/run.sh <this file> <log>
+source [file join [file dirname [info script]] .. .. scripts magic ulvls.tcl]
+source [file join [file dirname [info script]] .. .. scripts magic place.tcl]
+
+# Mode (env ULVLS_BANK_MODE):
+#   gds (default): leaves read-only from their GDS (their .mag files lose the
+#                  MASKHINTS implant extensions; the GDS is what is taped out),
+#                  the tile written as GDS into ULVLS_OUT.
+#   drc          : leaves from their .mag (Magic's own database, as the leaf DRC
+#                  stage checks them), the tile flattened and checked with
+#                  drc(full); prints RULE/DRC lines, writes nothing.
+namespace eval bank {}
+proc bank::mode {} {
+    if {[info exists ::env(ULVLS_BANK_MODE)] && $::env(ULVLS_BANK_MODE) ne ""} { return $::env(ULVLS_BANK_MODE) }
+    return gds
+}
+proc bank::leaf {build c} {
+    if {[bank::mode] eq "drc"} {
+        set f [file join $build $c $c.mag]
+        if {![file exists $f]} { error "leaf $c not built: no $f (make cells first)" }
+        addpath [file join $build $c]
+        load $c
+    } else {
+        set f [file join $build $c $c.gds]
+        if {![file exists $f]} { error "leaf $c not built: no $f (make cells first)" }
+        gds readonly true
+        gds read $f
+    }
+}
+proc bank::width {cell} {
+    load $cell
+    lassign [property FIXED_BBOX] x0 y0 x1 y1
+    return [expr {($x1 - $x0) * 0.005}]
+}
+# Flattened drc(full) of the loaded top cell.
+proc bank::check {top} {
+    flatten -nolabels ${top}_flat
+    load ${top}_flat
+    select top cell
+    drc check
+    drc catchup
+    set n 0
+    foreach {msg boxes} [drc listall why] {
+        set at [lmap v [lindex $boxes 0] {format %.3f [expr {$v * 0.005}]}]
+        puts "RULE $top [llength $boxes] $msg (first at $at um)"
+        incr n [llength $boxes]
+    }
+    puts "DRC $top $n"
+}
+# Finish: write the GDS, or check.
+proc bank::finish {name outdir} {
+    if {[info exists ::BANK_NESTED]} return   ;# sourced by bank32: keep in memory
+    load $name
+    select top cell
+    if {[bank::mode] eq "drc"} { bank::check $name; return }
+    file mkdir $outdir
+    cd $outdir
+    gds write $name.gds
+    # LEF abstract from the same database (a GDS read back loses port class/use)
+    lef write $name.lef -hide
+}
+
+# drc(full): the latch-up (tap distance) rules; set at top level, as it fails inside a proc
+if {[bank::mode] eq "drc" && ![info exists ::BANK_NESTED]} { drc style drc(full) }
+set outdir $env(ULVLS_OUT)
+set build  [file dirname $outdir]
+if {[info exists env(ULVLS_BUILD)]} { set build $env(ULVLS_BUILD) }
+set kind rwcm
+if {[info exists env(ULVLS_BANK_SHIFTER)] && $env(ULVLS_BANK_SHIFTER) ne ""} { set kind $env(ULVLS_BANK_SHIFTER) }
+switch $kind {
+    rwcm { set shifter sky130_ulvls__lsbuf_rwcm_1;     set name sky130_ulvls__bank8 }
+    iso  { set shifter sky130_ulvls__lsbuf_rwcm_iso_1; set name sky130_ulvls__bank8_iso }
+    default { error "ULVLS_BANK_SHIFTER must be rwcm or iso, not '$kind'" }
+}
+set tap sky130_ulvls__tap_1
+foreach c [list $shifter $tap] { bank::leaf $build $c }
+
+set NBIT 8
+set ws [bank::width $shifter]
+set W  [expr {$ws + [bank::width $tap]}]
+set H  [expr {$NBIT * $CELL_H}]
+
+# leaf pin centres (from the leaf layouts: lef/sky130_ulvls.lef)
+set A_X 2.13;  set A_Y 1.96        ;# met1 pad 1.985-2.275 x 1.62-2.30
+set X_X 5.91;  set X_Y 1.96        ;# met1 strip 5.795-6.025 x 0.40-2.24
+set S_X 6.90;  set S_Y 4.26        ;# SLEEP pad 6.755-7.045 x 3.90-4.62 (iso)
+set VDDLV_X 2.215; set VDDLV_Y 3.48   ;# leaf VDDL via1 centre
+set TRK 1.70                       ;# met3 track (0.34 + 2 x 0.68) inside each row
+# met4 stripes {x0 x1}
+set STRIPE(VGND) {0.60 1.80}
+set STRIPE(VPWR) {2.40 3.60}
+set STRIPE(VDDL) {4.20 5.40}
+set STRIPE(SLEEP) {6.60 7.20}
+
+load $name -silent
+select top cell
+erase *
+snap internal
+property FIXED_BBOX "0 0 [expr {round($W / 0.005)}] [expr {round($H / 0.005)}]"
+property LEFclass BLOCK
+
+for {set i 0} {$i < $NBIT} {incr i} {
+    place::at $shifter 0 [expr {$i * $CELL_H}]
+    place::at $tap $ws [expr {$i * $CELL_H}]
+}
+select top cell
+
+# One via centred at (x, y). Magic contact areas include the border of the
+# GDS cut (sky130A.tech squares-grid): via1 0.26 -> one 0.15 cut, via2 0.28 ->
+# 0.20, via3 0.32 -> 0.20. A cut-sized area writes no cut to the GDS at all.
+proc v1 {x y} { ulvls::cut via $x $y 0.26 }
+proc v2 {x y} { ulvls::cut via2 $x $y 0.28 }
+proc v3 {x y} { ulvls::cut via3 $x $y 0.32 }
+# met2 -> met3 via with pads: met2 encloses 0.085 along x, 0.04 along y; met3 0.065
+proc via23 {x y} {
+    ulvls::rect met2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    v2 $x $y
+    ulvls::rect met3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+# a via strip across a stripe at height y: one contact area, Magic grids the cuts
+proc cuts {kind x0 x1 y} {
+    set h [dict get {v1 0.13 v2 0.14 v3 0.16} $kind]
+    set type [dict get {v1 via v2 via2 v3 via3} $kind]
+    ulvls::rect $type [expr {$x0 + 0.1}] [expr {$y - $h}] [expr {$x1 - 0.1}] [expr {$y + $h}]
+}
+# power stack under stripe {x0 x1}: via1 on the met1 rail at y (from 1) or
+# none (from 2: the met2 strap), via2 + via3 at y + dy (dy moves them inside
+# the tile at its top and bottom rails, where the met4 stripe ends)
+proc stack {from x0 x1 y {dy 0}} {
+    set yv [expr {$y + $dy}]
+    if {$from == 1} {
+        cuts v1 $x0 $x1 $y
+        ulvls::rect met2 $x0 [expr {min($y, $yv) - 0.2}] $x1 [expr {max($y, $yv) + 0.2}]
+    }
+    cuts v2 $x0 $x1 $yv
+    # met3 reaches the rail centre: at a tile edge it merges with the next tile's
+    ulvls::rect met3 $x0 [expr {min($y, $yv - 0.2)}] $x1 [expr {max($y, $yv + 0.2)}]
+    cuts v3 $x0 $x1 $yv
+}
+
+for {set i 0} {$i < $NBIT} {incr i} {
+    set y0 [expr {$i * $CELL_H}]
+    # input: via1 on the A pad, met2 to the left edge, via2, met3 pin on the track
+    v1 $A_X [expr {$y0 + $A_Y}]
+    ulvls::rect met2 0.135 [expr {$y0 + $TRK - 0.14}] [expr {$A_X + 0.16}] [expr {$y0 + $A_Y + 0.14}]
+    via23 0.32 [expr {$y0 + $TRK}]
+    # output: met1 patch (X strip is narrower than a via1 pad), via1, met2 to the right edge
+    ulvls::rect met1 [expr {$X_X - 0.13}] [expr {$y0 + $X_Y - 0.16}] [expr {$X_X + 0.13}] [expr {$y0 + $X_Y + 0.16}]
+    v1 $X_X [expr {$y0 + $X_Y}]
+    ulvls::rect met2 [expr {$X_X - 0.16}] [expr {$y0 + $TRK - 0.14}] [expr {$W - 0.135}] [expr {$y0 + $X_Y + 0.14}]
+    via23 [expr {$W - 0.32}] [expr {$y0 + $TRK}]
+    # Repair of the leaf: its VDDL strap via (met2 strap -> met1 pad at
+    # 2.055-2.375 x 3.35-3.61) is drawn cut-sized (0.15) and so is missing from
+    # the leaf GDS, leaving the input inverter off VDDL. Same via, drawn as a
+    # full contact area, from the tile (identical cut if the leaf gets fixed).
+    v1 $VDDLV_X [expr {$y0 + $VDDLV_Y}]
+    # power stacks: VGND on the bottom rail, VPWR middle rail, VDDL strap
+    stack 1 {*}$STRIPE(VGND) $y0 [expr {$i == 0 ? 0.25 : 0}]
+    stack 1 {*}$STRIPE(VPWR) [expr {$y0 + $ROW_H}]
+    stack 2 {*}$STRIPE(VDDL) [expr {$y0 + ($VDDL_Y0 + $VDDL_Y1) / 2.0}]
+    if {$kind eq "iso"} {
+        v1 $S_X [expr {$y0 + $S_Y}]
+        via23 $S_X [expr {$y0 + $S_Y}]
+        ulvls::rect met3 [expr {$S_X - 0.165}] [expr {$y0 + $S_Y - 0.37}] [expr {$S_X + 0.165}] [expr {$y0 + $S_Y + 0.37}]   ;# met3.6 area
+        v3 $S_X [expr {$y0 + $S_Y}]
+    }
+}
+stack 1 {*}$STRIPE(VGND) $H -0.25
+
+# pins: signal pins first (port order), then supplies
+for {set i 0} {$i < $NBIT} {incr i} {
+    set y [expr {$i * $CELL_H + $TRK}]
+    ulvls::rect met3 0 [expr {$y - 0.165}] 0.80 [expr {$y + 0.165}]
+    ulvls::pin A\[$i\] met3 0 [expr {$y - 0.165}] 0.80 [expr {$y + 0.165}] input signal
+}
+if {$kind eq "iso"} {
+    lassign $STRIPE(SLEEP) x0 x1
+    ulvls::rect met4 $x0 0 $x1 $H
+    ulvls::pin SLEEP met4 $x0 0 $x1 $H input signal
+}
+for {set i 0} {$i < $NBIT} {incr i} {
+    set y [expr {$i * $CELL_H + $TRK}]
+    ulvls::rect met3 [expr {$W - 0.80}] [expr {$y - 0.165}] $W [expr {$y + 0.165}]
+    ulvls::pin X\[$i\] met3 [expr {$W - 0.80}] [expr {$y - 0.165}] $W [expr {$y + 0.165}] output signal
+}
+foreach {net use} {VDDL power VPWR power VGND ground} {
+    lassign $STRIPE($net) x0 x1
+    ulvls::rect met4 $x0 0 $x1 $H
+    ulvls::pin $net met4 $x0 0 $x1 $H inout $use
+}
+
+bank::finish $name $outdir
+if {![info exists ::BANK_NESTED]} { quit -noprompt }
