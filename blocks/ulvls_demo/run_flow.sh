@@ -1,0 +1,22 @@
+#!/usr/bin/env bash
+# Run the ulvls_demo block through ORFS (sky130hd) from scratch into $BLK_WORK.
+# env (set by mk/30_block.mk): FLOW_HOME, PDK_ROOT, BLK_WORK, BLK_LEFS, BLK_LIB_TT,
+# BLK_GDS, BLK_DEFINES, BLK_DIE, BLK_CORE, BLK_MACRO_TCL, NUM_CORES.
+# Writes $BLK_WORK/flow_time.txt (wall seconds of the whole flow).
+set -euo pipefail
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+: "${FLOW_HOME:?FLOW_HOME is not set (OpenROAD-flow-scripts flow directory)}"
+root=$(cd "$(dirname "$0")/../.." && pwd)
+rm -rf "$BLK_WORK/flow"
+mkdir -p "$BLK_WORK"
+t0=$(date +%s.%N)
+make --no-print-directory -f "$FLOW_HOME/Makefile" \
+    DESIGN_CONFIG="$root/blocks/ulvls_demo/config.mk" WORK_HOME="$BLK_WORK/flow" \
+    ULVLS_ROOT="$root" ULVLS_LEFS="$BLK_LEFS" ULVLS_LIBS="$BLK_LIB_TT" ULVLS_GDS="$BLK_GDS" \
+    ULVLS_DEFINES="$BLK_DEFINES" ULVLS_DIE_AREA="$BLK_DIE" ULVLS_CORE_AREA="$BLK_CORE" \
+    ULVLS_MACRO_TCL="$BLK_MACRO_TCL" NUM_CORES="${NUM_CORES:-2}" >"$BLK_WORK/flow.log" 2>&1 \
+    || { tail -40 "$BLK_WORK/flow.log"; echo "BLOCK FAIL: ORFS flow failed (log $BLK_WORK/flow.log)"; exit 1; }
+t=$(echo "$(date +%s.%N) - $t0" | bc)
+printf '%.1f\n' "$t" >"$BLK_WORK/flow_time.txt"
+grep -E '^[0-9]_[0-9a-z_]+ +[0-9]+ ' "$BLK_WORK/flow.log" || true
+printf 'BLOCK flow wall time %.1f s on NUM_CORES=%s\n' "$t" "${NUM_CORES:-2}"
