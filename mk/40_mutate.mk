@@ -3,10 +3,11 @@
 # table in build/mutate/table.md); plus the kit XOR on the tile and the macro.
 # Run after the lvs and tran stages: the feedback-cut rows read their results.
 MUTATE_SRC := $(wildcard scripts/mutate/*.py scripts/mutate/*.tcl)
-# Liberty files whose delay tables get a halved-value mutant (needs scripts/checks/lib_arc.py)
-MUTATE_LIBS := $(if $(wildcard scripts/checks/lib_arc.py),$(wildcard liberty/$(LIB)__*.lib))
-# tile and macro layouts, built by mk/20_bank.mk
-BANK_GDS := $(foreach b,bank8 bank32,$(B)/$(LIB)__$(b)/$(LIB)__$(b).gds)
+# Liberty whose cell_rise tables get halved (scripts/mutate/libmut.py): the typical
+# corner of the library built by mk/10_lib.mk (LIBFILES); one re-simulation per shifter
+MUTATE_LIBS := $(if $(wildcard scripts/checks/lib_arc.py),$(filter %__tt_025C_1v80_lv0v30.lib,$(LIBFILES)))
+# tiles and macro, built by mk/20_bank.mk (BANKS)
+BANK_GDS := $(foreach b,$(or $(BANKS),$(LIB)__bank8 $(LIB)__bank32),$(B)/$(b)/$(b).gds)
 
 $(R)/mutate.done: cells lef $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done) $(MUTATE_SRC) $(MUTATE_LIBS)
 	@$(CHECK) $(R)/mutate python3 scripts/mutate/run_stage.py $(B) $(B)/mutate --jobs $${JOBS:-3} \

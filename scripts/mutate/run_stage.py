@@ -208,7 +208,8 @@ def main():
     # Liberty mutants (lib_arc.py from the characterisation work), when present
     libs = [a for i, a in enumerate(args) if i > 0 and args[i - 1] == "--lib"]
     for lib in libs:
-        rows += lib_rows(lib, build, out, jobs)
+        for r in lib_rows(lib, build, out, jobs):
+            (controls if r[0] == "control" else rows).append(r)
     table = ["| mutant | cell | check expected to catch it | caught | evidence |", "|---|---|---|---|---|"]
     for kind, c, chk, ok, ev in rows:
         table.append(f"| {kind} | {c} | {chk} | {'yes' if ok else 'NO'} | {ev} |")
