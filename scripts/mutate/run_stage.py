@@ -144,11 +144,12 @@ def fbcut_rows(results):
                      m.group(0) if caught else (f"no result {log}" if not txt else "not rejected")))
         log = os.path.join(results, "tran", f"{cell}.log")
         txt = open(log).read() if os.path.exists(log) else ""
-        rej = re.findall(r"^TRAN \S+ mutant:\S+ (\S+) rejected", txt, re.M)
+        rej = re.findall(r"^TRAN \S+ mutant:\S+ (\S+ rejected(?: \(.*?\))?)", txt, re.M)
         bad = re.findall(r"^TRAN \S+ mutant:\S+ (\S+) FAIL not rejected", txt, re.M)
-        caught = len(rej) >= 2 and not bad
+        rej = list(dict.fromkeys(rej))   # the log repeats each verdict
+        caught = len({r.split()[0] for r in rej}) >= 2 and not bad   # both corners
         rows.append(("fbcut", cell, "post-extraction transient (tran stage)", caught,
-                     f"rejected at {', '.join(rej)}" if rej else (f"no result {log}" if not txt else "not rejected")))
+                     "; ".join(rej) if rej else (f"no result {log}" if not txt else "not rejected")))
     return rows
 
 
