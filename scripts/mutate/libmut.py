@@ -28,7 +28,7 @@ def halve(lib, cell, out):
     text = open(lib).read()
     m = re.search(r'cell\s*\(\s*"?%s"?\s*\)' % re.escape(cell), text)
     if not m:
-        sys.exit(f"libmut: no cell {cell} in {lib}")
+        raise ValueError(f"libmut: no cell {cell} in {lib}")
     a, b = m.end(), group_end(text, m.end())
     body = text[a:b]
     n = [0]
@@ -47,7 +47,7 @@ def halve(lib, cell, out):
         pos = e
     parts.append(body[pos:])
     if n[0] == 0:
-        sys.exit(f"libmut: no cell_rise values for {cell} in {lib}")
+        raise ValueError(f"libmut: no cell_rise values for {cell} in {lib}")
     open(out, "w").write(text[:a] + "".join(parts) + text[b:])
     return f"{n[0]} cell_rise values of {cell} halved in {os.path.basename(lib)}"
 
@@ -60,7 +60,10 @@ def rows(lib, build, out, jobs, sh):
 
     def one(cell):
         mlib = os.path.join(d, f"{cell}__{os.path.basename(lib)}")
-        what = halve(lib, cell, mlib)
+        try:
+            what = halve(lib, cell, mlib)
+        except ValueError as e:
+            return [("libhalf", cell, "lib_arc.py fails (cell_rise > 10 %)", False, str(e))]
         rc, txt = sh(["python3", "scripts/checks/lib_arc.py", mlib, cell,
                       f"{build}/{cell}/{cell}_rc.spice", os.path.join(d, cell)],
                      log=os.path.join(d, f"{cell}.log"))
