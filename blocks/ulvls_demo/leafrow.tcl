@@ -9,18 +9,20 @@ proc ulvls_master {name} {
     if {$m eq "NULL"} { error "leafrow: no master $name (library LEF not read?)" }
     return $m
 }
-# the order puts a library tap next to every shifter (latch-up distance)
+# a library tap right of every shifter: a shifter's VDDH nwell (VPB) reaches
+# only its right edge, and the tap's nwell overlaps it there
 set ulvls_order {
     tap  ulvls_tap0  sky130_ulvls__tap_1
     inst u_wcm       sky130_ulvls__lsbuf_wcm_1
-    fill ulvls_fill1 sky130_ulvls__fill_1
-    inst u_rwcm      sky130_ulvls__lsbuf_rwcm_1
     tap  ulvls_tap1  sky130_ulvls__tap_1
-    inst u_iso       sky130_ulvls__lsbuf_rwcm_iso_1
-    fill ulvls_fill2 sky130_ulvls__fill_2
-    inst u_tie       sky130_ulvls__tie_1
-    fill ulvls_fill4 sky130_ulvls__fill_4
+    inst u_rwcm      sky130_ulvls__lsbuf_rwcm_1
     tap  ulvls_tap2  sky130_ulvls__tap_1
+    inst u_iso       sky130_ulvls__lsbuf_rwcm_iso_1
+    tap  ulvls_tap3  sky130_ulvls__tap_1
+    inst u_tie       sky130_ulvls__tie_1
+    fill ulvls_fill1 sky130_ulvls__fill_1
+    fill ulvls_fill2 sky130_ulvls__fill_2
+    fill ulvls_fill4 sky130_ulvls__fill_4
 }
 # no rows under the macro and its PDN halo
 cut_rows -halo_width_x 2 -halo_width_y 2
