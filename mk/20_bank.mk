@@ -64,28 +64,40 @@ $(R)/bank/lef/%.done: $(B)/%/$$*.lef scripts/checks/lef_check.py
 	@$(CHECK) $(R)/bank/lef/$* python3 scripts/checks/lef_check.py $(B)/$*/$*.lef $(B) --equal lef/$*.lef
 	@touch $@
 
+# router access: pins on sky130hd met3 tracks at the macro edges, power stripes on met4
+$(R)/bank/pins/%.done: lef/$$*.lef $(BANK32_D)/pin_grid.py
+	@$(CHECK) $(R)/bank/pins/$* bash -c '[ -n "$$FLOW_HOME" ] || { echo "PINS FAIL FLOW_HOME not set (ORFS, for platforms/sky130hd/make_tracks.tcl)"; exit 1; }; \
+	    python3 $(BANK32_D)/pin_grid.py $< $$FLOW_HOME/platforms/sky130hd/make_tracks.tcl'
+	@touch $@
+
 # ngspice on the R+C extracted bank8 at tt: all 8 bits, each its own pattern, full swing (1 %)
 $(R)/bank/tran/%.done: $(B)/%/$$*_rc.spice $(BANK_D)/bank_tran.py $(BANK_D)/$(LIB)__bank8_tran.spice
 	@$(CHECK) $(R)/bank/tran/$* python3 $(BANK_D)/bank_tran.py $* $< $(B)/$*/sim tt_025C_1v80_lv0v30
 	@touch $@
 
-# Liberty of the banks from the committed leaf Liberty (leaf arc A -> X per bit)
+# Liberty of the banks from the committed leaf Liberty (leaf arc A -> X per bit).
+# The check generates it (a missing leaf Liberty is then a recorded failure).
 BANK_CORNERS := tt_025C_1v80_lv0v30 ss_025C_1v60_lv0v27
 BANK_SPECS := $(LIB)__bank8:8:6.90x43.52 $(LIB)__bank32:32:6.90x174.08
 $(B)/liberty/$(LIB)_bank__%.lib: liberty/$(LIB)__%.lib $(BANK32_D)/bank_lib.py
 	@mkdir -p $(dir $@)
 	@python3 $(BANK32_D)/bank_lib.py $< $@ $(BANK_SPECS) >/dev/null
-$(R)/bank/lib/%.done: $(B)/liberty/$(LIB)_bank__%.lib $(BANK32_D)/bank_lib_check.py $(BANK32_D)/bank_lib_sta.tcl tests/cases/bank/bank_sta.v
-	@$(CHECK) $(R)/bank/lib/$* bash -c 'cmp -s $< liberty/$(LIB)_bank__$*.lib \
-	    || { echo "LIB FAIL liberty/$(LIB)_bank__$*.lib differs from the one generated ($<): make bank-lib-update"; st=1; }; \
-	    python3 $(BANK32_D)/bank_lib_check.py liberty/$(LIB)__$*.lib $< $(B)/checks/bank/lib_$* && exit $${st:-0}'
+$(R)/bank/lib/%.done: $$(wildcard liberty/$(LIB)__$$*.lib) $(BANK32_D)/bank_lib.py $(BANK32_D)/bank_lib_check.py \
+        $(BANK32_D)/bank_lib_sta.tcl tests/cases/bank/bank_sta.v
+	@mkdir -p $(B)/liberty
+	@$(CHECK) $(R)/bank/lib/$* bash -c 'leaf=liberty/$(LIB)__$*.lib out=$(B)/liberty/$(LIB)_bank__$*.lib; \
+	    [ -s $$leaf ] || { echo "LIB FAIL leaf Liberty $$leaf missing"; exit 1; }; \
+	    python3 $(BANK32_D)/bank_lib.py $$leaf $$out $(BANK_SPECS) || exit 1; \
+	    cmp -s $$out liberty/$(LIB)_bank__$*.lib \
+	    || { echo "LIB FAIL liberty/$(LIB)_bank__$*.lib differs from the one generated ($$out): make bank-lib-update"; st=1; }; \
+	    python3 $(BANK32_D)/bank_lib_check.py $$leaf $$out $(B)/checks/bank/lib_$* && exit $${st:-0}'
 	@touch $@
 .PHONY: bank-lib-update
 bank-lib-update: $(foreach k,$(BANK_CORNERS),$(B)/liberty/$(LIB)_bank__$(k).lib)
 	cp $^ liberty/
 
 test-bank: $(foreach c,$(BANKS),$(R)/bank/drc/$(c).done $(R)/bank/lvs/$(c).done) \
-           $(foreach c,$(LIB)__bank8 $(LIB)__bank32,$(R)/bank/lef/$(c).done) \
+           $(foreach c,$(LIB)__bank8 $(LIB)__bank32,$(R)/bank/lef/$(c).done $(R)/bank/pins/$(c).done) \
            $(R)/bank/tran/$(LIB)__bank8.done $(foreach k,$(BANK_CORNERS),$(R)/bank/lib/$(k).done)
 
 # committed LEF of the tiles from the layouts

@@ -1,0 +1,94 @@
+# sky130_ulvls__bank8 / __bank8_iso / __bank32 — shifter banks (issue 6)
+
+Sources: `cells/sky130_ulvls__bank8/sky130_ulvls__bank8.tcl` (tile; parameter
+`ULVLS_BANK_SHIFTER=rwcm|iso`), `cells/sky130_ulvls__bank32/sky130_ulvls__bank32.tcl`
+(4 tiles), schematics `*.sch` (+ `.sym`) built from the leaf symbols, rules in
+`mk/20_bank.mk` (stage `bank`, `make test-bank`; products `make banks`).
+
+## Floorplan
+One column of double-height rows, all R0 (rows share their VGND rail):
+
+    row i (y = 5.44 i):   | lsbuf_rwcm_1 (6.44) | tap_1 (0.46) |      -> 6.90 x 5.44
+                          A[i] met3 pin at x=0         X[i] met3 pin at x=W
+
+* The tap sits right of the shifter: it joins the shifter's VDDH nwell, which
+  ends at the cell's right edge; every diffusion is < 7 um from a tap (LU rules).
+* A: via1 on the leaf's met1 A pad, met2 to x = 0.32, via2, met3 pin
+  0.00..0.80 x (1.535..1.865 + 5.44 i). X: met1 patch + via1 on the leaf's X
+  strip, met2 over the tap, via2, met3 pin (W-0.80)..W on the same track.
+* Power: met4 stripes over the full height, 1.2 um wide: VGND x 0.6..1.8, VPWR
+  2.4..3.6, VDDL 4.2..5.4 (SLEEP, iso only: 6.6..7.2). Via stacks per row:
+  via1+via2+via3 on every VGND rail (y = 5.44 k) and VPWR rail (2.72 + 5.44 k),
+  via2+via3 on every VDDL met2 strap (3.57 + 5.44 k). At the tile's top and
+  bottom rail the via2/via3 move 0.25 um inside and the met3 pad reaches the rail
+  centre, so abutted tiles merge.
+* bank8_iso (7.82 x 43.52): SLEEP of every row up to the met4 SLEEP stripe (pin).
+* bank32 = bank8 placed at y = 0, 43.52, 87.04, 130.56 (bit 8 t + i = row i of tile t);
+  its pins are painted and labelled again in bank32 over the tiles' own shapes.
+
+| macro | size (um) | area (um^2) | per bit |
+|---|---|---|---|
+| bank8 | 6.90 x 43.52 | 300.3 | 37.5 |
+| bank8_iso | 7.82 x 43.52 | 340.3 | 42.5 |
+| bank32 | 6.90 x 174.08 | 1201.2 | 37.5 |
+| 32 x kit lpflow_lsbuf_lh_isowell_4 (7.36 x 5.44) | | 1281.3 | 40.0 |
+
+bank32 is 0.94 x the area of 32 kit isowell_4 cells, taps and pin/power
+routing included (the kit cell still needs its own taps and routing).
+
+## Pins (router and PDN)
+* A[31:0] left edge, X[31:0] right edge, met3 (horizontal layer of sky130hd),
+  0.80 x 0.33 um, centres on the sky130hd met3 tracks (`make_tracks met3
+  -y_offset 0.34 -y_pitch 0.68`): y = 1.70 + 5.44 n = 0.34 + 0.68 (2 + 8 n). Pins
+  line up with the routing grid when the macro origin is on a multiple of 0.68 um
+  in y (e.g. placed at an even row boundary: 5.44 = 8 x 0.68). No met3
+  obstruction lies between a pin and its edge (`pin_grid.py` checks it).
+* VDDL, VPWR, VGND: full-height met4 stripes (1.2 um); nothing on met5, so a PDN
+  can strap them with met5 + via4. Wells are tied inside (taps): no VPB/VNB pins.
+* LEF: `lef write -hide` from the drawing session (CLASS BLOCK), committed as
+  `lef/sky130_ulvls__bank8.lef`, `lef/sky130_ulvls__bank32.lef`; update with
+  `make bank-lef-update`. GDS: `build/sky130_ulvls__bank32/sky130_ulvls__bank32.gds`.
+  LVS reference: `build/sky130_ulvls__bank32/xschem/sky130_ulvls__bank32.spice`.
+  Verilog (power pins): `verilog/sky130_ulvls_bank.v`.
+
+## How the layout is built and checked
+* The leaves are read **read-only from their GDS**: their `.mag` files come out of
+  `writeall` with empty `MASKHINTS_NSDM/PSDM` properties (Magic: "Skipping bad
+  property line"), so a GDS written from the `.mag` loses the implant extensions.
+* Extraction (LVS and R+C) reads the tile **GDS** back and flattens it, so what
+  is checked is what is taped out.
+* **Leaf repair**: the shifters' VDDL strap via1 (met2 strap -> met1 pad at
+  2.055..2.375 x 3.35..3.61) is painted cut-sized (0.15); Magic's via1 CIF rule
+  is `squares-grid 55 150 170`, so no cut reaches the leaf GDS ("no room for
+  contacts", 0 shapes on 68/44) and the input inverter (MIN_P, its nwell island)
+  is off VDDL in the GDS: the leaf GDS extracted alone gives `VDDL` disconnected
+  and netgen "failed pin matching". The tile paints the same via as a full 0.26
+  contact area over each leaf (one cut at the same centre), which connects it.
+  The same applies to every via drawn at cut size (the leaves also lose two
+  licons, "layer CONT: no room", at (4.63, 3.34) and (5.48, 1.72) of each
+  shifter; they are redundant for connectivity: LVS matches).
+* DRC: Magic drc(full) on the flattened tile drawn from the leaf `.mag` files
+  (latch-up/tap rules included) and the kit KLayout deck (feol, beol, offgrid)
+  on the tile GDS. Pass = 0 and 0.
+* LVS: netgen with the kit setup (`scripts/checks/lvs.sh`), flat extracted
+  layout vs the xschem netlist (leaf subcircuits flattened by netgen).
+
+## Measured (this session)
+* LVS: bank8 match (104 devices), bank8_iso match (144), bank32 match (416).
+* LEF: regenerated equals committed; every pin rect on a labelled shape
+  (19 / 67 pin shapes); pin grid check ok (16 / 64 signal pins on met3 tracks).
+* ngspice, R+C extracted bank8, tt 25 C, VDDH 1.8 V, VDDL 0.3 V, 1 us input
+  slew, 4 x inv_1 per X, four 12 us phases with a different code per bit: every
+  X within 1 % of its rail in every phase (read 1.8000 / 0.0000 V); tpLH
+  1.25..1.29 us, tpHL 3.77..3.79 us (sim 48 us, ~35 s). Swapping the X[0]/X[1]
+  wiring in the netlist makes it fail (6 bad readings).
+* Liberty: leaf arc per bit, no wire allowance (the routes add < 1 fF; the
+  extracted tpHL 3.77..3.79 us is within 2 % of the leaf table's 3.86 us at
+  1 us / 6 fF). OpenSTA: no warning; A[i] -> X[i] arrival equals the leaf's;
+  no cross-bit arcs.
+* DRC: **not clean, from the leaves** — the tile's own shapes (met2..met4,
+  via1..via3) add no Magic or KLayout error; every remaining error is inside the
+  leaves: Magic drc(full) 688 (bank8) / 2754 (bank32) = per shifter li.3,
+  licon.8a, poly.4, met1.5, nsd.5a/b, lvtn.3a/b/9, diff/tap.3 (the same errors as
+  the lone leaf from its `.mag`); KLayout 27 / 30 items (m1.4, m1.5, li.3,
+  poly.1a, nsdm.1/2, psdm.1, all in the leaf or at tap|shifter boundaries).
