@@ -70,6 +70,11 @@ $(R)/bank/pins/%.done: lef/$$*.lef $(BANK32_D)/pin_grid.py
 	    python3 $(BANK32_D)/pin_grid.py $< $$FLOW_HOME/platforms/sky130hd/make_tracks.tcl'
 	@touch $@
 
+# OpenROAD routes all 64 A/X nets of bank32 from the die edges (0 DRT violations)
+$(R)/bank/route.done: lef/$(LIB)__bank32.lef $(BANK32_D)/route_check.tcl $(BANK32_D)/route_check.sh tests/cases/bank/bank32_route.v
+	@$(CHECK) $(R)/bank/route $(BANK32_D)/route_check.sh $(B)/checks/bank/route
+	@touch $@
+
 # ngspice on the R+C extracted bank8 at tt: all 8 bits, each its own pattern, full swing (1 %)
 $(R)/bank/tran/%.done: $(B)/%/$$*_rc.spice $(BANK_D)/bank_tran.py $(BANK_D)/$(LIB)__bank8_tran.spice
 	@$(CHECK) $(R)/bank/tran/$* python3 $(BANK_D)/bank_tran.py $* $< $(B)/$*/sim tt_025C_1v80_lv0v30
@@ -98,7 +103,7 @@ bank-lib-update: $(foreach k,$(BANK_CORNERS),$(B)/liberty/$(LIB)_bank__$(k).lib)
 
 test-bank: $(foreach c,$(BANKS),$(R)/bank/drc/$(c).done $(R)/bank/lvs/$(c).done) \
            $(foreach c,$(LIB)__bank8 $(LIB)__bank32,$(R)/bank/lef/$(c).done $(R)/bank/pins/$(c).done) \
-           $(R)/bank/tran/$(LIB)__bank8.done $(foreach k,$(BANK_CORNERS),$(R)/bank/lib/$(k).done)
+           $(R)/bank/tran/$(LIB)__bank8.done $(R)/bank/route.done $(foreach k,$(BANK_CORNERS),$(R)/bank/lib/$(k).done)
 
 # committed LEF of the tiles from the layouts
 .PHONY: bank-lef-update

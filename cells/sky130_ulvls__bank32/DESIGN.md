@@ -77,6 +77,10 @@ routing included (the kit cell still needs its own taps and routing).
 * LVS: bank8 match (104 devices), bank8_iso match (144), bank32 match (416).
 * LEF: regenerated equals committed; every pin rect on a labelled shape
   (19 / 67 pin shapes); pin grid check ok (16 / 64 signal pins on met3 tracks).
+* OpenROAD (`route_check.sh`): bank32 placed FIRM at (36.8, 12.24) in an 80 x 200 um
+  die, its 64 A/X pins wired to ports on the die edges (`place_pins`, met2/met3),
+  global + detailed routing on met1..met4 with the sky130hd tracks: 64 nets
+  routed, 0 violations, 2697 um of wire, ~3 s.
 * ngspice, R+C extracted bank8, tt 25 C, VDDH 1.8 V, VDDL 0.3 V, 1 us input
   slew, 4 x inv_1 per X, four 12 us phases with a different code per bit: every
   X within 1 % of its rail in every phase (read 1.8000 / 0.0000 V); tpLH
