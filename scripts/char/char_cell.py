@@ -1,0 +1,256 @@
+#!/usr/bin/env python3
+"""Characterise one sky130_ulvls cell at one corner on its Magic R+C netlist.
+
+usage: char_cell.py <cell> <rc.spice> <corner> <out-prefix>
+writes <out-prefix>.json (numbers in Liberty units, rounded to SIG significant
+digits): the cell's fragment, formatted and assembled into the library by
+lib_assemble.py/libfmt.py; ngspice decks and logs go to <out-prefix>_runs/.
+
+Shifters (cells with pins A and X): one ngspice run per input slew drives N
+copies of the cell, copy j loaded by LOADS[j], both edges in one run; each
+copy has its own supplies so its energy is read alone. Read: 50 %-50 % delay
+A->X, 20-80 % transition of X (the kit's thresholds), supply energy per edge,
+settled supply power per input state (leakage), input charge (pin capacitance).
+The iso cell gets one more run per SLEEP slew for the SLEEP->X arc and the
+sleep-state leakage. Tie: DC operating point. Device-less cells: leakage 0
+because the netlist holds no device (checked here, not assumed).
+"""
+import json
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "sim"))
+sys.path.insert(0, HERE)
+import spice  # noqa: E402
+
+BENCH = os.path.join(HERE, "arc_tb.spice")
+SIG = 4          # significant digits of every characterised number: reruns give byte-equal files
+
+
+def r(v):
+    """Round to SIG significant digits; -0 becomes 0."""
+    x = float(f"{v:.{SIG}g}")
+    return 0.0 if x == 0 else x
+
+
+def rounded(d):
+    """Convert SI results to Liberty units and round (in place copy)."""
+    ns, pf, nw, pj = 1e9, 1e12, 1e9, 1e12
+    out = dict(d)
+    if d.get("kind") == "shifter":
+        out["slews"] = [r(s * ns) for s in d["slews"]]
+        out["loads"] = [r(c * pf) for c in d["loads"]]
+        if "sleep_slews" in d:
+            out["sleep_slews"] = [r(s * ns) for s in d["sleep_slews"]]
+        arcs = {}
+        for pin, t in d["arcs"].items():
+            arcs[pin] = {k: [[r(v * (pj if "power" in k else ns)) for v in row] for row in tab]
+                         for k, tab in t.items()}
+        out["arcs"] = arcs
+        out["caps"] = {p: {k: r(v * pf) for k, v in c.items()} for p, c in d["caps"].items()}
+    out["leakage"] = {k: r(v * nw) for k, v in d["leakage"].items()}
+    out["area"] = r(d["area"])
+    return out
+
+
+def ports(rc, cell):
+    for line in open(rc):
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == cell:
+            return t[2:]
+    sys.exit(f"char: no .subckt {cell} in {rc}")
+
+
+def devices(rc):
+    return [l for l in open(rc) if re.match(r"^[XxMmDdQq]", l)]
+
+
+def area(cell):
+    """Area from the committed LEF macro SIZE (written from the layout)."""
+    lef = open(os.path.join(spice.ROOT, "lef", "sky130_ulvls.lef")).read()
+    m = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), lef, re.S)
+    if not m:
+        sys.exit(f"char: no MACRO {cell} with SIZE in lef/sky130_ulvls.lef")
+    return float(m.group(1)) * float(m.group(2))
+
+
+def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A", fixed=None):
+    """One ngspice run: edge_pin ramps 0 -> V -> 0 with 20-80 % slew `slew` (s).
+    Returns per-copy measurements."""
+    c = spice.corners()[corner]
+    vh, vl = c["vddh"], c["vddl"]
+    vin = vl if edge_pin == "A" else vh
+    fixed = fixed or {}
+    sense = 1 if edge_pin == "A" else -1   # SLEEP is inverting
+    ramp = slew / 0.6
+    t1 = settle / 4
+    th = ramp + settle
+    inst, meas = [], []
+    for j, cl in enumerate(loads):
+        conn = []
+        for p in pins:
+            if p == edge_pin:
+                conn.append("a")
+            elif p in fixed:
+                conn.append(fixed[p].format(j=j))
+            elif p == "X":
+                conn.append(f"x{j}")
+            elif p in ("VDDL",):
+                conn.append(f"vl{j}")
+            elif p in ("VPWR", "VPB"):
+                conn.append(f"vh{j}")
+            elif p in ("VGND", "VNB"):
+                conn.append("0")
+            else:
+                sys.exit(f"char: no rule for pin {p} of {cell}")
+        inst += [f"VH{j} vh{j} 0 {{vh}}", f"VL{j} vl{j} 0 {{vl}}",
+                 f"XD{j} {' '.join(conn)} {cell}", f"CL{j} x{j} 0 {cl:.6g}"]
+        r_in, f_in = ("rise", "fall") if sense > 0 else ("fall", "rise")
+        meas += [
+            f"meas tran dr{j} trig v(a) val={vin / 2} {r_in}=1 targ v(x{j}) val={vh / 2} rise=1",
+            f"meas tran df{j} trig v(a) val={vin / 2} {f_in}=1 targ v(x{j}) val={vh / 2} fall=1",
+            f"meas tran sr{j} trig v(x{j}) val={0.2 * vh} rise=1 targ v(x{j}) val={0.8 * vh} rise=1",
+            f"meas tran sf{j} trig v(x{j}) val={0.8 * vh} fall=1 targ v(x{j}) val={0.2 * vh} fall=1",
+            f"meas tran txr{j} when v(x{j})={vh / 2} rise=1",
+            f"meas tran txf{j} when v(x{j})={vh / 2} fall=1",
+            f"let p{j} = -v(vh{j})*i(VH{j}) - v(vl{j})*i(VL{j})",
+            # settled power of the state before each edge: last 5 % of each phase
+            f"meas tran pa{j} avg p{j} from={{@T1@*0.8}} to={{@T1@*0.98}}",
+            f"meas tran pb{j} avg p{j} from={{t2-0.2*@T1@}} to={{t2-0.02*@T1@}}",
+            f"meas tran pc{j} avg p{j} from={{tend-0.2*@T1@}} to={{tend-0.02*@T1@}}",
+            f"meas tran er{j} integ p{j} from=@T1@ to={{t2}}",
+            f"meas tran ef{j} integ p{j} from={{t2}} to={{tend}}",
+        ]
+    meas += [
+        # input charge on the ramps (all copies), for the pin capacitance
+        f"meas tran qr integ i(VIN) from=@T1@ to={{@T1@+2*{ramp}}}",
+        f"meas tran qf integ i(VIN) from={{t2}} to={{t2+2*{ramp}}}",
+    ]
+    inst.insert(0, "")
+    deck_meas = "\n".join(meas).replace("@T1@", f"{t1:.6g}")
+    res = spice.run(BENCH, corner, rc, out, strict=False, CELL=cell, SLEW=f"{slew:.6g}", N=len(loads),
+                    V0=0 if sense > 0 else vin, V1=vin if sense > 0 else 0, VIN=vin,
+                    T1=f"{t1:.6g}", TH=f"{th:.6g}", TL=f"{th:.6g}", TMAX=tmax,
+                    INSTANCES="\n".join(inst), MEAS=deck_meas)
+    copies = []
+    for j, cl in enumerate(loads):
+        g = {k: res.get(f"{k}{j}") for k in ("dr", "df", "sr", "sf", "txr", "txf", "pa", "pb", "pc", "er", "ef")}
+        miss = [k for k, v in g.items() if v is None]
+        if miss:
+            raise RuntimeError(f"{out}: copy {j} (load {cl}) missing {miss}; see {out}.log")
+        # energy drawn per edge minus the settled power of the states around it,
+        # minus the load's C*VDDH^2 on the rising output (the STA tool adds that itself)
+        er = g["er"] - g["pa"] * (g["txr"] - t1) - g["pb"] * (t1 + th - g["txr"]) - cl * vh * vh
+        ef = g["ef"] - g["pb"] * (g["txf"] - t1 - th) - g["pc"] * (t1 + 2 * th - g["txf"])
+        copies.append(dict(cell_rise=g["dr"], cell_fall=g["df"], rise_transition=g["sr"],
+                           fall_transition=g["sf"], rise_power=er, fall_power=ef,
+                           p_before=g["pa"], p_mid=g["pb"], p_end=g["pc"]))
+    n = len(loads)
+    q1, q2 = abs(res["qr"]) / (vin * n), abs(res["qf"]) / (vin * n)
+    cap = dict(rise=q1, fall=q2) if sense > 0 else dict(rise=q2, fall=q1)
+    return copies, cap
+
+
+# table indices (shared by both corners):
+# input slew (20-80 %, s): from a strong 0.3 V driver (~0.1 us) to the kit inv_1 at FO4 in a 0.3 V
+# core (20-80 % of the 306 us 10-90 % rise ~ 180 us) and a weak/long net beyond it (400 us)
+SLEWS = [0.1e-6, 1e-6, 10e-6, 60e-6, 400e-6]
+# load on X (F): one kit gate input (~2 fF) down to a bare pin, up to a routed net with fanout in a 32-bit bank
+LOADS = [0.5e-15, 2e-15, 6e-15, 18e-15, 50e-15]
+# SLEEP comes from the always-on VDDH domain: kit-like 1.8 V slews (20-80 %)
+SLEEP_SLEWS = [0.02e-9, 0.1e-9, 0.4e-9, 1.2e-9, 3e-9]
+# settle time per phase (>= 5x the slowest edge, as in the tran check), max time step
+SETTLE = {"tt": 40e-6, "ss": 150e-6}
+TMAX = "100n"   # adaptive steps resolve the ns output edges: 100n vs 1n differ by < 2 % (delays, slews)
+
+
+def char_shifter(cell, pins, rc, corner, outp):
+    c = spice.corners()[corner]
+    settle = SETTLE[c["model"]]
+    runs = os.path.join(outp + "_runs")
+    fixed = {"SLEEP": "0"} if "SLEEP" in pins else {}
+    tables = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                              "rise_power", "fall_power")}
+    caps = None
+    leak = None
+    for i, s in enumerate(SLEWS):
+        copies, cap = run_slew(cell, pins, rc, corner, os.path.join(runs, f"a_s{i}"), s, LOADS, settle, TMAX,
+                               fixed=fixed)
+        for k in tables:
+            tables[k].append([cp[k] for cp in copies])
+        if i == 0:
+            caps = cap
+            # settled power, copy 0: A=1 before the fall, A=0 at the end (the state before the
+            # rise comes from the operating point and settles more slowly than the run)
+            leak = {"A0": copies[0]["p_end"], "A1": copies[0]["p_mid"]}
+    out = dict(cell=cell, corner=corner, area=area(cell), pins=pins,
+               slews=SLEWS, loads=LOADS, arcs={"A": tables}, caps={"A": caps})
+    if "SLEEP" in pins:
+        # SLEEP->X with A = 1 (SLEEP falls: X rises after a conversion; SLEEP rises: X clamps to 0)
+        st = {k: [] for k in tables}
+        for i, s in enumerate(SLEEP_SLEWS):
+            copies, cap = run_slew(cell, pins, rc, corner, os.path.join(runs, f"s_s{i}"), s, LOADS, settle, TMAX,
+                                   edge_pin="SLEEP", fixed={"A": "vl{j}"})
+            for k in st:
+                st[k].append([cp[k] for cp in copies])
+            if i == 0:
+                out["caps"]["SLEEP"] = cap
+                leak["S1A1"] = copies[0]["p_end"]
+        out["arcs"]["SLEEP"] = st
+        out["sleep_slews"] = SLEEP_SLEWS
+        # SLEEP=1, A=0: DC state; clamped, X=0 whatever the history (the iso bench checks that)
+        leak["S1A0"] = leak_op(cell, pins, rc, corner, os.path.join(runs, "leak_s1a0"), {"A": 0, "SLEEP": 1})
+    out["leakage"] = leak
+    return out
+
+
+def leak_op(cell, pins, rc, corner, out, state):
+    """Supply power (W) at a DC operating point with inputs fixed ({pin: 0|1})."""
+    c = spice.corners()[corner]
+    lvl = {"A": c["vddl"], "SLEEP": c["vddh"]}
+    conn = []
+    for p in pins:
+        if p in state:
+            conn.append("vh" if state[p] and lvl[p] == c["vddh"] else "vl" if state[p] else "0")
+        else:
+            conn.append({"VDDL": "vl", "VPWR": "vh", "VPB": "vh", "VGND": "0", "VNB": "0"}.get(p, p.lower()))
+    deck = os.path.join(os.path.dirname(out), "op_tb.spice")
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    with open(deck, "w") as fh:
+        fh.write("* DC supply power of one cell (template for scripts/sim/spice.py)\n"
+                 ".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@\n.include @NETLIST@\n"
+                 ".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15\n.temp @TEMP@\n"
+                 "VH vh 0 @VDDH@\nVL vl 0 @VDDL@\n"
+                 f"XD {' '.join(conn)} {cell}\n"
+                 ".control\nop\nlet pleak = -v(vh)*i(VH) - v(vl)*i(VL)\necho \"pleak = $&pleak\"\n.endc\n.end\n")
+    res = spice.run(deck, corner, rc, out)
+    return res["pleak"]
+
+
+def main():
+    cell, rc, corner, outp = sys.argv[1:5]
+    spice.pdk_root()
+    if corner not in spice.corners():
+        sys.exit(f"char: unknown corner {corner}; corners {list(spice.corners())}")
+    pins = ports(rc, cell)
+    os.makedirs(os.path.dirname(os.path.abspath(outp)), exist_ok=True)
+    if "A" in pins and "X" in pins:
+        data = char_shifter(cell, pins, rc, corner, outp)
+        data["kind"] = "shifter"
+    elif devices(rc):
+        # tie cell: HI/LO unloaded, DC leakage
+        data = dict(cell=cell, corner=corner, area=area(cell), pins=pins, kind="tie",
+                    leakage={"": leak_op(cell, pins, rc, corner, outp + "_runs/op", {})})
+    else:
+        data = dict(cell=cell, corner=corner, area=area(cell), pins=pins, kind="phys",
+                    leakage={"": 0.0})   # no device in the extracted netlist: nothing can leak
+    data = rounded(data)
+    with open(outp + ".json", "w") as fh:
+        json.dump(data, fh, indent=1, sort_keys=True)
+        fh.write("\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,158 @@
+"""Liberty text of sky130_ulvls cells from characterisation results.
+
+Units (as the kit sky130_fd_sc_hd Liberty): time 1 ns, capacitance 1 pF,
+leakage 1 nW, internal energy pJ (pF x V^2). Every number is rounded to
+SIG significant digits before it is stored, so reruns give byte-equal files.
+"""
+import os
+import re
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "sim"))
+sys.path.insert(0, HERE)
+import spice  # noqa: E402
+from char_cell import SIG  # noqa: E402  (numbers are rounded by char_cell.py)
+
+# input levels the shifters are characterised/known to convert at (V): the slow-corner VDDL up to
+# the 0.76 V point of reports/compare_kit.md; output: the VDDH of the two corners
+IN_RANGE = (0.27, 0.76)
+OUT_RANGE = (1.6, 1.8)
+
+
+def num(v):
+    return f"{float(v):.{SIG}g}"
+
+
+def table(name, tmpl, i1, i2, vals, ind):
+    s = ind + f"{name} (\"{tmpl}\") {{\n"
+    s += ind + f"    index_1 (\"{', '.join(num(x) for x in i1)}\");\n"
+    s += ind + f"    index_2 (\"{', '.join(num(x) for x in i2)}\");\n"
+    s += ind + "    values (" + (", \\\n" + ind + "            ").join(
+        '"' + ", ".join(num(v) for v in row) + '"' for row in vals) + ");\n"
+    return s + ind + "}\n"
+
+
+PG = {
+    "VDDL": ("primary_power", None),
+    "VPWR": ("primary_power", "VPB"),
+    "VGND": ("primary_ground", "VNB"),
+    "VPB": ("nwell", None),
+    "VNB": ("pwell", None),
+}
+WHEN = {"A0": "!A", "A1": "A", "S1A1": "A&SLEEP", "S1A0": "!A&SLEEP", "S0A0": "!A&!SLEEP", "S0A1": "A&!SLEEP"}
+
+
+def cell_group(d):
+    cell, pins = d["cell"], d["pins"]
+    pg = [p for p in pins if p in PG]
+    has_bias = "VPB" in pg and "VNB" in pg
+    L = [f"    cell (\"{cell}\") {{", f"        area : {num(d['area'])};"]
+    leak = d["leakage"]
+    if d["kind"] == "shifter":
+        L += ["        is_level_shifter : true;", "        level_shifter_type : LH;",
+              f"        input_voltage_range ({IN_RANGE[0]}, {IN_RANGE[1]});",
+              f"        output_voltage_range ({OUT_RANGE[0]}, {OUT_RANGE[1]});"]
+        if "SLEEP" in pins:
+            L += ["        is_isolation_cell : true;"]
+    # one value per input state (iso: A0/A1 are the awake states, SLEEP = 0); the cell value is their mean
+    states = {k: v for k, v in leak.items() if k}
+    iso = "SLEEP" in pins
+    cl = sum(states.values()) / len(states) if states else leak[""]
+    L += [f"        cell_leakage_power : {num(cl)};"]
+    for k in sorted(states):
+        when = WHEN[("S0" + k) if iso and k in ("A0", "A1") else k]
+        L += ["        leakage_power () {", f"            when : \"{when}\";",
+              f"            value : {num(states[k])};", "        }"]
+    for p in pg:
+        typ, bias = PG[p]
+        L += [f"        pg_pin (\"{p}\") {{", f"            pg_type : {typ};", f"            voltage_name : \"{p}\";"]
+        if typ in ("nwell", "pwell"):
+            L += ["            physical_connection : device_layer;"]
+        if bias and has_bias:
+            L += [f"            related_bias_pin : \"{bias}\";"]
+        if p == "VPWR":
+            L += ["            std_cell_main_rail : true;"]
+        L += ["        }"]
+    ind = " " * 16
+    for p in pins:
+        if p in PG:
+            continue
+        L += [f"        pin (\"{p}\") {{"]
+        if p in ("A", "SLEEP"):
+            c = d["caps"][p]
+            dom = "VDDL" if p == "A" else "VPWR"
+            L += ["            direction : input;", f"            related_power_pin : \"{dom}\";",
+                  "            related_ground_pin : \"VGND\";",
+                  f"            capacitance : {num((c['rise'] + c['fall']) / 2)};",
+                  f"            rise_capacitance : {num(c['rise'])};",
+                  f"            fall_capacitance : {num(c['fall'])};"]
+            if p == "A":
+                L += ["            input_signal_level : \"VDDL\";", "            level_shifter_data_pin : true;",
+                      f"            max_transition : {num(d['slews'][-1])};"]
+                if "SLEEP" in pins:
+                    L += ["            isolation_cell_data_pin : true;"]
+            else:
+                L += ["            isolation_cell_enable_pin : true;",
+                      f"            max_transition : {num(d['sleep_slews'][-1])};"]
+        elif p == "X":
+            func = "(A&!SLEEP)" if "SLEEP" in pins else "A"
+            L += ["            direction : output;", f"            function : \"{func}\";",
+                  "            related_power_pin : \"VPWR\";", "            related_ground_pin : \"VGND\";",
+                  "            power_down_function : \"(!VDDL+!VPWR+VGND)\";",
+                  f"            max_capacitance : {num(d['loads'][-1])};"]
+            for rp, t in d["arcs"].items():
+                sl = d["slews"] if rp == "A" else d["sleep_slews"]
+                tmpl = "ulvls_del_a" if rp == "A" else "ulvls_del_sleep"
+                sense = "positive_unate" if rp == "A" else "negative_unate"
+                L += ["            timing () {", f"                related_pin : \"{rp}\";",
+                      f"                timing_sense : {sense};", "                timing_type : combinational;"]
+                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    L += [table(k, tmpl, sl, d["loads"], t[k], ind).rstrip("\n")]
+                L += ["            }", "            internal_power () {", f"                related_pin : \"{rp}\";"]
+                for k in ("rise_power", "fall_power"):
+                    L += [table(k, tmpl.replace("del", "pwr"), sl, d["loads"], t[k], ind).rstrip("\n")]
+                L += ["            }"]
+        elif p in ("HI", "LO"):
+            L += ["            direction : output;", f"            function : \"{1 if p == 'HI' else 0}\";",
+                  "            related_power_pin : \"VPWR\";", "            related_ground_pin : \"VGND\";"]
+        else:
+            sys.exit(f"libfmt: no rule for pin {p} of {cell}")
+        L += ["        }"]
+    L += ["    }", ""]
+    return "\n".join(L)
+
+
+def header(corner, slews, loads, sleep_slews):
+    c = spice.corners()[corner]
+    lib = f"sky130_ulvls__{corner}"
+    vh, vl = c["vddh"], c["vddl"]
+    L = [f"library (\"{lib}\") {{",
+         "    /* sky130_ulvls up-shifters (VDDL -> VPWR). Generated by scripts/char/lib_assemble.py from",
+         "       ngspice characterisation of the Magic R+C extracted cells (scripts/char/char_cell.py).",
+         f"       Numbers rounded to {SIG} significant digits. Slews 20-80 %, delays 50-50 %. */",
+         "    technology (\"cmos\");", "    delay_model : \"table_lookup\";",
+         "    time_unit : \"1ns\";", "    voltage_unit : \"1V\";", "    current_unit : \"1mA\";",
+         "    leakage_power_unit : \"1nW\";", "    pulling_resistance_unit : \"1kohm\";",
+         "    capacitive_load_unit (1, \"pf\");",
+         "    input_threshold_pct_rise : 50;", "    input_threshold_pct_fall : 50;",
+         "    output_threshold_pct_rise : 50;", "    output_threshold_pct_fall : 50;",
+         "    slew_lower_threshold_pct_rise : 20;", "    slew_lower_threshold_pct_fall : 20;",
+         "    slew_upper_threshold_pct_rise : 80;", "    slew_upper_threshold_pct_fall : 80;",
+         "    slew_derate_from_library : 1;",
+         "    default_cell_leakage_power : 0;", "    default_input_pin_cap : 0;",
+         "    default_output_pin_cap : 0;", "    default_inout_pin_cap : 0;", "    default_fanout_load : 1;",
+         f"    default_max_transition : {num(slews[-1])};",
+         "    nom_process : 1;", f"    nom_temperature : {num(c['temp'])};", f"    nom_voltage : {num(vh)};",
+         f"    voltage_map (\"VPWR\", {num(vh)});", f"    voltage_map (\"VDDL\", {num(vl)});",
+         "    voltage_map (\"VGND\", 0);", f"    voltage_map (\"VPB\", {num(vh)});", "    voltage_map (\"VNB\", 0);",
+         f"    operating_conditions (\"{corner}\") {{", "        process : 1;",
+         f"        temperature : {num(c['temp'])};", f"        voltage : {num(vh)};",
+         "        tree_type : balanced_tree;", "    }", f"    default_operating_conditions : \"{corner}\";"]
+    for name, sl in (("a", slews), ("sleep", sleep_slews)):
+        for kind, grp in (("del", "lu_table_template"), ("pwr", "power_lut_template")):
+            L += [f"    {grp} (\"ulvls_{kind}_{name}\") {{", "        variable_1 : input_net_transition;",
+                  "        variable_2 : total_output_net_capacitance;",
+                  f"        index_1 (\"{', '.join(num(x) for x in sl)}\");",
+                  f"        index_2 (\"{', '.join(num(x) for x in loads)}\");", "    }"]
+    return "\n".join(L) + "\n"
