@@ -70,6 +70,13 @@ $(R)/bank/pins/%.done: lef/$$*.lef $(BANK32_D)/pin_grid.py
 	    python3 $(BANK32_D)/pin_grid.py $< $$FLOW_HOME/platforms/sky130hd/make_tracks.tcl'
 	@touch $@
 
+# the power-pin Verilog models behave (iverilog)
+$(R)/bank/models.done: verilog/$(LIB)_bank.v tests/cases/bank/bank_models_tb.v
+	@mkdir -p $(B)/checks/bank
+	@$(CHECK) $(R)/bank/models bash -c 'iverilog -o $(B)/checks/bank/models.vvp $^ && vvp -n $(B)/checks/bank/models.vvp \
+	    | tee $(B)/checks/bank/models.log; ! grep -q "MODELS FAIL" $(B)/checks/bank/models.log && grep -q "^MODELS ok" $(B)/checks/bank/models.log'
+	@touch $@
+
 # OpenROAD routes all 64 A/X nets of bank32 from the die edges (0 DRT violations)
 $(R)/bank/route.done: lef/$(LIB)__bank32.lef $(BANK32_D)/route_check.tcl $(BANK32_D)/route_check.sh tests/cases/bank/bank32_route.v
 	@$(CHECK) $(R)/bank/route $(BANK32_D)/route_check.sh $(B)/checks/bank/route
@@ -103,7 +110,7 @@ bank-lib-update: $(foreach k,$(BANK_CORNERS),$(B)/liberty/$(LIB)_bank__$(k).lib)
 
 test-bank: $(foreach c,$(BANKS),$(R)/bank/drc/$(c).done $(R)/bank/lvs/$(c).done) \
            $(foreach c,$(LIB)__bank8 $(LIB)__bank32,$(R)/bank/lef/$(c).done $(R)/bank/pins/$(c).done) \
-           $(R)/bank/tran/$(LIB)__bank8.done $(R)/bank/route.done $(foreach k,$(BANK_CORNERS),$(R)/bank/lib/$(k).done)
+           $(R)/bank/tran/$(LIB)__bank8.done $(R)/bank/route.done $(R)/bank/models.done $(foreach k,$(BANK_CORNERS),$(R)/bank/lib/$(k).done)
 
 # committed LEF of the tiles from the layouts
 .PHONY: bank-lef-update

@@ -10,7 +10,7 @@
 module sky130_ulvls__bank8 (A, X, VDDL, VPWR, VGND);
     input  wire [7:0] A;
     output wire [7:0] X;
-    inout  wire VDDL, VPWR, VGND;
+    input  wire VDDL, VPWR, VGND;
     wire up = (VDDL === 1'b1) && (VPWR === 1'b1) && (VGND === 1'b0);
     assign X = up ? A : 8'bx;
 endmodule
@@ -19,7 +19,7 @@ module sky130_ulvls__bank8_iso (A, SLEEP, X, VDDL, VPWR, VGND);
     input  wire [7:0] A;
     input  wire SLEEP;
     output wire [7:0] X;
-    inout  wire VDDL, VPWR, VGND;
+    input  wire VDDL, VPWR, VGND;
     wire hv = (VPWR === 1'b1) && (VGND === 1'b0);
     wire lv = (VDDL === 1'b1);
     assign X = !hv ? 8'bx :
@@ -30,7 +30,7 @@ endmodule
 module sky130_ulvls__bank32 (A, X, VDDL, VPWR, VGND);
     input  wire [31:0] A;
     output wire [31:0] X;
-    inout  wire VDDL, VPWR, VGND;
+    input  wire VDDL, VPWR, VGND;
     wire up = (VDDL === 1'b1) && (VPWR === 1'b1) && (VGND === 1'b0);
     assign X = up ? A : 32'bx;
 endmodule
