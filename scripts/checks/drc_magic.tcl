@@ -8,6 +8,7 @@ source [file join [file dirname [info script]] .. magic ulvls.tcl]
 source [file join [file dirname [info script]] .. magic place.tcl]
 
 set outdir $env(ULVLS_OUT)
+cd $outdir
 set cells  $env(ULVLS_CELLS)
 set tap sky130_ulvls__tap_1
 foreach c [lsort -unique [concat $cells $tap]] { addpath [file join $env(ULVLS_BUILD) $c] }
@@ -23,6 +24,13 @@ proc run_drc {top} {
     flatten -nolabels ${top}_flat
     load ${top}_flat
     select top cell
+    # guard against checking an empty cell (a vacuous 0): the layout must be at
+    # least one site wide and a double row tall
+    lassign [box values] x0 y0 x1 y1
+    if {$x1 - $x0 < 92 || $y1 - $y0 < 1088} {
+        puts "DRC $top EMPTY (bbox $x0 $y0 $x1 $y1)"
+        return
+    }
     drc check
     drc catchup
     # count error boxes from listall (includes subcells; "drc list count" does not)
@@ -41,7 +49,9 @@ proc run_drc {top} {
 foreach c $cells {
     load drcrow__$c -silent
     place::row [list $tap $c $tap] 0 0
-    save [file join $outdir drcrow__$c]
+    # save by bare name from the output dir: "save <path>" renames the cell to
+    # the path, and the following "load drcrow__<c>" would make an empty cell
+    save drcrow__$c
     run_drc drcrow__$c
 }
 
@@ -64,6 +74,6 @@ lappend seq $tap
 load drcarray -silent
 place::row $seq 0 0
 place::row $seq $CELL_H 1
-save [file join $outdir drcarray]
+save drcarray
 run_drc drcarray
 quit -noprompt
