@@ -194,9 +194,13 @@ proc ulvls::fet {type x y w l nf {sd {}}} {
 }
 
 # Poly contact at (x,y) with its poly pad and an li1 pad (li over licon 0.08
-# along dir: h = horizontal, v = vertical).
-proc ulvls::polycon {x y {dir v}} {
-    rect poly [expr {$x - 0.135}] [expr {$y - 0.135}] [expr {$x + 0.135}] [expr {$y + 0.135}]
+# along dir: h = horizontal, v = vertical). The poly pad encloses the licon by
+# 0.05 all round and 0.08 along pdir (licon.8/8a; default: along dir).
+proc ulvls::polycon {x y {dir v} {pdir {}}} {
+    if {$pdir eq {}} { set pdir $dir }
+    set ex [expr {$pdir eq "h" ? 0.165 : 0.135}]
+    set ey [expr {$pdir eq "h" ? 0.135 : 0.165}]
+    rect poly [expr {$x - $ex}] [expr {$y - $ey}] [expr {$x + $ex}] [expr {$y + $ey}]
     cut pc $x $y
     if {$dir eq "h"} {
         rect li1 [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
@@ -211,9 +215,11 @@ proc ulvls::via_li_m1 {x y} {
     rect met1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
 }
 
-# met1 -> met2 via at (x,y) with pads on both layers.
+# met1 -> met2 via at (x,y) with pads on both layers. Magic's via1 contact is
+# drawn at cut + enclosure (0.26 = via.1a 0.15 + 2 x via.4a 0.055); the pads add
+# the one-direction enclosures (met1 0.085 via.5a, met2 0.085 via.5? / m2.5).
 proc ulvls::via_m1_m2 {x y} {
-    cut via $x $y 0.15
+    cut via $x $y 0.26
     rect met1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect met2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
