@@ -5,9 +5,9 @@
 # usage: drc.sh <cell>...
 set -uo pipefail
 here=$(cd "$(dirname "$0")" && pwd); root=$(cd "$here/../.." && pwd)
-out=$root/build/checks/drc
+out=${ULVLS_DRC_OUT:-$root/build/checks/drc}   # own dir for parallel runs
 rm -rf "$out"; mkdir -p "$out"
-ULVLS_OUT=$out ULVLS_BUILD=$root/build ULVLS_CELLS="$*" \
+ULVLS_OUT=$out ULVLS_BUILD=${ULVLS_BUILD:-$root/build} ULVLS_CELLS="$*" \
     "$root/scripts/magic/run.sh" "$here/drc_magic.tcl" "$out/magic.log" || { echo "DRC magic run failed ($out/magic.log)"; exit 1; }
 grep -E '^(DRC \S+ [0-9]+$|RULE )' "$out/magic.log"
 bad=0
