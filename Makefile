@@ -102,6 +102,9 @@ $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice
 $(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
 	@$(CHECK) $(R)/mutlvs/$* scripts/checks/expect_fail.sh scripts/checks/lvs.sh $* $(MUT)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(MUT)/$*/lvs
 	@touch $@
+$(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) scripts/checks/vmin.py scripts/report_compare_kit.py
+	@$(CHECK) $(R)/vmin python3 scripts/checks/vmin.py $(SHIFT)
+	@touch $@
 $(R)/lef.done: lef
 	@$(CHECK) $(R)/lef python3 scripts/checks/lef_check.py $(B)/lef/$(LIB).lef $(B) --equal lef/$(LIB).lef
 	@touch $@
@@ -118,7 +121,7 @@ $(R)/xor.done: cells
 test-build: all
 test-drc: $(R)/drc.done
 test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
-test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done
+test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(R)/vmin.done
 test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/place.done
 test-xor: $(R)/xor.done
