@@ -2,9 +2,9 @@
 # env: ULVLS_GDS, ULVLS_TOP, ULVLS_DIR (output dir), ULVLS_FLAVOUR
 #   lvs : devices only -> <top>_lvs.spice (netgen)
 #   rc  : R and C (extresist) -> <top>_rc.spice (ngspice)
-# Both flattened: the tile repairs a leaf connection (VDDL via, see the tile
-# script), which a hierarchical netlist shows as an extra leaf port; netgen
-# flattens the schematic's leaf instances to compare.
+# Both flattened: a connection the leaf GDS lacks but the tile supplies would
+# otherwise show only as an extra leaf port; netgen flattens the schematic's
+# leaf instances to compare.
 # Each flavour in its own Magic process (TOOLCHAIN s.3).
 set top $env(ULVLS_TOP)
 set dir $env(ULVLS_DIR)

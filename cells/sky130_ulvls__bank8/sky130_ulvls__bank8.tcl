@@ -95,7 +95,6 @@ set H  [expr {$NBIT * $CELL_H}]
 set A_X 2.13;  set A_Y 1.96        ;# met1 pad 1.985-2.275 x 1.62-2.30
 set X_X 5.91;  set X_Y 1.96        ;# met1 strip 5.795-6.025 x 0.40-2.24
 set S_X 6.90;  set S_Y 4.26        ;# SLEEP pad 6.755-7.045 x 3.90-4.62 (iso)
-set VDDLV_X 2.215; set VDDLV_Y 3.48   ;# leaf VDDL via1 centre
 set TRK 1.70                       ;# met3 track (0.34 + 2 x 0.68) inside each row
 # met4 stripes {x0 x1}
 set STRIPE(VGND) {0.60 1.80}
@@ -160,11 +159,6 @@ for {set i 0} {$i < $NBIT} {incr i} {
     v1 $X_X [expr {$y0 + $X_Y}]
     ulvls::rect met2 [expr {$X_X - 0.16}] [expr {$y0 + $TRK - 0.14}] [expr {$W - 0.135}] [expr {$y0 + $X_Y + 0.14}]
     via23 [expr {$W - 0.32}] [expr {$y0 + $TRK}]
-    # Repair of the leaf: its VDDL strap via (met2 strap -> met1 pad at
-    # 2.055-2.375 x 3.35-3.61) is drawn cut-sized (0.15) and so is missing from
-    # the leaf GDS, leaving the input inverter off VDDL. Same via, drawn as a
-    # full contact area, from the tile (identical cut if the leaf gets fixed).
-    v1 $VDDLV_X [expr {$y0 + $VDDLV_Y}]
     # power stacks: VGND on the bottom rail, VPWR middle rail, VDDL strap
     stack 1 {*}$STRIPE(VGND) $y0 [expr {$i == 0 ? 0.25 : 0}]
     stack 1 {*}$STRIPE(VPWR) [expr {$y0 + $ROW_H}]

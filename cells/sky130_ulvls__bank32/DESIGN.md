@@ -57,16 +57,10 @@ routing included (the kit cell still needs its own taps and routing).
   property line"), so a GDS written from the `.mag` loses the implant extensions.
 * Extraction (LVS and R+C) reads the tile **GDS** back and flattens it, so what
   is checked is what is taped out.
-* **Leaf repair**: the shifters' VDDL strap via1 (met2 strap -> met1 pad at
-  2.055..2.375 x 3.35..3.61) is painted cut-sized (0.15); Magic's via1 CIF rule
-  is `squares-grid 55 150 170`, so no cut reaches the leaf GDS ("no room for
-  contacts", 0 shapes on 68/44) and the input inverter (MIN_P, its nwell island)
-  is off VDDL in the GDS: the leaf GDS extracted alone gives `VDDL` disconnected
-  and netgen "failed pin matching". The tile paints the same via as a full 0.26
-  contact area over each leaf (one cut at the same centre), which connects it.
-  The same applies to every via drawn at cut size (the leaves also lose two
-  licons, "layer CONT: no room", at (4.63, 3.34) and (5.48, 1.72) of each
-  shifter; they are redundant for connectivity: LVS matches).
+* Via sizes: Magic contact areas include the border of the GDS cut (sky130A.tech
+  `squares-grid`): via1 0.26 -> one 0.15 cut, via2 0.28, via3 0.32. A via painted at
+  cut size writes **no** cut to the GDS (the leaves had this on their VDDL strap via
+  until commit 984be56; the tile's extraction from GDS would show it as a failed LVS).
 * DRC: Magic drc(full) on the flattened tile drawn from the leaf `.mag` files
   (latch-up/tap rules included) and the kit KLayout deck (feol, beol, offgrid)
   on the tile GDS. Pass = 0 and 0.
@@ -95,7 +89,8 @@ routing included (the kit cell still needs its own taps and routing).
   scratch (3 layouts, LEF, extraction, netlists) ~3 s + the bank8 R+C extraction.
 * DRC: **not clean, from the leaves** — the tile's own shapes (met2..met4,
   via1..via3) add no Magic or KLayout error; every remaining error is inside the
-  leaves: Magic drc(full) 688 (bank8) / 2754 (bank32) = per shifter li.3,
-  licon.8a, poly.4, met1.5, nsd.5a/b, lvtn.3a/b/9, diff/tap.3 (the same errors as
-  the lone leaf from its `.mag`); KLayout 27 / 30 items (m1.4, m1.5, li.3,
-  poly.1a, nsdm.1/2, psdm.1, all in the leaf or at tap|shifter boundaries).
+  leaves or at tap|shifter abutments and changes as the leaves are fixed. At the
+  leaf sources of commit 984be56: Magic drc(full) 384 (bank8), 536 (bank8_iso),
+  1538 (bank32) = per shifter li.3, li.c2, poly.4, poly.1a, met1.4/1.5, nsd.5a/b,
+  lvtn.3a/3b/9, diff/tap.3 (the errors of the lone leaf); KLayout 27 / 39 / 30
+  items (m1.4, m1.5, li.3, poly.1a, poly.2, nsdm.1/2, psdm.1).
