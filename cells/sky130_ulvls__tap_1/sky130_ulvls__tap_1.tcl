@@ -7,18 +7,24 @@ set w 0.46
 ulvls::begin $cell $w
 
 set xc 0.23
-# ptap, bottom row: psubdiff + licons, li1 strap to the VGND rail
-ulvls::rect psubdiff 0.125 0.14 0.335 0.96
-ulvls::cut psc $xc 0.35
-ulvls::cut psc $xc 0.75
-ulvls::rect li1 0.145 0 0.315 0.92
+# Tap diffusions are 0.17 wide (x 0.145..0.315): 0.29 to the next tap across an
+# abutment, >= 0.28 to a neighbour's diffusion kept 0.135 from its edge (diff/tap.3).
+# Implants as the kit's tapvpwrvgnd_1 (the frame's hints would put nsdm over the
+# ptaps and psdm over the ntap): psdm y 0.19..0.975 over each ptap (0.38 from the
+# neighbours' psdm from 1.355), nsdm only at the rail edges and over the ntap
+# (y 1.425..4.015: 0.38 from the neighbours' bottom/top nsdm ending at 1.045/4.395).
+property MASKHINTS_NSDM "0 -38 92 38 0 285 92 803 0 1050 92 1126"
+property MASKHINTS_PSDM "0 38 92 195 0 893 92 1050"
+# ptap, bottom row: psubdiff + licon, li1 strap to the VGND rail
+ulvls::rect psubdiff 0.145 0.32 0.315 0.845
+ulvls::cut psc $xc 0.58
+ulvls::rect li1 0.145 0 0.315 0.845
 # ptap, top row (mirror)
-ulvls::rect psubdiff 0.125 [expr {$CELL_H - 0.96}] 0.335 [expr {$CELL_H - 0.14}]
-ulvls::cut psc $xc [expr {$CELL_H - 0.35}]
-ulvls::cut psc $xc [expr {$CELL_H - 0.75}]
-ulvls::rect li1 0.145 [expr {$CELL_H - 0.92}] 0.315 $CELL_H
+ulvls::rect psubdiff 0.145 [expr {$CELL_H - 0.845}] 0.315 [expr {$CELL_H - 0.32}]
+ulvls::cut psc $xc [expr {$CELL_H - 0.58}]
+ulvls::rect li1 0.145 [expr {$CELL_H - 0.845}] 0.315 $CELL_H
 # ntap on the middle rail, in the VDDH nwell
-ulvls::rect nsubdiff 0.125 [expr {$ROW_H - 0.62}] 0.335 [expr {$ROW_H + 0.62}]
+ulvls::rect nsubdiff 0.145 [expr {$ROW_H - 0.62}] 0.315 [expr {$ROW_H + 0.62}]
 foreach dy {-0.40 0.40} { ulvls::cut nsc $xc [expr {$ROW_H + $dy}] }
 ulvls::rect li1 0.145 [expr {$ROW_H - 0.57}] 0.315 [expr {$ROW_H + 0.57}]
 
