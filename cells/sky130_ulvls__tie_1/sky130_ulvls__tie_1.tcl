@@ -25,7 +25,7 @@ rect li1 [expr {$xs - 0.085}] 0 [expr {$xs + 0.085}] 0.625    ;# source to VGND
 set yhn 0.945
 rect poly $g0 0.12 $g1 0.25
 rect poly $g0 0.67 $g1 [expr {$yhn + 0.135}]
-rect poly [expr {$xs - 0.135}] [expr {$yhn - 0.135}] $g1 [expr {$yhn + 0.135}]
+rect poly [expr {$xs - 0.165}] [expr {$yhn - 0.135}] $g1 [expr {$yhn + 0.135}]   ;# 0.08 past the licon in x (licon.8a)
 cut pc $xs $yhn
 rect li1 [expr {$xs - 0.165}] [expr {$yhn - 0.085}] [expr {$xs + 0.165}] [expr {$yhn + 0.085}]
 cut mcon $xs $yhn
@@ -42,14 +42,15 @@ cut mcon $xd 1.96
 set ylp 1.43
 rect poly $g0 2.17 $g1 2.30
 rect poly $g0 [expr {$ylp - 0.135}] $g1 1.75
-rect poly $g0 [expr {$ylp - 0.135}] [expr {$xd + 0.135}] [expr {$ylp + 0.135}]
+rect poly $g0 [expr {$ylp - 0.135}] [expr {$xd + 0.165}] [expr {$ylp + 0.135}]   ;# 0.08 past the licon in x (licon.8a)
 cut pc $xd $ylp
 rect li1 [expr {$xd - 0.085}] 0.295 [expr {$xd + 0.085}] [expr {$ylp + 0.165}] ;# LO: MN drain to MP gate
 cut mcon $xd 1.0
 
-# met1: HI from MP drain to MN gate; LO pad on its li column
-rect met1 [expr {$xs - 0.115}] [expr {$yhn - 0.115}] [expr {$xs + 0.115}] 2.075
-rect met1 [expr {$xs - 0.115}] 1.845 [expr {$xd + 0.115}] 2.075
+# met1: HI from MP drain to MN gate; LO pad on its li column. met1 ends 0.06
+# past each mcon along the wire (met1.5)
+rect met1 [expr {$xs - 0.115}] [expr {$yhn - 0.145}] [expr {$xs + 0.115}] 2.075
+rect met1 [expr {$xs - 0.115}] 1.845 [expr {$xd + 0.145}] 2.075
 rect met1 [expr {$xd - 0.115}] 0.62 [expr {$xd + 0.115}] 1.38
 
 ulvls::pin HI met1 [expr {$xs - 0.115}] 1.845 [expr {$xd + 0.115}] 2.075 output signal
