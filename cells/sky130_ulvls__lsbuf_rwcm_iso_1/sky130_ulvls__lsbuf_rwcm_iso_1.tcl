@@ -32,6 +32,11 @@ set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3
 ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
 set H $CELL_H
 set R $ROW_H
+# No pwell under the left neighbour's nwell overhang (x < NW_EXT in the VDDH band):
+# a tap or kit cell to the left runs its nwell 0.19 into this cell, and a pwell here
+# would cut it when the row is flattened (diff/tap.10, nwell.1 at the tap's ntap).
+box 0um ${NW_Y0}um ${NW_EXT}um ${NW_Y1}um
+erase pwell
 set yb 0.30                                  ;# bottom of band-A diffusions
 set yd 4.55                                  ;# bottom of band-D diffusions
 set yp 1.485                                 ;# bottom of lower pfets
@@ -47,14 +52,17 @@ to_rail [col $m7 2] 0.5 0
 rect li1 [expr {[col $m1 1] - 0.085}] [expr {$yb + 0.075}] [expr {[col $m7 0] + 0.085}] [expr {$yb + 0.245}]
 
 # ---- left, top: VDDL island with MIN_P, band D: MIN_N ------------------------
-rect nwell [lindex $ISL 0] [expr {$R + $RAIL_HW + 0.06}] [lindex $ISL 1] 4.21
+# The island reaches down under the VPWR rail for its ntap (0.34 above M2's diff).
+rect nwell [lindex $ISL 0] 2.27 [lindex $ISL 1] 4.21
 set minp [fet pfet 1.64 3.20 0.42 0.15 1]    ;# INB | A | VDDL
 set minn [fet nfetlvt 1.64 $yd 0.42 0.15 1]  ;# INB | A | VGND
-# ntap of the island, butted to MIN_P's VDDL side
-set tx [expr {[col $minp 1] + 0.06}]
-rect nsubdiff [expr {$tx - 0.145}] 3.62 [expr {$tx + 0.145}] 4.03
-cut nsc $tx 3.825
-rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {$tx + 0.085}] 3.99
+# ntap of the island, below MIN_P's VDDL side under the VPWR rail (not butted: an
+# ntap must keep 0.27 from the pfet gate, diff/tap.3; 0.075 from the A poly column)
+set tx 2.285
+rect nsubdiff 2.15 2.45 2.42 2.93
+cut nsc $tx 2.69
+rect li1 [expr {$tx - 0.085}] 2.49 [expr {$tx + 0.085}] 3.40
+rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {[col $minp 1] + 0.085}] 3.99
 # VDDL: li -> met1 -> met2 strap
 cut mcon [col $minp 1] 3.48
 via_m1_m2 [col $minp 1] 3.48
@@ -81,14 +89,16 @@ rect met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30
 
 # ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
 set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR
-set mo2p [fet pfethvt [expr {[col $mo1p 1] - 0.14}] $yp 0.84 0.15 1]  ;# VPWR | ND | X
+# MO2_P's diff starts 0.075 past MO1_P's gate (poly.4 to the gate's end cap) and
+# shares MO1_P's VPWR contact column (its own source column left uncontacted)
+set mo2p [fet pfethvt [expr {[lindex [gate $mo1p 0] 1] + 0.075}] $yp 0.84 0.15 1 {0 1}]  ;# VPWR | ND | X
 set xn [expr {[lindex [gate $mo2p 0] 0] - 0.715}]
 set mon  [fet nfet $xn $yb 0.42 0.15 2]                           ;# ND | NA | VGND | ND | X
-to_rail [col $mo1p 1] 1.9 $R
+to_rail [col $mo1p 1] 1.8 $R
 to_rail [col $mon 1] 0.5 0
 # MO1 gate: MO1_N's gate column up into MO1_P's long gate
 set g [gate $mon 0]
-rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
+rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] [expr {$yp - 0.085}]   ;# joins the end cap, 0.085 below the diff (poly.4)
 # MO2 gate column joins band A to the lower pfet; ND poly contact between them
 set g [gate $mon 1]
 rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
@@ -96,7 +106,7 @@ set xnd [gx $mon 1]
 polycon $xnd 1.1 v
 # ND li: MO2 gate contact, MO1_N drain, MO1_P drain, and on to M7's gate
 set xm7 [expr {[gx $m7 1] + 0.03}]
-polycon $xm7 1.1 h
+polycon $xm7 1.1 h v   ;# poly pad narrow in x: 0.21 to MS2's gate column (poly.2)
 rect poly [lindex [gate $m7 1] 0] [expr {$yb + 0.42}] [lindex [gate $m7 1] 1] 1.1
 # SLEEPB (MS2's gate): column up to a poly contact, li up under the VPWR rail
 set gms2 [gate $m7 0]
@@ -119,10 +129,14 @@ set xx [col $mon 2]
 cut mcon $xx 0.51
 cut mcon $xx 1.905
 rect met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24
+# met1 0.06 past the mcons in x (met1.5), 0.03 below (the VGND rail is 0.155 away)
+rect met1 [expr {$xx - 0.145}] 0.395 [expr {$xx + 0.145}] 0.625
+rect met1 [expr {$xx - 0.145}] 1.79 [expr {$xx + 0.145}] 2.24
 
 # ---- right, top row: M4 | M3 over VDDH, band D: M8 | M9 -----------------------
 set m4 [fet pfethvt 4.05 $yu 0.84 0.15 1]                         ;# NA | NB | VPWR
-set m3 [fet pfethvt [expr {[col $m4 1] - 0.14}] $yu 0.42 0.15 1] ;# VPWR | NB | NB
+# M3 shares M4's VPWR contact column; its gate 0.075 past M4's diff end (poly.4)
+set m3 [fet pfethvt [expr {[col $m4 1] + 0.145 + 0.075 - 0.25}] $yu 0.42 0.15 1 {0 1}] ;# VPWR | NB | NB
 to_rail [col $m4 1] 3.3 $R
 set g3 [gate $m3 0]
 # strip M8 | MS3 | M9 at yd2 (lowest band-D position over the VDDH nwell, so
@@ -161,11 +175,12 @@ rect poly [expr {$xna - 0.135}] 2.035 [expr {[lindex [gate $mo1p 0] 0] + 0.3}] 2
 rect li1 [expr {$xna - 0.085}] 2.06 [expr {$xna + 0.085}] 3.3
 cut mcon $xna 2.225
 cut mcon [col $m2 1] 1.0
-rect met1 [expr {[col $m2 1] - 0.115}] 0.885 [expr {$xna + 0.115}] 1.115
+rect met1 [expr {[col $m2 1] - 0.145}] 0.885 [expr {$xna + 0.115}] 1.115
 rect met1 [expr {$xna - 0.115}] 0.885 [expr {$xna + 0.115}] 2.34
+rect met1 [expr {$xna - 0.145}] 2.11 [expr {$xna + 0.145}] 2.34   ;# 0.06 past the mcon in x (met1.5)
 
 # ---- far right: SLEEP inverter MSI_P (top row) over MSI_N | MS1 (band D) -----
-set xs 5.48
+set xs 5.555
 set msip [fet pfethvt $xs $yu 0.42 0.15 1]                        ;# SLEEPB | SLEEP | VPWR
 set msn  [fet nfet    $xs $yd 0.42 0.15 2]                        ;# SLEEPB | SLEEP | VGND | SLEEP | NA
 to_rail [col $msip 1] 3.3 $R
@@ -175,7 +190,7 @@ set gs [gate $msip 0]
 rect poly [lindex $gs 0] [expr {$yu + 0.42}] [lindex $gs 1] $yd
 set gs1 [gate $msn 1]
 rect poly [lindex $gs1 0] 4.25 [lindex $gs1 1] $yd
-set xsl 6.90
+set xsl 6.975
 set ysl 4.25
 rect poly [lindex $gs 0] [expr {$ysl - 0.135}] $xsl [expr {$ysl + 0.135}]
 polycon $xsl $ysl v
@@ -193,15 +208,15 @@ rect li1 [expr {$x3s - 0.085}] 5.095 [expr {$xsb + 0.085}] 5.265
 rect li1 [expr {$x3s - 0.085}] 4.615 [expr {$x3s + 0.085}] 5.265
 cut mcon $x3s 4.70
 cut mcon $xs2 3.70
-rect met1 [expr {$xs2 - 0.115}] 3.585 [expr {$xs2 + 0.115}] 4.815
-rect met1 [expr {$xs2 - 0.115}] 4.585 [expr {$x3s + 0.115}] 4.815
+rect met1 [expr {$xs2 - 0.115}] 3.555 [expr {$xs2 + 0.115}] 4.815
+rect met1 [expr {$xs2 - 0.115}] 4.585 [expr {$x3s + 0.145}] 4.815
 # NA: met1 from M4's drain up and across to MS1's drain
 set xn1 [col $msn 2]
 cut mcon $xna 3.53
 cut mcon $xn1 [expr {$yd + 0.21}]
-rect met1 [expr {$xna - 0.115}] 3.415 [expr {$xna + 0.115}] 4.33
+rect met1 [expr {$xna - 0.115}] 3.385 [expr {$xna + 0.115}] 4.33
 rect met1 [expr {$xna - 0.115}] 4.10 [expr {$xn1 + 0.115}] 4.33
-rect met1 [expr {$xn1 - 0.115}] 4.10 [expr {$xn1 + 0.115}] [expr {$yd + 0.325}]
+rect met1 [expr {$xn1 - 0.115}] 4.10 [expr {$xn1 + 0.115}] [expr {$yd + 0.355}]
 
 ulvls::pin A met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30 input signal
 ulvls::pin SLEEP met1 [expr {$xsl - 0.145}] 3.90 [expr {$xsl + 0.145}] 4.62 input signal
