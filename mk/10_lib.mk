@@ -6,13 +6,15 @@
 # formatted (libfmt.py) and assembled from those fragments, so a change of the
 # Liberty text alone re-runs no simulation.
 LIBCORNERS := tt_025C_1v80_lv0v30 ss_025C_1v60_lv0v27
+reverse_words = $(if $(1),$(call reverse_words,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 LIBFILES   := $(foreach k,$(LIBCORNERS),$(B)/liberty/$(LIB)__$(k).lib)
 CHAR_SRC   := scripts/char/char_cell.py scripts/char/arc_tb.spice \
-              scripts/sim/spice.py tech/tech.tcl lef/$(LIB).lef
+              scripts/sim/spice.py tech/tech.tcl
 
 .PHONY: liberty lib-update test-lib
 all: liberty
-liberty: $(LIBFILES)
+# longest runs first (shifters, slow corner) so that make -j keeps every job slot busy to the end
+liberty: $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(call reverse_words,$(SHIFT)),$(B)/$(c)/char/$(k).json)) $(LIBFILES)
 
 # one rule per cell, the stem is the corner; ngspice single-threaded so make -j sets the parallelism
 define ULVLS_CHAR_RULE
@@ -25,7 +27,7 @@ $(B)/$(1)/char/%.json: $(B)/$(1)/$(1)_rc.spice $(CHAR_SRC)
 endef
 $(foreach c,$(CELLS),$(eval $(call ULVLS_CHAR_RULE,$(c))))
 
-$(B)/liberty/$(LIB)__%.lib: $$(foreach c,$$(CELLS),$(B)/$$(c)/char/$$*.json) scripts/char/lib_assemble.py \
+$(B)/liberty/$(LIB)__%.lib: $$(foreach c,$$(CELLS),$(B)/$$(c)/char/$$*.json $(B)/$$(c)/$$(c).lef) scripts/char/lib_assemble.py \
                             scripts/char/libfmt.py scripts/char/char_cell.py
 	@mkdir -p $(dir $@)
 	@python3 scripts/char/lib_assemble.py $* $@ $(filter %/char/$*.json,$^)

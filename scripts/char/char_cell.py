@@ -51,7 +51,6 @@ def rounded(d):
         out["arcs"] = arcs
         out["caps"] = {p: {k: r(v * pf) for k, v in c.items()} for p, c in d["caps"].items()}
     out["leakage"] = {k: r(v * nw) for k, v in d["leakage"].items()}
-    out["area"] = r(d["area"])
     return out
 
 
@@ -65,15 +64,6 @@ def ports(rc, cell):
 
 def devices(rc):
     return [l for l in open(rc) if re.match(r"^[XxMmDdQq]", l)]
-
-
-def area(cell):
-    """Area from the committed LEF macro SIZE (written from the layout)."""
-    lef = open(os.path.join(spice.ROOT, "lef", "sky130_ulvls.lef")).read()
-    m = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), lef, re.S)
-    if not m:
-        sys.exit(f"char: no MACRO {cell} with SIZE in lef/sky130_ulvls.lef")
-    return float(m.group(1)) * float(m.group(2))
 
 
 def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A", fixed=None):
@@ -185,7 +175,7 @@ def char_shifter(cell, pins, rc, corner, outp):
             # settled power, copy 0: A=1 before the fall, A=0 at the end (the state before the
             # rise comes from the operating point and settles more slowly than the run)
             leak = {"A0": copies[0]["p_end"], "A1": copies[0]["p_mid"]}
-    out = dict(cell=cell, corner=corner, area=area(cell), pins=pins,
+    out = dict(cell=cell, corner=corner, pins=pins,
                slews=SLEWS, loads=LOADS, arcs={"A": tables}, caps={"A": caps})
     if "SLEEP" in pins:
         # SLEEP->X with A = 1 (SLEEP falls: X rises after a conversion; SLEEP rises: X clamps to 0)
@@ -241,10 +231,10 @@ def main():
         data["kind"] = "shifter"
     elif devices(rc):
         # tie cell: HI/LO unloaded, DC leakage
-        data = dict(cell=cell, corner=corner, area=area(cell), pins=pins, kind="tie",
+        data = dict(cell=cell, corner=corner, pins=pins, kind="tie",
                     leakage={"": leak_op(cell, pins, rc, corner, outp + "_runs/op", {})})
     else:
-        data = dict(cell=cell, corner=corner, area=area(cell), pins=pins, kind="phys",
+        data = dict(cell=cell, corner=corner, pins=pins, kind="phys",
                     leakage={"": 0.0})   # no device in the extracted netlist: nothing can leak
     data = rounded(data)
     with open(outp + ".json", "w") as fh:

@@ -2,16 +2,26 @@
 """Assemble the Liberty file of one corner from per-cell fragments.
 
 usage: lib_assemble.py <corner> <out.lib> <build/<cell>/char/<corner>.json ...>
+(the area of each cell comes from build/<cell>/<cell>.lef)
 Each fragment is the JSON written by char_cell.py (numbers already rounded);
 libfmt.py formats it. The table templates of the header are taken from the
 fragments (every shifter must share them).
 """
 import json
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import libfmt  # noqa: E402
+
+
+def area(lef, cell):
+    """Cell area (um^2) from the cell's LEF (written from its layout)."""
+    m = re.search(r"MACRO %s\b.*?SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)" % re.escape(cell), open(lef).read(), re.S)
+    if not m:
+        sys.exit(f"lib_assemble: no MACRO {cell} with SIZE in {lef}")
+    return float(m.group(1)) * float(m.group(2))
 
 
 def main():
@@ -20,6 +30,8 @@ def main():
     cells = []
     for f in frags:
         d = json.load(open(f))
+        # build/<cell>/char/<corner>.json -> build/<cell>/<cell>.lef
+        d["area"] = area(os.path.join(os.path.dirname(os.path.dirname(f)), d["cell"] + ".lef"), d["cell"])
         cells.append(d)
         if d["corner"] != corner:
             sys.exit(f"lib_assemble: {f} is corner {d['corner']}, not {corner}")
