@@ -20,6 +20,10 @@ set ISL {1.46 2.60}                                 ;# VDDL island x span
 set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
 ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
 set H $CELL_H
+# no pwell where the left neighbour's VDDH nwell reaches in (NW_EXT): the
+# frame's full-width pwell would cut it in a flattened row (nwell.1, diff/tap.10)
+box 0um ${NW_Y0}um ${NW_EXT}um ${NW_Y1}um
+erase pwell
 set R $ROW_H
 set yb 0.30                                  ;# bottom of band-A diffusions
 set yd 4.55                                  ;# bottom of band-D diffusions
@@ -36,14 +40,15 @@ to_rail [col $m7 1] 0.5 0
 rect li1 [expr {[col $m1 1] - 0.085}] [expr {$yb + 0.075}] [expr {[col $m7 0] + 0.085}] [expr {$yb + 0.245}]
 
 # ---- left, top: VDDL island with MIN_P, band D: MIN_N ------------------------
-rect nwell [lindex $ISL 0] [expr {$R + $RAIL_HW + 0.06}] [lindex $ISL 1] 4.21
+rect nwell [lindex $ISL 0] 2.20 [lindex $ISL 1] 4.21
 set minp [fet pfet 1.64 3.20 0.42 0.15 1]    ;# INB | A | VDDL
-set minn [fet nfetlvt 1.64 $yd 0.42 0.15 1]  ;# INB | A | VGND
-# ntap of the island, butted to MIN_P's VDDL side
-set tx [expr {[col $minp 1] + 0.06}]
-rect nsubdiff [expr {$tx - 0.145}] 3.62 [expr {$tx + 0.145}] 4.03
-cut nsc $tx 3.825
-rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {$tx + 0.085}] 3.99
+set minn [fet nfetlvt 1.64 $yd 0.42 0.15 2]  ;# INB | A | VGND | A | NE1  (MIN_N, M8)
+# ntap of the island, below MIN_P (a pFET must stay 0.27 from n-tap: not butted)
+set tx [expr {[lindex $ISL 1] - 0.18 - 0.13}]
+rect nsubdiff [expr {$tx - 0.13}] 2.40 [expr {$tx + 0.13}] 2.82
+cut nsc $tx 2.61
+rect li1 [expr {$tx - 0.085}] 2.445 [expr {$tx + 0.085}] 3.30
+rect li1 [expr {[col $minp 1] - 0.085}] 3.13 [expr {$tx + 0.085}] 3.30
 # VDDL: li -> met1 -> met2 strap
 cut mcon [col $minp 1] 3.48
 via_m1_m2 [col $minp 1] 3.48
@@ -70,14 +75,27 @@ rect met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30
 
 # ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
 set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR
-set mo2p [fet pfethvt [expr {[col $mo1p 1] - 0.14}] $yp 0.84 0.15 1]  ;# VPWR | ND | X
+set mo2p [fet pfethvt [expr {[lindex [gate $mo1p 0] 1] + 0.075}] $yp 0.84 0.15 1]  ;# VPWR | ND | X
 set xn [expr {[lindex [gate $mo2p 0] 0] - 0.715}]
 set mon  [fet nfet $xn $yb 0.42 0.15 2]                           ;# ND | NA | VGND | ND | X
-to_rail [col $mo1p 1] 1.9 $R
+to_rail [col $mo1p 1] 1.6 $R
+# shared VPWR column: the two devices' contacts overlap; keep MO2_P's only
+proc onecol {x0 x1 y0 y1 keep} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    erase pdiffc
+    paint pdiff
+    paint li1
+    foreach {x y} $keep { ulvls::cut pdiffc $x $y }
+}
+onecol [expr {[col $mo1p 1] - 0.085}] [expr {[col $mo2p 0] + 0.085}] 1.60 1.90 [list [col $mo2p 0] [expr {$yp + 0.25}]]
+rect li1 [expr {[col $mo1p 1] - 0.085}] 1.53 [expr {[col $mo2p 0] + 0.085}] 2.24
 to_rail [col $mon 1] 0.5 0
 # MO1 gate: MO1_N's gate column up into MO1_P's long gate
+# (jog left: the column itself would touch MO1_P's drain diffusion)
 set g [gate $mon 0]
-rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
+rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] 1.30
+rect poly [expr {[lindex [gate $mo1p 0] 1] - 0.35}] 1.15 [lindex $g 1] 1.30
+rect poly [expr {[lindex [gate $mo1p 0] 1] - 0.35}] 1.15 [lindex [gate $mo1p 0] 1] $yp
 # MO2 gate column joins band A to the lower pfet; ND poly contact between them
 set g [gate $mon 1]
 rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
@@ -98,19 +116,21 @@ rect li1 [expr {[col $mon 0] - 0.085}] [expr {$yb + 0.045}] [expr {[col $mon 0] 
 rect li1 [expr {[col $mo1p 0] - 0.085}] 1.015 [expr {[col $mo1p 0] + 0.085}] 1.86
 # X: both drains to a met1 pin
 set xx [col $mon 2]
-cut mcon $xx 0.51
+cut mcon $xx 0.545
 cut mcon $xx 1.905
 rect met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24
 
 # ---- right, top row: M4 | M3 over VDDH, band D: M8 | M9 -----------------------
 set m4 [fet pfethvt 4.05 $yu 0.84 0.15 1]                         ;# NA | NB | VPWR
-set m3 [fet pfethvt [expr {[col $m4 1] - 0.14}] $yu 0.42 0.15 1] ;# VPWR | NB | NB
+set m3 [fet pfethvt [expr {[col $m4 1] + 0.145 + 0.075 - 0.285}] $yu 0.42 0.15 1] ;# VPWR | NB | NB
 to_rail [col $m4 1] 3.3 $R
+onecol [expr {[col $m4 1] - 0.085}] [expr {[col $m3 0] + 0.085}] [expr {$yu + 0.10}] [expr {$yu + 0.40}] [list [col $m4 1] [expr {$yu + 0.25}]]
 set g3 [gate $m3 0]
-set x9 [expr {[lindex $g3 0] - 0.14 - 0.085 - 0.145}]            ;# M9 strip so its gate sits on M3's column
+set x9 [expr {[lindex $g3 0] - 0.285}]                           ;# M9 strip so its gate sits on M3's column
 set m9 [fet nfet $x9 $yd 0.42 0.15 1]                             ;# NE1 | NB | NB
-set m8 [fet nfetlvt [expr {[col $m9 0] - 0.575}] $yd 0.42 0.15 1] ;# VGND | A | NE1
-to_rail [col $m8 0] 4.8 $H
+# M8 (lvt) is MIN_N's second finger (lvtn.3/lvtn.9 keep lvt away from M9 and
+# the hvt pfets); NE1 in li across to M9
+rect li1 [expr {[col $minn 2] - 0.085}] [expr {$yd + 0.045}] [expr {[col $m9 0] + 0.085}] [expr {$yd + 0.215}]
 # NB poly: M9 gate column down to M3, bridge to M4's gate, contact to the NB column
 rect poly [lindex $g3 0] [expr {$yu + 0.42}] [lindex $g3 1] $yd
 set g4 [gate $m4 0]
@@ -121,7 +141,7 @@ polycon [expr {$xnb - 0.055}] 4.25 h
 rect poly [lindex $g3 0] 4.115 [expr {$xnb + 0.08}] 4.385
 rect li1 [expr {$xnb - 0.085}] 3.155 [expr {$xnb + 0.085}] [expr {$yd + 0.375}]
 # A: poly bridge over band D from MIN_N's gate to M8's gate
-rect poly [lindex $ga 0] 5.10 [lindex [gate $m8 0] 1] 5.25
+rect poly [lindex $ga 0] [expr {$yd + 0.55}] [lindex [gate $minn 1] 1] [expr {$yd + 0.70}]
 # NB li: from the top row across under the rail to M1's drain
 set xv 3.45
 rect li1 [expr {$xv - 0.085}] 4.165 $xnb 4.335
@@ -133,9 +153,9 @@ set xna [col $m4 0]
 polycon $xna 2.225 v
 rect poly [expr {$xna - 0.135}] 2.035 [expr {[lindex [gate $mo1p 0] 0] + 0.3}] 2.36
 rect li1 [expr {$xna - 0.085}] 2.06 [expr {$xna + 0.085}] 3.3
-cut mcon $xna 2.225
+cut mcon $xna 2.19
 cut mcon [col $m2 1] 1.0
-rect met1 [expr {[col $m2 1] - 0.115}] 0.885 [expr {$xna + 0.115}] 1.115
+rect met1 [expr {[col $m2 1] - 0.145}] 0.885 [expr {$xna + 0.115}] 1.115
 rect met1 [expr {$xna - 0.115}] 0.885 [expr {$xna + 0.115}] 2.34
 
 ulvls::pin A met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30 input signal
