@@ -98,7 +98,10 @@ to_rail [col $mo1p 1] 1.8 $R
 to_rail [col $mon 1] 0.5 0
 # MO1 gate: MO1_N's gate column up into MO1_P's long gate
 set g [gate $mon 0]
-rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] [expr {$yp - 0.085}]   ;# joins the end cap, 0.085 below the diff (poly.4)
+rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] [expr {$yp - 0.13}]   ;# meets the end cap, 0.13 below the diff (poly.4)
+# a 0.15 block under the end cap's right end, so the cap + column keep poly.1a
+set gl [lindex [gate $mo1p 0] 1]
+rect poly [expr {$gl - 0.15}] [expr {$yp - 0.28}] $gl [expr {$yp - 0.13}]
 # MO2 gate column joins band A to the lower pfet; ND poly contact between them
 set g [gate $mon 1]
 rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
@@ -203,7 +206,7 @@ rect li1 [expr {$xsb - 0.085}] 3.3 [expr {$xsb + 0.085}] 5.265
 set g3s [gate $ms3 0]
 set x3s [expr {([lindex $g3s 0] + [lindex $g3s 1]) / 2.0 + 0.03}]
 rect poly [lindex $g3s 0] 4.9 [lindex $g3s 1] 5.2
-polycon $x3s 5.18 v
+polycon $x3s 5.18 v h   ;# pad 0.125 from the top edge (poly.2 to the flipped row)
 rect li1 [expr {$x3s - 0.085}] 5.095 [expr {$xsb + 0.085}] 5.265
 rect li1 [expr {$x3s - 0.085}] 4.615 [expr {$x3s + 0.085}] 5.265
 cut mcon $x3s 4.70
