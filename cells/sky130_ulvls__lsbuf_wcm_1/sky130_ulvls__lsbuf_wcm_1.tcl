@@ -26,10 +26,15 @@ set yd 4.55                                  ;# bottom of band-D diffusions
 set yp 1.485                                 ;# bottom of lower pfets
 set yu 3.11                                  ;# bottom of upper pfets
 # pfet source column to a met1 rail: mcon on the contact, met1 strip to the rail
+# (met1 0.03 past the mcon sideways, 0.06 at the far end: met1.4/met1.5)
 proc m1_to_rail {x y yr} {
     cut mcon $x $y
-    rect met1 [expr {$x - 0.115}] [expr {min($y - 0.115, $yr)}] [expr {$x + 0.115}] [expr {max($y + 0.115, $yr)}]
+    rect met1 [expr {$x - 0.115}] [expr {min($y - 0.145, $yr)}] [expr {$x + 0.115}] [expr {max($y + 0.145, $yr)}]
 }
+# no pwell under the left neighbour's VDDH nwell overhang (this cell's own VDDH
+# nwell starts at NWX): a flattened row would otherwise cut that overhang
+box 0um ${NW_Y0}um ${NW_EXT}um ${NW_Y1}um
+erase pwell
 
 # ---- left, bottom: M2 | M1 ------------------------------------------------
 set m2 [fet nfetlvt 0.65 $yb 1.26 0.15 1]    ;# VGND | INB | NA
@@ -41,10 +46,16 @@ to_rail [col $m1 0] 0.5 0
 rect nwell [lindex $ISL 0] [expr {$R + $RAIL_HW + 0.06}] [lindex $ISL 1] 4.21
 set minp [fet pfet 1.64 3.20 0.42 0.15 1]    ;# INB | A | VDDL
 set minn [fet nfetlvt 1.64 $yd 0.42 0.15 1]  ;# INB | A | VGND
+# island ntap: a separate tap 0.27 below MIN_P's diffusion (a tap butted to
+# the diffusion would sit within 0.27 of the pfet gate, diff/tap.3); the island
+# nwell reaches down under the VPWR rail to enclose it (0.18, diff/tap.10)
 set tx [expr {[col $minp 1] + 0.06}]
-rect nsubdiff [expr {$tx - 0.145}] 3.62 [expr {$tx + 0.145}] 4.03
-cut nsc $tx 3.825
-rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {$tx + 0.085}] 3.99
+rect nwell [lindex $ISL 0] 2.34 [lindex $ISL 1] 3.02
+rect nsubdiff [expr {$tx - 0.145}] 2.52 [expr {$tx + 0.145}] 2.93
+cut nsc $tx 2.725
+rect li1 [expr {$tx - 0.085}] 2.56 [expr {$tx + 0.085}] 2.89
+rect li1 [expr {[col $minp 1] - 0.085}] 2.64 [expr {$tx + 0.085}] 2.81
+rect li1 [expr {[col $minp 1] - 0.085}] 2.64 [expr {[col $minp 1] + 0.085}] 3.245
 cut mcon [col $minp 1] 3.48
 via_m1_m2 [col $minp 1] 3.48
 to_rail [col $minn 1] 4.8 $H
@@ -69,31 +80,51 @@ rect met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30
 
 # ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
 set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR
-set mo2p [fet pfethvt [expr {[col $mo1p 1] - 0.14}] $yp 0.84 0.15 1]  ;# VPWR | ND | X
-set xn [expr {[lindex [gate $mo2p 0] 0] - 0.715}]
-set mon  [fet nfet $xn $yb 0.42 0.15 2]                           ;# ND | NA | VGND | ND | X
+# MO2 shares MO1's VPWR contact; its taller diffusion starts 0.075 right of
+# MO1's poly (poly.4), so it has no contact column of its own on the left
+set mo2p [fet pfethvt [expr {[lindex [gate $mo1p 0] 1] + 0.075}] $yp 0.84 0.15 1 {0 1}]  ;# VPWR | ND | X
+# nmos: MN1 (ND | NA | VGND) under MO1's wide poly, MN2 (VGND | ND | X) under
+# MO2's gate, sharing MN1's VGND contact
+set mn1 [fet nfet [expr {[lindex [gate $mo1p 0] 1] - 0.44}] $yb 0.42 0.15 1]
+set mn2 [fet nfet [expr {[lindex [gate $mo2p 0] 0] - 0.25}] $yb 0.42 0.15 1 {0 1}]
 m1_to_rail [col $mo1p 1] 1.735 [expr {$R - $RAIL_HW}]
-to_rail [col $mon 1] 0.5 0
-set g [gate $mon 0]
+to_rail [col $mn1 1] 0.5 0
+set g [gate $mn1 0]
 rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
-set g [gate $mon 1]
+set g [gate $mn2 0]
 rect poly [lindex $g 0] [expr {$yb + 0.42}] [lindex $g 1] $yp
-set xnd [gx $mon 1]
+set xnd [gx $mn2 0]
 polycon $xnd 1.1 v
 rect li1 [expr {[col $mo1p 0] - 0.085}] 1.015 $xnd 1.185
-rect li1 [expr {[col $mon 0] - 0.085}] [expr {$yb + 0.045}] [expr {[col $mon 0] + 0.085}] 1.185
+rect li1 [expr {[col $mn1 0] - 0.085}] [expr {$yb + 0.045}] [expr {[col $mn1 0] + 0.085}] 1.185
 rect li1 [expr {[col $mo1p 0] - 0.085}] 1.015 [expr {[col $mo1p 0] + 0.085}] 1.86
-set xx [col $mon 2]
-cut mcon $xx 0.51
+set xx [col $mn2 1]
+cut mcon $xx 0.56
 cut mcon $xx 1.905
 rect met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24
 
 # ---- right, top row: NC | M5 | NB | M3 | VPWR | M4 | NA ------------------------
-set m53 [fet pfethvt 4.05 $yu 0.42 0.15 2]                        ;# NC | M5=NA | NB | M3=NB | VPWR
-set m4  [fet pfethvt [expr {[col $m53 2] - 0.14}] $yu $W4 0.15 1]  ;# VPWR | NB | NA
+# M5 is a standard-Vt pfet: M3's (hvt) gate sits 0.36 from it (hvtp.4); M4's
+# taller diffusion starts 0.075 right of M3's poly (poly.4) and uses M3's
+# VPWR contact
+set m5  [fet pfet 4.05 $yu 0.42 0.15 1]                            ;# NC | M5=NA | NB
+set m3  [fet pfethvt [expr {[lindex [gate $m5 0] 1] + 0.36 - 0.25}] $yu 0.42 0.15 1 {0 1}]  ;# . | M3=NB | VPWR
+set m4  [fet pfethvt [expr {[lindex [gate $m3 0] 1] + 0.075}] $yu $W4 0.15 1 {0 1}]  ;# . | M4=NB | NA
+set m53 [list [col $m5 0] [gate $m5 0] [col $m5 1] [gate $m3 0] [col $m3 1]]
 set g5 [gate $m53 0]
-rect pfet [lindex $g5 0] $yu [lindex $g5 1] [expr {$yu + 0.42}]   ;# M5 is a standard-Vt pfet
 m1_to_rail [col $m53 2] 3.32 [expr {$R + $RAIL_HW}]
+# implant hints (internal units, 0.005 um): n+ as the frame; p+ from 1.355 (as
+# the kit's cells, so no notch against a kit neighbour) up to 3.975 (0.38 below
+# the p+ of the tap cell's upper ptap, psdm.1); above 3.60 it stops 0.38 short
+# of the right edge (a kit cell one tap further right runs its p+ 0.38 past its
+# own edge into that tap at y >= 4.025)
+proc iu {v} { expr {round($v / 0.005)} }
+set iW [iu $W]
+set ulvls_hints(NSDM) [list 0 [iu [lindex $NSDM_BOT 0]] $iW [iu [lindex $NSDM_BOT 1]] \
+    0 [iu [lindex $NSDM_TOP 0]] $iW [iu [lindex $NSDM_TOP 1]]]
+set ulvls_hints(PSDM) [list [iu $NWX] [iu 1.355] $iW [iu 3.60] \
+    [iu $NWX] [iu 3.60] [iu [expr {$W - 0.38}]] [iu 3.975]]
+foreach k {NSDM PSDM} { property MASKHINTS_$k $ulvls_hints($k) }
 # NB: M3 diode and M4 gate, bridged above the strip, contact to the NB column
 set g3 [gate $m53 1]
 set g4 [gate $m4 0]
@@ -115,14 +146,16 @@ if {[ulvls::mutant] eq "fbcut"} {
 }
 rect poly [lindex [gate $mo1p 0] 0] [expr {$yp + 0.42}] [lindex $g5 1] [expr {$yp + 0.42 + 0.13}]
 polycon $xna 2.225 v
+# close the notch between the contact's poly pad and MO1's poly (poly.2)
+rect poly [lindex $g5 0] [expr {$yp + 0.42 + 0.13}] [expr {$xna + 0.135}] 2.06
 set xm4 [col $m4 1]
 rect li1 [expr {$xna - 0.085}] 2.225 [expr {$xna + 0.085}] 2.635
 rect li1 [expr {$xna - 0.085}] 2.465 [expr {$xm4 + 0.085}] 2.635
 rect li1 [expr {$xm4 - 0.085}] 2.465 [expr {$xm4 + 0.085}] 3.3
 cut mcon $xna 2.225
 cut mcon [col $m2 1] 1.0
-rect met1 [expr {[col $m2 1] - 0.115}] 0.885 [expr {$xna + 0.115}] 1.115
-rect met1 [expr {$xna - 0.115}] 0.885 [expr {$xna + 0.115}] 2.34
+rect met1 [expr {[col $m2 1] - 0.145}] 0.885 [expr {$xna + 0.145}] 1.115
+rect met1 [expr {$xna - 0.145}] 0.885 [expr {$xna + 0.145}] 2.34
 # NC: M5's drain, left over the top row and down under the rail to M1's drain
 set xv 3.45
 set xc [col $m53 0]
@@ -143,4 +176,13 @@ ulvls::netlabel NC li1 $xv 3.0
 ulvls::netlabel ND li1 [expr {$xnd - 0.5}] 1.1
 ulvls::netlabel INB li1 $xi 2.9
 ulvls::finish $cell $env(ULVLS_OUT)
+# Magic 8.3.629 saves MASKHINTS_* properties without their values (and skips
+# them on reading), so a layout read back from the .mag (the DRC rows/arrays)
+# loses the implant hints: write the values into the saved .mag
+set magf [file join [pwd] $cell.mag]
+set fh [open $magf r]; set txt [read $fh]; close $fh
+foreach k {NSDM PSDM} {
+    regsub -line "^string MASKHINTS_$k\\s*$" $txt "string MASKHINTS_$k $ulvls_hints($k)" txt
+}
+set fh [open $magf w]; puts -nonewline $fh $txt; close $fh
 quit -noprompt
