@@ -193,12 +193,15 @@ set gs [gate $msip 0]
 rect poly [lindex $gs 0] [expr {$yu + 0.42}] [lindex $gs 1] $yd
 set gs1 [gate $msn 1]
 rect poly [lindex $gs1 0] 4.25 [lindex $gs1 1] $yd
-set xsl 6.975
+set xsl 6.90                 ;# npc 0.275 from the right edge (npc.2 to a kit neighbour's npc)
 set ysl 4.25
 rect poly [lindex $gs 0] [expr {$ysl - 0.135}] $xsl [expr {$ysl + 0.135}]
 polycon $xsl $ysl v
-cut mcon $xsl $ysl
-rect met1 [expr {$xsl - 0.145}] 3.90 [expr {$xsl + 0.145}] 4.62
+# SLEEP pin below NA's met1 (0.14 from its horizontal run at 4.10; NA's column to
+# MS1 is only 0.08 away in x): li down from the poly contact to an mcon at 3.70
+rect li1 [expr {$xsl - 0.085}] 3.615 [expr {$xsl + 0.085}] $ysl
+cut mcon $xsl 3.70
+rect met1 [expr {$xsl - 0.145}] 3.45 [expr {$xsl + 0.145}] 3.96
 # SLEEPB: MSI drains joined on li, along the top under the VGND rail to MS3's
 # gate contact, met1 from there to MS2's gate contact
 set xsb [col $msip 0]
@@ -222,7 +225,7 @@ rect met1 [expr {$xna - 0.115}] 4.10 [expr {$xn1 + 0.115}] 4.33
 rect met1 [expr {$xn1 - 0.115}] 4.10 [expr {$xn1 + 0.115}] [expr {$yd + 0.355}]
 
 ulvls::pin A met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30 input signal
-ulvls::pin SLEEP met1 [expr {$xsl - 0.145}] 3.90 [expr {$xsl + 0.145}] 4.62 input signal
+ulvls::pin SLEEP met1 [expr {$xsl - 0.145}] 3.45 [expr {$xsl + 0.145}] 3.96 input signal
 ulvls::pin X met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24 output signal
 ulvls::frame_ports
 # internal nodes, named as in the paper (A..D -> NA..ND); after the ports,
