@@ -20,6 +20,14 @@ set ISL {1.46 2.60}                                 ;# VDDL island x span
 set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
 ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
 set H $CELL_H
+# implant hints at the kit's own band edges (hd cells: nsdm to 1.015, psdm from
+# 1.355; mirrored in the top row), not the frame's 1.045/1.405: at an abutting
+# kit cell the frame values leave psdm/nsdm steps (psdm.1) at our right edge.
+# Internal units (0.005 um); p+ over the VDDH nwell span only.
+set iw [expr {round($W / 0.005)}]
+set inx [expr {round($NWX / 0.005)}]
+property MASKHINTS_NSDM "0 -38 $iw 203 0 885 $iw 1126"
+property MASKHINTS_PSDM "$inx 271 $iw 817"
 # no pwell where the left neighbour's VDDH nwell reaches in (NW_EXT): the
 # frame's full-width pwell would cut it in a flattened row (nwell.1, diff/tap.10)
 box 0um ${NW_Y0}um ${NW_EXT}um ${NW_Y1}um
