@@ -124,7 +124,8 @@ set ulvls_hints(NSDM) [list 0 [iu [lindex $NSDM_BOT 0]] $iW [iu [lindex $NSDM_BO
     0 [iu [lindex $NSDM_TOP 0]] $iW [iu [lindex $NSDM_TOP 1]]]
 set ulvls_hints(PSDM) [list [iu $NWX] [iu 1.355] $iW [iu 3.60] \
     [iu $NWX] [iu 3.60] [iu [expr {$W - 0.38}]] [iu 3.975]]
-foreach k {NSDM PSDM} { property MASKHINTS_$k $ulvls_hints($k) }
+foreach k {NSDM PSDM} { dict set ulvls::hints $k $ulvls_hints($k) }
+ulvls::hints_apply
 # NB: M3 diode and M4 gate, bridged above the strip, contact to the NB column
 set g3 [gate $m53 1]
 set g4 [gate $m4 0]
@@ -176,13 +177,4 @@ ulvls::netlabel NC li1 $xv 3.0
 ulvls::netlabel ND li1 [expr {$xnd - 0.5}] 1.1
 ulvls::netlabel INB li1 $xi 2.9
 ulvls::finish $cell $env(ULVLS_OUT)
-# Magic 8.3.629 saves MASKHINTS_* properties without their values (and skips
-# them on reading), so a layout read back from the .mag (the DRC rows/arrays)
-# loses the implant hints: write the values into the saved .mag
-set magf [file join [pwd] $cell.mag]
-set fh [open $magf r]; set txt [read $fh]; close $fh
-foreach k {NSDM PSDM} {
-    regsub -line "^string MASKHINTS_$k\\s*$" $txt "string MASKHINTS_$k $ulvls_hints($k)" txt
-}
-set fh [open $magf w]; puts -nonewline $fh $txt; close $fh
 quit -noprompt

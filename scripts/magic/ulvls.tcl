@@ -96,16 +96,25 @@ proc ulvls::begin {name w args} {
     set nb [lmap v $::NSDM_BOT {expr {round($v / 0.005)}}]
     set pm [lmap v $::PSDM_MID {expr {round($v / 0.005)}}]
     set nt [lmap v $::NSDM_TOP {expr {round($v / 0.005)}}]
-    property MASKHINTS_NSDM "0 [lindex $nb 0] $iw [lindex $nb 1] 0 [lindex $nt 0] $iw [lindex $nt 1]"
+    variable hints
+    set hints [dict create NSDM "0 [lindex $nb 0] $iw [lindex $nb 1] 0 [lindex $nt 0] $iw [lindex $nt 1]"]
     set ps {}
     foreach span $nwell_x {
         set x0 [expr {max(0, round([lindex $span 0] / 0.005))}]
         set x1 [expr {min($iw, round([lindex $span 1] / 0.005))}]
         lappend ps $x0 [lindex $pm 0] $x1 [lindex $pm 1]
     }
-    property MASKHINTS_PSDM $ps
+    dict set hints PSDM $ps
+    hints_apply
     # VDDL strap on met2
     rect met2 0 $::VDDL_Y0 $w $::VDDL_Y1
+}
+
+# (Re)apply the implant hints of the cell being drawn; a cell script that
+# changes them does "dict set ulvls::hints PSDM {...}; ulvls::hints_apply".
+proc ulvls::hints_apply {} {
+    variable hints
+    dict for {k v} $hints { property MASKHINTS_$k $v }
 }
 
 # Ports of the frame. Called after devices are drawn so signal ports get the low indices.
@@ -134,6 +143,17 @@ proc ulvls::finish {name outdir} {
     cd $outdir
     writeall force
     gds write $name.gds
+    # Magic 8.3.629 writes MASKHINTS_* properties to the .mag without their
+    # values (and skips them on reading), so a layout read back from the .mag
+    # (DRC rows, arrays, tiles) would lose the implant hints: put them back.
+    variable hints
+    if {$hints ne {}} {
+        set fh [open $name.mag r]; set txt [read $fh]; close $fh
+        foreach {k v} $hints {
+            regsub -line "^string MASKHINTS_$k\\s*$" $txt "string MASKHINTS_$k $v" txt
+        }
+        set fh [open $name.mag w]; puts -nonewline $fh $txt; close $fh
+    }
 }
 
 # A MOSFET with vertical poly gates over a horizontal diffusion strip.
