@@ -21,6 +21,12 @@ set NW_EXT     0.19                 ;# nwell overhang past the cell edge, as hd 
 set VDDL_Y0    3.40
 set VDDL_Y1    3.74
 
+# Placement rule: the shifters' VDDH nwell cannot reach their left edge (the
+# VDDL island keeps nwell.2a 1.27 from it), so it is biased only through the
+# tap_1 that must abut each shifter's right edge (as in the bank tiles and the
+# block). The DRC abutment array follows the rule.
+set NEEDS_TAP_RIGHT {sky130_ulvls__lsbuf_wcm_1 sky130_ulvls__lsbuf_rwcm_1 sky130_ulvls__lsbuf_rwcm_iso_1}
+
 # Implant hints so our implants reach the cell edge like the kit's (TOOLCHAIN s.1).
 set NSDM_BOT   {-0.19 1.045}        ;# nsdm y-range in the bottom row
 set PSDM_MID   {1.405 4.035}        ;# psdm y-range around the middle rail

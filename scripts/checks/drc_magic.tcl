@@ -56,7 +56,8 @@ foreach c $cells {
 }
 
 # 2. abutment array: the sequence a0 a1 a0 a2 .. visits every ordered pair (and
-# each cell next to itself); row 2 is the same sequence MX-flipped.
+# each cell next to itself; a shifter's right neighbour is always its tap);
+# row 2 is the same sequence MX-flipped.
 set members [concat $cells sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__inv_1]
 set pairs {}
 foreach a $members {
@@ -68,7 +69,8 @@ set run 0.0
 foreach c $pairs {
     lappend seq $c
     set run [expr {$run + [place::width $c]}]
-    if {$run > 12.0} { lappend seq $tap; set run 0.0 }
+    # a shifter is always followed by its tap (NEEDS_TAP_RIGHT in tech.tcl)
+    if {$run > 12.0 || $c in $::NEEDS_TAP_RIGHT} { lappend seq $tap; set run 0.0 }
 }
 lappend seq $tap
 load drcarray -silent
