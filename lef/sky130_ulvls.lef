@@ -126,7 +126,7 @@ MACRO sky130_ulvls__tie_1
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 5.525 ;
       LAYER met1 ;
-        RECT 0.345 0.830 0.515 1.565 ;
+        RECT 0.345 0.800 0.515 1.565 ;
   END
 END sky130_ulvls__tie_1
 
@@ -323,7 +323,7 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     ANTENNADIFFAREA 0.359100 ;
     PORT
       LAYER met1 ;
-        RECT 5.795 0.400 6.025 2.240 ;
+        RECT 5.835 0.400 6.065 2.240 ;
     END
   END X
   PIN VDDL
@@ -365,27 +365,26 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.870 3.020 ;
+        RECT 0.000 0.000 6.440 1.305 ;
       LAYER pwell ;
-        RECT 0.000 3.020 1.460 5.440 ;
+        RECT 0.000 4.135 1.460 5.440 ;
     END
   END VNB
   OBS
       LAYER nwell ;
-        RECT 1.460 5.405 6.440 5.440 ;
-        RECT 1.460 0.035 2.600 5.405 ;
-        RECT 1.460 0.000 6.440 0.035 ;
+        RECT 0.190 5.405 6.440 5.440 ;
+        RECT 0.190 1.305 2.600 5.405 ;
       LAYER li1 ;
         RECT 2.130 5.440 2.300 5.525 ;
-        RECT 0.710 0.000 5.995 5.440 ;
+        RECT 0.710 0.000 6.035 5.440 ;
         RECT 0.710 -0.085 0.880 0.000 ;
         RECT 1.700 -0.085 1.870 0.000 ;
-        RECT 5.395 -0.085 5.565 0.000 ;
+        RECT 5.385 -0.085 5.555 0.000 ;
       LAYER met1 ;
-        RECT 1.110 3.240 5.590 3.610 ;
-        RECT 1.110 1.340 1.705 2.200 ;
-        RECT 2.555 1.340 5.515 2.200 ;
-        RECT 1.110 0.885 5.515 1.340 ;
+        RECT 1.080 3.240 5.590 3.610 ;
+        RECT 1.080 1.340 1.705 2.200 ;
+        RECT 2.555 1.340 5.555 2.200 ;
+        RECT 1.080 0.885 5.555 1.340 ;
   END
 END sky130_ulvls__lsbuf_wcm_1
 
@@ -411,7 +410,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
     ANTENNADIFFAREA 0.359100 ;
     PORT
       LAYER met1 ;
-        RECT 5.795 0.400 6.025 2.240 ;
+        RECT 5.870 0.400 6.100 2.240 ;
     END
   END X
   PIN VDDL
@@ -453,28 +452,26 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.870 3.020 ;
+        RECT 0.000 0.000 6.440 1.305 ;
       LAYER pwell ;
-        RECT 0.000 3.020 1.460 5.440 ;
+        RECT 0.000 4.135 1.460 5.440 ;
     END
   END VNB
   OBS
       LAYER nwell ;
-        RECT 1.460 5.405 6.440 5.440 ;
-        RECT 1.460 0.035 2.600 5.405 ;
-        RECT 1.460 0.000 6.440 0.035 ;
+        RECT 0.190 5.405 6.440 5.440 ;
+        RECT 0.190 1.305 2.600 5.405 ;
       LAYER li1 ;
         RECT 2.130 5.440 2.300 5.525 ;
-        RECT 4.030 5.440 4.200 5.525 ;
-        RECT 0.710 0.000 5.995 5.440 ;
+        RECT 0.710 0.000 6.070 5.440 ;
         RECT 0.710 -0.085 0.880 0.000 ;
         RECT 3.120 -0.085 3.290 0.000 ;
-        RECT 5.395 -0.085 5.565 0.000 ;
+        RECT 5.470 -0.085 5.640 0.000 ;
       LAYER met1 ;
-        RECT 1.110 3.240 4.310 3.610 ;
-        RECT 1.110 1.340 1.705 2.200 ;
+        RECT 1.080 3.240 4.310 3.610 ;
+        RECT 1.080 1.340 1.705 2.200 ;
         RECT 2.555 1.340 4.310 2.200 ;
-        RECT 1.110 0.885 4.310 1.340 ;
+        RECT 1.080 0.885 4.310 1.340 ;
   END
 END sky130_ulvls__lsbuf_rwcm_1
 
@@ -500,7 +497,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met1 ;
-        RECT 6.755 3.900 7.045 4.620 ;
+        RECT 6.755 3.450 7.045 3.960 ;
     END
   END SLEEP
   PIN X
@@ -509,7 +506,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     ANTENNADIFFAREA 0.359100 ;
     PORT
       LAYER met1 ;
-        RECT 5.795 0.400 6.025 2.240 ;
+        RECT 5.835 0.400 6.065 2.240 ;
     END
   END X
   PIN VDDL
@@ -551,31 +548,30 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 3.870 3.020 ;
+        RECT 0.000 0.000 7.360 1.305 ;
       LAYER pwell ;
-        RECT 0.000 3.020 1.460 5.440 ;
+        RECT 0.000 4.135 1.460 5.440 ;
     END
   END VNB
   OBS
       LAYER nwell ;
-        RECT 1.460 5.405 7.360 5.440 ;
-        RECT 1.460 0.035 2.600 5.405 ;
-        RECT 1.460 0.000 7.360 0.035 ;
+        RECT 0.190 5.405 7.360 5.440 ;
+        RECT 0.190 1.305 2.600 5.405 ;
       LAYER li1 ;
         RECT 2.130 5.440 2.300 5.525 ;
         RECT 3.150 5.440 3.320 5.525 ;
-        RECT 5.970 5.440 6.140 5.525 ;
+        RECT 6.045 5.440 6.215 5.525 ;
         RECT 0.710 0.000 6.985 5.440 ;
         RECT 0.710 -0.085 0.880 0.000 ;
         RECT 3.520 -0.085 3.690 0.000 ;
-        RECT 5.395 -0.085 5.565 0.000 ;
+        RECT 5.435 -0.085 5.605 0.000 ;
       LAYER met1 ;
-        RECT 1.110 3.620 6.475 4.875 ;
-        RECT 1.110 3.240 6.600 3.620 ;
-        RECT 1.110 1.340 1.705 2.200 ;
-        RECT 2.555 1.340 5.515 2.200 ;
-        RECT 1.110 0.885 5.515 1.340 ;
-        RECT 6.305 0.885 6.600 2.200 ;
+        RECT 1.080 4.240 6.675 4.905 ;
+        RECT 1.080 3.240 6.475 4.240 ;
+        RECT 1.080 1.340 1.705 2.200 ;
+        RECT 2.555 1.340 5.555 2.200 ;
+        RECT 1.080 0.520 5.555 1.340 ;
+        RECT 6.345 0.520 6.675 2.200 ;
   END
 END sky130_ulvls__lsbuf_rwcm_iso_1
 
