@@ -497,7 +497,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     ANTENNAGATEAREA 0.189000 ;
     PORT
       LAYER met1 ;
-        RECT 6.755 3.450 7.045 3.960 ;
+        RECT 6.815 3.450 7.115 4.300 ;
     END
   END SLEEP
   PIN X
@@ -561,13 +561,13 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
         RECT 2.130 5.440 2.300 5.525 ;
         RECT 3.150 5.440 3.320 5.525 ;
         RECT 6.045 5.440 6.215 5.525 ;
-        RECT 0.710 0.000 6.985 5.440 ;
+        RECT 0.710 0.000 7.015 5.440 ;
         RECT 0.710 -0.085 0.880 0.000 ;
         RECT 3.520 -0.085 3.690 0.000 ;
         RECT 5.435 -0.085 5.605 0.000 ;
       LAYER met1 ;
-        RECT 1.080 4.240 6.675 4.905 ;
-        RECT 1.080 3.240 6.475 4.240 ;
+        RECT 1.080 4.580 6.675 4.905 ;
+        RECT 1.080 3.240 6.535 4.580 ;
         RECT 1.080 1.340 1.705 2.200 ;
         RECT 2.555 1.340 5.555 2.200 ;
         RECT 1.080 0.520 5.555 1.340 ;

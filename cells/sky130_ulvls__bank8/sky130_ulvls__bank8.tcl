@@ -91,10 +91,60 @@ set ws [bank::width $shifter]
 set W  [expr {$ws + [bank::width $tap]}]
 set H  [expr {$NBIT * $CELL_H}]
 
-# leaf pin centres (from the leaf layouts: lef/sky130_ulvls.lef)
-set A_X 2.13;  set A_Y 1.96        ;# met1 pad 1.985-2.275 x 1.62-2.30
-set X_X 5.91;  set X_Y 1.96        ;# met1 strip 5.795-6.025 x 0.40-2.24
-set S_X 6.90;  set S_Y 4.26        ;# SLEEP pad 6.755-7.045 x 3.90-4.62 (iso)
+# Leaf pin positions, read from the library LEF (lef/sky130_ulvls.lef, regenerated
+# from the leaf layouts by `make lef-update`), so a leaf pin move moves the tile's
+# vias with it. bank::pins -> dict pin -> list of met1 rects {x0 y0 x1 y1}.
+proc bank::pins {lef cell} {
+    set f [open $lef]; set txt [read $f]; close $f
+    set pins [dict create]
+    set in 0; set pin ""; set layer ""
+    foreach line [split $txt \n] {
+        set w [regexp -inline -all {\S+} $line]
+        if {[llength $w] == 0} continue
+        set k [lindex $w 0]
+        if {!$in} { if {$k eq "MACRO" && [lindex $w 1] eq $cell} { set in 1 }; continue }
+        switch -- $k {
+            END   { if {[lindex $w 1] eq $cell} break
+                    if {$pin ne "" && [lindex $w 1] eq $pin} { set pin "" } }
+            PIN   { set pin [lindex $w 1] }
+            OBS   { set pin "" }
+            LAYER { set layer [lindex $w 1] }
+            RECT  { if {$pin ne "" && $layer eq "met1"} { dict lappend pins $pin [lrange $w 1 4] } }
+        }
+    }
+    if {!$in} { error "bank: no MACRO $cell in $lef" }
+    return $pins
+}
+# A via1 landing (cut 0.15, pad 0.26 wide, 0.32 along the long side) inside one
+# of the pin's met1 rects, centre at or above y ymin, placed as `at` says:
+# centre / top (0.16 below the rect top) / low (lowest allowed). -> {x y}
+proc bank::landing {pins pin {at centre} {ymin -1e9}} {
+    if {![dict exists $pins $pin]} { error "bank: leaf pin $pin not on met1 in the LEF" }
+    foreach r [dict get $pins $pin] {
+        lassign $r x0 y0 x1 y1
+        if {$x1 - $x0 < 0.26 - 1e-6} continue
+        set lo [expr {max($y0 + 0.16, $ymin)}]
+        set hi [expr {$y1 - 0.16}]
+        if {$lo > $hi + 1e-6} continue
+        set x [expr {($x0 + $x1) / 2.0}]
+        switch $at {
+            centre { set y [expr {min(max(($y0 + $y1) / 2.0, $lo), $hi)}] }
+            top    { set y $hi }
+            low    { set y $lo }
+        }
+        return [list [format %.3f [expr {round($x / 0.005) * 0.005}]] [format %.3f [expr {round($y / 0.005) * 0.005}]]]
+    }
+    error "bank: leaf pin $pin offers no via1 landing (0.26 wide, above y $ymin)"
+}
+set lefpins [bank::pins [file join [file dirname [info script]] .. .. lef sky130_ulvls.lef] $shifter]
+# A: via1 in the pad. X: the strip is narrower than a via1 pad (a met1 patch
+# widens it), via1 0.28 below its top. SLEEP (iso): via1 + via2 whose met2 pad
+# (0.14 around the centre in y, via23) stays 0.14 (m2.2) clear of the VDDL strap.
+lassign [bank::landing $lefpins A] A_X A_Y
+set xr [lindex [dict get $lefpins X] 0]
+set X_X [expr {([lindex $xr 0] + [lindex $xr 2]) / 2.0}]
+set X_Y [expr {[lindex $xr 3] - 0.28}]
+if {$kind eq "iso"} { lassign [bank::landing $lefpins SLEEP low [expr {$VDDL_Y1 + 0.14 + 0.14}]] S_X S_Y }
 set TRK 1.70                       ;# met3 track (0.34 + 2 x 0.68) inside each row
 # met4 stripes {x0 x1}
 set STRIPE(VGND) {0.60 1.80}

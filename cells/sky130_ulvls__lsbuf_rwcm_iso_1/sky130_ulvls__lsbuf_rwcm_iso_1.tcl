@@ -19,7 +19,7 @@
 #   band A: MS2 joins M7's strip (NC | SLEEPB | NC2 | ND | VGND); its SLEEPB
 #         gate column rises to a poly contact, li under the VPWR rail, met1 on.
 #   far right: SLEEP inverter MSI_P (top row) over MSI_N | MS1 (band D) on
-#         SLEEP gate columns; SLEEPB on li (top, under the rail) and met1 to
+#         SLEEP gate columns; SLEEPB on met1 from MSI's drain column to MS3 and
 #         MS2; NA on met1 from M4's drain over to MS1; SLEEP pin on met1.
 # li1 rails are left out so li can cross under the VPWR met1 rail (INB, NB, NA).
 # usage: ULVLS_OUT=<outdir> magic -dnull -noconsole -rcfile $RC <this file>
@@ -198,24 +198,33 @@ set ysl 4.25
 rect poly [lindex $gs 0] [expr {$ysl - 0.135}] $xsl [expr {$ysl + 0.135}]
 polycon $xsl $ysl v
 # SLEEP pin below NA's met1 (0.14 from its horizontal run at 4.10; NA's column to
-# MS1 is only 0.08 away in x): li down from the poly contact to an mcon at 3.70
+# MS1 ends at x 6.675): li down from the poly contact to an mcon at 3.70, moved
+# 0.03 right so the pin can start 0.14 right of NA's column. The pin rises to 4.30
+# so a via1 at y >= 4.04 keeps its met2 0.14 clear of the VDDL strap (3.40-3.74)
+# (tile or router; the lower part overlaps the strap in y).
+set slx0 6.815; set slx1 7.115; set sly0 3.45; set sly1 4.30
+set xslm [expr {$slx0 + 0.03 + 0.085}]   ;# mcon: met1 0.03 past it in x (ct.4), 0.06+ in y
 rect li1 [expr {$xsl - 0.085}] 3.615 [expr {$xsl + 0.085}] $ysl
-cut mcon $xsl 3.70
-rect met1 [expr {$xsl - 0.145}] 3.45 [expr {$xsl + 0.145}] 3.96
-# SLEEPB: MSI drains joined on li, along the top under the VGND rail to MS3's
-# gate contact, met1 from there to MS2's gate contact
+rect li1 [expr {$xsl - 0.085}] 3.615 [expr {$xslm + 0.085}] 3.785
+cut mcon $xslm 3.70
+rect met1 $slx0 $sly0 $slx1 $sly1
+# SLEEPB: MSI drains joined on li (column), met1 from it to MS3's gate contact
+# (li up from there) and on to MS2's gate contact
 set xsb [col $msip 0]
-rect li1 [expr {$xsb - 0.085}] 3.3 [expr {$xsb + 0.085}] 5.265
+rect li1 [expr {$xsb - 0.085}] 3.3 [expr {$xsb + 0.085}] 5.185
 set g3s [gate $ms3 0]
 set x3s [expr {([lindex $g3s 0] + [lindex $g3s 1]) / 2.0 + 0.03}]
 rect poly [lindex $g3s 0] 4.9 [lindex $g3s 1] 5.2
 polycon $x3s 5.18 v h   ;# pad 0.125 from the top edge (poly.2 to the flipped row)
-rect li1 [expr {$x3s - 0.085}] 5.095 [expr {$xsb + 0.085}] 5.265
 rect li1 [expr {$x3s - 0.085}] 4.615 [expr {$x3s + 0.085}] 5.265
 cut mcon $x3s 4.70
 cut mcon $xs2 3.70
 rect met1 [expr {$xs2 - 0.115}] 3.555 [expr {$xs2 + 0.115}] 4.815
-rect met1 [expr {$xs2 - 0.115}] 4.585 [expr {$x3s + 0.145}] 4.815
+# MSI's drain column joins on met1 (no li run along the top edge: a cell stacked
+# R0 above has its VGND li stub at x 5.435-5.605 down to 5.355 here); the column
+# itself ends 0.17 below that stub
+cut mcon $xsb 4.70
+rect met1 [expr {$xs2 - 0.115}] 4.585 [expr {$xsb + 0.145}] 4.815
 # NA: met1 from M4's drain up and across to MS1's drain
 set xn1 [col $msn 2]
 cut mcon $xna 3.53
@@ -225,7 +234,7 @@ rect met1 [expr {$xna - 0.115}] 4.10 [expr {$xn1 + 0.115}] 4.33
 rect met1 [expr {$xn1 - 0.115}] 4.10 [expr {$xn1 + 0.115}] [expr {$yd + 0.355}]
 
 ulvls::pin A met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30 input signal
-ulvls::pin SLEEP met1 [expr {$xsl - 0.145}] 3.45 [expr {$xsl + 0.145}] 3.96 input signal
+ulvls::pin SLEEP met1 $slx0 $sly0 $slx1 $sly1 input signal
 ulvls::pin X met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24 output signal
 ulvls::frame_ports
 # internal nodes, named as in the paper (A..D -> NA..ND); after the ports,

@@ -22,7 +22,14 @@ One column of double-height rows, all R0 (rows share their VGND rail):
   via2+via3 on every VDDL met2 strap (3.57 + 5.44 k). At the tile's top and
   bottom rail the via2/via3 move 0.25 um inside and the met3 pad reaches the rail
   centre, so abutted tiles merge.
-* bank8_iso (7.82 x 43.52): SLEEP of every row up to the met4 SLEEP stripe (pin).
+* bank8_iso (7.82 x 43.52): SLEEP of every row up to the met4 SLEEP stripe (pin):
+  via1 + via2 + via3 stacked on the upper part of the leaf's SLEEP met1 pin
+  (6.815..7.115 x 3.45..4.30), centre at y >= 4.02 so the met2 pad keeps 0.14
+  from the leaf's VDDL met2 strap (3.40..3.74).
+* Leaf pin positions (A pad, X strip, SLEEP pin) are read by the tile script
+  from the met1 PIN rects of `lef/sky130_ulvls.lef` (regenerated from the leaf
+  layouts, `make lef-update`; the tile rules depend on it), not hard-coded: a
+  leaf pin move moves the tile's vias, and a pin with no via1 landing is an error.
 * bank32 = bank8 placed at y = 0, 43.52, 87.04, 130.56 (bit 8 t + i = row i of tile t);
   its pins are painted and labelled again in bank32 over the tiles' own shapes.
 
