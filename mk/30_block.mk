@@ -20,7 +20,7 @@ BLK_LIB_TT += liberty/$(LIB)_bank__tt_025C_1v80_lv0v30.lib
 BLK_LIB_SS += liberty/$(LIB)_bank__ss_025C_1v60_lv0v27.lib
 BLK_GDS    += $(B)/$(BANK)/$(BANK).gds
 BLK_SPICE  += $(B)/$(BANK)/xschem/$(BANK).spice
-BLK_DEFINES := ULVLS_BANK
+BLK_DEFINES := -DULVLS_BANK
 # bank32 is 6.9 x 174.08 um: a 110 x 200 um core
 BLK_DIE    := 0 0 120 220
 BLK_CORE   := 5.52 10.88 114.08 206.72
@@ -36,7 +36,9 @@ BLK_SRC := $(wildcard $(BLK)/*.v $(BLK)/*.sdc $(BLK)/*.tcl $(BLK)/*.mk $(BLK)/*.
 .PHONY: block test-block
 block: $(BW)/flow.done
 
-$(BW)/flow.done: $(BLK_SRC) $(BLK_LEFS) $(BLK_LIB_TT) $(BLK_GDS) mk/30_block.mk
+# Liberty through $(wildcard): a missing file is reported (and recorded as a
+# failure) by run_flow.sh / block_sta.tcl instead of stopping make silently
+$(BW)/flow.done: $(BLK_SRC) $(BLK_LEFS) $(wildcard $(BLK_LIB_TT)) $(BLK_GDS) mk/30_block.mk
 	@: "$${FLOW_HOME:?FLOW_HOME is not set (OpenROAD-flow-scripts flow directory)}"
 	@mkdir -p $(BW)
 	@BLK_WORK=$(abspath $(BW)) BLK_LEFS="$(abspath $(BLK_LEFS))" BLK_LIB_TT="$(abspath $(BLK_LIB_TT))" \
@@ -56,7 +58,7 @@ $(R)/block/drc.done: $(BW)/flow.done scripts/checks/block_drc.sh
 $(R)/block/lvs.done: $(BW)/flow.done scripts/checks/block_lvs.sh $(BLK_SPICE)
 	@$(CHECK) $(R)/block/lvs scripts/checks/block_lvs.sh $(BRES) ulvls_demo $(BW)/lvs $(BLK_SPICE)
 	@touch $@
-$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(BLK_LIB_TT) $(BLK_LIB_SS)
+$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(wildcard $(BLK_LIB_TT) $(BLK_LIB_SS))
 	@BLK_RES=$(BRES) BLK_LIB_TT="$(BLK_LIB_TT)" BLK_LIB_SS="$(BLK_LIB_SS)" BLK_OUT=$(BW)/sta \
 	    $(CHECK) $(R)/block/sta sta -no_init -no_splash -exit scripts/checks/block_sta.tcl
 	@touch $@

@@ -26,4 +26,7 @@ export ULVLS_VDDL_X ?= 20.355
 export POST_PDN_TCL = $(B_DIR)/pdn_vddl.tcl
 ifneq ($(strip $(ULVLS_MACRO_TCL)),)
 export MACRO_PLACEMENT_TCL = $(ULVLS_MACRO_TCL)
+# halo = the PDN macro grid halo (pdn.tcl) and cut_rows (leafrow.tcl)
+export MACRO_PLACE_HALO = 2 2
 endif
+export IO_CONSTRAINTS = $(B_DIR)/io.tcl

@@ -39,7 +39,8 @@ foreach i [[ord::get_db_block] getInsts] {
 if {[llength $ulvls_bank_cells]} {
     define_pdn_grid -name {bank} -voltage_domains {CORE} -macro -cells [lsort -unique $ulvls_bank_cells] \
         -halo {2.0 2.0 2.0 2.0} -grid_over_boundary
-    source [file join [file dirname [info script]] pdn_bank.tcl]
+    # the macro's VGND, VPWR, VDDL are met4 stripes: vias from the met5 grid
+    add_pdn_connect -grid {bank} -layers {met4 met5}
 }
 # ORFS runs pdngen after this file; the VDDL via stacks onto the leaf cells
 # are drawn after it by pdn_vddl.tcl (POST_PDN_TCL).

@@ -6,11 +6,16 @@
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 : "${FLOW_HOME:?FLOW_HOME is not set (OpenROAD-flow-scripts flow directory)}"
+for f in $BLK_LEFS $BLK_LIB_TT $BLK_GDS; do
+    [ -s "$f" ] || { echo "BLOCK FAIL missing input $f (not built or not committed yet)"; exit 1; }
+done
 root=$(cd "$(dirname "$0")/../.." && pwd)
 rm -rf "$BLK_WORK/flow"
 mkdir -p "$BLK_WORK"
 t0=$(date +%s.%N)
-make --no-print-directory -f "$FLOW_HOME/Makefile" \
+# ORFS is run serially (its own steps use NUM_CORES threads); an inherited
+# jobserver (make -jN test) makes its intermediate rules race
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 --no-print-directory -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/blocks/ulvls_demo/config.mk" WORK_HOME="$BLK_WORK/flow" \
     ULVLS_ROOT="$root" ULVLS_LEFS="$BLK_LEFS" ULVLS_LIBS="$BLK_LIB_TT" ULVLS_GDS="$BLK_GDS" \
     ULVLS_DEFINES="$BLK_DEFINES" ULVLS_DIE_AREA="$BLK_DIE" ULVLS_CORE_AREA="$BLK_CORE" \
