@@ -57,7 +57,7 @@ foreach c $cells {
 
 # 2. abutment array: the sequence a0 a1 a0 a2 .. visits every ordered pair (and
 # each cell next to itself; a shifter's right neighbour is always its tap);
-# row 2 is the same sequence MX-flipped.
+# rows 2-4 repeat it MX, R0, R0.
 set members [concat $cells sky130_fd_sc_hd__fill_1 sky130_fd_sc_hd__inv_1]
 set pairs {}
 foreach a $members {
@@ -74,8 +74,12 @@ foreach c $pairs {
 }
 lappend seq $tap
 load drcarray -silent
+# rows R0, MX, R0, R0: every vertical abutment a double-row placer can make
+# (top to top, bottom to bottom, top to bottom)
 place::row $seq 0 0
 place::row $seq $CELL_H 1
+place::row $seq [expr {2 * $CELL_H}] 0
+place::row $seq [expr {3 * $CELL_H}] 0
 save drcarray
 run_drc drcarray
 quit -noprompt
