@@ -43,6 +43,11 @@ $(LIBCHK)/sta.done: $(LIBFILES) scripts/checks/lib_sta.py scripts/checks/lib_sta
 	@$(CHECK) $(LIBCHK)/sta python3 scripts/checks/lib_sta.py $(B)/checks/lib_sta $(LIBFILES) -- \
 	    $(foreach c,$(CELLS),$(c):$(B)/$(c)/$(c)_rc.spice)
 	@touch $@
+# ... and it rejects a copy with an invalid level_shifter_type (sta warns)
+$(LIBCHK)/staneg.done: $(LIBFILES) scripts/checks/lib_sta.py scripts/checks/lib_sta.tcl scripts/checks/lib_sta_neg.sh
+	@$(CHECK) $(LIBCHK)/staneg scripts/checks/lib_sta_neg.sh $(B)/checks/lib_sta_neg $(firstword $(LIBFILES)) -- \
+	    $(foreach c,$(SHIFT),$(c):$(B)/$(c)/$(c)_rc.spice)
+	@touch $@
 # 2. committed LEF and Liberty equal the ones regenerated on this run
 $(LIBCHK)/equal.done: $(LIBFILES) $(B)/lef/$(LIB).lef scripts/checks/lib_equal.py
 	@$(CHECK) $(LIBCHK)/equal python3 scripts/checks/lib_equal.py \
@@ -58,6 +63,6 @@ $(LIBCHK)/incr.done: $(LIBFILES) scripts/checks/lib_incr.sh
 	@$(CHECK) $(LIBCHK)/incr scripts/checks/lib_incr.sh $(LIB)__lsbuf_rwcm_1 "$(CELLS)" "$(LIBCORNERS)"
 	@touch $@
 
-test-lib: $(LIBCHK)/sta.done $(LIBCHK)/equal.done $(LIBCHK)/incr.done $(foreach c,$(SHIFT),$(LIBCHK)/arc/$(c).done)
+test-lib: $(LIBCHK)/sta.done $(LIBCHK)/staneg.done $(LIBCHK)/equal.done $(LIBCHK)/incr.done $(foreach c,$(SHIFT),$(LIBCHK)/arc/$(c).done)
 
 STAGES += lib
