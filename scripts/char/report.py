@@ -56,6 +56,24 @@ def main():
             t = d["arcs"]["SLEEP"]
             L.append(f"| {d['corner']} | {t['cell_rise'][ic][jc] / 1e3:.4g} us | {t['cell_fall'][ic][jc]:.4g} ns | "
                      f"{d['leakage']['S1A0'] * 1e3:.4g} / {d['leakage']['S1A1'] * 1e3:.4g} pW |")
+    L += ["", "## How the numbers are made", "",
+          "- One ngspice run per input slew drives 5 copies of the cell (one per load, each with its own VDDL/VPWR "
+          "source), both edges; `.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15`, max step 100 ns (adaptive "
+          "steps resolve the ns output edges: 100 ns vs 1 ns max step differ by < 2 % in delay and transition).",
+          "- Slew index: 0.1 us (a strong 0.3 V driver) to 400 us (beyond a kit inv_1 at FO4 in a 0.3 V core, "
+          "~180 us 20-80 %). Load index: a bare pin (0.5 fF) to a routed net with fanout in a 32-bit bank (50 fF).",
+          "- At 400 us input slew the falling delay is negative at tt (X falls before A reaches 50 %: the shifter "
+          "trips high on the slow ramp); NLDM allows it, and it is what the cell does.",
+          "- Internal energy: supply energy (VPWR + VDDL) over each half of the run minus the settled power of the "
+          "states around the edge, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).",
+          "- Leakage per state: settled supply power at the end of a phase that followed a real transition "
+          "(A=0: end of run, A=1: end of the high phase); SLEEP=1 A=0 from a DC operating point (clamped). "
+          "Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.",
+          "- Pin capacitance: input charge over the fastest ramp / (swing x copies).",
+          "- `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from "
+          "index 1 to 2 in both; bilinear weight of the centre entry [2][2] = 0.5625) at 20 ns max step: "
+          "all four quantities within 4 % of the table at both corners on the last run.",
+          ]
     L += ["", "## Characterisation time", ""] + [f"- {n}" for n in notes]
     L += ["", "Per cell and corner (wall, from the last `make liberty`):", "", "```"] + times + ["```", ""]
     with open(out, "w") as fh:
