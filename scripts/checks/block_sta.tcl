@@ -37,7 +37,7 @@ foreach i [get_cells *] {
 }
 if {![llength $shifters]} { puts "BLOCK FAIL no shifter instance in the netlist"; exit 1 }
 foreach c $corners {
-    set worst_ax 0.0; set worst_ax_at ""; set n 0
+    set worst_ax 0.0; set worst_ax_at ""; set n 0; set wb 0.0; set wb_at ""
     foreach i $shifters {
         set iname [get_full_name $i]
         foreach xp [get_pins $iname/X*] {
@@ -56,8 +56,10 @@ foreach c $corners {
             incr n
             if {[string match u_* $iname] && ![string match *bank* $iname]} { puts [format "BLOCK %s A->X %-14s %10.3f ns" $c $iname $d] }
             if {$d > $worst_ax} { set worst_ax $d; set worst_ax_at $xpn }
+            if {[string match *bank* $iname] && $d > $wb} { set wb $d; set wb_at $xpn }
         }
     }
+    if {$wb_at ne ""} { puts [format "BLOCK %s bank32 worst A->X %.3f ns at %s" $c $wb $wb_at] }
     puts [format "BLOCK %s worst A->X %.3f ns at %s (%d shifter arcs timed)" $c $worst_ax $worst_ax_at $n]
     set wpe [find_timing_paths -corner $c -path_delay max]
     set ws [get_property [lindex $wpe 0] slack]

@@ -1,0 +1,61 @@
+# ulvls_demo: a routed block with the library and the bank32 macro
+
+`make test-block` (stage `block`, fragment `mk/30_block.mk`) runs
+`blocks/ulvls_demo` through OpenROAD-flow-scripts on sky130hd into
+`build/block/` (ORFS `WORK_HOME`; nothing is written to `$FLOW_HOME`, nothing
+routed is committed), then signs it off. `make block` runs the flow only;
+`BLOCK_BANK=0` builds the leaf-cell-only variant (no macro).
+
+## Design
+- RTL `ulvls_demo.v`: 32-bit VDDL bus -> `sky130_ulvls__bank32` (hard macro) ->
+  32 flops; 3 VDDL inputs -> `lsbuf_wcm_1`, `lsbuf_rwcm_1`, `lsbuf_rwcm_iso_1`
+  (SLEEP held at 0 by `tie_1`) -> 3 flops; XOR-reduction of all 35 shifted bits
+  into a parity flop. 1.8 V logic from the kit hd library.
+- `leafrow.tcl` (TAPCELL_TCL): every leaf cell placed by hand, FIRM, abutted in
+  one double row, each shifter with a library tap on its right (its VDDH nwell
+  reaches only its right edge); tap and fill cells are physical-only instances;
+  library fill cells as guard bands in the double rows above and below; then
+  the kit taps. `macro_place.tcl`: bank32 fixed right of centre.
+- PDN (`pdn.tcl` + `pdn_vddl.tcl`): platform VDD/VSS grid (met1 follow-pins,
+  met4/met5 stripes; anchored pin patterns), plus VDDL as a secondary supply:
+  met5 + met4 stripes -> via3 -> a met3 bar over each library row -> a via2 onto
+  the met2 VDDL strap of every leaf cell; bank32's met4 VGND/VPWR/VDDL pins get
+  met4-met5 vias from a macro grid. VDDL has no met1 shape and no row rail. The
+  double rows are taken out while pdngen runs (it would draw a 5.44 um row's
+  top rail as power where the single rows have ground) and put back after.
+- Clock 100 us (10 kHz): at VDDL = 0.3 V a shifter takes microseconds.
+
+## Results (run on the chip machine, NUM_CORES=2, `make -j2 test-block`)
+| item | value |
+|---|---|
+| ORFS flow wall time | 107 s (router 5_2_route 49.7 s) |
+| whole stage (flow + 4 checks) | 203 s |
+| router violations (final) | 0; 5_route_drc.rpt empty |
+| antenna violations | 0 (check_antennas on 6_final.odb) |
+| check_placement | passes; 0 of 2576 instances unplaced |
+| leaf cells | wcm, rwcm, iso, tie x1; tap_1 x4; fill_1 x1, fill_2 x3, fill_4 x29; all on even double rows, row orientation |
+| supplies | VDD, VSS, VDDL: all shapes connected (check_power_grid); 41 VDDL via2 on 41 leaf straps; 6 grid vias on bank32/VDDL |
+| LVS (Magic extraction + netgen vs `write_verilog -include_pwr_gnd`) | Circuits match uniquely |
+| Magic drc(full), merged 6_final.gds | **52 errors: FAIL** (mcon.2 38, li.3 8, li.c2 5, licon.8a 1) |
+| kit KLayout deck (feol, beol, offgrid) | **50 items: FAIL** (ct.2 32, ct.1_b 16, li.3 2) |
+
+Static timing (OpenSTA, routed netlist + SPEF; tt = kit tt_025C_1v80 + our
+tt_025C_1v80_lv0v30; ss = kit ss_100C_1v60, the kit has no ss 25 C hd Liberty,
++ our ss_025C_1v60_lv0v27):
+
+| corner | wcm A->X | rwcm A->X | iso A->X | bank32 worst A->X | worst path (slack) |
+|---|---|---|---|---|---|
+| tt | 5.891 us | 3.450 us | 4.051 us | 3.391 us (X[23]) | a_l[0] -> par flop, slack 94.10 us |
+| ss | 75.50 us | 34.27 us | 41.69 us | 33.54 us (X[23]) | a_l[0] -> par flop, slack 24.48 us |
+
+Bank area: bank32 is 6.900 x 174.080 um = 1201.2 um^2 = **37.5 um^2 per bit**;
+32 x kit `lpflow_lsbuf_lh_isowell_4` (7.36 x 5.44 = 40.0 um^2) = 1281.3 um^2,
+so the bank is 0.94 x the kit's area per bit.
+
+## Open: DRC of the merged GDS
+All remaining DRC items sit on the VGND rails of the shifters (y = -0.085..0.085
+and 5.355..5.525 in the cell), where the shifters' own rail contacts (mcon /
+licon) are not on the site pitch the kit and the library fill/tap cells use
+(x = 0.145 + 0.46 k). Any cell sharing that rail from the next row (kit cells,
+and library fills in the guard band) puts its rail contacts within 0.19 um of
+them. This is a leaf-cell fix (rail contacts on the site pitch), not a block one.
