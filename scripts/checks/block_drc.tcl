@@ -14,7 +14,7 @@ drc catchup
 set n 0
 foreach {msg boxes} [drc listall why] {
     set at [lmap v [lindex $boxes 0] {format %.3f $v}]
-    puts "RULE [llength $boxes] $msg (first at $at)"
+    puts "RULE [llength $boxes] $msg (first at $at, Magic internal units)"
     incr n [llength $boxes]
 }
 puts "DRC $env(BLK_TOP) $n"

@@ -28,8 +28,8 @@ routed is committed), then signs it off. `make block` runs the flow only;
 ## Results (run on the chip machine, NUM_CORES=2, `make -j2 test-block`)
 | item | value |
 |---|---|
-| ORFS flow wall time | 107 s (router 5_2_route 49.7 s) |
-| whole stage (flow + 4 checks) | 203 s |
+| ORFS flow wall time | 107-139 s (router 5_2_route 50-65 s); varies with machine load |
+| whole stage (flow + 4 checks) | 203-252 s |
 | router violations (final) | 0; 5_route_drc.rpt empty |
 | antenna violations | 0 (check_antennas on 6_final.odb) |
 | check_placement | passes; 0 of 2576 instances unplaced |
@@ -53,9 +53,15 @@ Bank area: bank32 is 6.900 x 174.080 um = 1201.2 um^2 = **37.5 um^2 per bit**;
 so the bank is 0.94 x the kit's area per bit.
 
 ## Open: DRC of the merged GDS
-All remaining DRC items sit on the VGND rails of the shifters (y = -0.085..0.085
-and 5.355..5.525 in the cell), where the shifters' own rail contacts (mcon /
-licon) are not on the site pitch the kit and the library fill/tap cells use
-(x = 0.145 + 0.46 k). Any cell sharing that rail from the next row (kit cells,
-and library fills in the guard band) puts its rail contacts within 0.19 um of
-them. This is a leaf-cell fix (rail contacts on the site pitch), not a block one.
+Every remaining item is an mcon clash on the top VGND rail of the shifters
+(cell y 5.44). Their rail mcons there are off the site pitch the kit and the
+library fill/tap cells use (x = 0.145 + 0.46 k um): e.g. `lsbuf_wcm_1` has an
+mcon at x 2.13..2.30 um, y 5.355..5.525 in the cell, which overlaps the
+on-pitch rail mcon (x 1.985..2.155 in the wcm's frame) of the library `fill_4`
+in the MX-flipped double row above (guard band), giving kit-deck ct.2 / ct.1_b
+and Magic mcon.2 / li.3 / li.c2; `lsbuf_rwcm_iso_1` has the same at x 3.15 and
+3.365. The bottom rail, shared with library fills below, is clean. Kit cells
+sharing that rail fail the same way (that was the case before the guard band:
+Magic 79, deck 52). The fix is in the leaf cells (rail mcons on the site pitch);
+the cells' own DRC check only began stacking double rows top-to-top recently.
+One more Magic item, licon.8a at (69.5, 107.6) um, was not chased.
