@@ -1,25 +1,32 @@
 # sky130_ulvls — ultra-low-voltage up-shifters for SKY130
 
 ```
-make          # build the library from source (layouts, netlists, LEF) into build/
+make          # build the library, tiles and macro from source (layouts, netlists, LEF, Liberty) into build/
 make test     # run every check; ends with "N passed, M failed"
 ```
 
 Both need `PDK_ROOT` pointing at the directory holding `sky130A`, and the tools
 of the chip machine on PATH: Magic, netgen, KLayout (+ its Python module
-`klayout`), xschem, ngspice, bc. `make -jN` builds in parallel; `make test` uses
-all cores (`JOBS=2 make test` to restrict).
+`klayout`), xschem, ngspice, OpenROAD/OpenSTA (`openroad`, `sta`), Icarus
+Verilog, bc; the `block` stage also needs OpenROAD-flow-scripts at `$FLOW_HOME`.
+`make -jN` builds in parallel; `make test` uses all cores (`JOBS=2 make test`
+to restrict). `.ci/run` runs exactly `make test`.
 
 ## Layout of the repository
 | path | what |
 |---|---|
-| `tech/tech.tcl` | every tech number: site, rails, wells, VDDL strap, implant hints, rule values, corners |
-| `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem, the source of truth), `<cell>.tcl` (Magic Tcl drawing the layout), benches `<cell>_*.spice` |
+| `tech/tech.tcl` | every tech number: site, rails, wells, VDDL strap, implant hints, rule values, corners, the tap-right placement rule |
+| `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem, the source of truth), `<cell>.tcl` (Magic Tcl drawing the layout), benches `<cell>_*.spice`, limits, DESIGN.md |
+| `cells/sky130_ulvls__bank8/`, `cells/sky130_ulvls__bank32/` | the 8-bit tile and 32-bit macro: assembly Tcl, schematics from the leaf symbols, benches, Liberty generator, DESIGN.md |
+| `blocks/ulvls_demo/` | the OpenROAD (ORFS, sky130hd) block that routes bank32 and every leaf cell |
+| `mk/NN_<stage>.mk` | make fragments of the later stages (lib, bank, block, mutate), included by the Makefile |
 | `scripts/magic/` | shared Magic Tcl: the cell frame (`ulvls.tcl`), placement (`place.tcl`), extraction, LEF, batch runner |
-| `scripts/checks/` | one script per check: `drc.sh` (Magic drc(full) + `drc_klayout.sh`), `lvs.sh`, `lef_check.py`, `dc.py`, `xor_kit.py` |
-| `scripts/sim/spice.py` | fills a bench template for a corner and runs ngspice |
-| `lef/sky130_ulvls.lef` | committed library LEF (site + macros); `make lef-update` rewrites it from the layouts |
-| `build/` | everything generated (GDS, .mag, .ext, netlists, logs); never committed |
+| `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, block sign-off) |
+| `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly |
+| `scripts/mutate/` | damaged copies generated from the real sources, and the check that each is caught |
+| `lef/`, `liberty/`, `verilog/` | committed views: library and tile/macro LEF, Liberty at both corners, Verilog models (functional + `USE_POWER_PINS`) |
+| `reports/` | `compare_kit.md` (against the kit's isowell_4), `liberty.md`, `block.md` |
+| `build/` | everything generated (GDS, .mag, .ext, netlists, characterisation, routed block); never committed |
 
 ## Cells
 | cell | function | size (um) | sites |
@@ -30,29 +37,57 @@ all cores (`JOBS=2 make test` to restrict).
 | `sky130_ulvls__tie_1` | tie-high/low (HI, LO), cross-coupled devices, VDDH domain | 1.38 x 5.44 | 3 |
 | `sky130_ulvls__tap_1` | well tap (nwell to VPWR, pwells to VGND) | 0.46 x 5.44 | 1 |
 | `sky130_ulvls__fill_1/_2/_4` | fillers | 0.46/0.92/1.84 x 5.44 | 1/2/4 |
+| `sky130_ulvls__bank8` | 8 x lsbuf_rwcm_1 (+ tap each), A[7:0] left, X[7:0] right on met3; `ULVLS_BANK_SHIFTER=iso` gives `bank8_iso` with SLEEP | 6.90 x 43.52 (iso 7.82) | macro |
+| `sky130_ulvls__bank32` | 4 x bank8; A[31:0]/X[31:0] on sky130hd met3 tracks at the edges, met4 VGND/VPWR/VDDL stripes | 6.90 x 174.08 (37.5 um^2/bit) | macro |
 
 Paper node names A, B, C, D are nets `NA`, `NB`, `NC`, `ND` (the pin A is the
 input); devices keep the paper's names M1..M9 in the schematics.
-The kit comparison is `reports/compare_kit.md` (`python3 scripts/report_compare_kit.py`).
+The kit comparison is `reports/compare_kit.md` (`python3 scripts/report_compare_kit.py`),
+the characterised figures `reports/liberty.md`, the routed block `reports/block.md`.
 
 ## Conventions
 - Cells are double height (5.44 um = two 2.72 um rows) on the library's own
   site `sky130_ulvls_dbl` (0.46 x 5.44, CLASS CORE, SYMMETRY Y). VGND on met1 on
-  both outer rails, VPWR (VDDH) on the middle rail, VDDL on its own met2 strap
-  (y 3.40..3.74 um) across the full width of every cell, never on a row rail.
+  both outer rails (with li1 rails and mcons on the site pitch, so cells above
+  and below merge with them), VPWR (VDDH) on the middle rail, VDDL on its own
+  met2 strap (y 3.40..3.74 um) across the full width of every cell, never on a
+  row rail.
+- **Placement rule: a `tap_1` abuts the right edge of every shifter.** The
+  shifters' VDDH nwell cannot reach their left edge (the VDDL island keeps the
+  1.27 um nwell spacing from it), so it is biased only through the tap on its
+  right. The tiles and the demo block place them so, and the DRC abutment array
+  checks that arrangement (`NEEDS_TAP_RIGHT` in `tech/tech.tcl`). A placer
+  that does not know the rule must get the shifter and its tap as one unit
+  (as the tiles do).
 - Pins: A, X, SLEEP, HI, LO on met1; supplies VDDL, VPWR, VGND; wells VPB
   (VDDH nwell), VNB (pwell). One PORT per pin in the LEF.
 - Corners carry both supplies: `tt_025C_1v80_lv0v30`, `ss_025C_1v60_lv0v27`.
 
 ## Checks (`make test`)
+Stages run in this order, each parallel inside; the wall time of each is
+printed, and the run ends with "N passed, M failed".
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |
 |---|---|
-| build | every cell rebuilt from its Tcl and its schematic |
-| drc | Magic drc(full) = 0 on each cell in a tap\|cell\|tap row and on an abutment array (every cell next to every other and to kit `fill_1`/`inv_1`, second double row MX-flipped, taps every ~12 um); the kit KLayout deck with feol, beol, offgrid = 0 items on the same layouts |
+| build | every cell, tile and the macro rebuilt from Tcl and schematic; Liberty characterised |
+| drc | Magic drc(full) = 0 on each cell in a tap\|cell\|tap row and on an abutment array (every cell next to every other and to kit `fill_1`/`inv_1`, each shifter with its tap on the right; four double rows R0, MX, R0, R0, the last two shifted by 1 and 3 sites so every cell meets others above and below); the kit KLayout deck (feol, beol, offgrid) = 0 items on the same layouts. An empty layout is refused (the check once counted an empty cell) |
 | lvs | netgen with the kit setup: "Circuits match uniquely", no property or pin errors; device-less cells: no devices and equal port sets; each shifter's feedback-cut mutant must fail |
-| lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect lies on a layout shape of its layer carrying its net's label; OpenROAD places 8 copies of every leaf cell among kit inv_1 from random starts: check_placement passes and every leaf cell sits on an even row (VGND bottom rail), which a cell declared with the single-height site would not |
-| dc | on the R+C extracted netlist at both corners: tie HI/LO within 1 mV of the rails (4 x inv_1 load); tap/fill have no device and no supply draws current with every port at a different voltage |
-| tran | shifters, on the R+C extracted netlist at both corners, load 4 x inv_1, 1 us input slew: full swing (1 %), no standing drop at node A (VDDH - V(NA) <= 18 mV), tpLH/tpHL and static-current bounds (`cells/<cell>/<cell>_tran.limits`); the feedback-cut mutant (`ULVLS_MUTANT=fbcut`, built from the same Tcl) must break a bound at each corner. The Wilson cell's drop is printed as a KNOWN VIOLATION: the topology cannot meet 18 mV (see below). Also every extracted shifter against its Verilog model (`verilog/sky130_ulvls.v`) on a vector walk covering every input combination and edge, and the isolation bench of the iso cell (`<cell>_iso.spice`) |
-| xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell (4 orientations): no equal cell |
+| lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect lies on a layout shape carrying its net's label; OpenROAD places leaf cells among kit cells: check_placement passes and every leaf cell is on an even row |
+| dc | on the R+C netlist at both corners: tie HI/LO within 1 mV of the rails; tap/fill have no device and draw no current |
+| tran | shifters on the R+C netlist at both corners, load 4 x inv_1, 1 us input slew: full swing, no standing drop at node A (<= 18 mV), delay and static-current bounds (`cells/<cell>/<cell>_tran.limits`); feedback-cut mutants must break a bound; every shifter against its Verilog model on every input combination and edge; the iso cell's isolation bench; full swing at VDDL 0.20 V (`scripts/checks/vmin.py`) |
+| xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell: no equal cell |
+| lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental |
+| bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, bank Liberty read by OpenSTA, ngspice on the extracted bank8: all 8 bits full swing |
+| block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores): 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS; Magic + netgen LVS against the power-pin netlist; OpenSTA A->X at both corners |
+| mutate | damaged copies generated from the sources (spacing cut, lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
+
+## Known limits (not waived: printed or failing)
+- `lsbuf_wcm_1` leaves a standing drop at node A (386 mV tt, 453 mV ss) once
+  M5 cuts the source current: the Wilson topology (paper Sec. III). No M4
+  sizing removes it (`cells/sky130_ulvls__lsbuf_wcm_1/DESIGN.md`). The tran
+  check prints it as a KNOWN VIOLATION on every run; the 18 mV limit stays,
+  and `lsbuf_rwcm_1` meets it.
+- The full minimum-VDDL sweep (10 mV steps: 0.09 V passes, 0.08 V fails for
+  all three shifters) costs about 30 CPU-minutes per cell, so `make test`
+  asserts the margin at 0.20 V and `scripts/report_compare_kit.py` runs the sweep.
