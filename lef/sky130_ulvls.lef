@@ -65,7 +65,7 @@ MACRO sky130_ulvls__tie_1
     ANTENNADIFFAREA 0.128100 ;
     PORT
       LAYER met1 ;
-        RECT 0.345 1.845 1.025 2.075 ;
+        RECT 0.355 1.845 1.035 2.075 ;
     END
   END HI
   PIN LO
@@ -75,7 +75,7 @@ MACRO sky130_ulvls__tie_1
     ANTENNADIFFAREA 0.128100 ;
     PORT
       LAYER met1 ;
-        RECT 0.795 0.620 1.025 1.380 ;
+        RECT 0.805 0.620 1.035 1.380 ;
     END
   END LO
   PIN VDDL
@@ -126,7 +126,7 @@ MACRO sky130_ulvls__tie_1
       LAYER li1 ;
         RECT 0.000 -0.085 1.380 5.525 ;
       LAYER met1 ;
-        RECT 0.345 0.800 0.515 1.565 ;
+        RECT 0.355 0.800 0.525 1.565 ;
   END
 END sky130_ulvls__tie_1
 
@@ -375,11 +375,7 @@ MACRO sky130_ulvls__lsbuf_wcm_1
         RECT 0.190 5.405 6.440 5.440 ;
         RECT 0.190 1.305 2.600 5.405 ;
       LAYER li1 ;
-        RECT 2.130 5.440 2.300 5.525 ;
-        RECT 0.710 0.000 6.035 5.440 ;
-        RECT 0.710 -0.085 0.880 0.000 ;
-        RECT 1.700 -0.085 1.870 0.000 ;
-        RECT 5.385 -0.085 5.555 0.000 ;
+        RECT 0.000 -0.085 6.440 5.525 ;
       LAYER met1 ;
         RECT 1.080 3.240 5.590 3.610 ;
         RECT 1.080 1.340 1.705 2.200 ;
@@ -462,11 +458,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
         RECT 0.190 5.405 6.440 5.440 ;
         RECT 0.190 1.305 2.600 5.405 ;
       LAYER li1 ;
-        RECT 2.130 5.440 2.300 5.525 ;
-        RECT 0.710 0.000 6.070 5.440 ;
-        RECT 0.710 -0.085 0.880 0.000 ;
-        RECT 3.120 -0.085 3.290 0.000 ;
-        RECT 5.470 -0.085 5.640 0.000 ;
+        RECT 0.000 -0.085 6.440 5.525 ;
       LAYER met1 ;
         RECT 1.080 3.240 4.310 3.610 ;
         RECT 1.080 1.340 1.705 2.200 ;
@@ -558,13 +550,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
         RECT 0.190 5.405 7.360 5.440 ;
         RECT 0.190 1.305 2.600 5.405 ;
       LAYER li1 ;
-        RECT 2.130 5.440 2.300 5.525 ;
-        RECT 3.150 5.440 3.320 5.525 ;
-        RECT 6.045 5.440 6.215 5.525 ;
-        RECT 0.710 0.000 7.015 5.440 ;
-        RECT 0.710 -0.085 0.880 0.000 ;
-        RECT 3.520 -0.085 3.690 0.000 ;
-        RECT 5.435 -0.085 5.605 0.000 ;
+        RECT 0.000 -0.085 7.360 5.525 ;
       LAYER met1 ;
         RECT 1.080 4.580 6.675 4.905 ;
         RECT 1.080 3.240 6.535 4.580 ;

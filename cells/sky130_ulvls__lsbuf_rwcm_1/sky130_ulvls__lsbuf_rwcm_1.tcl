@@ -18,7 +18,7 @@ set cell sky130_ulvls__lsbuf_rwcm_1
 set W 6.44
 set ISL {1.46 2.60}                                 ;# VDDL island x span
 set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
-ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
+ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails vgnd
 set H $CELL_H
 # implant hints at the kit's own band edges (hd cells: nsdm to 1.015, psdm from
 # 1.355; mirrored in the top row), not the frame's 1.045/1.405: at an abutting

@@ -15,7 +15,8 @@
 #   right (x >= 3.87, VDDH nwell): bottom row = output inverters MO1, MO2
 #         (pfets over nfets on shared gate columns); top row = M4 | M3 (gates NB)
 #         and, just above the nwell, the strip M8 | MS3 | M9 with M9's gate on
-#         M3's column (MS3's SLEEPB contact on top, under the VGND rail).
+#         M3's column (MS3's SLEEPB gate reaches down and left to a contact on
+#         MS2's SLEEPB li column).
 #   band A: MS2 joins M7's strip (NC | SLEEPB | NC2 | ND | VGND); its SLEEPB
 #         gate column rises to a poly contact, li under the VPWR rail, met1 on.
 #   far right: SLEEP inverter MSI_P (top row) over MSI_N | MS1 (band D) on
@@ -29,7 +30,7 @@ set cell sky130_ulvls__lsbuf_rwcm_iso_1
 set W 7.36
 set ISL {1.46 2.60}                                 ;# VDDL island x span
 set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
-ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
+ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails vgnd
 set H $CELL_H
 set R $ROW_H
 # No pwell under the left neighbour's nwell overhang (x < NW_EXT in the VDDH band):
@@ -213,11 +214,16 @@ rect met1 $slx0 $sly0 $slx1 $sly1
 set xsb [col $msip 0]
 rect li1 [expr {$xsb - 0.085}] 3.3 [expr {$xsb + 0.085}] 5.185
 set g3s [gate $ms3 0]
-set x3s [expr {([lindex $g3s 0] + [lindex $g3s 1]) / 2.0 + 0.03}]
-rect poly [lindex $g3s 0] 4.9 [lindex $g3s 1] 5.2
-polycon $x3s 5.18 v h   ;# pad 0.125 from the top edge (poly.2 to the flipped row)
-rect li1 [expr {$x3s - 0.085}] 4.615 [expr {$x3s + 0.085}] 5.265
-cut mcon $x3s 4.70
+# MS3's gate contact: no room above the strip (the VGND li rail of the top edge
+# keeps other li 0.17 below 5.355, licon.14 keeps the contact 0.19 above the
+# diff), so the gate runs down below the strip, left under M8's gate end (0.21,
+# poly.2) and clear of M4's pdiff (0.075, poly.4) to a poly contact on top of
+# MS2's SLEEPB li column (x xs2), left of the VDDH nwell.
+set yc3 4.06
+polycon $xs2 $yc3 v
+rect poly $xs2 [expr {$yc3 - 0.075}] [expr {[lindex $g3s 0] - 0.075 + 0.075}] [expr {$yc3 + 0.075}]
+rect poly [expr {[lindex $g3s 0] - 0.15}] [expr {$yc3 - 0.035}] [lindex $g3s 1] [expr {$yd2 - 0.13}]
+rect li1 [expr {$xs2 - 0.085}] 3.70 [expr {$xs2 + 0.085}] $yc3
 cut mcon $xs2 3.70
 rect met1 [expr {$xs2 - 0.115}] 3.555 [expr {$xs2 + 0.115}] 4.815
 # MSI's drain column joins on met1 (no li run along the top edge: a cell stacked

@@ -18,7 +18,7 @@ set W 6.44
 set W4 0.84                                         ;# M4 width (schematic)
 set ISL {1.46 2.60}                                 ;# VDDL island x span
 set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
-ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails 0
+ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails vgnd
 set H $CELL_H
 set R $ROW_H
 set yb 0.30                                  ;# bottom of band-A diffusions

@@ -7,7 +7,11 @@ set cell sky130_ulvls__tie_1
 ulvls::begin $cell 1.38
 namespace import ulvls::rect ulvls::cut
 
-set x0 0.23                       ;# margin so diff keeps 0.135 from the cell edge
+# ndiff 0.325 from the left edge: a shifter whose ndiff ends 0.31 from its right
+# edge, stacked diagonally (rows shifted a site), then keeps its grown nsdm 0.38
+# from ours, so Magic's nsdm bridge does not fill into the tap_1 psdm between
+# (GDS patches leaving nsdm.1 slivers there, KLayout deck)
+set x0 0.24
 set xs [expr {$x0 + 0.23}]        ;# source contact column
 set g0 [expr {$xs + 0.14}]        ;# gate left edge
 set g1 [expr {$g0 + 0.15}]        ;# gate right edge (L = 0.15)

@@ -78,8 +78,11 @@ load drcarray -silent
 # (top to top, bottom to bottom, top to bottom)
 place::row $seq 0 0
 place::row $seq $CELL_H 1
-place::row $seq [expr {2 * $CELL_H}] 0
-place::row $seq [expr {3 * $CELL_H}] 0
+# rows 3 and 4 start 1 and 3 sites further right, so every cell also has
+# other cells (and kit cells) above and below it on the shared VGND rails
+set kf sky130_fd_sc_hd__fill_1
+place::row [concat $kf $seq] [expr {2 * $CELL_H}] 0
+place::row [concat $kf $kf $kf $seq] [expr {3 * $CELL_H}] 0
 save drcarray
 run_drc drcarray
 quit -noprompt

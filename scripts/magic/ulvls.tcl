@@ -49,7 +49,9 @@ proc ulvls::rail_mcons {w y} {
 
 # Start a new cell of width w (um; multiple of the site width). Options:
 #   -nwell {{x0 x1} ...} : x spans of the VDDH nwell band (default: full width + overhang)
-#   -lirails 0|1         : li1 rails under the met1 rails (default 1). Shifters drop
+#   -lirails 1|0|vgnd    : li1 rails under the met1 rails (default 1); vgnd: only
+#                          under the two VGND rails, which neighbours above and
+#                          below share (their li rails and mcons then merge). Shifters drop
 #                          them so li1 can cross under the VPWR rail; their sources
 #                          reach the met1 rails through their own mcons.
 proc ulvls::begin {name w args} {
@@ -86,7 +88,8 @@ proc ulvls::begin {name w args} {
     # rails: met1 (+ li1), VGND bottom and top, VPWR middle
     foreach {net y} [list VGND 0 VPWR $::ROW_H VGND $H] {
         rect met1 0 [expr {$y - $::RAIL_HW}] $w [expr {$y + $::RAIL_HW}]
-        if {[dict get $opt -lirails]} {
+        set lr [dict get $opt -lirails]
+        if {$lr eq "vgnd" ? $net eq "VGND" : $lr} {
             rect li1 0 [expr {$y - $::LIRAIL_HW}] $w [expr {$y + $::LIRAIL_HW}]
             rail_mcons $w $y
         }
@@ -255,9 +258,19 @@ proc ulvls::route {layer width pts} {
 }
 
 # li1 from (x, y) to the centre of a met1 rail at height yr, and the mcon there.
+# On the VGND rails at the cell's top and bottom edge the mcon sits on the
+# site pitch (x = 0.23 + 0.46 k, as the kit's rail mcons), reached by li along
+# the rail: the cell above or below shares that rail, and an off-pitch mcon
+# would clash with its mcons (mcon.2, li.3).
 proc ulvls::to_rail {x y yr} {
     rect li1 [expr {$x - 0.085}] [expr {min($y, $yr - 0.085)}] [expr {$x + 0.085}] [expr {max($y, $yr + 0.085)}]
-    cut mcon $x $yr
+    set xm $x
+    if {abs($yr) < 1e-6 || abs($yr - $::CELL_H) < 1e-6} {
+        set h [expr {$::SITE_W / 2.0}]
+        set xm [expr {$h + $::SITE_W * round(($x - $h) / $::SITE_W)}]
+        rect li1 [expr {min($x, $xm) - 0.085}] [expr {$yr - 0.085}] [expr {max($x, $xm) + 0.085}] [expr {$yr + 0.085}]
+    }
+    cut mcon $xm $yr
 }
 
 # Name an internal net (not a port) so extracted netlists and benches can use
