@@ -58,11 +58,16 @@ $(LIBCHK)/arc/%.done: $(LIBFILES) scripts/checks/lib_arc.py $(CHAR_SRC)
 	@$(CHECK) $(LIBCHK)/arc/$* bash -c 'st=0; for k in $(LIBCORNERS); do \
 	    python3 scripts/checks/lib_arc.py $(B)/liberty/$(LIB)__$$k.lib $* $(B)/$*/$*_rc.spice $(B)/$*/libarc || st=1; done; exit $$st'
 	@touch $@
+# 4. OpenSTA report_power on every shifter + tie with the kit's hd Liberty: no crash, a total power > 0,
+#    internal power > 0 on each shifter (a power table axis sta cannot evaluate aborts report_power)
+$(LIBCHK)/power.done: $(LIBFILES) scripts/checks/lib_power.sh tests/cases/lib_power/lib_power.tcl tests/cases/lib_power/lib_power.v
+	@$(CHECK) $(LIBCHK)/power scripts/checks/lib_power.sh $(LIBFILES)
+	@touch $@
 # 5. incremental: what-if a cell's netlist changed -> only its fragments and the libraries are rebuilt
 $(LIBCHK)/incr.done: $(LIBFILES) scripts/checks/lib_incr.sh
 	@$(CHECK) $(LIBCHK)/incr scripts/checks/lib_incr.sh $(LIB)__lsbuf_rwcm_1 "$(CELLS)" "$(LIBCORNERS)"
 	@touch $@
 
-test-lib: $(LIBCHK)/sta.done $(LIBCHK)/staneg.done $(LIBCHK)/equal.done $(LIBCHK)/incr.done $(foreach c,$(SHIFT),$(LIBCHK)/arc/$(c).done)
+test-lib: $(LIBCHK)/sta.done $(LIBCHK)/staneg.done $(LIBCHK)/power.done $(LIBCHK)/equal.done $(LIBCHK)/incr.done $(foreach c,$(SHIFT),$(LIBCHK)/arc/$(c).done)
 
 STAGES += lib

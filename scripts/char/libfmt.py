@@ -151,7 +151,10 @@ def header(corner, slews, loads, sleep_slews):
          "        tree_type : balanced_tree;", "    }", f"    default_operating_conditions : \"{corner}\";"]
     for name, sl in (("a", slews), ("sleep", sleep_slews)):
         for kind, grp in (("del", "lu_table_template"), ("pwr", "power_lut_template")):
-            L += [f"    {grp} (\"ulvls_{kind}_{name}\") {{", "        variable_1 : input_net_transition;",
+            # a power table's slew axis is input_transition_time (OpenSTA's InternalPowerModel accepts only that
+            # and total_output_net_capacitance; input_net_transition is the timing tables' name and crashes report_power)
+            var1 = "input_net_transition" if kind == "del" else "input_transition_time"
+            L += [f"    {grp} (\"ulvls_{kind}_{name}\") {{", f"        variable_1 : {var1};",
                   "        variable_2 : total_output_net_capacitance;",
                   f"        index_1 (\"{', '.join(num(x) for x in sl)}\");",
                   f"        index_2 (\"{', '.join(num(x) for x in loads)}\");", "    }"]
