@@ -54,9 +54,9 @@ $(MUT)/%.gds: cells/$$(notdir $$*)/$$(notdir $$*).tcl $(FRAME)
 $(B)/%_lvs.spice: $(B)/%.gds scripts/magic/extract.tcl
 	@ULVLS_DIR=$(abspath $(dir $@)) ULVLS_CELL=$(notdir $*) ULVLS_FLAVOUR=lvs $(MAGIC) scripts/magic/extract.tcl $(dir $@)extract_lvs.log
 	@[ -s $@ ]
-$(B)/%_rc.spice: $(B)/%.gds scripts/magic/extract.tcl
+$(B)/%_rc.spice: $(B)/%.gds scripts/magic/extract.tcl scripts/magic/canon_spice.py
 	@ULVLS_DIR=$(abspath $(dir $@)) ULVLS_CELL=$(notdir $*) ULVLS_FLAVOUR=rc $(MAGIC) scripts/magic/extract.tcl $(dir $@)extract_rc.log
-	@[ -s $@ ]
+	@[ -s $@ ] && python3 scripts/magic/canon_spice.py $@
 $(B)/%.lef: $(B)/%.gds scripts/magic/lef.tcl
 	@ULVLS_DIR=$(abspath $(dir $@)) ULVLS_CELL=$(notdir $*) $(MAGIC) scripts/magic/lef.tcl $(dir $@)lef.log
 	@[ -s $@ ]

@@ -7,19 +7,19 @@ Centre of the table: slew 10000 ns, load 0.006 pF (entry [2][2]).
 
 | cell | corner | cell_rise | cell_fall | rise_transition | fall_transition | rise/fall internal energy | leakage A=0 / A=1 | A cap |
 |---|---|---|---|---|---|---|---|---|
-| lsbuf_rwcm_1 | tt_025C_1v80_lv0v30 | 6.472 us | 7.337 us | 5.791 ns | 8.662 ns | 777 / 1234 fJ | 98.94 / 981.6 pW | 3.05 fF |
-| lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.7 us | 38.61 us | 30.21 ns | 65.48 ns | 196.3 / 605.9 fJ | 29.54 / 42.64 pW | 2.76 fF |
-| lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.766 us | 7.875 us | 6.111 ns | 10.03 ns | 715.6 / 1402 fJ | 118.3 / 982.4 pW | 3.3 fF |
-| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.43 us | 45.88 us | 34.58 ns | 77.18 ns | 211.4 / 711.5 fJ | 41 / 42.86 pW | 3.04 fF |
-| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.844 us | 9.64 us | 6.818 ns | 11.29 ns | 696 / 1586 fJ | 96.05 / 35.69 pW | 2.49 fF |
-| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 18.25 us | 80.59 us | 40.79 ns | 85.25 ns | 226.6 / 824.1 fJ | 88.61 / 6.953 pW | 2.29 fF |
+| lsbuf_rwcm_1 | tt_025C_1v80_lv0v30 | 6.49 us | 7.369 us | 5.812 ns | 8.72 ns | 764.1 / 1221 fJ | 101.2 / 981.7 pW | 3.08 fF |
+| lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.76 us | 38.83 us | 30.4 ns | 65.81 ns | 197.2 / 610.1 fJ | 30.18 / 42.65 pW | 2.8 fF |
+| lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.784 us | 7.913 us | 6.102 ns | 10.1 ns | 712.1 / 1397 fJ | 120.5 / 982.4 pW | 3.34 fF |
+| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.58 us | 46.15 us | 35.04 ns | 76.47 ns | 209.6 / 715.8 fJ | 41.8 / 42.85 pW | 3.09 fF |
+| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.854 us | 9.744 us | 6.838 ns | 11.54 ns | 698.8 / 1595 fJ | 97.31 / 36.02 pW | 2.52 fF |
+| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 18.32 us | 81.93 us | 40.83 ns | 83.62 ns | 226.2 / 831.7 fJ | 91.99 / 7.046 pW | 2.31 fF |
 
 Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and sleep-state leakage:
 
 | corner | SLEEP fall -> X rise | SLEEP rise -> X fall | leakage SLEEP=1 A=0 / A=1 |
 |---|---|---|---|
-| ss_025C_1v60_lv0v27 | 14.17 us | 1.659 ns | 1.7 / 27.66 pW |
-| tt_025C_1v80_lv0v30 | 1.186 us | 0.9095 ns | 8.641 / 95.55 pW |
+| ss_025C_1v60_lv0v27 | 14.61 us | 1.696 ns | 1.701 / 28.43 pW |
+| tt_025C_1v80_lv0v30 | 1.217 us | 0.9162 ns | 8.641 / 98.3 pW |
 
 ## How the numbers are made
 
@@ -33,28 +33,24 @@ Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and 
 
 ## Characterisation time
 
-- whole library, from scratch (16 cell x corner jobs: 3 shifters, tie, tap, 3 fills), make -j2 liberty: 428 s wall (515 s on the first run; the 8-core machine was shared with other jobs, load average 10-15)
-- one cell alone (lsbuf_rwcm_iso_1, the largest: A arc + SLEEP arc, both corners), make -j2: 152 s wall; per corner below
-- a change to one cell's rc netlist re-characterises only that cell (checked by scripts/checks/lib_incr.sh with make -W)
-- determinism: a second characterisation gives byte-equal JSON/Liberty (checked for every cell whose netlist did not change between the runs)
 
 Per cell and corner (wall, from the last `make liberty`):
 
 ```
 sky130_ulvls__fill_1 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_1 tt_025C_1v80_lv0v30 0.2 s
+sky130_ulvls__fill_1 tt_025C_1v80_lv0v30 0.3 s
 sky130_ulvls__fill_2 ss_025C_1v60_lv0v27 0.2 s
 sky130_ulvls__fill_2 tt_025C_1v80_lv0v30 0.2 s
 sky130_ulvls__fill_4 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_4 tt_025C_1v80_lv0v30 0.2 s
-sky130_ulvls__lsbuf_rwcm_1 ss_025C_1v60_lv0v27 74.9 s
-sky130_ulvls__lsbuf_rwcm_1 tt_025C_1v80_lv0v30 54.0 s
-sky130_ulvls__lsbuf_rwcm_iso_1 ss_025C_1v60_lv0v27 151.6 s
-sky130_ulvls__lsbuf_rwcm_iso_1 tt_025C_1v80_lv0v30 110.1 s
-sky130_ulvls__lsbuf_wcm_1 ss_025C_1v60_lv0v27 56.8 s
-sky130_ulvls__lsbuf_wcm_1 tt_025C_1v80_lv0v30 47.4 s
-sky130_ulvls__tap_1 ss_025C_1v60_lv0v27 0.1 s
+sky130_ulvls__fill_4 tt_025C_1v80_lv0v30 0.3 s
+sky130_ulvls__lsbuf_rwcm_1 ss_025C_1v60_lv0v27 268.3 s
+sky130_ulvls__lsbuf_rwcm_1 tt_025C_1v80_lv0v30 237.7 s
+sky130_ulvls__lsbuf_rwcm_iso_1 ss_025C_1v60_lv0v27 341.2 s
+sky130_ulvls__lsbuf_rwcm_iso_1 tt_025C_1v80_lv0v30 296.5 s
+sky130_ulvls__lsbuf_wcm_1 ss_025C_1v60_lv0v27 256.2 s
+sky130_ulvls__lsbuf_wcm_1 tt_025C_1v80_lv0v30 238.5 s
+sky130_ulvls__tap_1 ss_025C_1v60_lv0v27 0.2 s
 sky130_ulvls__tap_1 tt_025C_1v80_lv0v30 0.2 s
-sky130_ulvls__tie_1 ss_025C_1v60_lv0v27 5.6 s
-sky130_ulvls__tie_1 tt_025C_1v80_lv0v30 5.9 s
+sky130_ulvls__tie_1 ss_025C_1v60_lv0v27 6.7 s
+sky130_ulvls__tie_1 tt_025C_1v80_lv0v30 6.5 s
 ```
