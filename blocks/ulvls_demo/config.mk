@@ -30,11 +30,3 @@ export MACRO_PLACEMENT_TCL = $(ULVLS_MACRO_TCL)
 export MACRO_PLACE_HALO = 2 2
 endif
 export IO_CONSTRAINTS = $(B_DIR)/io.tcl
-# ORFS's per-stage metric reports run report_power, which crashes OpenROAD 26Q2
-# (SIGSEGV in sta::InternalPowerModel::findAxisValues) on the leaf Liberty's
-# internal_power tables; the metrics are informational, not part of sign-off.
-export SKIP_REPORT_METRICS = 1
-# same crash in the final report's IR-drop analysis (it computes power); the
-# supply connectivity is checked by scripts/checks/block_route.tcl instead
-export PWR_NETS_VOLTAGES =
-export GND_NETS_VOLTAGES =
