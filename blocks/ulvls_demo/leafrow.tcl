@@ -59,34 +59,10 @@ foreach {kind name master} $ulvls_order {
     $i setPlacementStatus FIRM
     set x [expr {$x + [$m getWidth]}]
 }
-# Guard bands: library fill cells in the double rows above and below the
-# segment. The shifters' own rail contacts are not on the kit's rail-contact
-# pitch, so a kit cell sharing the rail with them breaks mcon/licon spacing
-# (kit deck ct.2/ct.1_b, Magic mcon.2/li.3); library fills are on the pitch the
-# shifters were checked against (drc stage abutment array, MX-flipped rows).
-set x_end $x
-set x_beg [expr {$rx + int(round($::env(ULVLS_LEAF_X) * $dbu / $site_w)) * $site_w}]
-set ng 0
-foreach dy {5440 -5440} {
-    set grow ""
-    foreach e $dbl {
-        lassign $e y r
-        set rb [$r getBBox]
-        if {$y == $ry + $dy && [$rb xMin] <= $x_beg && [$rb xMax] >= $x_end} { set grow $r }
-    }
-    if {$grow eq ""} { error "leafrow: no double row at [expr {($ry + $dy) / double($dbu)}] um for the guard band" }
-    set gx $x_beg
-    while {$gx < $x_end} {
-        set left [expr {($x_end - $gx) / $site_w}]
-        set f [expr {$left >= 4 ? 4 : ($left >= 2 ? 2 : 1)}]
-        set m [ulvls_master sky130_ulvls__fill_$f]
-        set i [odb::dbInst_create $ulvls_block $m ulvls_guard[incr ng]]
-        $i setOrient [$grow getOrient]
-        $i setLocation $gx [expr {$ry + $dy}]
-        $i setPlacementStatus FIRM
-        set gx [expr {$gx + [$m getWidth]}]
-    }
-}
-puts "leafrow: $ng library fill cells as guard bands above and below"
+# No guard band of library fills around the segment: the shifters' VGND rails
+# carry full li rails with mcons on the kit's site pitch, so kit cells may
+# share those rails (checked by the drc stage's shifted abutment rows); a
+# guard band cut the kit rows beside it into short pieces that tapcell left
+# more than 15 um from a tap (Magic LU.3).
 puts "leafrow: [expr {[llength $ulvls_order] / 3}] leaf cells in double row at y [expr {$ry / double($dbu)}] um, x [expr {($x) / double($dbu)}] um end"
 tapcell -distance 14 -tapcell_master $::env(TAP_CELL_NAME)

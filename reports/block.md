@@ -36,8 +36,8 @@ routed is committed), then signs it off. `make block` runs the flow only;
 | leaf cells | wcm, rwcm, iso, tie x1; tap_1 x4; fill_1 x1, fill_2 x3, fill_4 x29; all on even double rows, row orientation |
 | supplies | VDD, VSS, VDDL: all shapes connected (check_power_grid); 41 VDDL via2 on 41 leaf straps; 6 grid vias on bank32/VDDL |
 | LVS (Magic extraction + netgen vs `write_verilog -include_pwr_gnd`) | Circuits match uniquely |
-| Magic drc(full), merged 6_final.gds | **52 errors: FAIL** (mcon.2 38, li.3 8, li.c2 5, licon.8a 1) |
-| kit KLayout deck (feol, beol, offgrid) | **50 items: FAIL** (ct.2 32, ct.1_b 16, li.3 2) |
+| Magic drc(full), merged 6_final.gds | 0 |
+| kit KLayout deck (feol, beol, offgrid) | 0 |
 
 Static timing (OpenSTA, routed netlist + SPEF; tt = kit tt_025C_1v80 + our
 tt_025C_1v80_lv0v30; ss = kit ss_100C_1v60, the kit has no ss 25 C hd Liberty,
@@ -52,16 +52,13 @@ Bank area: bank32 is 6.900 x 174.080 um = 1201.2 um^2 = **37.5 um^2 per bit**;
 32 x kit `lpflow_lsbuf_lh_isowell_4` (7.36 x 5.44 = 40.0 um^2) = 1281.3 um^2,
 so the bank is 0.94 x the kit's area per bit.
 
-## Open: DRC of the merged GDS
-Every remaining item is an mcon clash on the top VGND rail of the shifters
-(cell y 5.44). Their rail mcons there are off the site pitch the kit and the
-library fill/tap cells use (x = 0.145 + 0.46 k um): e.g. `lsbuf_wcm_1` has an
-mcon at x 2.13..2.30 um, y 5.355..5.525 in the cell, which overlaps the
-on-pitch rail mcon (x 1.985..2.155 in the wcm's frame) of the library `fill_4`
-in the MX-flipped double row above (guard band), giving kit-deck ct.2 / ct.1_b
-and Magic mcon.2 / li.3 / li.c2; `lsbuf_rwcm_iso_1` has the same at x 3.15 and
-3.365. The bottom rail, shared with library fills below, is clean. Kit cells
-sharing that rail fail the same way (that was the case before the guard band:
-Magic 79, deck 52). The fix is in the leaf cells (rail mcons on the site pitch);
-the cells' own DRC check only began stacking double rows top-to-top recently.
-One more Magic item, licon.8a at (69.5, 107.6) um, was not chased.
+## DRC of the merged GDS (closed)
+The first runs failed (Magic 52, deck 50): the shifters' top-rail mcons were
+off the site pitch and clashed with the rail mcons of kit cells sharing that
+VGND rail. The shifters now carry full li rails with mcons on the kit's pitch
+under both VGND rails (the drc stage's abutment array checks cells stacked
+above and below with offsets), the library-fill guard band around the leaf
+row is gone (it cut kit rows into pieces that tapcell left > 15 um from a tap:
+Magic LU.3 x 16), and the merged GDS is 0 in Magic drc(full) and 0 in the kit
+deck. Last run: flow 118 s, router 44 s (NUM_CORES=2), worst A->X tt 5.98 us
+(wcm), 3.47 us (bank32); ss 76.8 us (wcm), 34.5 us (bank32).
