@@ -33,7 +33,7 @@ routed is committed), then signs it off. `make block` runs the flow only;
 | router violations (final) | 0; 5_route_drc.rpt empty |
 | antenna violations | 0 (check_antennas on 6_final.odb) |
 | check_placement | passes; 0 of 2576 instances unplaced |
-| leaf cells | wcm, rwcm, iso, tie x1; tap_1 x4; fill_1 x1, fill_2 x3, fill_4 x29; all on even double rows, row orientation |
+| leaf cells | wcm, rwcm, iso, tie x1; tap_1 x4; fill_1, fill_2, fill_4 x1; all on even double rows, row orientation |
 | supplies | VDD, VSS, VDDL: all shapes connected (check_power_grid); 41 VDDL via2 on 41 leaf straps; 6 grid vias on bank32/VDDL |
 | LVS (Magic extraction + netgen vs `write_verilog -include_pwr_gnd`) | Circuits match uniquely |
 | Magic drc(full), merged 6_final.gds | 0 |
