@@ -1,26 +1,25 @@
 #!/bin/bash
-# Bench runner for sky130_ulvls__lsbuf_rwcm_1 (schematic level).
-#   usage (from anywhere): cells/sky130_ulvls__lsbuf_rwcm_1/sky130_ulvls__lsbuf_rwcm_1_tb.sh [quick]
-#   quick = skip the minimum-VDDL sweep; REUSE=1 = keep runs whose result file exists (re-evaluate only).  All output goes to build/sky130_ulvls__lsbuf_rwcm_1/sim/.
-# Netlists the .sch with xschem (LVS flavour to check the pin list; simulation flavour, which adds the
-# ad/as/pd/ps junction geometry, for the benches), fills in sky130_ulvls__lsbuf_rwcm_1_tb.spice and runs:
+# Schematic-level bench runner for a sky130_ulvls up-shifter (design exploration;
+# the sign-off checks run on the extracted netlists in make test).
+#   usage: scripts/sim/sch_bench.sh <cell> [quick]
+#   quick = skip the minimum-VDDL sweep; REUSE=1 = keep runs whose result file exists (re-evaluate only).
+#   Output goes to build/<cell>/sim/.
+# Netlists the cell's .sch with xschem (LVS flavour to check the pin list; simulation flavour, which adds
+# the ad/as/pd/ps junction geometry, for the benches), fills in cells/<cell>/<cell>_tb.spice and runs:
 #   tt 25C VDDH 1.80 VDDL 0.30 and ss 25C VDDH 1.60 VDDL 0.27, input slew 1 us (10-90 %), 4 x hd inv_1 load;
-#   feedback-cut mutants: M7 gate tied to VGND (always off) / VPWR (always on) instead of ND;
+#   feedback-cut mutants: the feedback device's gate tied to VGND / VPWR instead of its driver;
 #   FO4 reference (hd inv_1 FO4 at VDDL); VDDL sweep 0.30 -> 0.15 V in 10 mV steps at tt (400 us phases).
+# The per-cell bounds and the feedback device are in cells/<cell>/<cell>_sch_bench.conf.
 # Exit 1 if the good cell breaks a bound or a mutant passes all of them.
 set -u
-CELL=sky130_ulvls__lsbuf_rwcm_1
-FB_FROM='^XM7 NC ND '; FB_TO_VGND='XM7 NC VGND '; FB_TO_VPWR='XM7 NC VPWR '
-# Pass bounds. Good cell (measured): IHhi 0.54 nA / 27 pA, tpLH 1.02 / 8.0 us, IHlo 33 / 9 pA, tpHL 2.3 / 18.5 us (tt / ss).
-IHHI_MAX_tt=1.5e-9;  IHHI_MAX_ss=0.1e-9     # static VDDH current, A=1 (catches M7 stuck on: 3.3 nA / 0.23 nA)
-TPLH_MAX_tt=2.0e-6;  TPLH_MAX_ss=16e-6      # tpLH (catches M7 stuck off: 3.2 us / 44 us)
-IHLO_MAX_tt=0.2e-9;  IHLO_MAX_ss=0.05e-9    # static VDDH current, A=0
-TPHL_MAX_tt=5e-6;    TPHL_MAX_ss=40e-6
-DROP_MAX=0.018                              # VDDH - V(NA) after the rising edge has settled
+CELL=${1:?usage: sch_bench.sh <cell> [quick]}
+QUICK=${2:-}
+CONF=$(dirname "$(readlink -f "$0")")/../../cells/$CELL/${CELL}_sch_bench.conf
+[ -f "$CONF" ] || { echo "sch_bench: unknown cell '$CELL' (no $CONF)" >&2; exit 2; }
+. "$CONF"
 SLEW=1u; T1=20u; PH_tt=40u; PH_ss=150u      # input 10-90 % slew, first edge, phase length per corner
-QUICK=${1:-}
-HERE=$(dirname "$(readlink -f "$0")")
-ROOT=$(readlink -f "$HERE/../..")
+ROOT=$(readlink -f "$(dirname "$(readlink -f "$0")")/../..")
+HERE=$ROOT/cells/$CELL
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 OUT=$ROOT/build/$CELL/sim
 mkdir -p "$OUT/net_lvs" "$OUT/net_sim" "$OUT/runs"

@@ -43,7 +43,7 @@ effect, so multiple minimum fingers are worse; single wider devices are used.
 
 ## Bench
 
-`cells/sky130_ulvls__lsbuf_rwcm_1/sky130_ulvls__lsbuf_rwcm_1_tb.sh [quick]` (template `…_tb.spice`; output in
+`scripts/sim/sch_bench.sh sky130_ulvls__lsbuf_rwcm_1 [quick]` (template `…_tb.spice`; output in
 `build/sky130_ulvls__lsbuf_rwcm_1/sim/`). xschem netlist of the .sch (simulation flavour, i.e. with ad/as/pd/ps;
 the LVS flavour is netlisted too and its `.subckt` pin list checked). ngspice-45, `.lib … sky130.lib.spice tt|ss`,
 `.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15`, `tran 1n … 0 1n` (max step 1 ns everywhere), 25 °C.

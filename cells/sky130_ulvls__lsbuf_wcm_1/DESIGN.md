@@ -51,7 +51,7 @@ Drop falls by only ~45 mV (tt) for a 17× wider M4 while tpHL and energy grow 1.
 
 ## Bench
 
-`cells/sky130_ulvls__lsbuf_wcm_1/sky130_ulvls__lsbuf_wcm_1_tb.sh [quick]` (template `…_tb.spice`; output in
+`scripts/sim/sch_bench.sh sky130_ulvls__lsbuf_wcm_1 [quick]` (template `…_tb.spice`; output in
 `build/sky130_ulvls__lsbuf_wcm_1/sim/`). Identical method to the rwcm bench: xschem netlist of the .sch (simulation
 flavour with ad/as/pd/ps; LVS-flavour pin list checked), ngspice-45, `.option method=gear reltol=1e-4 abstol=1e-15
 gmin=1e-15`, max step 1 ns, 25 °C, input A linear ramp 0↔VDDL with **10–90 % slew 1 µs**, load 4 × hd inv_1 on their
