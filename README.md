@@ -22,6 +22,7 @@ to restrict). `.ci/run` runs exactly `make test`.
 | `mk/NN_<stage>.mk` | make fragments of the later stages (lib, bank, block, mutate), included by the Makefile |
 | `scripts/magic/` | shared Magic Tcl: the cell frame (`ulvls.tcl`), placement (`place.tcl`), extraction, LEF, batch runner |
 | `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, block sign-off) |
+| `scripts/sim/` | `spice.py` (bench template filler + ngspice runner), `sch_bench.sh <cell>` (schematic-level design bench of a shifter, bounds in `cells/<cell>/<cell>_sch_bench.conf`) |
 | `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly |
 | `scripts/mutate/` | damaged copies generated from the real sources, and the check that each is caught |
 | `lef/`, `liberty/`, `verilog/` | committed views: library and tile/macro LEF, Liberty at both corners, Verilog models (functional + `USE_POWER_PINS`) |
