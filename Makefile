@@ -25,10 +25,6 @@ FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
 MAGIC  := scripts/magic/run.sh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
-# ngspice runs are parallel processes (make -j, thread pools); OpenMP threads
-# inside each one spin on the oversubscribed cores (measured on 2 cores: a 10 s
-# transient took 170 s of CPU), so each ngspice gets one thread
-export OMP_NUM_THREADS := 1
 
 .PHONY: all cells lef lef-update test clean cell
 all: cells lef

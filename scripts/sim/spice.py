@@ -53,10 +53,8 @@ def run(bench, corner, netlist, out, strict=True, **keys):
     spinit = os.path.join(subs["PDK_ROOT"], "sky130A", "libs.tech", "ngspice", "spinit")
     with open(os.path.join(os.path.dirname(deck_path), ".spiceinit"), "w") as fh:
         fh.write(open(spinit).read())
-    # one OpenMP thread per ngspice: the runs themselves are parallel (see Makefile)
-    env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("OMP_NUM_THREADS", "1"))
     p = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=os.path.dirname(deck_path),
-                       capture_output=True, text=True, env=env)
+                       capture_output=True, text=True)
     log = p.stdout + p.stderr
     with open(out + ".log", "w") as fh:
         fh.write(log)
