@@ -44,20 +44,7 @@ proc bank::width {cell} {
     return [expr {($x1 - $x0) * 0.005}]
 }
 # Flattened drc(full) of the loaded top cell.
-proc bank::check {top} {
-    flatten -nolabels ${top}_flat
-    load ${top}_flat
-    select top cell
-    drc check
-    drc catchup
-    set n 0
-    foreach {msg boxes} [drc listall why] {
-        set at [lmap v [lindex $boxes 0] {format %.3f [expr {$v * 0.005}]}]
-        puts "RULE $top [llength $boxes] $msg (first at $at um)"
-        incr n [llength $boxes]
-    }
-    puts "DRC $top $n"
-}
+proc bank::check {top} { ulvls::drc_flat $top }
 # Finish: write the GDS, or check.
 proc bank::finish {name outdir} {
     if {[info exists ::BANK_NESTED]} return   ;# sourced by bank32: keep in memory

@@ -18,29 +18,8 @@ drc off
 
 proc run_drc {top} {
     global outdir
-    # check the flattened layout: Magic's hierarchical nwell.4 check does not
-    # follow a kit cell's nwell into a neighbouring tap cell
     load $top
-    flatten -nolabels ${top}_flat
-    load ${top}_flat
-    select top cell
-    # guard against checking an empty cell (a vacuous 0): the layout must be at
-    # least one site wide and a double row tall
-    lassign [box values] x0 y0 x1 y1
-    if {$x1 - $x0 < 92 || $y1 - $y0 < 1088} {
-        puts "DRC $top EMPTY (bbox $x0 $y0 $x1 $y1)"
-        return
-    }
-    drc check
-    drc catchup
-    # count error boxes from listall (includes subcells; "drc list count" does not)
-    set n 0
-    foreach {msg boxes} [drc listall why] {
-        set at [lmap v [lindex $boxes 0] {format %.3f [expr {$v * 0.005}]}]
-        puts "RULE $top [llength $boxes] $msg (first at $at um)"
-        incr n [llength $boxes]
-    }
-    puts "DRC $top $n"
+    ulvls::drc_flat $top
     load $top
     gds write [file join $outdir $top.gds]
 }

@@ -293,3 +293,28 @@ proc ulvls::mutant {} {
 proc ulvls::col {dev i} { lindex $dev [expr {2 * $i}] }
 proc ulvls::gate {dev i} { lindex $dev [expr {2 * $i + 1}] }
 proc ulvls::gx {dev i} { set g [ulvls::gate $dev $i]; expr {([lindex $g 0] + [lindex $g 1]) / 2.0} }
+
+# drc(full) of the flattened top cell (Magic's hierarchical nwell.4 check does
+# not follow a well into a neighbouring cell): prints "RULE <top> <n> <why>" per
+# rule and "DRC <top> <count>", or "DRC <top> EMPTY" for a layout smaller than
+# one site by one double row (a vacuous 0). Leaves the flattened cell loaded.
+proc ulvls::drc_flat {top} {
+    flatten -nolabels ${top}_flat
+    load ${top}_flat
+    select top cell
+    lassign [box values] x0 y0 x1 y1
+    if {$x1 - $x0 < 92 || $y1 - $y0 < 1088} {
+        puts "DRC $top EMPTY (bbox $x0 $y0 $x1 $y1)"
+        return
+    }
+    drc check
+    drc catchup
+    # count error boxes from listall (includes subcells; "drc list count" does not)
+    set n 0
+    foreach {msg boxes} [drc listall why] {
+        set at [lmap v [lindex $boxes 0] {format %.3f [expr {$v * 0.005}]}]
+        puts "RULE $top [llength $boxes] $msg (first at $at um)"
+        incr n [llength $boxes]
+    }
+    puts "DRC $top $n"
+}
