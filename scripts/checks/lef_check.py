@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""LEF check: every PIN shape of every MACRO lies on a layout shape of the same
-layer that carries a label of the same net (pwell has no drawn mask: the rect
-must hold a VNB-style pwell label). Optionally the committed LEF must equal
+"""LEF check: every PIN shape of every MACRO is drawn in the layout, and every
+pin has a shape on met1 or above (or its well, for VPB/VNB) that carries a
+label of the same net (pwell has no drawn mask: the rect must hold a VNB-style
+pwell label). Optionally the committed LEF must equal
 the regenerated one.
 
 usage: lef_check.py <lef> <build-dir> [--equal <committed.lef>]
@@ -18,6 +19,7 @@ LABEL = {"li1": [(67, 5), (67, 16)], "met1": [(68, 5), (68, 16)], "met2": [(69, 
          "met3": [(70, 5), (70, 16)], "met4": [(71, 5), (71, 16)], "nwell": [(64, 5), (64, 16)],
          "pwell": [(64, 59)]}
 DBU = 1000
+ROUTE = ("met1", "met2", "met3", "met4")
 
 
 def parse_lef(path):
@@ -59,19 +61,24 @@ def texts(layout, top, layers):
 
 
 def check_cell(cell, pins, gds):
+    """Every pin rect is drawn in the layout; every pin has at least one rect
+    on a labelled shape of its own net, and that rect is on met1 or above
+    unless the pin is a well (VPB nwell, VNB pwell). li1 or nwell rects that
+    Magic adds because they connect to the pin need no label of their own."""
     layout = db.Layout()
     layout.read(gds)
     scale = layout.dbu * DBU   # GDS dbu may differ from 1 nm
     top = layout.cell(cell)
     if top is None:
         return f"LEF {cell} FAIL cell not found in {gds}"
-    regions = {}
+    regions, labelled = {}, {}
     for name, layer, box in pins:
         box = box.transformed(db.ICplxTrans(1.0 / scale))
         labels = texts(layout, top, LABEL.get(layer, []))
+        labelled.setdefault(name, [])
         if layer == "pwell":
-            if not any(n == name and box.contains(p) for n, p in labels):
-                return f"LEF {cell} FAIL pin {name} pwell rect {box} holds no {name} label"
+            if any(n == name and box.contains(p) for n, p in labels):
+                labelled[name].append(layer)
             continue
         if layer not in DRAW:
             return f"LEF {cell} FAIL pin {name} on unexpected layer {layer}"
@@ -82,8 +89,13 @@ def check_cell(cell, pins, gds):
         if not (db.Region(box) - reg).is_empty():
             return f"LEF {cell} FAIL pin {name} {layer} rect {box} not covered by {layer} in the layout"
         polys = list(reg.interacting(db.Region(box)).each())
-        if not any(n == name and poly.inside(p) for poly in polys for n, p in labels):
-            return f"LEF {cell} FAIL pin {name} {layer} rect {box} lies on a shape without a {name} label"
+        if any(n == name and poly.inside(p) for poly in polys for n, p in labels):
+            labelled[name].append(layer)
+    for name, layers in labelled.items():
+        if not layers:
+            return f"LEF {cell} FAIL pin {name}: no pin rect lies on a shape with a {name} label"
+        if not set(layers) & (set(ROUTE) | {"nwell", "pwell"}):
+            return f"LEF {cell} FAIL pin {name} labelled only on {layers}, not on met1 or above"
     return f"LEF {cell} ok ({len(pins)} pin shapes)"
 
 

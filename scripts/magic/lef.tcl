@@ -5,5 +5,9 @@ addpath $dir
 cd $dir
 load $cell
 select top cell
-lef write $cell.lef -hide
+# Detailed obstructions, as the kit's own cell LEFs have them. "-hide" is
+# not used: in Magic 8.3.629 it reads an uninitialised rectangle (valgrind,
+# lefWrite.c:1892) on cells whose met2 is all pin (tie, tap, fill), and
+# segfaulted at random in CI.
+lef write $cell.lef
 quit -noprompt
