@@ -15,6 +15,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts", "sim"))
+import spice  # noqa: E402
+
 PHASE = 12e-6
 NPH = 4
 TR = 1.25e-6          # ramp for a 1 us 10-90 % slew
@@ -77,9 +80,7 @@ def main():
     os.makedirs(work, exist_ok=True)
     tb = os.path.join(work, f"{cell}_tran_{cname}.spice")
     open(tb, "w").write(deck)
-    spinit = os.path.join(pdk, "sky130A", "libs.tech", "ngspice", "spinit")
-    if os.path.exists(spinit):
-        open(os.path.join(work, ".spiceinit"), "w").write(open(spinit).read())
+    spice.write_spiceinit(work, pdk)
     p = subprocess.run(["ngspice", "-b", os.path.basename(tb)], cwd=work, capture_output=True, text=True)
     open(tb[:-6] + ".log", "w").write(p.stdout + p.stderr)
     res = dict(re.findall(r"^RES (\S+) (\S+)", p.stdout, re.M))

@@ -23,6 +23,7 @@ HERE=$ROOT/cells/$CELL
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 OUT=$ROOT/build/$CELL/sim
 mkdir -p "$OUT/net_lvs" "$OUT/net_sim" "$OUT/runs"
+python3 "$ROOT/scripts/sim/spice.py" spiceinit "$OUT/runs" || exit 2   # kit spinit + one thread per ngspice
 RC=$PDK_ROOT/sky130A/libs.tech/xschem/xschemrc
 TMPL=$HERE/${CELL}_tb.spice
 FAIL=0

@@ -30,6 +30,20 @@ def pdk_root():
     return p
 
 
+def write_spiceinit(directory, pdk=None):
+    """Put .spiceinit beside the decks of `directory`: the kit's spinit
+    (ngbehavior=hsa) plus one OpenMP thread per ngspice. ngspice sets its own
+    BSIM4 thread count (num_threads, not OMP_NUM_THREADS); with two threads per
+    process and make -j runs filling the cores, the libgomp barriers spin and a
+    18 s transient took 270 s (measured on 2 cores). Parallelism comes from
+    running decks side by side instead."""
+    spinit = os.path.join(pdk or pdk_root(), "sky130A", "libs.tech", "ngspice", "spinit")
+    os.makedirs(directory, exist_ok=True)
+    with open(os.path.join(directory, ".spiceinit"), "w") as fh:
+        fh.write(open(spinit).read())
+        fh.write("* one thread per process (scripts/sim/spice.py write_spiceinit)\nset num_threads=1\n")
+
+
 def run(bench, corner, netlist, out, strict=True, **keys):
     """Fill the template, run ngspice in batch, return {meas: float}.
     strict=False: a failed measurement is not an error (its value is missing),
@@ -49,10 +63,7 @@ def run(bench, corner, netlist, out, strict=True, **keys):
     deck_path = out + ".spice"
     with open(deck_path, "w") as fh:
         fh.write(deck)
-    # the kit's spinit (ngbehavior=hsa) beside the deck
-    spinit = os.path.join(subs["PDK_ROOT"], "sky130A", "libs.tech", "ngspice", "spinit")
-    with open(os.path.join(os.path.dirname(deck_path), ".spiceinit"), "w") as fh:
-        fh.write(open(spinit).read())
+    write_spiceinit(os.path.dirname(deck_path), subs["PDK_ROOT"])
     p = subprocess.run(["ngspice", "-b", os.path.basename(deck_path)], cwd=os.path.dirname(deck_path),
                        capture_output=True, text=True)
     log = p.stdout + p.stderr
@@ -68,3 +79,11 @@ def run(bench, corner, netlist, out, strict=True, **keys):
     if re.search(bad, log, re.M | re.I) or (strict and p.returncode != 0):
         raise RuntimeError(f"ngspice failed on {deck_path} (see {out}.log)")
     return res
+
+
+if __name__ == "__main__":
+    # shell benches: python3 scripts/sim/spice.py spiceinit <dir>
+    if len(sys.argv) == 3 and sys.argv[1] == "spiceinit":
+        write_spiceinit(sys.argv[2])
+    else:
+        sys.exit("usage: spice.py spiceinit <dir>")
