@@ -64,29 +64,8 @@ rect nsubdiff 2.15 2.45 2.42 2.93
 cut nsc $tx 2.69
 rect li1 [expr {$tx - 0.085}] 2.49 [expr {$tx + 0.085}] 3.40
 rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {[col $minp 1] + 0.085}] 3.99
-# VDDL: li -> met1 -> met2 strap
-cut mcon [col $minp 1] 3.48
-via_m1_m2 [col $minp 1] 3.48
-to_rail [col $minn 1] 4.8 $H
-# A: one poly column from M1 through MIN_P to MIN_N (painted between the
-# gates only: poly painted over a gate would reset its device type)
-set ga [gate $m1 0]
-rect poly [lindex $ga 0] [expr {$yb + 1.0}] [lindex $ga 1] 3.20
-rect poly [lindex $ga 0] 3.62 [lindex $ga 1] $yd
-# INB: MIN_P and MIN_N sources (left column), down under the rail to M2's gate
-set xi [col $minp 0]
-rect li1 [expr {$xi - 0.085}] 2.315 [expr {$xi + 0.085}] [expr {$yd + 0.375}]
-set xg2 [gx $m2 0]
-polycon $xg2 1.835 v
-rect poly [lindex [gate $m2 0] 0] [expr {$yb + 1.26}] [lindex [gate $m2 0] 1] 1.835
-rect li1 [expr {$xg2 - 0.085}] 1.835 [expr {$xg2 + 0.085}] 2.485
-rect li1 [expr {$xg2 - 0.085}] 2.315 [expr {$xi + 0.085}] 2.485
-# A pin: poly contact on the column, met1 pad
-set xa [expr {[lindex $ga 1] + 0.055}]
-polycon $xa 2.0 v
-rect poly [lindex $ga 0] 1.865 [expr {$xa + 0.135}] 2.135
-cut mcon $xa 2.0
-rect met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30
+# VDDL contact, A column, INB to M2, A pad (shared by all shifters)
+lassign [ulvls::input_stage $m1 $m2 $minp $minn $yb $yd] ga xi xa
 
 # ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
 set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR

@@ -294,6 +294,37 @@ proc ulvls::col {dev i} { lindex $dev [expr {2 * $i}] }
 proc ulvls::gate {dev i} { lindex $dev [expr {2 * $i + 1}] }
 proc ulvls::gx {dev i} { set g [ulvls::gate $dev $i]; expr {([lindex $g 0] + [lindex $g 1]) / 2.0} }
 
+# The input stage every shifter shares (paper: input inverter MIN_P/MIN_N on
+# VDDL driving INB to M2, A on M1): MIN_P's VDDL contact up to the met2 strap,
+# MIN_N's source to the top VGND rail, one poly column carrying A from M1's gate
+# through MIN_P to MIN_N, INB from the MIN sources down to M2's gate, and the A
+# pad (poly contact + met1). yb/yd: bottom of the band-A / band-D diffusions.
+# Returns {ga xi xa}: M1's gate span, the INB column x, the A contact x.
+proc ulvls::input_stage {m1 m2 minp minn yb yd} {
+    cut mcon [col $minp 1] 3.48
+    via_m1_m2 [col $minp 1] 3.48
+    to_rail [col $minn 1] 4.8 $::CELL_H
+    # poly painted between the gates only: over a gate it would reset the device type
+    set ga [gate $m1 0]
+    rect poly [lindex $ga 0] [expr {$yb + 1.0}] [lindex $ga 1] 3.20
+    rect poly [lindex $ga 0] 3.62 [lindex $ga 1] $yd
+    # INB: MIN_P and MIN_N sources (left column), down under the rail to M2's gate
+    set xi [col $minp 0]
+    rect li1 [expr {$xi - 0.085}] 2.315 [expr {$xi + 0.085}] [expr {$yd + 0.375}]
+    set xg2 [gx $m2 0]
+    polycon $xg2 1.835 v
+    rect poly [lindex [gate $m2 0] 0] [expr {$yb + 1.26}] [lindex [gate $m2 0] 1] 1.835
+    rect li1 [expr {$xg2 - 0.085}] 1.835 [expr {$xg2 + 0.085}] 2.485
+    rect li1 [expr {$xg2 - 0.085}] 2.315 [expr {$xi + 0.085}] 2.485
+    # A pin: poly contact on the column, met1 pad
+    set xa [expr {[lindex $ga 1] + 0.055}]
+    polycon $xa 2.0 v
+    rect poly [lindex $ga 0] 1.865 [expr {$xa + 0.135}] 2.135
+    cut mcon $xa 2.0
+    rect met1 [expr {$xa - 0.145}] 1.62 [expr {$xa + 0.145}] 2.30
+    return [list $ga $xi $xa]
+}
+
 # drc(full) of the flattened top cell (Magic's hierarchical nwell.4 check does
 # not follow a well into a neighbouring cell): prints "RULE <top> <n> <why>" per
 # rule and "DRC <top> <count>", or "DRC <top> EMPTY" for a layout smaller than
