@@ -1,12 +1,14 @@
 # Apply one mutant's edit (edit.tcl from gen.py) to the copy of a built cell in
 # ULVLS_DIR, save it and write its GDS; then Magic drc(full) of the cell in a
-# tap|cell|tap row, flattened, as scripts/checks/drc_magic.tcl does. Prints
-#   RULE <n> <message> (first at ...)   and   DRC <row> <count>
+# tap|cell|tap row, flattened (ulvls::drc_flat, as scripts/checks/drc_magic.tcl). Prints
+#   RULE <row> <n> <message> (first at ...)   and   DRC <row> <count>
 # and writes <dir>/mutrow__<cell>.gds for the KLayout deck.
 # env: ULVLS_DIR, ULVLS_CELL, ULVLS_BUILD (for the tap cell), ULVLS_DRC (0 = skip the row)
 set dir  $env(ULVLS_DIR)
 set cell $env(ULVLS_CELL)
 set tap sky130_ulvls__tap_1
+# ulvls::drc_flat: the flattened drc(full) counter of the leaf DRC rows
+source [file join [file dirname [info script]] .. magic ulvls.tcl]
 cd $dir
 addpath $dir
 addpath [file join $env(ULVLS_BUILD) $tap]
@@ -30,20 +32,8 @@ foreach {c cw} [list $tap $tw $cell $w $tap $tw] {
     incr x $cw
 }
 save $row
-# flattened for the same reason as drc_magic.tcl (nwell.4 across cells)
-flatten -nolabels ${row}_flat
-load ${row}_flat
 drc style drc(full)
-select top cell
-drc check
-drc catchup
-set n 0
-foreach {msg boxes} [drc listall why] {
-    set at [lmap v [lindex $boxes 0] {format %.3f [expr {$v * 0.005}]}]
-    puts "RULE [llength $boxes] $msg (first at $at um)"
-    incr n [llength $boxes]
-}
-puts "DRC $row $n"
+ulvls::drc_flat $row
 load $row
 gds write [file join $dir $row.gds]
 quit -noprompt

@@ -76,7 +76,7 @@ def magic_layout(kind, cell, build, out, drc):
 def magic_drc(text):
     m = re.search(r"^DRC \S+ (\d+)$", text, re.M)
     rules = Counter()
-    for r in re.finditer(r"^RULE (\d+) (.*) \(first at", text, re.M):
+    for r in re.finditer(r"^RULE \S+ (\d+) (.*) \(first at", text, re.M):
         rules[r.group(2)] += int(r.group(1))
     return (int(m.group(1)) if m else None), rules
 
