@@ -13,21 +13,19 @@ usage: bank_lib.py <leaf.lib> <out.lib> <cell>:<bits>:<W>x<H> ...
 e.g.   bank_lib.py liberty/sky130_ulvls__tt_025C_1v80_lv0v30.lib out.lib \\
            sky130_ulvls__bank8:8:6.90x43.52 sky130_ulvls__bank32:32:6.90x174.08
 """
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts", "char"))
+import libfmt  # noqa: E402  (brace_span)
 
 LEAF = "sky130_ulvls__lsbuf_rwcm_1"
 
 
 def group(text, start):
     """Text of the brace group whose header begins at start (up to its closing brace)."""
-    i = text.index("{", start)
-    depth = 0
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            return text[start:j + 1]
-    raise ValueError("unbalanced braces")
+    return text[start:libfmt.brace_span(text, start)[1] + 1]
 
 
 def find_group(text, kind, name):

@@ -20,6 +20,18 @@ IN_RANGE = (0.27, 0.76)
 OUT_RANGE = (1.6, 1.8)
 
 
+def brace_span(text, start):
+    """(open, close): indices of the '{' at or after start and of its matching
+    '}' -- the one brace-group walker for every script that reads Liberty."""
+    i = text.index("{", start)
+    depth = 0
+    for j in range(i, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[j], 0)
+        if depth == 0:
+            return i, j
+    raise ValueError("unbalanced braces")
+
+
 def num(v):
     return f"{float(v):.{SIG}g}"
 

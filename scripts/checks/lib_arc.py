@@ -25,6 +25,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "char"))
 sys.path.insert(0, os.path.join(HERE, "..", "sim"))
 import char_cell  # noqa: E402
+import libfmt  # noqa: E402
 import spice  # noqa: E402
 
 TOL = 0.10
@@ -35,13 +36,8 @@ TMAX = "20n"         # characterisation runs at 100n
 
 def block(text, start):
     """Text of the {...} group opening at or after start."""
-    i = text.index("{", start)
-    depth = 0
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            return text[i + 1:j]
-    raise ValueError("unbalanced braces")
+    i, j = libfmt.brace_span(text, start)
+    return text[i + 1:j]
 
 
 def nums(s):

@@ -10,18 +10,15 @@ import os
 import re
 import sys
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "char"))
+import libfmt  # noqa: E402  (brace_span)
+
 SHIFT = ["sky130_ulvls__lsbuf_wcm_1", "sky130_ulvls__lsbuf_rwcm_1", "sky130_ulvls__lsbuf_rwcm_iso_1"]
 
 
 def group_end(text, i):
     """Index just past the {...} group opening at or after i."""
-    i = text.index("{", i)
-    depth = 0
-    for j in range(i, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[j], 0)
-        if depth == 0:
-            return j + 1
-    raise ValueError("unbalanced braces")
+    return libfmt.brace_span(text, i)[1] + 1
 
 
 def halve(lib, cell, out):
