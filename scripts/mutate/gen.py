@@ -25,6 +25,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
+from lef_check import texts  # noqa: E402  (labels of the given layers, with positions)
+
 GRID = 5          # nm, Magic internal unit and the manufacturing grid
 RULE = {"m1space": ((68, 20), 140, "met1.2"), "polyspace": ((66, 20), 210, "poly.2")}
 SWAPS = [("A", "SLEEP"), ("A", "X"), ("HI", "LO")]
@@ -34,20 +37,6 @@ MAXGAP = 1000     # nm: a gap wider than this is not "at minimum spacing"
 def region(layout, top, ld):
     li = layout.find_layer(*ld)
     return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
-
-
-def texts(layout, top, ld):
-    li = layout.find_layer(*ld)
-    out = []
-    if li is None:
-        return out
-    it = top.begin_shapes_rec(li)
-    while not it.at_end():
-        s = it.shape()
-        if s.is_text():
-            out.append((s.text.string, it.trans() * s.text.trans.disp.to_p()))
-        it.next()
-    return out
 
 
 def mi(v):
@@ -135,7 +124,7 @@ def nocon(layout, top):
                     links.append((name, c, (la, a), (lb, b)))
     labels = {}
     for layer, ld in (("li1", (67, 5)), ("met1", (68, 5)), ("met2", (69, 5))):
-        for n, p in texts(layout, top, ld):
+        for n, p in texts(layout, top, [ld]):
             for i, pg in enumerate(polys[layer]):
                 if pg.inside(p):
                     labels.setdefault((layer, i), set()).add(n)
