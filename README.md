@@ -74,7 +74,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | build | every cell, tile and the macro rebuilt from Tcl and schematic; Liberty characterised |
 | drc | Magic drc(full) = 0 on each cell in a tap\|cell\|tap row and on an abutment array (every cell next to every other and to kit `fill_1`/`inv_1`, each shifter with its tap on the right; four double rows R0, MX, R0, R0, the last two shifted by 1 and 3 sites so every cell meets others above and below); the kit KLayout deck (feol, beol, offgrid) = 0 items on the same layouts. An empty layout is refused (the check once counted an empty cell) |
 | lvs | netgen with the kit setup: "Circuits match uniquely", no property or pin errors; device-less cells: no devices and equal port sets; each shifter's feedback-cut mutant must fail |
-| lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect lies on a layout shape carrying its net's label; OpenROAD places leaf cells among kit cells: check_placement passes and every leaf cell is on an even row |
+| lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect is drawn in the layout and every pin has a met1-or-above shape (its well, for VPB/VNB) carrying its net's label; OpenROAD places leaf cells among kit cells: check_placement passes and every leaf cell is on an even row |
 | dc | on the R+C netlist at both corners: tie HI/LO within 1 mV of the rails; tap/fill have no device and draw no current |
 | tran | shifters on the R+C netlist at both corners, load 4 x inv_1, 1 us input slew: full swing, no standing drop at node A (<= 18 mV), delay and static-current bounds (`cells/<cell>/<cell>_tran.limits`); feedback-cut mutants must break a bound; every shifter against its Verilog model on every input combination and edge; the iso cell's isolation bench; full swing at VDDL 0.20 V (`scripts/checks/vmin.py`) |
 | xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell: no equal cell |
@@ -82,6 +82,16 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, bank Liberty read by OpenSTA, ngspice on the extracted bank8: all 8 bits full swing |
 | block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores): 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS; Magic + netgen LVS against the power-pin netlist; OpenSTA A->X at both corners |
 | mutate | damaged copies generated from the sources (spacing cut, lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
+
+## Tool notes
+- Leaf LEFs are written with `lef write` without `-hide` (detailed
+  obstructions, as the kit's LEFs): under `-hide` Magic 8.3.629 reads an
+  uninitialised rectangle on cells whose met2 is all pin (valgrind) and
+  segfaulted at random in CI.
+- Every ngspice run gets a `.spiceinit` with the kit's spinit plus
+  `set num_threads=1` (`scripts/sim/spice.py`): ngspice sets its BSIM4
+  OpenMP thread count itself (OMP_NUM_THREADS is not read), and two spinning
+  threads per run under `make -j` made an 18 s transient take 270 s.
 
 ## Known limits (not waived: printed or failing)
 - `lsbuf_wcm_1` leaves a standing drop at node A (386 mV tt, 453 mV ss) once
