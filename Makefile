@@ -17,9 +17,13 @@ LIB    := sky130_ulvls
 B      := build
 LEAF   := tap_1 tie_1 fill_1 fill_2 fill_4 lsbuf_wcm_1 lsbuf_rwcm_1 lsbuf_rwcm_iso_1
 CELLS  := $(addprefix $(LIB)__,$(LEAF))
-PHYS   := $(addprefix $(LIB)__,tap_1 tie_1 fill_1 fill_2 fill_4)   # DC-checked cells (no logic)
+# (comments on their own lines: make keeps the spaces before a trailing comment
+# in the value, which once turned $(R)/iso/$(ISO).done into two bogus targets)
+# DC-checked cells (no logic)
+PHYS   := $(addprefix $(LIB)__,tap_1 tie_1 fill_1 fill_2 fill_4)
 SHIFT  := $(addprefix $(LIB)__,lsbuf_wcm_1 lsbuf_rwcm_1 lsbuf_rwcm_iso_1)
-ISO    := $(LIB)__lsbuf_rwcm_iso_1           # transient-checked shifters
+# the isolation cell (SLEEP clamp checks)
+ISO    := $(LIB)__lsbuf_rwcm_iso_1
 MUT    := $(B)/mutants/fbcut
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
 MAGIC  := scripts/magic/run.sh

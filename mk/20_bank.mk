@@ -6,7 +6,8 @@ BANK_D   := cells/$(LIB)__bank8
 BANK32_D := cells/$(LIB)__bank32
 BANKS    := $(LIB)__bank8 $(LIB)__bank8_iso $(LIB)__bank32
 BANK_LEAF = $(foreach c,$(1) $(LIB)__tap_1,$(B)/$(c)/$(c).gds)
-BANK8_SRC := $(BANK_D)/$(LIB)__bank8.tcl $(FRAME) scripts/magic/place.tcl lef/$(LIB).lef   # leaf pin positions
+# the library LEF gives the tile its leaf pin positions
+BANK8_SRC := $(BANK_D)/$(LIB)__bank8.tcl $(FRAME) scripts/magic/place.tcl lef/$(LIB).lef
 XSCHEM_BANK = xschem -n -s -q -x -r --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) \
     --tcl "set top_is_subckt 1; set lvs_netlist 1; append XSCHEM_LIBRARY_PATH :$(abspath cells)" $< >$(dir $@)xschem.log 2>&1
 

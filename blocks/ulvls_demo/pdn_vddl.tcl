@@ -26,9 +26,12 @@ foreach i [$blk getInsts] {
     set bb [$i getBBox]
     set o [$i getOrient]
     if {$o ne "R0" && $o ne "MX"} { error "pdn: leaf cell [$i getName] in orientation $o" }
+    set nstrap 0
     foreach mp [$mt getMPins] {
         foreach g [$mp getGeometry] {
             if {[[$g getTechLayer] getName] ne "met2"} continue
+            # the strap spans the cell; other met2 of the pin (via1 landings) does not
+            if {[$g xMin] != 0 || [$g xMax] != [$m getWidth]} continue
             set xa [expr {[$bb xMin] + [$g xMin]}]; set xb [expr {[$bb xMin] + [$g xMax]}]
             if {$o eq "R0"} {
                 set ya [expr {[$bb yMin] + [$g yMin]}]; set yb [expr {[$bb yMin] + [$g yMax]}]
@@ -36,8 +39,10 @@ foreach i [$blk getInsts] {
                 set ya [expr {[$bb yMax] - [$g yMax]}]; set yb [expr {[$bb yMax] - [$g yMin]}]
             }
             dict lappend rows $ya [list $xa $ya $xb $yb [$i getName]]
+            incr nstrap
         }
     }
+    if {$nstrap != 1} { error "pdn: [$i getName] has $nstrap full-width VDDL met2 straps in its LEF, not 1" }
 }
 # VDDL met4 stripes
 set m4s {}

@@ -116,7 +116,11 @@ foreach c v000a0 v000a1 v015a0 v015a1 v030a0 v030a1 flta0 fltafl
   echo "xs_rel_$c = $&xr"
   echo "ihs_pa_$c = $&ih"
 end
-tran 2n 40u 0 2n
+* max step 10 ns: against 2 ns at tt, trel 1.225126 vs 1.225118 us, tent 0.998 vs
+* 1.001 ns, glitch maxima both under 0.1 mV (limit 10 % VDDH), op values equal;
+* 79 s instead of 425 s per corner (the input edges are breakpoints, so the
+* integrator still takes small steps at every edge)
+tran 2n 40u 0 10n
 meas tran ramp_a0_xmax max v(xra0) from=0 to=40u
 meas tran ramp_a1_xmax max v(xra1) from=0 to=40u
 meas tran ramp_afl_xmax max v(xrafl) from=0 to=40u

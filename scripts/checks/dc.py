@@ -11,6 +11,7 @@
   (a short between two supply nets would).
 usage: dc.py <cell> <rc.spice> <schematic.spice> <outdir> [--bench <kind>]
 """
+import concurrent.futures as cf
 import os
 import re
 import sys
@@ -46,8 +47,12 @@ def main():
         if not asserts:
             print(f"DC {cell} FAIL bench {bench} asserts nothing")
             return 1
-        for corner in spice.corners():
-            res = spice.run(bench, corner, rc, os.path.join(outdir, f"{kind}_{corner}"))
+        # the corners side by side (the iso bench is minutes per corner)
+        with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "2"))) as ex:
+            runs = {c: ex.submit(spice.run, bench, c, rc, os.path.join(outdir, f"{kind}_{c}"))
+                    for c in spice.corners()}
+        for corner, fut in runs.items():
+            res = fut.result()
             shown = []
             for name, op, lim in asserts:
                 v = res.get(name.lower())
