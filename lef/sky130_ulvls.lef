@@ -27,12 +27,6 @@ MACRO sky130_ulvls__tap_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER nwell ;
-        RECT -0.190 1.305 0.650 4.135 ;
-      LAYER li1 ;
-        RECT 0.145 2.805 0.315 3.290 ;
-        RECT 0.000 2.635 0.460 2.805 ;
-        RECT 0.145 2.150 0.315 2.635 ;
       LAYER met1 ;
         RECT 0.000 2.480 0.460 2.960 ;
     END
@@ -41,22 +35,21 @@ MACRO sky130_ulvls__tap_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 0.460 1.305 ;
-      LAYER li1 ;
-        RECT 0.145 0.085 0.315 0.845 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
-      LAYER pwell ;
-        RECT 0.000 4.135 0.460 5.440 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 0.460 5.525 ;
-        RECT 0.145 4.595 0.315 5.355 ;
-      LAYER met1 ;
         RECT 0.000 5.200 0.460 5.680 ;
     END
   END VGND
+  OBS
+      LAYER li1 ;
+        RECT 0.145 2.805 0.315 3.290 ;
+        RECT 0.000 2.635 0.460 2.805 ;
+        RECT 0.145 2.150 0.315 2.635 ;
+        RECT 0.145 0.085 0.315 0.845 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.000 5.355 0.460 5.525 ;
+        RECT 0.145 4.595 0.315 5.355 ;
+  END
 END sky130_ulvls__tap_1
 
 MACRO sky130_ulvls__tie_1
@@ -72,9 +65,6 @@ MACRO sky130_ulvls__tie_1
     ANTENNAGATEAREA 0.063000 ;
     ANTENNADIFFAREA 0.128100 ;
     PORT
-      LAYER li1 ;
-        RECT 0.835 1.795 1.005 2.125 ;
-        RECT 0.305 0.860 0.635 1.030 ;
       LAYER met1 ;
         RECT 0.355 1.845 1.065 2.075 ;
         RECT 0.355 0.800 0.585 1.845 ;
@@ -86,8 +76,6 @@ MACRO sky130_ulvls__tie_1
     ANTENNAGATEAREA 0.063000 ;
     ANTENNADIFFAREA 0.128100 ;
     PORT
-      LAYER li1 ;
-        RECT 0.835 0.295 1.005 1.595 ;
       LAYER met1 ;
         RECT 0.805 0.620 1.035 1.380 ;
     END
@@ -104,9 +92,6 @@ MACRO sky130_ulvls__tie_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.635 1.380 2.805 ;
-        RECT 0.385 1.795 0.555 2.635 ;
       LAYER met1 ;
         RECT 0.000 2.480 1.380 2.960 ;
     END
@@ -115,14 +100,8 @@ MACRO sky130_ulvls__tie_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.385 0.085 0.555 0.625 ;
-        RECT 0.000 -0.085 1.380 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.380 0.240 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 1.380 5.525 ;
-      LAYER met1 ;
         RECT 0.000 5.200 1.380 5.680 ;
     END
   END VGND
@@ -140,10 +119,20 @@ MACRO sky130_ulvls__tie_1
     PORT
       LAYER pwell ;
         RECT 0.000 0.000 1.380 1.305 ;
-      LAYER pwell ;
         RECT 0.000 4.135 1.380 5.440 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.835 1.795 1.005 2.125 ;
+        RECT 0.305 0.860 0.635 1.030 ;
+        RECT 0.835 0.295 1.005 1.595 ;
+        RECT 0.000 2.635 1.380 2.805 ;
+        RECT 0.385 1.795 0.555 2.635 ;
+        RECT 0.385 0.085 0.555 0.625 ;
+        RECT 0.000 -0.085 1.380 0.085 ;
+        RECT 0.000 5.355 1.380 5.525 ;
+  END
 END sky130_ulvls__tie_1
 
 MACRO sky130_ulvls__fill_1
@@ -165,8 +154,6 @@ MACRO sky130_ulvls__fill_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.635 0.460 2.805 ;
       LAYER met1 ;
         RECT 0.000 2.480 0.460 2.960 ;
     END
@@ -175,13 +162,8 @@ MACRO sky130_ulvls__fill_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 0.460 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.460 0.240 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 0.460 5.525 ;
-      LAYER met1 ;
         RECT 0.000 5.200 0.460 5.680 ;
     END
   END VGND
@@ -199,10 +181,15 @@ MACRO sky130_ulvls__fill_1
     PORT
       LAYER pwell ;
         RECT 0.000 0.000 0.460 1.305 ;
-      LAYER pwell ;
         RECT 0.000 4.135 0.460 5.440 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 0.460 2.805 ;
+        RECT 0.000 -0.085 0.460 0.085 ;
+        RECT 0.000 5.355 0.460 5.525 ;
+  END
 END sky130_ulvls__fill_1
 
 MACRO sky130_ulvls__fill_2
@@ -224,8 +211,6 @@ MACRO sky130_ulvls__fill_2
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.635 0.920 2.805 ;
       LAYER met1 ;
         RECT 0.000 2.480 0.920 2.960 ;
     END
@@ -234,13 +219,8 @@ MACRO sky130_ulvls__fill_2
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 0.920 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.920 0.240 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 0.920 5.525 ;
-      LAYER met1 ;
         RECT 0.000 5.200 0.920 5.680 ;
     END
   END VGND
@@ -258,10 +238,15 @@ MACRO sky130_ulvls__fill_2
     PORT
       LAYER pwell ;
         RECT 0.000 0.000 0.920 1.305 ;
-      LAYER pwell ;
         RECT 0.000 4.135 0.920 5.440 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 0.920 2.805 ;
+        RECT 0.000 -0.085 0.920 0.085 ;
+        RECT 0.000 5.355 0.920 5.525 ;
+  END
 END sky130_ulvls__fill_2
 
 MACRO sky130_ulvls__fill_4
@@ -283,8 +268,6 @@ MACRO sky130_ulvls__fill_4
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 2.635 1.840 2.805 ;
       LAYER met1 ;
         RECT 0.000 2.480 1.840 2.960 ;
     END
@@ -293,13 +276,8 @@ MACRO sky130_ulvls__fill_4
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.000 -0.085 1.840 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 1.840 0.240 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 1.840 5.525 ;
-      LAYER met1 ;
         RECT 0.000 5.200 1.840 5.680 ;
     END
   END VGND
@@ -317,10 +295,15 @@ MACRO sky130_ulvls__fill_4
     PORT
       LAYER pwell ;
         RECT 0.000 0.000 1.840 1.305 ;
-      LAYER pwell ;
         RECT 0.000 4.135 1.840 5.440 ;
     END
   END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.000 2.635 1.840 2.805 ;
+        RECT 0.000 -0.085 1.840 0.085 ;
+        RECT 0.000 5.355 1.840 5.525 ;
+  END
 END sky130_ulvls__fill_4
 
 MACRO sky130_ulvls__lsbuf_wcm_1
@@ -335,8 +318,6 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.276000 ;
     PORT
-      LAYER li1 ;
-        RECT 2.045 1.835 2.215 2.165 ;
       LAYER met1 ;
         RECT 1.985 1.620 2.275 2.300 ;
     END
@@ -346,9 +327,6 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     USE SIGNAL ;
     ANTENNADIFFAREA 0.359100 ;
     PORT
-      LAYER li1 ;
-        RECT 5.865 1.570 6.035 2.240 ;
-        RECT 5.865 0.345 6.035 0.675 ;
       LAYER met1 ;
         RECT 5.835 0.400 6.065 2.240 ;
     END
@@ -357,12 +335,6 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER nwell ;
-        RECT 1.460 2.340 2.600 4.210 ;
-      LAYER li1 ;
-        RECT 2.130 2.890 2.300 3.575 ;
-        RECT 2.130 2.640 2.360 2.890 ;
-        RECT 2.190 2.560 2.360 2.640 ;
       LAYER met1 ;
         RECT 2.055 3.350 2.375 3.610 ;
       LAYER met2 ;
@@ -374,9 +346,6 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 5.050 3.155 5.220 3.485 ;
-        RECT 5.390 1.530 5.560 1.860 ;
       LAYER met1 ;
         RECT 5.020 2.960 5.250 3.465 ;
         RECT 0.000 2.480 6.440 2.960 ;
@@ -387,17 +356,8 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.710 0.085 0.880 1.435 ;
-        RECT 1.700 0.085 1.870 1.305 ;
-        RECT 5.385 0.085 5.555 0.675 ;
-        RECT 0.000 -0.085 6.440 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 6.440 0.240 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 6.440 5.525 ;
-        RECT 2.130 4.595 2.300 5.355 ;
-      LAYER met1 ;
         RECT 0.000 5.200 6.440 5.680 ;
     END
   END VGND
@@ -425,6 +385,20 @@ MACRO sky130_ulvls__lsbuf_wcm_1
   END VNB
   OBS
       LAYER li1 ;
+        RECT 2.045 1.835 2.215 2.165 ;
+        RECT 5.865 1.570 6.035 2.240 ;
+        RECT 5.865 0.345 6.035 0.675 ;
+        RECT 2.130 2.890 2.300 3.575 ;
+        RECT 2.130 2.640 2.360 2.890 ;
+        RECT 2.190 2.560 2.360 2.640 ;
+        RECT 5.050 3.155 5.220 3.485 ;
+        RECT 5.390 1.530 5.560 1.860 ;
+        RECT 0.710 0.085 0.880 1.435 ;
+        RECT 1.700 0.085 1.870 1.305 ;
+        RECT 5.385 0.085 5.555 0.675 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+        RECT 0.000 5.355 6.440 5.525 ;
+        RECT 2.130 4.595 2.300 5.355 ;
         RECT 1.700 2.485 1.870 4.925 ;
         RECT 0.925 2.315 1.870 2.485 ;
         RECT 3.365 4.165 4.280 4.335 ;
@@ -461,8 +435,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.339000 ;
     PORT
-      LAYER li1 ;
-        RECT 2.045 1.835 2.215 2.165 ;
       LAYER met1 ;
         RECT 1.985 1.620 2.275 2.300 ;
     END
@@ -472,9 +444,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
     USE SIGNAL ;
     ANTENNADIFFAREA 0.359100 ;
     PORT
-      LAYER li1 ;
-        RECT 5.900 1.570 6.070 2.240 ;
-        RECT 5.900 0.345 6.070 0.675 ;
       LAYER met1 ;
         RECT 5.870 0.400 6.100 2.240 ;
     END
@@ -483,12 +452,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER nwell ;
-        RECT 1.460 2.200 2.600 4.210 ;
-      LAYER li1 ;
-        RECT 2.130 3.300 2.300 3.575 ;
-        RECT 2.130 3.130 2.375 3.300 ;
-        RECT 2.205 2.445 2.375 3.130 ;
       LAYER met1 ;
         RECT 2.055 3.350 2.375 3.610 ;
       LAYER met2 ;
@@ -500,12 +463,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 4.540 3.510 4.710 3.865 ;
-        RECT 4.540 3.155 4.790 3.510 ;
-        RECT 4.540 2.635 4.710 3.155 ;
-        RECT 5.390 2.240 5.560 2.805 ;
-        RECT 5.390 1.530 5.640 2.240 ;
       LAYER met1 ;
         RECT 0.000 2.480 6.440 2.960 ;
     END
@@ -514,17 +471,8 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.710 0.085 0.880 1.435 ;
-        RECT 3.120 0.085 3.290 0.675 ;
-        RECT 5.470 0.085 5.640 0.675 ;
-        RECT 0.000 -0.085 6.440 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 6.440 0.240 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 6.440 5.525 ;
-        RECT 2.130 4.595 2.300 5.355 ;
-      LAYER met1 ;
         RECT 0.000 5.200 6.440 5.680 ;
     END
   END VGND
@@ -552,6 +500,23 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
   END VNB
   OBS
       LAYER li1 ;
+        RECT 2.045 1.835 2.215 2.165 ;
+        RECT 5.900 1.570 6.070 2.240 ;
+        RECT 5.900 0.345 6.070 0.675 ;
+        RECT 2.130 3.300 2.300 3.575 ;
+        RECT 2.130 3.130 2.375 3.300 ;
+        RECT 2.205 2.445 2.375 3.130 ;
+        RECT 4.540 3.510 4.710 3.865 ;
+        RECT 4.540 3.155 4.790 3.510 ;
+        RECT 4.540 2.635 4.710 3.155 ;
+        RECT 5.390 2.240 5.560 2.805 ;
+        RECT 5.390 1.530 5.640 2.240 ;
+        RECT 0.710 0.085 0.880 1.435 ;
+        RECT 3.120 0.085 3.290 0.675 ;
+        RECT 5.470 0.085 5.640 0.675 ;
+        RECT 0.000 -0.085 6.440 0.085 ;
+        RECT 0.000 5.355 6.440 5.525 ;
+        RECT 2.130 4.595 2.300 5.355 ;
         RECT 1.700 2.485 1.870 4.925 ;
         RECT 2.560 4.765 2.730 4.925 ;
         RECT 4.620 4.765 4.790 4.925 ;
@@ -594,8 +559,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.339000 ;
     PORT
-      LAYER li1 ;
-        RECT 2.045 1.835 2.215 2.165 ;
       LAYER met1 ;
         RECT 1.985 1.620 2.275 2.300 ;
     END
@@ -605,9 +568,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     USE SIGNAL ;
     ANTENNAGATEAREA 0.189000 ;
     PORT
-      LAYER li1 ;
-        RECT 6.815 3.785 6.985 4.415 ;
-        RECT 6.815 3.615 7.015 3.785 ;
       LAYER met1 ;
         RECT 6.815 3.450 7.115 4.300 ;
     END
@@ -617,9 +577,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     USE SIGNAL ;
     ANTENNADIFFAREA 0.359100 ;
     PORT
-      LAYER li1 ;
-        RECT 5.865 1.570 6.035 2.240 ;
-        RECT 5.865 0.345 6.035 0.675 ;
       LAYER met1 ;
         RECT 5.805 1.790 6.095 2.240 ;
         RECT 5.835 0.625 6.065 1.790 ;
@@ -630,12 +587,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER nwell ;
-        RECT 1.460 2.270 2.600 4.210 ;
-      LAYER li1 ;
-        RECT 2.130 3.400 2.300 3.990 ;
-        RECT 2.130 3.245 2.370 3.400 ;
-        RECT 2.200 2.490 2.370 3.245 ;
       LAYER met1 ;
         RECT 2.055 3.350 2.375 3.610 ;
       LAYER met2 ;
@@ -647,10 +598,6 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 4.540 2.635 4.710 3.865 ;
-        RECT 5.390 1.530 5.560 2.805 ;
-        RECT 6.045 2.635 6.215 3.485 ;
       LAYER met1 ;
         RECT 0.000 2.480 7.360 2.960 ;
     END
@@ -659,19 +606,8 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.710 0.085 0.880 1.435 ;
-        RECT 3.520 0.085 3.690 0.675 ;
-        RECT 5.435 0.085 5.605 0.675 ;
-        RECT 0.000 -0.085 7.360 0.085 ;
       LAYER met1 ;
         RECT 0.000 -0.240 7.360 0.240 ;
-      LAYER li1 ;
-        RECT 0.000 5.355 7.360 5.525 ;
-        RECT 2.130 4.595 2.300 5.355 ;
-        RECT 3.150 4.520 3.320 5.355 ;
-        RECT 6.045 4.595 6.215 5.355 ;
-      LAYER met1 ;
         RECT 0.000 5.200 7.360 5.680 ;
     END
   END VGND
@@ -699,6 +635,25 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
   END VNB
   OBS
       LAYER li1 ;
+        RECT 2.045 1.835 2.215 2.165 ;
+        RECT 6.815 3.785 6.985 4.415 ;
+        RECT 6.815 3.615 7.015 3.785 ;
+        RECT 5.865 1.570 6.035 2.240 ;
+        RECT 5.865 0.345 6.035 0.675 ;
+        RECT 2.130 3.400 2.300 3.990 ;
+        RECT 2.130 3.245 2.370 3.400 ;
+        RECT 2.200 2.490 2.370 3.245 ;
+        RECT 4.540 2.635 4.710 3.865 ;
+        RECT 5.390 1.530 5.560 2.805 ;
+        RECT 6.045 2.635 6.215 3.485 ;
+        RECT 0.710 0.085 0.880 1.435 ;
+        RECT 3.520 0.085 3.690 0.675 ;
+        RECT 5.435 0.085 5.605 0.675 ;
+        RECT 0.000 -0.085 7.360 0.085 ;
+        RECT 0.000 5.355 7.360 5.525 ;
+        RECT 2.130 4.595 2.300 5.355 ;
+        RECT 3.150 4.520 3.320 5.355 ;
+        RECT 6.045 4.595 6.215 5.355 ;
         RECT 1.700 2.485 1.870 4.925 ;
         RECT 5.050 4.335 5.220 4.850 ;
         RECT 3.365 4.285 5.220 4.335 ;

@@ -2,7 +2,8 @@
 """Assemble the library LEF from the per-cell LEFs that Magic wrote.
 
 Adds the library's own double-height SITE and merges the PORTs of a pin into
-one PORT (one PORT per pin: both VGND rails are one PORT with two RECTs).
+one PORT on routing layers (one PORT per pin: both VGND rails are one PORT
+with two RECTs); li1 of a pin goes to OBS (see merge_ports).
 usage: lef_assemble.py <tech.tcl> <out.lef> <cell.lef>...
 """
 import re
@@ -26,24 +27,68 @@ def macro_text(path):
     return merge_ports(m.group(0))
 
 
+ROUTE = ("met1", "met2", "met3", "met4", "met5")
+
+
 def merge_ports(macro):
-    out, in_pin, seen_port = [], False, False
+    """One PORT per pin, on routing layers only. Magic's LEF (written without
+    -hide) puts every shape connected to a pin into its PORT, li1 included; a
+    router that sees li1 in a pin drops its own mcon on it, next to the cell's
+    mcons (ct.1/ct.2 in the routed block). So li1 rects of a pin move to OBS
+    (the router must still avoid them) and well shapes of a supply pin are
+    dropped; a pin with no routing-layer shape (VPB, VNB) keeps its wells."""
+    out, obs = [], []
     lines = macro.splitlines()
     i = 0
     while i < len(lines):
-        line = lines[i]
-        s = line.strip()
+        s = lines[i].strip()
         if s.startswith("PIN "):
-            in_pin, seen_port = True, False
-        elif s.startswith("END ") and in_pin and s != "END":
-            in_pin = False
-        if in_pin and s == "PORT":
-            if seen_port:       # drop a later "END / PORT" pair: same PORT continues
-                out.pop()       # the "END" of the previous PORT
+            name = s.split()[1]
+            head, rects, layer = [lines[i]], [], None
+            i += 1
+            while lines[i].strip() != f"END {name}":
+                t = lines[i].strip()
+                if t.startswith("LAYER "):
+                    layer = t.split()[1]
+                elif t.startswith(("RECT", "POLYGON")):
+                    rects.append((layer, lines[i].strip()))
+                elif t not in ("PORT", "END"):
+                    head.append(lines[i])
                 i += 1
-                continue
-            seen_port = True
-        out.append(line)
+            keep = [r for r in rects if r[0] in ROUTE] or rects
+            obs += [r for r in rects if r[0] == "li1" and r not in keep]
+            out += head + ["    PORT"]
+            last = None
+            for lay, r in keep:
+                if lay != last:
+                    out.append(f"      LAYER {lay} ;")
+                    last = lay
+                out.append(f"        {r}")
+            out += ["    END", lines[i]]
+        elif s == "OBS":
+            j = lines.index("  END", i) if "  END" in lines[i:] else None
+            i += 1
+            layer = None
+            while lines[i].strip() != "END":
+                t = lines[i].strip()
+                if t.startswith("LAYER "):
+                    layer = t.split()[1]
+                elif t:
+                    obs.append((layer, t))
+                i += 1
+        elif s.startswith("END ") and s.split()[1] == macro.split()[1]:
+            if obs:
+                out.append("  OBS")
+                last = None
+                for lay, r in obs:
+                    if lay != last:
+                        out.append(f"      LAYER {lay} ;")
+                        last = lay
+                    out.append(f"        {r}")
+                out.append("  END")
+            out.append(lines[i])
+        else:
+            out.append(lines[i])
         i += 1
     return "\n".join(out)
 
