@@ -28,13 +28,13 @@ routed is committed), then signs it off. `make block` runs the flow only;
 ## Results (run on the chip machine, NUM_CORES=2, `make -j2 test-block`)
 | item | value |
 |---|---|
-| ORFS flow wall time | 107-139 s (router 5_2_route 50-65 s); varies with machine load |
-| whole stage (flow + 4 checks) | 203-252 s |
+| ORFS flow wall time | 67-112 s (router 5_2_route 23-40 s); varies with machine load |
+| whole stage (flow + 4 checks) | 136 s (`make -j4 test-block`) |
 | router violations (final) | 0; 5_route_drc.rpt empty |
 | antenna violations | 0 (check_antennas on 6_final.odb) |
-| check_placement | passes; 0 of 2576 instances unplaced |
+| check_placement | passes; 0 of 2605 instances unplaced |
 | leaf cells | wcm, rwcm, iso, tie x1; tap_1 x4; fill_1, fill_2, fill_4 x1; all on even double rows, row orientation |
-| supplies | VDD, VSS, VDDL: all shapes connected (check_power_grid); 41 VDDL via2 on 41 leaf straps; 6 grid vias on bank32/VDDL |
+| supplies | VDD, VSS, VDDL: all shapes connected (check_power_grid); 11 VDDL via2 on the 11 leaf straps; 6 grid vias on bank32/VDDL |
 | LVS (Magic extraction + netgen vs `write_verilog -include_pwr_gnd`) | Circuits match uniquely |
 | Magic drc(full), merged 6_final.gds | 0 |
 | kit KLayout deck (feol, beol, offgrid) | 0 |
@@ -45,12 +45,23 @@ tt_025C_1v80_lv0v30; ss = kit ss_100C_1v60, the kit has no ss 25 C hd Liberty,
 
 | corner | wcm A->X | rwcm A->X | iso A->X | bank32 worst A->X | worst path (slack) |
 |---|---|---|---|---|---|
-| tt | 5.891 us | 3.450 us | 4.051 us | 3.391 us (X[23]) | a_l[0] -> par flop, slack 94.10 us |
-| ss | 75.50 us | 34.27 us | 41.69 us | 33.54 us (X[23]) | a_l[0] -> par flop, slack 24.48 us |
+| tt | 5.980 us | 3.469 us | 4.077 us | 3.469 us (X[15]) | a_l[0] -> par flop, slack 94.01 us |
+| ss | 76.83 us | 34.52 us | 41.98 us | 34.52 us (X[24]) | a_l[0] -> par flop, slack 23.15 us |
 
 Bank area: bank32 is 6.900 x 174.080 um = 1201.2 um^2 = **37.5 um^2 per bit**;
 32 x kit `lpflow_lsbuf_lh_isowell_4` (7.36 x 5.44 = 40.0 um^2) = 1281.3 um^2,
 so the bank is 0.94 x the kit's area per bit.
+
+## Two sign-off traps (closed)
+- The leaf LEF once listed li1 in the signal pins (Magic's `lef write` without
+  `-hide` puts every connected shape in the PORT). The router then dropped its
+  own mcons onto those li1 shapes beside the cells' mcons: KLayout ct.1/ct.2
+  x6, Magic mcon.2 x2. `scripts/lef_assemble.py` now keeps pins on met1 and
+  above and moves their li1 into OBS.
+- ORFS merges the final GDS from its platform's copy of the hd cells, which is
+  older than the kit's under `$PDK_ROOT` (5 cells differ in poly/npc; its
+  `clkdlybuf4s18_1` fails Magic licon.8a once the resizer picks it).
+  `run_flow.sh` passes `GDS_FILES` with the kit's GDS.
 
 ## DRC of the merged GDS (closed)
 The first runs failed (Magic 52, deck 50): the shifters' top-rail mcons were
