@@ -66,7 +66,11 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
 
 ## Checks (`make test`)
 Stages run in this order, each parallel inside; the wall time of each is
-printed, and the run ends with "N passed, M failed".
+printed, and the run ends with "N passed, M failed". Measured on a clean clone
+restricted to 2 cores (`taskset -c 2,3`, `JOBS=8` as CI's nproc gives):
+17.7 min in all, 58 passed, 0 failed (build 313 s incl. characterisation,
+drc 48, lvs 2, lef 0.4, dc 8, tran 329, xor 0.6, lib 30, bank 47, block 193,
+mutate 90).
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |
@@ -80,7 +84,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell: no equal cell |
 | lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental |
 | bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, bank Liberty read by OpenSTA, ngspice on the extracted bank8: all 8 bits full swing |
-| block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores): 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS; Magic + netgen LVS against the power-pin netlist; OpenSTA A->X at both corners |
+| block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores): 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS (merged with the kit's hd GDS from `$PDK_ROOT`, not ORFS's older copy); Magic + netgen LVS against the power-pin netlist; OpenSTA A->X at both corners |
 | mutate | damaged copies generated from the sources (spacing cut, lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
 
 ## Tool notes
