@@ -28,7 +28,6 @@ set iw [expr {round($W / 0.005)}]
 set inx [expr {round($NWX / 0.005)}]
 dict set ulvls::hints NSDM "0 -38 $iw 203 0 885 $iw 1126"
 dict set ulvls::hints PSDM "$inx 271 $iw 817"
-ulvls::hints_apply
 # no pwell where the left neighbour's VDDH nwell reaches in (NW_EXT): the
 # frame's full-width pwell would cut it in a flattened row (nwell.1, diff/tap.10)
 box 0um ${NW_Y0}um ${NW_EXT}um ${NW_Y1}um

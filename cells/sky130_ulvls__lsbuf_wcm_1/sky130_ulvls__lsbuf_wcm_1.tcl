@@ -106,7 +106,6 @@ set ulvls_hints(NSDM) [list 0 [iu [lindex $NSDM_BOT 0]] $iW [iu [lindex $NSDM_BO
 set ulvls_hints(PSDM) [list [iu $NWX] [iu 1.355] $iW [iu 3.60] \
     [iu $NWX] [iu 3.60] [iu [expr {$W - 0.38}]] [iu 3.975]]
 foreach k {NSDM PSDM} { dict set ulvls::hints $k $ulvls_hints($k) }
-ulvls::hints_apply
 # NB: M3 diode and M4 gate, bridged above the strip, contact to the NB column
 set g3 [gate $m53 1]
 set g4 [gate $m4 0]

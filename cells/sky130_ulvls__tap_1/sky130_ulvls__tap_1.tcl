@@ -15,7 +15,6 @@ set xc 0.23
 # (y 1.425..4.015: 0.38 from the neighbours' bottom/top nsdm ending at 1.045/4.395).
 dict set ulvls::hints NSDM "0 -38 92 38 0 285 92 803 0 1050 92 1126"
 dict set ulvls::hints PSDM "0 38 92 195 0 893 92 1050"
-ulvls::hints_apply
 # ptap, bottom row: psubdiff + licon, li1 strap to the VGND rail
 ulvls::rect psubdiff 0.145 0.32 0.315 0.845
 ulvls::cut psc $xc 0.58

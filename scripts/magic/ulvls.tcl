@@ -108,17 +108,13 @@ proc ulvls::begin {name w args} {
         lappend ps $x0 [lindex $pm 0] $x1 [lindex $pm 1]
     }
     dict set hints PSDM $ps
-    hints_apply
     # VDDL strap on met2
     rect met2 0 $::VDDL_Y0 $w $::VDDL_Y1
 }
 
-# (Re)apply the implant hints of the cell being drawn; a cell script that
-# changes them does "dict set ulvls::hints PSDM {...}; ulvls::hints_apply".
-proc ulvls::hints_apply {} {
-    variable hints
-    dict for {k v} $hints { property MASKHINTS_$k $v }
-}
+# Implant hints (MASKHINTS_<layer>, internal units) of the cell being drawn
+# live in the dict ulvls::hints; a cell script changes them with
+# "dict set ulvls::hints PSDM {...}". ulvls::finish writes them into the .mag.
 
 # Ports of the frame. Called after devices are drawn so signal ports get the low indices.
 proc ulvls::frame_ports {{wells 1}} {
@@ -140,23 +136,28 @@ proc ulvls::frame_ports {{wells 1}} {
 }
 
 # Save the cell (and any generated device subcells) and write GDS, into build dir.
+# The implant hints go into the saved .mag as text and the cell is read back
+# before the GDS is written: in Magic 8.3.629 "property MASKHINTS_* <value>"
+# reads uninitialised memory (valgrind: CmdDoProperty, dbWritePropFunc) and
+# saves the hint without its values, while hints read from a .mag are kept as
+# plain strings that save and stream out cleanly.
 proc ulvls::finish {name outdir} {
     select top cell
     file mkdir $outdir
     cd $outdir
     writeall force
-    gds write $name.gds
-    # Magic 8.3.629 writes MASKHINTS_* properties to the .mag without their
-    # values (and skips them on reading), so a layout read back from the .mag
-    # (DRC rows, arrays, tiles) would lose the implant hints: put them back.
     variable hints
-    if {$hints ne {}} {
-        set fh [open $name.mag r]; set txt [read $fh]; close $fh
-        foreach {k v} $hints {
-            regsub -line "^string MASKHINTS_$k\\s*$" $txt "string MASKHINTS_$k $v" txt
-        }
-        set fh [open $name.mag w]; puts -nonewline $fh $txt; close $fh
-    }
+    set fh [open $name.mag r]; set txt [read $fh]; close $fh
+    regsub -all -line {^string MASKHINTS_\S+.*\n} $txt "" txt
+    set lines ""
+    foreach k [lsort [dict keys $hints]] { append lines "string MASKHINTS_$k [dict get $hints $k]\n" }
+    if {![regexp {<< properties >>\n} $txt]} { regsub {<< end >>} $txt "<< properties >>\n<< end >>" txt }
+    regsub {<< end >>} $txt "${lines}<< end >>" txt
+    set fh [open $name.mag w]; puts -nonewline $fh $txt; close $fh
+    flush $name
+    load $name
+    select top cell
+    gds write $name.gds
 }
 
 # A MOSFET with vertical poly gates over a horizontal diffusion strip.
