@@ -92,6 +92,10 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
   obstructions, as the kit's LEFs): under `-hide` Magic 8.3.629 reads an
   uninitialised rectangle on cells whose met2 is all pin (valgrind) and
   segfaulted at random in CI.
+- Implant hints (MASKHINTS) are written into the saved .mag as text and the
+  cell is read back before its GDS is written (`ulvls::finish`): Magic
+  8.3.629's `property MASKHINTS_* <value>` reads uninitialised memory and had
+  dropped the top NSDM band from the tie and fill GDS.
 - Every ngspice run gets a `.spiceinit` with the kit's spinit plus
   `set num_threads=1` (`scripts/sim/spice.py`): ngspice sets its BSIM4
   OpenMP thread count itself (OMP_NUM_THREADS is not read), and two spinning
