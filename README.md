@@ -68,9 +68,9 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
 Stages run in this order, each parallel inside; the wall time of each is
 printed, and the run ends with "N passed, M failed". Measured on a clean clone
 restricted to 2 cores (`taskset -c 2,3`, `JOBS=8` as CI's nproc gives):
-17.7 min in all, 58 passed, 0 failed (build 313 s incl. characterisation,
-drc 48, lvs 2, lef 0.4, dc 8, tran 329, xor 0.6, lib 30, bank 47, block 193,
-mutate 90).
+16.8 min in all, 58 passed, 0 failed (build 329 s incl. characterisation,
+drc 42, lvs 2, lef 0.4, dc 6, tran 345, xor 0.5, lib 23, bank 33, block 155,
+mutate 72).
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |

@@ -34,23 +34,23 @@ Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and 
 ## Characterisation time
 
 
-Per cell and corner (wall, from the last `make liberty`):
+Per cell and corner (wall, from the last `make liberty`; this copy: a clean clone's `make test` restricted to 2 cores, `taskset -c 2,3`, make -j8, all 16 cell-corners side by side, so each wall time is about 3-4 x its CPU time; the whole library took 329 s of the build stage):
 
 ```
-sky130_ulvls__fill_1 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_1 tt_025C_1v80_lv0v30 0.3 s
-sky130_ulvls__fill_2 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_2 tt_025C_1v80_lv0v30 0.2 s
-sky130_ulvls__fill_4 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_4 tt_025C_1v80_lv0v30 0.3 s
-sky130_ulvls__lsbuf_rwcm_1 ss_025C_1v60_lv0v27 268.3 s
-sky130_ulvls__lsbuf_rwcm_1 tt_025C_1v80_lv0v30 237.7 s
-sky130_ulvls__lsbuf_rwcm_iso_1 ss_025C_1v60_lv0v27 341.2 s
-sky130_ulvls__lsbuf_rwcm_iso_1 tt_025C_1v80_lv0v30 296.5 s
-sky130_ulvls__lsbuf_wcm_1 ss_025C_1v60_lv0v27 256.2 s
-sky130_ulvls__lsbuf_wcm_1 tt_025C_1v80_lv0v30 238.5 s
-sky130_ulvls__tap_1 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__tap_1 tt_025C_1v80_lv0v30 0.2 s
-sky130_ulvls__tie_1 ss_025C_1v60_lv0v27 6.7 s
-sky130_ulvls__tie_1 tt_025C_1v80_lv0v30 6.5 s
+sky130_ulvls__fill_1 ss_025C_1v60_lv0v27 0.7 s
+sky130_ulvls__fill_1 tt_025C_1v80_lv0v30 0.7 s
+sky130_ulvls__fill_2 ss_025C_1v60_lv0v27 0.7 s
+sky130_ulvls__fill_2 tt_025C_1v80_lv0v30 0.7 s
+sky130_ulvls__fill_4 ss_025C_1v60_lv0v27 0.6 s
+sky130_ulvls__fill_4 tt_025C_1v80_lv0v30 0.7 s
+sky130_ulvls__lsbuf_rwcm_1 ss_025C_1v60_lv0v27 239.2 s
+sky130_ulvls__lsbuf_rwcm_1 tt_025C_1v80_lv0v30 223.3 s
+sky130_ulvls__lsbuf_rwcm_iso_1 ss_025C_1v60_lv0v27 324.5 s
+sky130_ulvls__lsbuf_rwcm_iso_1 tt_025C_1v80_lv0v30 270.1 s
+sky130_ulvls__lsbuf_wcm_1 ss_025C_1v60_lv0v27 223.1 s
+sky130_ulvls__lsbuf_wcm_1 tt_025C_1v80_lv0v30 176.8 s
+sky130_ulvls__tap_1 ss_025C_1v60_lv0v27 0.7 s
+sky130_ulvls__tap_1 tt_025C_1v80_lv0v30 0.6 s
+sky130_ulvls__tie_1 ss_025C_1v60_lv0v27 24.7 s
+sky130_ulvls__tie_1 tt_025C_1v80_lv0v30 26.5 s
 ```
