@@ -30,6 +30,18 @@ def macro_text(path):
 ROUTE = ("met1", "met2", "met3", "met4", "met5")
 
 
+def layered(rects):
+    """LEF geometry lines for (layer, "RECT ... ;") pairs: a LAYER line each
+    time the layer changes."""
+    out, last = [], None
+    for lay, r in rects:
+        if lay != last:
+            out.append(f"      LAYER {lay} ;")
+            last = lay
+        out.append(f"        {r}")
+    return out
+
+
 def merge_ports(macro):
     """One PORT per pin, on routing layers only. Magic's LEF (written without
     -hide) puts every shape connected to a pin into its PORT, li1 included; a
@@ -57,16 +69,8 @@ def merge_ports(macro):
                 i += 1
             keep = [r for r in rects if r[0] in ROUTE] or rects
             obs += [r for r in rects if r[0] == "li1" and r not in keep]
-            out += head + ["    PORT"]
-            last = None
-            for lay, r in keep:
-                if lay != last:
-                    out.append(f"      LAYER {lay} ;")
-                    last = lay
-                out.append(f"        {r}")
-            out += ["    END", lines[i]]
+            out += head + ["    PORT"] + layered(keep) + ["    END", lines[i]]
         elif s == "OBS":
-            j = lines.index("  END", i) if "  END" in lines[i:] else None
             i += 1
             layer = None
             while lines[i].strip() != "END":
@@ -78,14 +82,7 @@ def merge_ports(macro):
                 i += 1
         elif s.startswith("END ") and s.split()[1] == macro.split()[1]:
             if obs:
-                out.append("  OBS")
-                last = None
-                for lay, r in obs:
-                    if lay != last:
-                        out.append(f"      LAYER {lay} ;")
-                        last = lay
-                    out.append(f"        {r}")
-                out.append("  END")
+                out += ["  OBS"] + layered(obs) + ["  END"]
             out.append(lines[i])
         else:
             out.append(lines[i])
