@@ -310,7 +310,7 @@ MACRO sky130_ulvls__lsbuf_wcm_1
   CLASS CORE ;
   FOREIGN sky130_ulvls__lsbuf_wcm_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 6.440 BY 5.440 ;
+  SIZE 6.900 BY 5.440 ;
   SYMMETRY X Y ;
   SITE sky130_ulvls_dbl ;
   PIN A
@@ -338,7 +338,7 @@ MACRO sky130_ulvls__lsbuf_wcm_1
       LAYER met1 ;
         RECT 2.055 3.350 2.375 3.610 ;
       LAYER met2 ;
-        RECT 0.000 3.400 6.440 3.740 ;
+        RECT 0.000 3.400 6.900 3.740 ;
         RECT 2.055 3.350 2.375 3.400 ;
     END
   END VDDL
@@ -347,8 +347,8 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     USE POWER ;
     PORT
       LAYER met1 ;
-        RECT 5.020 2.960 5.250 3.465 ;
-        RECT 0.000 2.480 6.440 2.960 ;
+        RECT 5.295 2.960 5.525 3.465 ;
+        RECT 0.000 2.480 6.900 2.960 ;
         RECT 5.360 1.590 5.590 2.480 ;
     END
   END VPWR
@@ -357,8 +357,8 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 6.440 0.240 ;
-        RECT 0.000 5.200 6.440 5.680 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
+        RECT 0.000 5.200 6.900 5.680 ;
     END
   END VGND
   PIN VPB
@@ -366,7 +366,7 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 3.870 1.305 6.630 4.135 ;
+        RECT 3.870 1.305 7.090 4.135 ;
     END
   END VPB
   PIN VNB
@@ -374,13 +374,13 @@ MACRO sky130_ulvls__lsbuf_wcm_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 4.210 6.440 5.440 ;
+        RECT 0.000 4.210 6.900 5.440 ;
         RECT 0.000 4.135 1.460 4.210 ;
         RECT 0.190 2.340 1.460 4.135 ;
-        RECT 2.600 4.135 6.440 4.210 ;
+        RECT 2.600 4.135 6.900 4.210 ;
         RECT 2.600 2.340 3.870 4.135 ;
         RECT 0.190 1.305 3.870 2.340 ;
-        RECT 0.000 0.000 6.440 1.305 ;
+        RECT 0.000 0.000 6.900 1.305 ;
     END
   END VNB
   OBS
@@ -391,13 +391,13 @@ MACRO sky130_ulvls__lsbuf_wcm_1
         RECT 2.130 2.890 2.300 3.575 ;
         RECT 2.130 2.640 2.360 2.890 ;
         RECT 2.190 2.560 2.360 2.640 ;
-        RECT 5.050 3.155 5.220 3.485 ;
+        RECT 5.325 3.155 5.495 3.485 ;
         RECT 5.390 1.530 5.560 1.860 ;
         RECT 0.710 0.085 0.880 1.435 ;
         RECT 1.700 0.085 1.870 1.305 ;
         RECT 5.385 0.085 5.555 0.675 ;
-        RECT 0.000 -0.085 6.440 0.085 ;
-        RECT 0.000 5.355 6.440 5.525 ;
+        RECT 0.000 -0.085 6.900 0.085 ;
+        RECT 0.000 5.355 6.900 5.525 ;
         RECT 2.130 4.595 2.300 5.355 ;
         RECT 1.700 2.485 1.870 4.925 ;
         RECT 0.925 2.315 1.870 2.485 ;
@@ -405,10 +405,10 @@ MACRO sky130_ulvls__lsbuf_wcm_1
         RECT 0.925 1.670 1.095 2.315 ;
         RECT 3.365 1.645 3.535 4.165 ;
         RECT 4.110 3.155 4.280 4.165 ;
-        RECT 4.540 3.155 4.710 4.415 ;
-        RECT 5.525 2.635 5.695 3.865 ;
-        RECT 4.325 2.465 5.695 2.635 ;
-        RECT 4.325 2.060 4.495 2.465 ;
+        RECT 4.740 3.155 4.910 4.415 ;
+        RECT 5.820 2.635 5.990 3.865 ;
+        RECT 4.425 2.465 5.990 2.635 ;
+        RECT 4.425 2.060 4.595 2.465 ;
         RECT 2.130 1.475 3.535 1.645 ;
         RECT 1.140 0.425 1.310 1.435 ;
         RECT 2.130 0.295 2.300 1.475 ;
@@ -418,8 +418,8 @@ MACRO sky130_ulvls__lsbuf_wcm_1
         RECT 4.955 0.345 5.125 1.015 ;
         RECT 5.650 0.935 5.820 1.015 ;
       LAYER met1 ;
-        RECT 4.265 1.115 4.555 2.340 ;
-        RECT 1.080 0.885 4.555 1.115 ;
+        RECT 4.365 1.115 4.655 2.340 ;
+        RECT 1.080 0.885 4.655 1.115 ;
   END
 END sky130_ulvls__lsbuf_wcm_1
 

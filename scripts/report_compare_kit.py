@@ -408,7 +408,9 @@ def main():
 
     with cf.ThreadPoolExecutor(max_workers=32) as ex:
         # phase 1: everything at 0.30 V, the kit min sweep and our min sweeps
-        low = {c: ex.submit(tran, c, net, VLOW, SLEW_LOW, 20e-6, 40e-6, 5e-6, 1e-9, "main") for c in CELLS}
+        # phase 40 us, or a cell's own settling phase (lsbuf_wcm_1: node A settles on leakage currents)
+        ph_low = {c: float(spice.phases(c, {"tt": 40e-6})["tt"]) for c in CELLS}
+        low = {c: ex.submit(tran, c, net, VLOW, SLEW_LOW, 20e-6, ph_low[c], 5e-6, 1e-9, "main") for c in CELLS}
         f_fo4_low = ex.submit(fo4, VLOW, "low")
         f_sleep = ex.submit(run, BENCH["sleep"], net[iso], "iso_sleep1_0.30", VLOW,
                             WRAPPER=sleep_wrap)
@@ -459,10 +461,12 @@ def main():
       "over a window after the edge, minus the settled static current times the window length. Leakage: supply currents averaged "
       "near the end of each phase, P = I(VPWR)*VDDH + I(VDDL)*VDDL.")
     w("")
-    for vddl, res, f4, slew, ph, tm in ((VLOW, low, fo4_low["fo4"], SLEW_LOW, 40e-6, 1e-9),
+    for vddl, res, f4, slew, ph, tm in ((VLOW, low, fo4_low["fo4"], SLEW_LOW, ph_low, 1e-9),
                                         (vk, hi, fo4_hi["fo4"], slew_hi, ph_hi, None)):
         if vddl == VLOW:
-            w(f"## VDDL = 0.30 V: input slew {eng(slew, 's')} (10-90 %, as the tran check), phases {eng(ph, 's')}, "
+            phs = ", ".join(f"{SHORT[c]} {eng(p, 's')}" for c, p in ph.items() if p != 40e-6)
+            w(f"## VDDL = 0.30 V: input slew {eng(slew, 's')} (10-90 %, as the tran check), phases {eng(40e-6, 's')}"
+              f"{f' ({phs}: settles on leakage currents)' if phs else ''}, "
               f"max step {eng(tm, 's')}, energy window = whole phase")
         else:
             w(f"## VDDL = {vk:.2f} V (lowest VDDL at which the kit cell converts): input slew {eng(slew, 's')} "

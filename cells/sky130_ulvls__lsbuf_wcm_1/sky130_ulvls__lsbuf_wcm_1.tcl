@@ -2,7 +2,7 @@
 # Nodes A, B, C, D of the paper are nets NA, NB, NC, ND (pin A is the input).
 # Device sizes follow the schematic (sky130_ulvls__lsbuf_wcm_1.sch); LVS checks them.
 #
-# Floorplan (double height, 14 sites), as lsbuf_rwcm_1:
+# Floorplan (double height, 15 sites; lsbuf_rwcm_1 has 14: the lvt M5 is 0.35 long):
 #   left  (x < 3.87): bottom: tall lvt nfets M2, M1; top: the VDDL island with
 #         MIN_P and its ntap; band D: MIN_N. One poly column carries A from M1
 #         through MIN_P to MIN_N.
@@ -14,8 +14,9 @@
 source [file join [file dirname [info script]] .. .. scripts magic ulvls.tcl]
 namespace import ulvls::rect ulvls::cut ulvls::fet ulvls::polycon ulvls::via_m1_m2 ulvls::to_rail ulvls::col ulvls::gate ulvls::gx
 set cell sky130_ulvls__lsbuf_wcm_1
-set W 6.44
+set W 6.90
 set W4 0.84                                         ;# M4 width (schematic)
+set L34 0.17                                        ;# M3/M4 length (schematic)
 set ISL {1.46 2.60}                                 ;# VDDL island x span
 set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
 ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails vgnd
@@ -85,12 +86,12 @@ cut mcon $xx 1.905
 rect met1 [expr {$xx - 0.115}] 0.40 [expr {$xx + 0.115}] 2.24
 
 # ---- right, top row: NC | M5 | NB | M3 | VPWR | M4 | NA ------------------------
-# M5 is a standard-Vt pfet: M3's (hvt) gate sits 0.36 from it (hvtp.4); M4's
-# taller diffusion starts 0.075 right of M3's poly (poly.4) and uses M3's
-# VPWR contact
-set m5  [fet pfet 4.05 $yu 0.42 0.15 1]                            ;# NC | M5=NA | NB
-set m3  [fet pfethvt [expr {[lindex [gate $m5 0] 1] + 0.36 - 0.25}] $yu 0.42 0.15 1 {0 1}]  ;# . | M3=NB | VPWR
-set m4  [fet pfethvt [expr {[lindex [gate $m3 0] 1] + 0.075}] $yu $W4 0.15 1 {0 1}]  ;# . | M4=NB | NA
+# M5 is a low-Vt pfet (L 0.35 minimum): M3's standard-Vt gate sits 0.415 from
+# it across the shared NB diffusion (lvtn.3b); M4's taller diffusion starts
+# 0.075 right of M3's poly (poly.4) and uses M3's VPWR contact
+set m5  [fet pfetlvt 4.05 $yu 0.42 0.35 1]                         ;# NC | M5=NA | NB
+set m3  [fet pfet [expr {[lindex [gate $m5 0] 1] + 0.415 - 0.25}] $yu 0.42 $L34 1 {0 1}]  ;# . | M3=NB | VPWR
+set m4  [fet pfet [expr {[lindex [gate $m3 0] 1] + 0.075}] $yu $W4 $L34 1 {0 1}]  ;# . | M4=NB | NA
 set m53 [list [col $m5 0] [gate $m5 0] [col $m5 1] [gate $m3 0] [col $m3 1]]
 set g5 [gate $m53 0]
 m1_to_rail [col $m53 2] 3.32 [expr {$R + $RAIL_HW}]

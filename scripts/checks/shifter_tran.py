@@ -3,7 +3,8 @@
 
 Runs the cell's bench template cells/<cell>/<cell>_tb.spice on the Magic
 R+C extracted netlist and checks the limits in cells/<cell>/<cell>_tran.limits
-(lines "<corner|all> <metric> <|> <value>"). Metrics: the bench's RES values
+(lines "<corner|all> <metric> <|> <value>"; "phase <tt|ss> <seconds>" sets a
+cell's own settling phase where the default is too short). Metrics: the bench's RES values
 plus derived ones: drop = VDDH - V(NA) settled high, xhi = X/VDDH settled
 high, xlo = X/VDDH settled low, ihhi/ihlo/ilhi = static supply currents (A,
 positive = drawn).
@@ -21,7 +22,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import spice  # noqa: E402
 
 # phase lengths per corner: each phase >= 5x the slowest edge at that corner
-PHASE = {"tt": "40u", "ss": "150u"}
+PHASE = {"tt": 40e-6, "ss": 150e-6}
 # max time step: levels, us-scale delays and static currents are settled at
 # 5 ns; transition energy needs <= 1 ns (TOOLCHAIN s.8), so it is measured by
 # scripts/report_compare_kit.py, not here
@@ -30,21 +31,26 @@ SLEW, T1 = "1u", "20u"
 
 
 def limits(cell):
+    """(limits, phases) of cells/<cell>/<cell>_tran.limits."""
     path = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tran.limits")
     out = []
-    for line in open(path):
+    for n, line in enumerate(open(path), 1):
         t = line.split("#")[0].split()
-        if t:
+        if not t or (t[0] == "phase" and len(t) == 3 and t[1] in PHASE):
+            continue
+        if len(t) == 4 and t[2] in ("<", ">"):
             out.append((t[0], t[1].lower(), t[2], float(t[3])))
+        else:
+            sys.exit(f"TRAN {cell} FAIL {path}:{n}: cannot read '{line.strip()}'")
     if not out:
         sys.exit(f"TRAN {cell} FAIL {path} holds no limits")
-    return out
+    return out, spice.phases(cell, PHASE)
 
 
-def measure(cell, corner, netlist, out, tmax=TMAX):
+def measure(cell, corner, netlist, out, tmax=TMAX, phase=PHASE):
     c = spice.corners()[corner]
     bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tb.spice")
-    ph = PHASE[c["model"]]
+    ph = phase[c["model"]]
     spice.run(bench, corner, netlist, out, CELL=cell, SLEW=SLEW, T1=T1, TH=ph, TL=ph,
               VH=c["vddh"], VL=c["vddl"], VARIANT=os.path.basename(out), TMAX=tmax, strict=False)
     log = open(out + ".log").read()
@@ -65,34 +71,32 @@ def measure(cell, corner, netlist, out, tmax=TMAX):
 
 
 def violations(m, corner, lims):
-    """Limits broken by the measurement m; "known<"/"known>" limits are
-    returned apart (a documented violation of the topology, always printed)."""
+    """Limits broken by the measurement m."""
     model = spice.corners()[corner]["model"]
-    bad, known = [], []
+    bad = []
     for scope, key, op, val in lims:
         if scope not in ("all", corner, model):
             continue
         v = m.get(key)
-        cmp = op[-1]
-        ok = v is not None and (v < val if cmp == "<" else v > val)
+        ok = v is not None and (v < val if op == "<" else v > val)
         if not ok:
-            msg = f"{key}={v:.4g} not {cmp} {val:g}" if v is not None else f"{key} missing"
-            (known if op.startswith("known") else bad).append(msg)
-    return bad, known
+            bad.append(f"{key}={v:.4g} not {op} {val:g}" if v is not None else f"{key} missing")
+    return bad
 
 
 def main():
     cell, rc, outdir = sys.argv[1:4]
     muts = sys.argv[sys.argv.index("--mutant") + 1:] if "--mutant" in sys.argv else []
-    lims = limits(cell)
+    lims, phase = limits(cell)
     jobs = {}
     with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "2"))) as ex:
         for corner in spice.corners():
-            jobs[("good", corner)] = ex.submit(measure, cell, corner, rc, os.path.join(outdir, f"good_{corner}"))
+            jobs[("good", corner)] = ex.submit(measure, cell, corner, rc, os.path.join(outdir, f"good_{corner}"),
+                                                 phase=phase)
             for i, mu in enumerate(muts):
                 tag = os.path.basename(os.path.dirname(os.path.dirname(mu))) or f"mut{i}"
                 jobs[(f"mutant:{tag}", corner)] = ex.submit(measure, cell, corner, mu,
-                                                           os.path.join(outdir, f"mut_{tag}_{corner}"))
+                                                           os.path.join(outdir, f"mut_{tag}_{corner}"), phase=phase)
     fail = False
     for (kind, corner), fut in jobs.items():
         try:
@@ -101,11 +105,9 @@ def main():
             print(f"TRAN {cell} {kind} {corner} FAIL simulation error: {e}")
             fail = True
             continue
-        bad, known = violations(m, corner, lims)
-        if known:
-            print(f"TRAN {cell} {kind} {corner} KNOWN VIOLATION (not waived, documented): {'; '.join(known)}")
+        bad = violations(m, corner, lims)
         g = lambda k, f=1, u="": f"{m[k] * f:.4g}{u}" if k in m else "n/a"  # noqa: E731
-        line = (f"tpLH={g('tplh', 1e6, 'us')} tpHL={g('tphl', 1e6, 'us')} X={g('xhi')}/{g('xlo')} VDDH "
+        line = (f"phases {phase[spice.corners()[corner]['model']] * 1e6:g}us tpLH={g('tplh', 1e6, 'us')} tpHL={g('tphl', 1e6, 'us')} X={g('xhi')}/{g('xlo')} VDDH "
                 f"drop={g('drop', 1e3, 'mV')} V(NA)={g('nahi')} V(NB)={g('nbhi')} "
                 f"I(VDDH) A=1 {g('ihhi')} A=0 {g('ihlo')} A  I(VDDL) A=1 {g('ilhi')} A=0 {g('illo')} A")
         if kind == "good":

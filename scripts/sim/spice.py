@@ -23,6 +23,20 @@ def corners():
     return out
 
 
+def phases(cell, default):
+    """A cell's transient phase lengths (s) per model corner ({"tt": 40e-6, ...}):
+    the default, overridden by "phase <tt|ss> <seconds>" lines of
+    cells/<cell>/<cell>_tran.limits (cells whose nodes settle on leakage)."""
+    out = dict(default)
+    path = os.path.join(ROOT, "cells", cell, f"{cell}_tran.limits")
+    if os.path.isfile(path):
+        for line in open(path):
+            t = line.split("#")[0].split()
+            if len(t) == 3 and t[0] == "phase" and t[1] in out:
+                out[t[1]] = float(t[2])
+    return out
+
+
 def pdk_root():
     p = os.environ.get("PDK_ROOT")
     if not p or not os.path.isdir(os.path.join(p, "sky130A")):
