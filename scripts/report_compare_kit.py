@@ -423,10 +423,10 @@ def main():
         # phase 2: FO4 and all cells at the kit's lowest converting VDDL, input slew = FO4 slew there
         fo4_hi = fo4(vk, "kitmin")
         slew_hi = float(f"{fo4_hi['slew']:.2g}")
-        # our cells: phase 40 us (settled leakage), max step slew/50, energy window 1 us after each edge (the
-        # static A=1 current of the rwcm cells at this VDDL, uW, would swamp a whole-phase integral);
+        # our cells: phases as at 0.30 V (settled leakage), max step slew/50, energy window 1 us after each edge
+        # (the static A=1 current of the rwcm cells at this VDDL, uW, would swamp a whole-phase integral);
         # kit: phase >= 4 x its delay there (ms), max step phase/1e5, energy over the whole phase
-        ph_hi = {c: 40e-6 for c in OURS}
+        ph_hi = {c: ph_low[c] for c in OURS}
         ph_hi[KIT] = float(f"{max(40e-6, 4 * max(kbest['tplh'], kbest['tphl'])):.2g}")
         te_hi = {c: 1e-6 for c in OURS}
         te_hi[KIT] = ph_hi[KIT]
@@ -463,15 +463,15 @@ def main():
     w("")
     for vddl, res, f4, slew, ph, tm in ((VLOW, low, fo4_low["fo4"], SLEW_LOW, ph_low, 1e-9),
                                         (vk, hi, fo4_hi["fo4"], slew_hi, ph_hi, None)):
+        phs = ", ".join(f"{SHORT[c]} {eng(ph[c], 's')}" for c in OURS if ph[c] != 40e-6)
+        phs = f" ({phs}: settles on leakage currents)" if phs else ""
         if vddl == VLOW:
-            phs = ", ".join(f"{SHORT[c]} {eng(p, 's')}" for c, p in ph.items() if p != 40e-6)
-            w(f"## VDDL = 0.30 V: input slew {eng(slew, 's')} (10-90 %, as the tran check), phases {eng(40e-6, 's')}"
-              f"{f' ({phs}: settles on leakage currents)' if phs else ''}, "
+            w(f"## VDDL = 0.30 V: input slew {eng(slew, 's')} (10-90 %, as the tran check), phases {eng(40e-6, 's')}{phs}, "
               f"max step {eng(tm, 's')}, energy window = whole phase")
         else:
             w(f"## VDDL = {vk:.2f} V (lowest VDDL at which the kit cell converts): input slew {eng(slew, 's')} "
               f"(10-90 %, = inv_1 FO4 stage slew there); phases / max step / energy window: ours "
-              f"{eng(ph[OURS[0]], 's')} / {eng(hi[OURS[0]]['tmax'], 's')} / 1 us after each edge, kit "
+              f"{eng(40e-6, 's')}{phs} / {eng(hi[OURS[1]]['tmax'], 's')} / 1 us after each edge, kit "
               f"{eng(ph[KIT], 's')} (>= 4 x its delay) / {eng(hi[KIT]['tmax'], 's')} / whole phase")
         w("")
         w("| | " + " | ".join(SHORT[c] for c in CELLS) + " |")

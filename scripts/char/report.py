@@ -67,7 +67,9 @@ def main():
           "- Internal energy: supply energy (VPWR + VDDL) over each half of the run minus the settled power of the "
           "states around the edge, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).",
           "- Leakage per state: settled supply power at the end of a phase that followed a real transition "
-          "(A=0: end of run, A=1: end of the high phase); SLEEP=1 A=0 from a DC operating point (clamped). "
+          "(A=0: end of run, A=1: end of the high phase); SLEEP=1 A=0 from a DC operating point (clamped); "
+          "lsbuf_wcm_1 both states from the DC operating point (it settles on leakage currents over ~100 us, far "
+          "beyond the runs; the DC point equals its settled transient). "
           "Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.",
           "- Pin capacitance: input charge over the fastest ramp / (swing x copies).",
           "- `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from "

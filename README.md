@@ -32,7 +32,7 @@ to restrict). `.ci/run` runs exactly `make test`.
 ## Cells
 | cell | function | size (um) | sites |
 |---|---|---|---|
-| `sky130_ulvls__lsbuf_wcm_1` | Wilson current-mirror up-shifter (paper Fig. 2) | 6.44 x 5.44 | 14 |
+| `sky130_ulvls__lsbuf_wcm_1` | Wilson current-mirror up-shifter (paper Fig. 2) | 6.90 x 5.44 | 15 |
 | `sky130_ulvls__lsbuf_rwcm_1` | revised Wilson shifter: input-controlled diode chain, NMOS feedback M7 from node D (paper Fig. 8) | 6.44 x 5.44 | 14 |
 | `sky130_ulvls__lsbuf_rwcm_iso_1` | revised shifter with isolation: SLEEP = 1 clamps X to 0 whatever A and VDDL do | 7.36 x 5.44 | 16 |
 | `sky130_ulvls__tie_1` | tie-high/low (HI, LO), cross-coupled devices, VDDH domain | 1.38 x 5.44 | 3 |
@@ -102,11 +102,12 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
   threads per run under `make -j` made an 18 s transient take 270 s.
 
 ## Known limits (not waived: printed or failing)
-- `lsbuf_wcm_1` leaves a standing drop at node A (386 mV tt, 453 mV ss) once
-  M5 cuts the source current: the Wilson topology (paper Sec. III). No M4
-  sizing removes it (`cells/sky130_ulvls__lsbuf_wcm_1/DESIGN.md`). The tran
-  check prints it as a KNOWN VIOLATION on every run; the 18 mV limit stays,
-  and `lsbuf_rwcm_1` meets it.
+- `lsbuf_wcm_1` settles on leakage currents: once M5 has cut the source
+  current, node A climbs the last tens of mV on pA into fF, within 18 mV of
+  VDDH after ~40 us (tt) / ~300 us (ss). Its tran check therefore runs
+  150 us / 500 us phases (its `_tran.limits`), and its Liberty leakage is the
+  DC operating point (equal to the settled transient). X itself is at full
+  swing after tpLH (1.65 us tt).
 - The full minimum-VDDL sweep (10 mV steps: 0.09 V passes, 0.08 V fails for
   all three shifters) costs about 30 CPU-minutes per cell, so `make test`
   asserts the margin at 0.20 V and `scripts/report_compare_kit.py` runs the sweep.

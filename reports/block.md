@@ -32,7 +32,7 @@ routed is committed), then signs it off. `make block` runs the flow only;
 | whole stage (flow + 4 checks) | 136 s (`make -j4 test-block`) |
 | router violations (final) | 0; 5_route_drc.rpt empty |
 | antenna violations | 0 (check_antennas on 6_final.odb) |
-| check_placement | passes; 0 of 2605 instances unplaced |
+| check_placement | passes; 0 of 2603 instances unplaced |
 | leaf cells | wcm, rwcm, iso, tie x1; tap_1 x4; fill_1, fill_2, fill_4 x1; all on even double rows, row orientation |
 | supplies | VDD, VSS, VDDL: all shapes connected (check_power_grid); 11 VDDL via2 on the 11 leaf straps; 6 grid vias on bank32/VDDL |
 | LVS (Magic extraction + netgen vs `write_verilog -include_pwr_gnd`) | Circuits match uniquely |
@@ -45,8 +45,8 @@ tt_025C_1v80_lv0v30; ss = kit ss_100C_1v60, the kit has no ss 25 C hd Liberty,
 
 | corner | wcm A->X | rwcm A->X | iso A->X | bank32 worst A->X | worst path (slack) |
 |---|---|---|---|---|---|
-| tt | 5.980 us | 3.469 us | 4.077 us | 3.469 us (X[15]) | a_l[0] -> par flop, slack 94.01 us |
-| ss | 76.83 us | 34.52 us | 41.98 us | 34.52 us (X[24]) | a_l[0] -> par flop, slack 23.15 us |
+| tt | 5.741 us | 3.469 us | 4.077 us | 3.469 us (X[18]) | a_l[0] -> par flop, slack 94.25 us |
+| ss | 62.92 us | 34.52 us | 41.98 us | 34.52 us (X[16]) | a_l[0] -> par flop, slack 37.06 us |
 
 Bank area: bank32 is 6.900 x 174.080 um = 1201.2 um^2 = **37.5 um^2 per bit**;
 32 x kit `lpflow_lsbuf_lh_isowell_4` (7.36 x 5.44 = 40.0 um^2) = 1281.3 um^2,
@@ -71,5 +71,5 @@ under both VGND rails (the drc stage's abutment array checks cells stacked
 above and below with offsets), the library-fill guard band around the leaf
 row is gone (it cut kit rows into pieces that tapcell left > 15 um from a tap:
 Magic LU.3 x 16), and the merged GDS is 0 in Magic drc(full) and 0 in the kit
-deck. Last run: flow 118 s, router 44 s (NUM_CORES=2), worst A->X tt 5.98 us
-(wcm), 3.47 us (bank32); ss 76.8 us (wcm), 34.5 us (bank32).
+deck. Last run: flow 73 s, router 24 s (NUM_CORES=2), worst A->X tt 5.74 us
+(wcm), 3.47 us (bank32); ss 62.9 us (wcm), 34.5 us (bank32).

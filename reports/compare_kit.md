@@ -6,20 +6,20 @@ Our cells: Magic R+C extracted netlists (`build/<cell>/<cell>_rc.spice`), VPB = 
 tpLH/tpHL: 50 % A -> 50 % X. FO4: mean of rise/fall delay of the middle stage of an inv_1 chain, every stage loaded by 4 inv_1, supplied at that VDDL: 213 us at 0.30 V, 15.1 ns at 0.76 V (stage slew 267 us / 16.8 ns).
 Energy per transition: mean over the rising and falling input edge of the integral of V*I of each supply over a window after the edge, minus the settled static current times the window length. Leakage: supply currents averaged near the end of each phase, P = I(VPWR)*VDDH + I(VDDL)*VDDL.
 
-## VDDL = 0.30 V: input slew 1 us (10-90 %, as the tran check), phases 40 us, max step 1 ns, energy window = whole phase
+## VDDL = 0.30 V: input slew 1 us (10-90 %, as the tran check), phases 40 us (lsbuf_wcm_1 150 us: settles on leakage currents), max step 1 ns, energy window = whole phase
 
 | | lsbuf_wcm_1 | lsbuf_rwcm_1 | lsbuf_rwcm_iso_1 | kit isowell_4 |
 |---|---|---|---|---|
 | converts (full swing) | yes | yes | yes | **no** (X 0.00 / 0.00 V) |
-| tpLH | 1.54 us | 1.37 us | 1.54 us | - |
-| tpHL | 6.35 us | 3.83 us | 4.42 us | - |
-| mean delay | 3.95 us | 2.6 us | 2.98 us | - |
-| mean delay / FO4 | 0.0186 | 0.0122 | 0.014 | - |
-| E/transition from VDDH | 973 fJ | 775 fJ | 902 fJ | - |
-| E/transition from VDDL | 194 aJ | 216 aJ | 217 aJ | - |
-| E/transition total | 973 fJ | 775 fJ | 902 fJ | - |
-| leakage A=0 (VDDH + VDDL) | 105 pW (105 pW + 31.8 fW) | 107 pW (107 pW + 29.5 fW) | 128 pW (128 pW + 54.4 fW) | 13.6 pW (12.4 pW + 1.24 pW) * |
-| leakage A=1 (VDDH + VDDL) | 38.2 pW (37.6 pW + 648 fW) | 982 pW (981 pW + 670 fW) | 983 pW (982 pW + 670 fW) | 1.98 nW (1.98 nW + 310 fW) * |
+| tpLH | 1.65 us | 1.37 us | 1.54 us | - |
+| tpHL | 6.13 us | 3.83 us | 4.42 us | - |
+| mean delay | 3.89 us | 2.6 us | 2.98 us | - |
+| mean delay / FO4 | 0.0183 | 0.0122 | 0.014 | - |
+| E/transition from VDDH | 1.21 pJ | 775 fJ | 902 fJ | - |
+| E/transition from VDDL | 210 aJ | 216 aJ | 217 aJ | - |
+| E/transition total | 1.21 pJ | 775 fJ | 902 fJ | - |
+| leakage A=0 (VDDH + VDDL) | 149 pW (149 pW + 51.2 fW) | 107 pW (107 pW + 29.5 fW) | 128 pW (128 pW + 54.4 fW) | 13.6 pW (12.4 pW + 1.24 pW) * |
+| leakage A=1 (VDDH + VDDL) | 50.6 pW (50 pW + 671 fW) | 982 pW (981 pW + 670 fW) | 983 pW (982 pW + 670 fW) | 1.98 nW (1.98 nW + 310 fW) * |
 
 \* no conversion: static currents of the stuck state (X does not follow A).
 
@@ -28,15 +28,15 @@ Energy per transition: mean over the rising and falling input edge of the integr
 | | lsbuf_wcm_1 | lsbuf_rwcm_1 | lsbuf_rwcm_iso_1 | kit isowell_4 |
 |---|---|---|---|---|
 | converts (full swing) | yes | yes | yes | yes |
-| tpLH | 47.5 ns | 7.83 ns | 8.29 ns | 1.15 ms |
-| tpHL | 12.8 ns | 13.1 ns | 13.3 ns | 691 us |
-| mean delay | 30.1 ns | 10.5 ns | 10.8 ns | 918 us |
-| mean delay / FO4 | 1.99 | 0.693 | 0.713 | 60,700 |
-| E/transition from VDDH | 86 fJ | 16.9 fJ † | 24.3 fJ † | 45.3 nJ |
-| E/transition from VDDL | 1.04 fJ | 1.09 fJ | 1.1 fJ | 1.16 fJ |
-| E/transition total | 87.1 fJ | 17.9 fJ | 25.4 fJ | 45.3 nJ |
-| leakage A=0 (VDDH + VDDL) | 81.6 pW (81.4 pW + 165 fW) | 104 pW (104 pW + 145 fW) | 121 pW (121 pW + 190 fW) | 14.7 pW (14.7 pW + 15.3 fW) |
-| leakage A=1 (VDDH + VDDL) | 39.5 pW (36.6 pW + 2.9 pW) | 4.37 uW (4.37 uW + 2.96 pW) | 4.26 uW (4.26 uW + 2.96 pW) | 7.11 pW (7.1 pW + 9.4 fW) |
+| tpLH | 10.7 ns | 7.83 ns | 8.29 ns | 1.15 ms |
+| tpHL | 13.2 ns | 13.1 ns | 13.3 ns | 691 us |
+| mean delay | 11.9 ns | 10.5 ns | 10.8 ns | 918 us |
+| mean delay / FO4 | 0.79 | 0.693 | 0.713 | 60,700 |
+| E/transition from VDDH | 67.2 fJ | 16.9 fJ † | 24.3 fJ † | 45.3 nJ |
+| E/transition from VDDL | 1.09 fJ | 1.09 fJ | 1.1 fJ | 1.16 fJ |
+| E/transition total | 68.2 fJ | 17.9 fJ | 25.4 fJ | 45.3 nJ |
+| leakage A=0 (VDDH + VDDL) | 303 pW (303 pW + 145 fW) | 104 pW (104 pW + 145 fW) | 121 pW (121 pW + 190 fW) | 14.7 pW (14.7 pW + 15.3 fW) |
+| leakage A=1 (VDDH + VDDL) | 60.4 pW (57.4 pW + 2.93 pW) | 4.37 uW (4.37 uW + 2.96 pW) | 4.26 uW (4.26 uW + 2.96 pW) | 7.11 pW (7.1 pW + 9.4 fW) |
 
 † lsbuf_rwcm_1: VDDH energy rising edge -23.2 fJ, falling 56.9 fJ; lsbuf_rwcm_iso_1: VDDH energy rising edge -15.6 fJ, falling 64.1 fJ. A negative part means the VDDH current after that edge stays below the settled static current of the new state for a while (it only builds up after the edge), so subtracting that static current over the whole window over-corrects: the mean is not a reliable transition energy.
 
@@ -44,8 +44,8 @@ Energy per transition: mean over the rising and falling input edge of the integr
 
 | | lsbuf_wcm_1 | lsbuf_rwcm_1 | lsbuf_rwcm_iso_1 | kit isowell_4 |
 |---|---|---|---|---|
-| area | 6.44 x 5.44 = 35.03 um^2 | 6.44 x 5.44 = 35.03 um^2 | 7.36 x 5.44 = 40.04 um^2 | 7.36 x 5.44 = 40.04 um^2 |
-| min VDDL, full swing | 0.09 V (tpLH 42.8 us, tpHL 990 us); 0.08 V fails | 0.09 V (tpLH 19.3 us, tpHL 381 us); 0.08 V fails | 0.09 V (tpLH 21.5 us, tpHL 466 us); 0.08 V fails | 0.76 V (tpLH 1.1 ms, tpHL 687 us); 0.75 V fails |
+| area | 6.90 x 5.44 = 37.54 um^2 | 6.44 x 5.44 = 35.03 um^2 | 7.36 x 5.44 = 40.04 um^2 | 7.36 x 5.44 = 40.04 um^2 |
+| min VDDL, full swing | 0.13 V (tpLH 14.7 us, tpHL 585 us); 0.12 V fails | 0.09 V (tpLH 19.3 us, tpHL 381 us); 0.08 V fails | 0.09 V (tpLH 21.5 us, tpHL 466 us); 0.08 V fails | 0.76 V (tpLH 1.1 ms, tpHL 687 us); 0.75 V fails |
 
 Full swing = X within 1 % of VGND/VDDH at the end of each phase and both delays measurable. Sweeps: kit from 0.90 V down, ours from 0.30 V down, in 50 mV steps to the first failure, then 10 mV steps in that interval; phase 40 us at 0.30 V (20 us above), x10 per 100 mV below 0.30 V, a failing point is re-run with phases x4, x16, x64 before it counts (a transient that aborts with timestep too small counts as a failure).
 Kit cell along its sweep (tpLH / tpHL): 0.90 V 597 ns / 317 ns, 0.85 V 934 ns / 610 ns, 0.80 V 61 us / 42 us, 0.79 V 142 us / 95 us, 0.78 V 306 us / 197 us, 0.77 V 600 us / 381 us, 0.76 V 1.1 ms / 687 us.
@@ -60,6 +60,6 @@ Kit cell along its sweep (tpLH / tpHL): 0.90 V 597 ns / 317 ns, 0.85 V 934 ns / 
 
 Revised shifter: 1.03 FO4, 39 fJ, 160 pW; Wilson: 1.4 FO4, 588 fJ, 4.65 nW.
 
-Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in 0.012 FO4 (paper 1.03; the sky130 inv_1 FO4 there is 213 us), with 20x the paper's energy (775 vs 39 fJ) and 6.1x its worst-state leakage (982 vs 160 pW); lsbuf_wcm_1 is at 0.019 FO4, 973 fJ, 105 pW (paper Wilson 1.4 FO4, 588 fJ, 4650 pW); the kit cell does not convert at 0.30 V and needs VDDL >= 0.76 V (with ms delays at that edge).
+Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in 0.012 FO4 (paper 1.03; the sky130 inv_1 FO4 there is 213 us), with 20x the paper's energy (775 vs 39 fJ) and 6.1x its worst-state leakage (982 vs 160 pW); lsbuf_wcm_1 is at 0.018 FO4, 1.21e+03 fJ, 149 pW (paper Wilson 1.4 FO4, 588 fJ, 4650 pW); the kit cell does not convert at 0.30 V and needs VDDL >= 0.76 V (with ms delays at that edge).
 
-_Runtime 630 s, JOBS=4._
+_Runtime 540 s, JOBS=4._

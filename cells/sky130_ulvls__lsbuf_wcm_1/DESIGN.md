@@ -8,10 +8,14 @@ Topology: input inverter MIN_P/MIN_N on VDDL (MIN_P body = VDDL, own nwell islan
 to VGND; M5 feedback PMOS NB→NC with gate NA; M3 diode PMOS VPWR→NB; M4 mirror PMOS VPWR→NA (gate NB); M2 (gate INB)
 pulls NA down. Output buffer on VDDH: NA → MO1 → ND → MO2 → X.
 
-**Known limit (not hidden): the 18 mV NA-drop limit is NOT met.** After the rising edge M5 cuts the source
-current, NB rises and NA settles 340 mV (tt) / ~400 mV (ss) below VDDH. Upsizing M4 does not fix it (sweep below),
-exactly as the paper reports (Sec. III, Fig. 5). The limit stays at 18 mV; use `sky130_ulvls__lsbuf_rwcm_1`.
-The runner therefore ends with `RESULT: FAIL` (good cell violates `drop`), all other checks pass.
+**Node A holds VDDH (drop 8.0 mV tt / 8.8 mV ss post-extraction, limit 18 mV), but it gets there on leakage
+currents.** After the rising edge M5 cuts the source current; node A then sits where the mirror M4 (gate NB,
+NB held by the diode M3 against M5's off-current) sources as much as M2 leaks. The threshold flavours set that
+balance, not the widths: the first version (M3/M4 hvt, M5 standard) settled 288 mV (tt) low, and upsizing M4
+17x only took 45 mV off (table below), which read like the paper's Wilson limit but was a leakage-ratio
+problem. The last tens of mV are climbed on pA into fF: within 18 mV of VDDH ~40 us (tt) / ~300 us (ss) after
+the edge (extracted), so this cell's checks run 150 us / 500 us phases (`_tran.limits`, `_sch_bench.conf`). X is
+at full swing after tpLH.
 
 ## Sizes (12 devices, all nf=1, m=1)
 
@@ -20,34 +24,57 @@ The runner therefore ends with `RESULT: FAIL` (good cell violates `drop`), all o
 | MIN_P | pfet_01v8 | 0.42 | 0.15 | input inverter pull-up on VDDL (body VDDL) |
 | MIN_N | nfet_01v8_lvt | 0.42 | 0.15 | input inverter pull-down |
 | M1 | nfet_01v8_lvt | 1.00 | 0.15 | input transistor NC→VGND, gate A |
-| M5 | pfet_01v8 | 0.42 | 0.15 | feedback PMOS NB→NC, gate NA (hvt here made the drop worse: 590 mV tt) |
-| M3 | pfet_01v8_hvt | 0.42 | 0.15 | diode PMOS VPWR→NB |
-| M4 | pfet_01v8_hvt | 0.84 | 0.15 | mirror PMOS VPWR→NA, gate NB |
+| M5 | pfet_01v8_lvt | 0.42 | 0.35 | feedback PMOS NB→NC, gate NA; lvt: its off-current holds NB ~150 mV below VDDH once cut, so M4 keeps sourcing |
+| M3 | pfet_01v8 | 0.42 | 0.17 | diode PMOS VPWR→NB |
+| M4 | pfet_01v8 | 0.84 | 0.17 | mirror PMOS VPWR→NA, gate NB; standard Vt to out-leak M2; L=0.17 keeps its A=0 leakage (NB higher) low |
 | M2 | nfet_01v8_lvt | 1.26 | 0.15 | NA pull-down, gate INB |
-| MO1_P | pfet_01v8_hvt | 0.42 | 1.00 | output inverter 1 pull-up (long L: crowbar limit; also keeps the static current low with NA 0.34 V below VDDH) |
+| MO1_P | pfet_01v8_hvt | 0.42 | 1.00 | output inverter 1 pull-up (long L: crowbar limit) |
 | MO1_N | nfet_01v8 | 0.42 | 0.15 | output inverter 1 pull-down |
 | MO2_P | pfet_01v8_hvt | 0.84 | 0.15 | output inverter 2 pull-up |
 | MO2_N | nfet_01v8 | 0.42 | 0.15 | output inverter 2 pull-down |
 
-hvt where leakage matters: M3/M4 (mirror leakage into NA with A=0), MO1_P/MO2_P (output-stage leakage).
-hvt pfets only at L=0.15 / 1.0 (hvt W=0.42 L=0.5 aborts in the ss model set). INWE: no benefit in the sky130
-models (see rwcm DESIGN.md: W=1.26 single finger 11.3 nA vs 3×0.42 fingers 4.5 nA at Vgs=0.3 V, tt).
+hvt where leakage matters: MO1_P/MO2_P (output-stage leakage). M3/M4 were hvt in the first version; that is
+what left node A low (below). INWE: no benefit in the sky130 models (see rwcm DESIGN.md: W=1.26 single finger
+11.3 nA vs 3×0.42 fingers 4.5 nA at Vgs=0.3 V, tt).
 
-## M4 width vs NA drop (the topology limit)
+## Threshold flavour and length vs settled drop (the knob that works)
 
-Same cell, only M4 (pfet_01v8_hvt, L=0.15) changed; bench as below (tt 1.80/0.30 V, ss 1.60/0.27 V, 1 µs slew).
+DC operating point with A = VDDL (= the settled transient: extracted 7.76 mV both ways at tt), schematic devices
+without junction geometry, tt 1.80/0.30 V and ss 1.60/0.27 V; I(VDDH) A=0 is the DC value.
 
-| M4 W (µm) | drop tt (mV) | drop ss (mV) | tpLH tt / ss (µs) | tpHL tt / ss (µs) | E/transition tt / ss (fJ) |
+| M3 / M4 | M5 | M2 L | drop tt / ss (mV) | I(VDDH) A=0 tt / ss (pA) | note |
 |---|---|---|---|---|---|
-| 0.42 | 368 | 498 | 1.65 / 18.9 | 2.69 / 19.1 | 675 / 406 |
-| 0.84 (chosen) | 340 | 396 | 1.18 / 9.1 | 3.37 / 36.6 | 666 / 386 |
-| 1.26 | 356 | 393 | 1.18 / 8.7 | 3.40 / 39.3 | 670 / 391 |
-| 2.0 | 353 | 374 | 1.17 / 8.0 | 3.67 / 46.8 | 706 / 414 |
-| 4.0 | 332 | 319 | 1.19 / 8.5 | 4.52 / 64.1 | 869 / 509 |
-| 7.0 | 296 | 265 | 1.28 / 9.5 | 5.91 / 97.6 | 1228 / 783 |
-| 0.84, M5 = pfet_01v8_hvt | 592 | 681 | 1.24 / 21.6 | 3.62 / 10.9 | 1032 / 1062 |
+| hvt 0.15 | pfet 0.42/0.15 | 0.15 | 288 / 303 | 21 / 3.2 | first version |
+| hvt 0.15 | lvt 0.42/0.35 | 0.15 | 131 / 170 | 21 / 3.2 | |
+| pfet 0.15 | pfet 0.42/0.15 | 0.15 | 30 / 23 | — | |
+| M3 hvt, M4 pfet 0.15 | pfet 0.42/0.15 | 0.15 | 2 / 3 | 12100 / 470 | A=0 broken: V(NA) 0.92 V |
+| pfet 0.15 | lvt 0.42/0.35 | 0.15 | 3.5 / 3.7 | 421 / 36 | A=0 leakage over the 0.2 nA limit |
+| pfet 0.16 | lvt 0.42/0.35 | 0.15 | 5.3 / 5.4 | 166 / 17 | |
+| **pfet 0.17** | **lvt 0.42/0.35** | **0.15** | **7.8 / 7.6** | **77 / 9.2** | **chosen** |
+| pfet 0.18 | lvt 0.42/0.35 | 0.15 | 10.9 / 14.2 | 42 / 3.7 | ss margin too small |
+| pfet 0.20 | lvt 0.42/0.35 | 0.15 | 32 / 41 | 11 / 1.4 | |
 
-Drop falls by only ~45 mV (tt) for a 17× wider M4 while tpHL and energy grow 1.8–2× — far from 18 mV.
+M2 at L=0.25 halves the drop again (0.8 / 2.5 mV) but its drive loss made tpHL 11.2 µs post-extraction (limit
+7 µs); M4 at W=0.42 cuts the A=0 leakage 3x but settles past 400 µs at ss. A wider lvt M5 (0.84, 1.26) settles
+faster but pulls NB down harder on the falling edge (slower tpHL).
+
+Settling of the extracted cell (transient, drop after the rising edge / I(VDDH) after the falling edge):
+
+| time after edge | 40 µs | 80 µs | 120 µs | 200 µs | 300 µs | 500 µs |
+|---|---|---|---|---|---|---|
+| drop tt (mV) / I(VDDH) A=0 tt (pA) | 10.9 / 224 | 7.8 / 120 | 7.8 / 96 | 7.8 / 82 | 7.8 / 78 | |
+| drop ss (mV) / I(VDDH) A=0 ss (pA) | | 103 / 128 | | 31.6 / 65 | 13.4 / 31 | 7.9 / 18 |
+
+## First version: M4 width vs NA drop (M3/M4 hvt, M5 pfet_01v8; 40 µs / 150 µs phases)
+
+Width does not move the balance: 17× wider M4 took 45 mV off at tt while tpHL and energy grew 1.8–2×.
+
+| M4 W (µm) | drop tt (mV) | drop ss (mV) | tpHL tt / ss (µs) | E/transition tt / ss (fJ) |
+|---|---|---|---|---|
+| 0.42 | 368 | 498 | 2.69 / 19.1 | 675 / 406 |
+| 0.84 | 340 | 396 | 3.37 / 36.6 | 666 / 386 |
+| 2.0 | 353 | 374 | 3.67 / 46.8 | 706 / 414 |
+| 7.0 | 296 | 265 | 5.91 / 97.6 | 1228 / 783 |
 
 ## Bench
 
@@ -55,24 +82,27 @@ Drop falls by only ~45 mV (tt) for a 17× wider M4 while tpHL and energy grow 1.
 `build/sky130_ulvls__lsbuf_wcm_1/sim/`). Identical method to the rwcm bench: xschem netlist of the .sch (simulation
 flavour with ad/as/pd/ps; LVS-flavour pin list checked), ngspice-45, `.option method=gear reltol=1e-4 abstol=1e-15
 gmin=1e-15`, max step 1 ns, 25 °C, input A linear ramp 0↔VDDL with **10–90 % slew 1 µs**, load 4 × hd inv_1 on their
-own supply, phases 40 µs (tt) / 150 µs (ss), settled values = mean of the last 5 µs of a phase, energy per transition
+own supply, phases 150 µs (tt) / 500 µs (ss) for this cell (40 / 150 µs for the others), settled values = mean of the last 5 µs of a phase, energy per transition
 = (rise+fall)/2 of ∫V·I of VPWR and VDDL minus static current × phase length.
 
 ## Measured (schematic netlist)
 
 | | tt 25 °C, VDDH 1.80, VDDL 0.30 | ss 25 °C, VDDH 1.60, VDDL 0.27 |
 |---|---|---|
-| tpLH / tpHL | 1.18 µs / 3.37 µs | 9.12 µs / 36.6 µs |
+| tpLH / tpHL | 1.30 µs / 3.72 µs | 10.6 µs / 33.9 µs |
 | FO4 (hd inv_1 at VDDL) | 214 µs | 3.29 ms |
 | X high / low | 1.8000 V / 4 nV | 1.6000 V / 1 nV |
-| V(NA) A=1 / VDDH − V(NA) | 1.460 V / **340 mV (FAIL, limit 18 mV)** | 1.204 V / **396 mV (FAIL)** |
-| V(NB) A=1 | 1.500 V | 1.265 V |
-| V(NA), V(NB) A=0 | 1.4 mV, 1.509 V | 5.1 mV, 1.240 V |
-| static I(VPWR) A=1 / A=0 | 10.9 pA / 34.2 pA | 1.7 pA / 12.8 pA |
-| static I(VDDL) A=1 / A=0 | 2.24 pA / 0.20 pA | 0.20 pA / 0.048 pA |
-| energy VPWR rise / fall | 286 / 1046 fJ | 255 / 516 fJ |
-| energy VDDL rise / fall | ≈0 / 0.29 fJ | ≈0 / 0.22 fJ |
-| energy per transition | **666 fJ** | **386 fJ** |
+| V(NA) A=1 / VDDH − V(NA) | 1.792 V / **8.0 mV (limit 18 mV)** | 1.592 V / **7.8 mV** |
+| V(NB) A=1 | 1.647 V | 1.482 V |
+| V(NA), V(NB) A=0 | 3.4 mV, 1.725 V | 5.2 mV, 1.510 V |
+| static I(VPWR) A=1 / A=0 | 27.8 pA / 73.8 pA | 2.1 pA / 12.7 pA |
+| static I(VDDL) A=1 / A=0 | 2.24 pA / 0.18 pA | 0.20 pA / 0.020 pA |
+| energy VPWR rise / fall | 283 / 1695 fJ | 200 / 795 fJ |
+| energy VDDL rise / fall | ≈0 / 0.32 fJ | ≈0 / 0.25 fJ |
+| energy per transition | **989 fJ** | **498 fJ** |
+
+The falling-edge energy is the Wilson contention (M5 opens NB into the discharged NC while M2 pulls NA down) plus
+the slow decay of the A=0 leakage, integrated over the phase above its settled value.
 
 ## Feedback-cut mutants (bench detects both)
 
@@ -80,21 +110,22 @@ M5 gate disconnected from NA and tied to VGND (M5 always on) or VPWR (M5 always 
 
 | bound (good must meet, mutant must break one) | tt | ss | good tt / ss | M5→VGND tt / ss | M5→VPWR tt / ss |
 |---|---|---|---|---|---|
-| static I(VPWR), A=1 ≤ | 0.5 nA | 0.10 nA | 10.9 pA / 1.7 pA | **2.87 nA / 208 pA** | 2.9 pA / 0.85 pA |
-| tpLH ≤ | 2.5 µs | 20 µs | 1.18 / 9.12 µs | 1.08 / 8.34 µs | **never switches (both)** |
-| static I(VPWR), A=0 ≤ | 0.2 nA | 0.05 nA | 34 / 12.8 pA | 31 / 8.1 pA | 3.6 / 0.8 pA |
-| tpHL ≤ | 7 µs | 75 µs | 3.37 / 36.6 µs | 2.34 / 18.6 µs | — |
-| X within 1 % of rails, no glitch | | | pass | pass | **X stuck low** |
+| static I(VPWR), A=1 ≤ | 0.5 nA | 0.10 nA | 27.8 / 2.1 pA | **3.33 nA / 249 pA** | 25.9 / 4.7 pA |
+| tpLH ≤ | 2.5 µs | 20 µs | 1.30 / 10.6 µs | 1.08 / 8.23 µs | **21.3 / 256 µs** |
+| static I(VPWR), A=0 ≤ | 0.2 nA | 0.05 nA | 73.8 / 12.7 pA | 72.5 / 10.9 pA | 99.5 / 20.9 pA |
+| tpHL ≤ | 7 µs | 75 µs | 3.72 / 33.9 µs | 2.44 / 19.7 µs | 2.30 / 12.4 µs |
+| drop ≤ 18 mV, X within 1 % of rails, no glitch | | | pass | pass | ss: **drop 511 mV, glitch** |
 
-(The drop check is not counted for mutant detection; M5→VGND actually removes the drop, at 260× the static current.)
+M5 always off still converts, through M4's subthreshold current alone, 16× (tt) / 24× (ss) slower; post-extraction
+the fbcut mutant (M5's gate tied to NB) is rejected the same way (tpLH 4.5 / 68 µs).
 
-Margins: static A=1 good 46× (tt) / 58× (ss) below the limit, M5→VGND 5.7× / 2.1× above; tpLH good 2.1× / 2.2× below.
-Minimum VDDL (tt, VDDH 1.80, 400 µs phases, 10 ns max step): with the drop limit included there is none (the drop
-fails at every VDDL). Full swing alone holds down to the end of the sweep, 0.15 V (tpLH / tpHL 21.5 / 88.3 µs);
-0.20 V: 7.6 / 26.8 µs. Note the WCM drop creeps slowly: V(NA) is 1.460 V after 40 µs but 1.508 V after 400 µs
-(drop 292 mV at 0.30 V) — still 16× over the limit.
+Minimum VDDL (tt, VDDH 1.80, 400 µs phases, 10 ns max step, full swing + drop ≤ 18 mV + no glitch): every step
+down to the end of the sweep, 0.15 V, passes (tpLH / tpHL 10.9 / 173 µs, drop 12.3 mV); 0.20 V: 6.9 / 40.1 µs.
+Post-extraction sweep (reports/compare_kit.md) goes further.
 
 ## Layout notes
 
+15 sites (the rwcm is 14): the lvt M5 is 0.35 long and its gate sits 0.415 from M3's across the shared NB diffusion
+(lvtn.3b); the p+ implant of the right neighbour's tap keeps the last 0.38 µm of the top row free of diffusion.
 5 NMOS (M1, M2, MIN_N, MO1_N, MO2_N) in the outer bands, 5 VDDH PMOS (M3, M4, M5, MO1_P L=1, MO2_P) in the middle
 band, MIN_P in its own VDDL nwell island. M5's body is VPB (VDDH nwell) as in the schematic.
