@@ -65,6 +65,11 @@ Settling of the extracted cell (transient, drop after the rising edge / I(VDDH) 
 | drop tt (mV) / I(VDDH) A=0 tt (pA) | 10.9 / 224 | 7.8 / 120 | 7.8 / 96 | 7.8 / 82 | 7.8 / 78 | |
 | drop ss (mV) / I(VDDH) A=0 ss (pA) | | 103 / 128 | | 31.6 / 65 | 13.4 / 31 | 7.9 / 18 |
 
+Outside the library's corners (tt and ss 25 C) the balance does not hold: DC drop at ff 1.98/0.33 V 14.9 mV,
+but at the skewed corners (1.80/0.30 V, 25 C) sf 282 mV and fs 465 mV (the first version: 606 / 734 mV). A
+library that adds skewed corners has to re-centre this ratio (or use a topology that holds node A actively);
+lsbuf_rwcm_1 does not hold node A at fs either (V(NA) 0.77 V, 295 nA static, post-extraction).
+
 ## First version: M4 width vs NA drop (M3/M4 hvt, M5 pfet_01v8; 40 µs / 150 µs phases)
 
 Width does not move the balance: 17× wider M4 took 45 mV off at tt while tpHL and energy grew 1.8–2×.
