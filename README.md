@@ -67,10 +67,10 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
 ## Checks (`make test`)
 Stages run in this order, each parallel inside; the wall time of each is
 printed, and the run ends with "N passed, M failed". Measured on a clean clone
-restricted to 2 cores (`taskset -c 2,3`, `JOBS=8` as CI's nproc gives):
-16.8 min in all, 58 passed, 0 failed (build 329 s incl. characterisation,
-drc 42, lvs 2, lef 0.4, dc 6, tran 345, xor 0.5, lib 23, bank 33, block 155,
-mutate 72).
+restricted to 2 cores (`taskset -c 2,3 .ci/run`, so nproc = 2 jobs):
+15.5 min in all, 58 passed, 0 failed (build 336 s incl. characterisation,
+drc 38, lvs 2, lef 0.6, dc 7, tran 251, xor 0.5, lib 28, bank 41, block 166,
+mutate 62).
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |

@@ -11,8 +11,8 @@ Centre of the table: slew 10000 ns, load 0.006 pF (entry [2][2]).
 | lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.76 us | 38.83 us | 30.4 ns | 65.81 ns | 197.2 / 610.1 fJ | 30.18 / 42.65 pW | 2.8 fF |
 | lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.784 us | 7.913 us | 6.102 ns | 10.1 ns | 712.1 / 1397 fJ | 120.5 / 982.4 pW | 3.34 fF |
 | lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.58 us | 46.15 us | 35.04 ns | 76.47 ns | 209.6 / 715.8 fJ | 41.8 / 42.85 pW | 3.09 fF |
-| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.854 us | 9.744 us | 6.838 ns | 11.54 ns | 698.8 / 1595 fJ | 97.31 / 36.02 pW | 2.52 fF |
-| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 18.32 us | 81.93 us | 40.83 ns | 83.62 ns | 226.2 / 831.7 fJ | 91.99 / 7.046 pW | 2.31 fF |
+| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.838 us | 9.552 us | 6.196 ns | 11.27 ns | 700.6 / 2083 fJ | 124.8 / 50.64 pW | 2.53 fF |
+| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 19.39 us | 68.19 us | 36.32 ns | 81.24 ns | 206.6 / 940.5 fJ | 13.42 / 3.35 pW | 2.31 fF |
 
 Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and sleep-state leakage:
 
@@ -27,30 +27,31 @@ Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and 
 - Slew index: 0.1 us (a strong 0.3 V driver) to 400 us (beyond a kit inv_1 at FO4 in a 0.3 V core, ~180 us 20-80 %). Load index: a bare pin (0.5 fF) to a routed net with fanout in a 32-bit bank (50 fF).
 - At 400 us input slew the falling delay is negative at tt (X falls before A reaches 50 %: the shifter trips high on the slow ramp); NLDM allows it, and it is what the cell does.
 - Internal energy: supply energy (VPWR + VDDL) over each half of the run minus the settled power of the states around the edge, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).
-- Leakage per state: settled supply power at the end of a phase that followed a real transition (A=0: end of run, A=1: end of the high phase); SLEEP=1 A=0 from a DC operating point (clamped). Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.
+- Leakage per state: settled supply power at the end of a phase that followed a real transition (A=0: end of run, A=1: end of the high phase); SLEEP=1 A=0 from a DC operating point (clamped); lsbuf_wcm_1 both states from the DC operating point (it settles on leakage currents over ~100 us, far beyond the runs; the DC point equals its settled transient). Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.
 - Pin capacitance: input charge over the fastest ramp / (swing x copies).
 - `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from index 1 to 2 in both; bilinear weight of the centre entry [2][2] = 0.5625) at 20 ns max step: all four quantities within 4 % of the table at both corners on the last run.
 
 ## Characterisation time
 
+- This copy: a clean clone's `.ci/run` restricted to 2 cores (`taskset -c 2,3`, make -j2); characterisation of the whole library took 336 s of its build stage, `make test` 930 s in all.
 
-Per cell and corner (wall, from the last `make liberty`; this copy: a clean clone's `make test` restricted to 2 cores, `taskset -c 2,3`, make -j8, all 16 cell-corners side by side, so each wall time is about 3-4 x its CPU time; the whole library took 329 s of the build stage):
+Per cell and corner (wall, from the last `make liberty`):
 
 ```
-sky130_ulvls__fill_1 ss_025C_1v60_lv0v27 0.7 s
-sky130_ulvls__fill_1 tt_025C_1v80_lv0v30 0.7 s
-sky130_ulvls__fill_2 ss_025C_1v60_lv0v27 0.7 s
-sky130_ulvls__fill_2 tt_025C_1v80_lv0v30 0.7 s
-sky130_ulvls__fill_4 ss_025C_1v60_lv0v27 0.6 s
-sky130_ulvls__fill_4 tt_025C_1v80_lv0v30 0.7 s
-sky130_ulvls__lsbuf_rwcm_1 ss_025C_1v60_lv0v27 239.2 s
-sky130_ulvls__lsbuf_rwcm_1 tt_025C_1v80_lv0v30 223.3 s
-sky130_ulvls__lsbuf_rwcm_iso_1 ss_025C_1v60_lv0v27 324.5 s
-sky130_ulvls__lsbuf_rwcm_iso_1 tt_025C_1v80_lv0v30 270.1 s
-sky130_ulvls__lsbuf_wcm_1 ss_025C_1v60_lv0v27 223.1 s
-sky130_ulvls__lsbuf_wcm_1 tt_025C_1v80_lv0v30 176.8 s
-sky130_ulvls__tap_1 ss_025C_1v60_lv0v27 0.7 s
-sky130_ulvls__tap_1 tt_025C_1v80_lv0v30 0.6 s
-sky130_ulvls__tie_1 ss_025C_1v60_lv0v27 24.7 s
-sky130_ulvls__tie_1 tt_025C_1v80_lv0v30 26.5 s
+sky130_ulvls__fill_1 ss_025C_1v60_lv0v27 0.2 s
+sky130_ulvls__fill_1 tt_025C_1v80_lv0v30 0.2 s
+sky130_ulvls__fill_2 ss_025C_1v60_lv0v27 0.2 s
+sky130_ulvls__fill_2 tt_025C_1v80_lv0v30 0.1 s
+sky130_ulvls__fill_4 ss_025C_1v60_lv0v27 0.2 s
+sky130_ulvls__fill_4 tt_025C_1v80_lv0v30 0.1 s
+sky130_ulvls__lsbuf_rwcm_1 ss_025C_1v60_lv0v27 68.2 s
+sky130_ulvls__lsbuf_rwcm_1 tt_025C_1v80_lv0v30 52.4 s
+sky130_ulvls__lsbuf_rwcm_iso_1 ss_025C_1v60_lv0v27 144.3 s
+sky130_ulvls__lsbuf_rwcm_iso_1 tt_025C_1v80_lv0v30 118.4 s
+sky130_ulvls__lsbuf_wcm_1 ss_025C_1v60_lv0v27 65.7 s
+sky130_ulvls__lsbuf_wcm_1 tt_025C_1v80_lv0v30 60.3 s
+sky130_ulvls__tap_1 ss_025C_1v60_lv0v27 0.2 s
+sky130_ulvls__tap_1 tt_025C_1v80_lv0v30 0.1 s
+sky130_ulvls__tie_1 ss_025C_1v60_lv0v27 6.4 s
+sky130_ulvls__tie_1 tt_025C_1v80_lv0v30 4.6 s
 ```
