@@ -108,3 +108,22 @@ tpLH 2.0× below, mutant 1.6× / 2.7× above.
 MO1_P L=1, MO2_P), MIN_P in its own VDDL nwell island (nwell spacing 1.27 µm to the VDDH well). Share diffusion
 where nets allow: M1/M7 (NC), M8/M9 (NE1), M3/M4 (VPWR), MO1_N/MO2_N (VGND), MO1_P/MO2_P (VPWR). Keep NA and NB
 small (they are slow, high-impedance nodes); NB is a mirror gate — keep M3/M4 adjacent and same orientation.
+
+## Skewed corners (outside the library: not characterised, not checked)
+
+The library ships tt and ss 25 C. A DC operating point of the schematic at the skewed corners (1.80 / 0.30 V,
+25 C; ff 1.98 / 0.33 V) finds the cell sound everywhere except `fs`: there the 0.3 V input inverter loses its
+ratio, INB stays at 0.29 V with A = VDDL (MIN_P's off-current beats MIN_N at Vgs 0.3 V), M2 stays on and node A
+sits at 0.77 V with 295 nA drawn from VDDH (the R+C netlist agrees: V(NA) 0.77 V, X still high). Drop at A=1:
+
+| MIN_P (pfet_01v8, W 0.42) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| L 0.15 (now) | 0.35 mV | 0.35 | 0.87 | 0.09 | **1034** |
+| L 0.18 | 0.35 | 0.34 | 0.87 | 0.09 | 9.3 |
+| L 0.20 | 0.35 | 0.34 | 0.87 | 0.09 | 3.6 |
+| L 0.25 | 0.35 | 0.34 | 0.87 | 0.09 | 2.7 |
+| pfet_01v8_hvt L 0.15 | 0.35 | 0.34 | 0.87 | 0.09 (A=0 broken: V(NA) 1.54 V) | 2.6 |
+
+So a longer MIN_P (L 0.20-0.25, shared by all three shifters through `ulvls::input_stage`) re-centres the
+input inverter for all five corners; lsbuf_wcm_1 then still fails `sf` (282 mV) on its own mirror ratio. Not
+changed here: skewed corners need their own issue (corner set, characterisation, checks).
