@@ -68,7 +68,9 @@ Settling of the extracted cell (transient, drop after the rising edge / I(VDDH) 
 Outside the library's corners (tt and ss 25 C) the balance does not hold: DC drop at ff 1.98/0.33 V 14.9 mV,
 but at the skewed corners (1.80/0.30 V, 25 C) sf 282 mV and fs 465 mV (the first version: 606 / 734 mV). A
 library that adds skewed corners has to re-centre this ratio (or use a topology that holds node A actively);
-lsbuf_rwcm_1 does not hold node A at fs either (V(NA) 0.77 V, 295 nA static, post-extraction).
+lsbuf_rwcm_1 does not hold node A at fs either (V(NA) 0.77 V, 295 nA static, post-extraction). The fs failure of
+both is the shared 0.3 V input inverter (INB stays high; a MIN_P of L 0.25 brings wcm's fs drop to 0.09 mV, see
+the rwcm DESIGN.md); sf is this cell's own mirror ratio and stays.
 
 ## First version: M4 width vs NA drop (M3/M4 hvt, M5 pfet_01v8; 40 µs / 150 µs phases)
 
