@@ -44,7 +44,16 @@ $(BW)/flow.done: $(BLK_SRC) $(BLK_LEFS) $(wildcard $(BLK_LIB_TT)) $(BLK_GDS) mk/
 	@BLK_WORK=$(abspath $(BW)) BLK_LEFS="$(abspath $(BLK_LEFS))" BLK_LIB_TT="$(abspath $(BLK_LIB_TT))" \
 	    BLK_GDS="$(abspath $(BLK_GDS))" BLK_DEFINES="$(BLK_DEFINES)" BLK_DIE="$(BLK_DIE)" \
 	    BLK_CORE="$(BLK_CORE)" BLK_MACRO_TCL="$(BLK_MACRO_TCL)" NUM_CORES=2 \
-	    $(CHECK) $(R)/block/flow $(BLK)/run_flow.sh
+	    $(CHECK) $(BW)/flow_check $(BLK)/run_flow.sh \
+	    || { mkdir -p $(R)/block; cp $(BW)/flow_check.log $(R)/block/flow.log; touch $(R)/block/flow.fail; exit 1; }
+	@touch $@
+# the flow's verdict is kept beside its results, so a make test that finds the
+# flow up to date still reports (and counts) it
+$(R)/block/flow.done: $(BW)/flow.done
+	@mkdir -p $(dir $@)
+	@[ -f $(BW)/flow_check.pass ] || { echo "block: no flow verdict in $(BW) (flow run by an older build): rm $(BW)/flow.done"; exit 1; }
+	@cp $(BW)/flow_check.log $(R)/block/flow.log && cp $(BW)/flow_check.pass $(R)/block/flow.pass
+	@echo "BLOCK flow: passed ($(BW)/flow_check.log)"
 	@touch $@
 
 # router DRC, antennas, check_placement, double rows, VDDL reach
@@ -63,6 +72,6 @@ $(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(wildcard $(B
 	    $(CHECK) $(R)/block/sta sta -no_init -no_splash -exit scripts/checks/block_sta.tcl
 	@touch $@
 
-test-block: $(R)/block/route.done $(R)/block/drc.done $(R)/block/lvs.done $(R)/block/sta.done
+test-block: $(R)/block/flow.done $(R)/block/route.done $(R)/block/drc.done $(R)/block/lvs.done $(R)/block/sta.done
 
 STAGES += block
