@@ -409,7 +409,7 @@ def main():
     with cf.ThreadPoolExecutor(max_workers=32) as ex:
         # phase 1: everything at 0.30 V, the kit min sweep and our min sweeps
         # phase 40 us, or a cell's own settling phase (lsbuf_wcm_1: node A settles on leakage currents)
-        ph_low = {c: float(spice.phases(c, {"tt": 40e-6})["tt"]) for c in CELLS}
+        ph_low = {c: spice.phases(c)["tt"] for c in CELLS}
         low = {c: ex.submit(tran, c, net, VLOW, SLEW_LOW, 20e-6, ph_low[c], 5e-6, 1e-9, "main") for c in CELLS}
         f_fo4_low = ex.submit(fo4, VLOW, "low")
         f_sleep = ex.submit(run, BENCH["sleep"], net[iso], "iso_sleep1_0.30", VLOW,
@@ -423,15 +423,17 @@ def main():
         # phase 2: FO4 and all cells at the kit's lowest converting VDDL, input slew = FO4 slew there
         fo4_hi = fo4(vk, "kitmin")
         slew_hi = float(f"{fo4_hi['slew']:.2g}")
-        # our cells: phases as at 0.30 V (settled leakage), max step slew/50, energy window 1 us after each edge
+        # our cells: phases as at 0.30 V (settled leakage), max step slew/50 (at least the default phase/1e5,
+        # also for a cell with a longer phase), energy window 1 us after each edge
         # (the static A=1 current of the rwcm cells at this VDDL, uW, would swamp a whole-phase integral);
         # kit: phase >= 4 x its delay there (ms), max step phase/1e5, energy over the whole phase
         ph_hi = {c: ph_low[c] for c in OURS}
         ph_hi[KIT] = float(f"{max(40e-6, 4 * max(kbest['tplh'], kbest['tphl'])):.2g}")
         te_hi = {c: 1e-6 for c in OURS}
         te_hi[KIT] = ph_hi[KIT]
-        hi = {c: ex.submit(tran_retry, c, net, vk, slew_hi, ph_hi[c], max(min(1e-9, slew_hi / 50), ph_hi[c] / 1e5),
-                           te_hi[c]) for c in CELLS}
+        tm_hi = {c: max(min(1e-9, slew_hi / 50), spice.PHASE["tt"] / 1e5) for c in OURS}
+        tm_hi[KIT] = max(min(1e-9, slew_hi / 50), ph_hi[KIT] / 1e5)
+        hi = {c: ex.submit(tran_retry, c, net, vk, slew_hi, ph_hi[c], tm_hi[c], te_hi[c]) for c in CELLS}
         low = {c: f.result() for c, f in low.items()}
         hi = {c: f.result() for c, f in hi.items()}
         fo4_low = f_fo4_low.result()
@@ -463,15 +465,15 @@ def main():
     w("")
     for vddl, res, f4, slew, ph, tm in ((VLOW, low, fo4_low["fo4"], SLEW_LOW, ph_low, 1e-9),
                                         (vk, hi, fo4_hi["fo4"], slew_hi, ph_hi, None)):
-        phs = ", ".join(f"{SHORT[c]} {eng(ph[c], 's')}" for c in OURS if ph[c] != 40e-6)
+        phs = ", ".join(f"{SHORT[c]} {eng(ph[c], 's')}" for c in OURS if ph[c] != spice.PHASE["tt"])
         phs = f" ({phs}: settles on leakage currents)" if phs else ""
         if vddl == VLOW:
-            w(f"## VDDL = 0.30 V: input slew {eng(slew, 's')} (10-90 %, as the tran check), phases {eng(40e-6, 's')}{phs}, "
+            w(f"## VDDL = 0.30 V: input slew {eng(slew, 's')} (10-90 %, as the tran check), phases {eng(spice.PHASE['tt'], 's')}{phs}, "
               f"max step {eng(tm, 's')}, energy window = whole phase")
         else:
             w(f"## VDDL = {vk:.2f} V (lowest VDDL at which the kit cell converts): input slew {eng(slew, 's')} "
               f"(10-90 %, = inv_1 FO4 stage slew there); phases / max step / energy window: ours "
-              f"{eng(40e-6, 's')}{phs} / {eng(hi[OURS[1]]['tmax'], 's')} / 1 us after each edge, kit "
+              f"{eng(spice.PHASE['tt'], 's')}{phs} / {eng(hi[OURS[0]]['tmax'], 's')} / 1 us after each edge, kit "
               f"{eng(ph[KIT], 's')} (>= 4 x its delay) / {eng(hi[KIT]['tmax'], 's')} / whole phase")
         w("")
         w("| | " + " | ".join(SHORT[c] for c in CELLS) + " |")

@@ -152,7 +152,7 @@ LOADS = [0.5e-15, 2e-15, 6e-15, 18e-15, 50e-15]
 # SLEEP comes from the always-on VDDH domain: kit-like 1.8 V slews (20-80 %)
 SLEEP_SLEWS = [0.02e-9, 0.1e-9, 0.4e-9, 1.2e-9, 3e-9]
 # settle time per phase (>= 5x the slowest edge, as in the tran check), max time step
-SETTLE = {"tt": 40e-6, "ss": 150e-6}
+SETTLE = spice.PHASE
 TMAX = "100n"   # adaptive steps resolve the ns output edges: 100n vs 1n differ by < 2 % (delays, slews)
 
 

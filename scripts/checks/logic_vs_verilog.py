@@ -18,7 +18,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sim"))
 import spice  # noqa: E402
 
-PHASE = {"tt": 40e-6, "ss": 150e-6}
+PHASE = spice.PHASE
 EDGE = 10e-9
 
 

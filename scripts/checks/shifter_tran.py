@@ -21,8 +21,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sim"))
 import spice  # noqa: E402
 
-# phase lengths per corner: each phase >= 5x the slowest edge at that corner
-PHASE = {"tt": 40e-6, "ss": 150e-6}
+PHASE = spice.PHASE
 # max time step: levels, us-scale delays and static currents are settled at
 # 5 ns; transition energy needs <= 1 ns (TOOLCHAIN s.8), so it is measured by
 # scripts/report_compare_kit.py, not here

@@ -23,9 +23,14 @@ def corners():
     return out
 
 
-def phases(cell, default):
-    """A cell's transient phase lengths (s) per model corner ({"tt": 40e-6, ...}):
-    the default, overridden by "phase <tt|ss> <seconds>" lines of
+# transient phase length (s) per model corner: each phase >= 5x the slowest edge
+# at that corner; shared by the tran, logic and characterisation benches
+PHASE = {"tt": 40e-6, "ss": 150e-6}
+
+
+def phases(cell, default=PHASE):
+    """A cell's transient phase lengths (s) per model corner: the default,
+    overridden by "phase <tt|ss> <seconds>" lines of
     cells/<cell>/<cell>_tran.limits (cells whose nodes settle on leakage)."""
     out = dict(default)
     path = os.path.join(ROOT, "cells", cell, f"{cell}_tran.limits")
