@@ -18,8 +18,9 @@ CONF=$(dirname "$(readlink -f "$0")")/../../cells/$CELL/${CELL}_sch_bench.conf
 [ -f "$CONF" ] || { echo "sch_bench: unknown cell '$CELL' (no $CONF)" >&2; exit 2; }
 . "$CONF"
 SLEW=1u; T1=20u                      # input 10-90 % slew, first edge
-: "${PH_tt:=40u}" "${PH_ss:=150u}"   # phase length per corner (a cell's conf may set its own)
 ROOT=$(readlink -f "$(dirname "$(readlink -f "$0")")/../..")
+# phase length per corner, as the post-extraction check (a cell's _tran.limits may set its own)
+eval "$(python3 "$ROOT/scripts/sim/spice.py" phases "$CELL")" || exit 2
 HERE=$ROOT/cells/$CELL
 : "${PDK_ROOT:=/opt/pdk}"; export PDK_ROOT
 OUT=$ROOT/build/$CELL/sim
