@@ -28,13 +28,13 @@ Energy per transition: mean over the rising and falling input edge of the integr
 | | lsbuf_wcm_1 | lsbuf_rwcm_1 | lsbuf_rwcm_iso_1 | kit isowell_4 |
 |---|---|---|---|---|
 | converts (full swing) | yes | yes | yes | yes |
-| tpLH | 10.6 ns | 7.83 ns | 8.29 ns | 1.15 ms |
-| tpHL | 13 ns | 13.1 ns | 13.3 ns | 691 us |
-| mean delay | 11.8 ns | 10.5 ns | 10.8 ns | 918 us |
-| mean delay / FO4 | 0.783 | 0.693 | 0.713 | 60,700 |
-| E/transition from VDDH | 66.5 fJ | 16.9 fJ † | 24.3 fJ † | 45.3 nJ |
-| E/transition from VDDL | 1.05 fJ | 1.09 fJ | 1.1 fJ | 1.16 fJ |
-| E/transition total | 67.5 fJ | 17.9 fJ | 25.4 fJ | 45.3 nJ |
+| tpLH | 10.7 ns | 7.83 ns | 8.29 ns | 1.15 ms |
+| tpHL | 13.2 ns | 13.1 ns | 13.3 ns | 691 us |
+| mean delay | 11.9 ns | 10.5 ns | 10.8 ns | 918 us |
+| mean delay / FO4 | 0.79 | 0.693 | 0.713 | 60,700 |
+| E/transition from VDDH | 67.2 fJ | 16.9 fJ † | 24.3 fJ † | 45.3 nJ |
+| E/transition from VDDL | 1.09 fJ | 1.09 fJ | 1.1 fJ | 1.16 fJ |
+| E/transition total | 68.3 fJ | 17.9 fJ | 25.4 fJ | 45.3 nJ |
 | leakage A=0 (VDDH + VDDL) | 149 pW (149 pW + 221 fW) | 104 pW (104 pW + 145 fW) | 121 pW (121 pW + 190 fW) | 14.7 pW (14.7 pW + 15.3 fW) |
 | leakage A=1 (VDDH + VDDL) | 52.8 pW (49.9 pW + 2.96 pW) | 4.37 uW (4.37 uW + 2.96 pW) | 4.26 uW (4.26 uW + 2.96 pW) | 7.11 pW (7.1 pW + 9.4 fW) |
 
@@ -62,4 +62,4 @@ Revised shifter: 1.03 FO4, 39 fJ, 160 pW; Wilson: 1.4 FO4, 588 fJ, 4.65 nW.
 
 Where we stand: at VDDL 0.30 V with a 1 us input slew, lsbuf_rwcm_1 converts in 0.012 FO4 (paper 1.03; the sky130 inv_1 FO4 there is 213 us), with 20x the paper's energy (775 vs 39 fJ) and 6.1x its worst-state leakage (982 vs 160 pW); lsbuf_wcm_1 is at 0.018 FO4, 1.21e+03 fJ, 149 pW (paper Wilson 1.4 FO4, 588 fJ, 4650 pW); the kit cell does not convert at 0.30 V and needs VDDL >= 0.76 V (with ms delays at that edge).
 
-_Runtime 443 s, JOBS=4._
+_Runtime 583 s, JOBS=4._
