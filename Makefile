@@ -66,11 +66,8 @@ $(B)/%.lef: $(B)/%.gds scripts/magic/lef.tcl
 	@[ -s $@ ]
 
 # schematic netlist (the source of truth for LVS)
-$(B)/%.spice: cells/$$(notdir $$*)/$$(notdir $$*).sch
-	@mkdir -p $(dir $@)
-	@xschem -n -s -q -x -r --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) \
-	    --tcl "set top_is_subckt 1; set lvs_netlist 1" $< >$(dir $@)xschem.log 2>&1
-	@grep -qi "^.subckt $(notdir $*) " $@ || { echo "xschem: no .subckt $(notdir $*) in $@"; rm -f $@; exit 1; }
+$(B)/%.spice: cells/$$(notdir $$*)/$$(notdir $$*).sch scripts/sim/xschem_netlist.sh
+	@scripts/sim/xschem_netlist.sh $< $(dir $@) lvs
 
 # library LEF, regenerated from the layouts; lef/ holds the committed copy
 $(B)/lef/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/$(c).lef) scripts/lef_assemble.py tech/tech.tcl

@@ -1,0 +1,250 @@
+#!/usr/bin/env python3
+"""Reader of spec/sky130_ulvls.yaml: the one copy of the library's corners,
+limits, tolerances and block constraints.
+
+Python:  sys.path.insert(0, <repo>/scripts); import spec
+         spec.corners("tran"), spec.corner(name), spec.phases(cell),
+         spec.limits(check, cell, corner), spec.gate(row, value), spec.tolerance(name)
+Shell, make and Tcl (one line each, exit 2 with one line on a bad name):
+  spec.py corners [RUN]              corner names used by RUN (runs: in the spec), one line
+  spec.py corner NAME [FIELD]        check a corner name; print one field (process, temp, vddh, vddl, rc, kit_liberty)
+  spec.py get KEY[.KEY...]           one value (lists space-separated)
+  spec.py gate CHECK METRIC VALUE [--cell C] [--corner K]
+                                     compare VALUE with every row of CHECK/METRIC that
+                                     applies; print one GATE line per row; exit 1 on a violation
+  spec.py tcl                        the whole spec as a Tcl dict
+  spec.py sdc                        the block SDC generated from block:
+"""
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PATH = os.path.join(ROOT, "spec", "sky130_ulvls.yaml")
+OPS = {"<": lambda v, l: v < l, "<=": lambda v, l: v <= l, ">": lambda v, l: v > l,
+       ">=": lambda v, l: v >= l, "==": lambda v, l: v == l}
+_spec = None
+
+
+class SpecError(ValueError):
+    """A bad name asked of the spec (unknown corner, check, key)."""
+
+
+def load(path=None):
+    """The parsed spec (cached for the default path)."""
+    global _spec
+    if path is None and _spec is not None:
+        return _spec
+    try:
+        import yaml
+    except ImportError:
+        sys.exit("error: Python module yaml (PyYAML) is missing: run .ci/install")
+    with open(path or PATH) as fh:
+        data = yaml.safe_load(fh)
+    if path is None:
+        _spec = data
+    return data
+
+
+def corners(run=None):
+    """{name: corner} in spec order; with run, only the corners that run uses.
+    A corner is a dict: name, process (also as "model"), temp, vddh, vddl, rc, kit_liberty."""
+    s = load()
+    out = {}
+    for c in s["corners"]:
+        d = dict(c)
+        d["model"] = d["process"]
+        d["temp"] = float(d["temp"])
+        d["vddh"], d["vddl"] = float(d["vddh"]), float(d["vddl"])
+        out[d["name"]] = d
+    if run is None:
+        return out
+    if run not in s["runs"]:
+        raise SpecError(f"unknown run '{run}'; runs: {' '.join(s['runs'])}")
+    sel = s["runs"][run]
+    if sel == "all":
+        return out
+    return {n: out[n] for n in sel}
+
+
+def corner(name):
+    """One corner by name; SpecError naming the known ones otherwise."""
+    cs = corners()
+    if name not in cs:
+        raise SpecError(f"unknown corner '{name}'; corners: {' '.join(cs)}")
+    return cs[name]
+
+
+def phases(cell=None):
+    """Transient phase length (s) per process corner, a cell's own where it has one."""
+    s = load()
+    out = {p: float(v["phase"]) for p, v in s["processes"].items()}
+    own = (s.get("cells") or {}).get(cell, {}).get("phase", {})
+    out.update({p: float(v) for p, v in own.items()})
+    return out
+
+
+def get(key):
+    """A value by dotted key, e.g. "block.clock.period"."""
+    v = load()
+    for k in key.split("."):
+        if not isinstance(v, dict) or k not in v:
+            raise SpecError(f"no key '{key}' in {os.path.relpath(PATH, ROOT)}")
+        v = v[k]
+    return v
+
+
+def tolerance(name):
+    t = load()["tolerances"]
+    if name not in t:
+        raise SpecError(f"unknown tolerance '{name}'; tolerances: {' '.join(t)}")
+    return t[name]
+
+
+def _listed(v):
+    return v if isinstance(v, list) else [v]
+
+
+def _cells(names):
+    groups = load()["groups"]
+    out = []
+    for n in _listed(names):
+        out += groups.get(n, [n])
+    return out
+
+
+def rows():
+    """Every limit row expanded to one dict per metric (with tolerance rows
+    resolved to op "abs<=", value = the tolerance)."""
+    out = []
+    for r in load()["limits"]:
+        for m in _listed(r["metric"]):
+            d = dict(r, metric=m, checks=_listed(r["checks"]))
+            if "tolerance" in r:
+                t = tolerance(r["tolerance"])
+                d.update(op="abs<=", value=t["value"], unit=t["unit"], kind=t["kind"])
+            out.append(d)
+    return out
+
+
+def limits(check, cell=None, corner=None):
+    """Rows of one check that apply to cell and corner (None = any)."""
+    known = {c for r in rows() for c in r["checks"]}
+    if check not in known:
+        raise SpecError(f"unknown check '{check}'; checks with limits: {' '.join(sorted(known))}")
+    out = []
+    for r in rows():
+        if check not in r["checks"]:
+            continue
+        if cell is not None and r["cells"] != "all" and cell not in _cells(r["cells"]):
+            continue
+        if corner is not None and r["corners"] != "all" and corner not in _listed(r["corners"]):
+            continue
+        out.append(r)
+    return out
+
+
+def passes(op, value, limit):
+    """The one comparison of every gate: value op limit (abs<=: |value| <= limit).
+    A missing value (None) never passes."""
+    if value is None:
+        return False
+    if op == "abs<=":
+        return abs(value) <= limit
+    return OPS[op](value, limit)
+
+
+def gate(row, value):
+    """(ok, text) of one limit row against a measured value."""
+    ok = passes(row["op"], value, row["value"])
+    shown = "missing" if value is None else f"{value:.6g}"
+    op = "|v| <=" if row["op"] == "abs<=" else row["op"]
+    return ok, f"{row['metric']}={shown} {'' if ok else 'not '}{op} {row['value']:g} {row.get('unit', '')}".rstrip()
+
+
+def step(row):
+    """Size of a just-past step for a row (issue 13's cases), from steps: by its kind."""
+    st = load()["steps"][row["kind"]]
+    if "abs" in st:
+        return float(st["abs"])
+    if "tol" in st:
+        return float(st["tol"]) * abs(row["value"])
+    return float(st["rel"]) * abs(row["value"])
+
+
+def sdc():
+    """The block SDC, generated from block: (units of the kit Liberty: ns, pF)."""
+    b = load()["block"]
+    clk = b["clock"]
+    return "\n".join([
+        f"# Generated by scripts/spec.py from {os.path.relpath(PATH, ROOT)} (block:); do not edit.",
+        f"create_clock -name {clk['name']} -period {clk['period']} [get_ports {clk['port']}]",
+        f"set_input_delay {b['input_delay']} -clock {clk['name']} [delete_from_list [all_inputs] [get_ports {clk['port']}]]",
+        f"set_input_transition {b['input_transition']} [delete_from_list [all_inputs] [get_ports {clk['port']}]]",
+        f"set_output_delay {b['output_delay']} -clock {clk['name']} [all_outputs]",
+        f"set_load {b['output_load']} [all_outputs]",
+        f"set_timing_derate -early {b['derate']['early']}",
+        f"set_timing_derate -late {b['derate']['late']}",
+        f"set_max_transition {b['max_transition']} [current_design]",
+    ]) + "\n"
+
+
+def _tcl(v):
+    if isinstance(v, dict):
+        return "{" + " ".join(f"{_tcl(k)} {_tcl(x)}" for k, x in v.items()) + "}"
+    if isinstance(v, list):
+        return "{" + " ".join(_tcl(x) for x in v) + "}"
+    s = str(v)
+    return "{" + s + "}" if (not s or any(ch in s for ch in " {}\"[]$\\;")) else s
+
+
+def main(argv):
+    if not argv:
+        sys.exit(__doc__)
+    cmd, args = argv[0], argv[1:]
+    try:
+        if cmd == "corners" and len(args) <= 1:
+            print(" ".join(corners(args[0] if args else None)))
+        elif cmd == "corner" and len(args) in (1, 2):
+            c = corner(args[0])
+            if len(args) == 2:
+                if args[1] not in c:
+                    raise SpecError(f"corner field '{args[1]}' unknown; fields: {' '.join(c)}")
+                print(c[args[1]])
+        elif cmd == "get" and len(args) == 1:
+            v = get(args[0])
+            print(" ".join(str(x) for x in v) if isinstance(v, list) else v)
+        elif cmd == "gate" and len(args) >= 3:
+            check, metric, value = args[:3]
+            opt = dict(zip(args[3::2], args[4::2]))
+            cell, cn = opt.get("--cell"), opt.get("--corner")
+            if cn is not None:
+                corner(cn)
+            sel = [r for r in limits(check, cell, cn) if r["metric"] == metric]
+            if not sel:
+                raise SpecError(f"no limit of check '{check}' on metric '{metric}'"
+                                f"{' for ' + cell if cell else ''} in the spec")
+            try:
+                v = float(value)
+            except ValueError:
+                v = None
+            bad = 0
+            for r in sel:
+                ok, text = gate(r, v)
+                where = " ".join(x for x in (cell, cn) if x)
+                print(f"GATE {check} {where + ' ' if where else ''}{text} {'ok' if ok else 'FAIL'}")
+                bad += not ok
+            return 1 if bad else 0
+        elif cmd == "tcl" and not args:
+            print(_tcl(load()))
+        elif cmd == "sdc" and not args:
+            sys.stdout.write(sdc())
+        else:
+            sys.exit(__doc__)
+    except SpecError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
