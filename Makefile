@@ -26,6 +26,8 @@ SHIFT  := $(addprefix $(LIB)__,lsbuf_wcm_1 lsbuf_rwcm_1 lsbuf_rwcm_iso_1)
 ISO    := $(LIB)__lsbuf_rwcm_iso_1
 MUT    := $(B)/mutants/fbcut
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
+# the spec (corners, limits, constraints) and its reader: every check that reads it depends on both
+SPEC   := spec/$(LIB).yaml scripts/spec.py
 MAGIC  := scripts/magic/run.sh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
@@ -96,7 +98,7 @@ $(R)/iso/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice cells/%/$$*_iso.spi
 $(R)/logic/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice verilog/$(LIB).v scripts/checks/logic_vs_verilog.py
 	@$(CHECK) $(R)/logic/$* python3 scripts/checks/logic_vs_verilog.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/logic
 	@touch $@
-$(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice cells/%/$$*_tran.limits scripts/checks/shifter_tran.py
+$(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice $(SPEC) scripts/checks/shifter_tran.py
 	@$(CHECK) $(R)/tran/$* python3 scripts/checks/shifter_tran.py $* $(B)/$*/$*_rc.spice $(B)/$*/tran --mutant $(MUT)/$*/$*_rc.spice
 	@touch $@
 # the mutant must fail LVS against the real schematic

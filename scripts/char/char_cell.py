@@ -175,7 +175,7 @@ def char_shifter(cell, pins, rc, corner, outp):
             # settled power, copy 0: A=1 before the fall, A=0 at the end (the state before the
             # rise comes from the operating point and settles more slowly than the run)
             leak = {"A0": copies[0]["p_end"], "A1": copies[0]["p_mid"]}
-    if spice.phases(cell, SETTLE) != SETTLE:
+    if spice.phases(cell) != SETTLE:
         # a cell with its own settling phase (tran.limits) settles on leakage currents, far
         # beyond these runs: its leakage is the DC operating point (= the settled transient)
         leak = {f"A{a}": leak_op(cell, pins, rc, corner, os.path.join(runs, f"leak_a{a}"), {"A": a})

@@ -2,9 +2,9 @@
 """Post-extraction transient check of an up-shifter, at every corner.
 
 Runs the cell's bench template cells/<cell>/<cell>_tb.spice on the Magic
-R+C extracted netlist and checks the limits in cells/<cell>/<cell>_tran.limits
-(lines "<corner|all> <metric> <|> <value>"; "phase <tt|ss> <seconds>" sets a
-cell's own settling phase where the default is too short). Metrics: the bench's RES values
+R+C extracted netlist and checks the limits of check "tran" in the spec
+(spec/sky130_ulvls.yaml; a cell's own settling phase, where the default is
+too short, is there too). Metrics: the bench's RES values
 plus derived ones: drop = VDDH - V(NA) settled high, xhi = X/VDDH settled
 high, xlo = X/VDDH settled low, ihhi/ihlo/ilhi = static supply currents (A,
 positive = drawn).
@@ -26,28 +26,19 @@ PHASE = spice.PHASE
 # 5 ns; transition energy needs <= 1 ns (TOOLCHAIN s.8), so it is measured by
 # scripts/report_compare_kit.py, not here
 TMAX = "5n"
-SLEW, T1 = "1u", "20u"
+SLEW, T1 = (f"{spice.spec.get(k):g}" for k in ("conditions.tran_slew", "conditions.tran_t1"))
 
 
 def limits(cell):
-    """(limits, phases) of cells/<cell>/<cell>_tran.limits."""
-    path = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tran.limits")
-    out = []
-    for n, line in enumerate(open(path), 1):
-        t = line.split("#")[0].split()
-        if not t or (t[0] == "phase" and len(t) == 3 and t[1] in PHASE):
-            continue
-        if len(t) == 4 and t[2] in ("<", ">"):
-            out.append((t[0], t[1].lower(), t[2], float(t[3])))
-        else:
-            sys.exit(f"TRAN {cell} FAIL {path}:{n}: cannot read '{line.strip()}'")
-    if not out:
-        sys.exit(f"TRAN {cell} FAIL {path} holds no limits")
-    return out, spice.phases(cell, PHASE)
+    """(limit rows, phases) of a cell: rows of check "tran" in the spec."""
+    rows = spice.spec.limits("tran", cell)
+    if not rows:
+        sys.exit(f"TRAN {cell} FAIL the spec holds no tran limits for it")
+    return rows, spice.phases(cell)
 
 
 def measure(cell, corner, netlist, out, tmax=TMAX, phase=PHASE):
-    c = spice.corners()[corner]
+    c = spice.spec.corner(corner)
     bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tb.spice")
     ph = phase[c["model"]]
     spice.run(bench, corner, netlist, out, CELL=cell, SLEW=SLEW, T1=T1, TH=ph, TL=ph,
@@ -70,16 +61,14 @@ def measure(cell, corner, netlist, out, tmax=TMAX, phase=PHASE):
 
 
 def violations(m, corner, lims):
-    """Limits broken by the measurement m."""
-    model = spice.corners()[corner]["model"]
+    """Limits broken by the measurement m (the spec's one comparison, spec.gate)."""
     bad = []
-    for scope, key, op, val in lims:
-        if scope not in ("all", corner, model):
+    for r in lims:
+        if r["corners"] != "all" and corner not in r["corners"]:
             continue
-        v = m.get(key)
-        ok = v is not None and (v < val if op == "<" else v > val)
+        ok, text = spice.spec.gate(r, m.get(r["metric"]))
         if not ok:
-            bad.append(f"{key}={v:.4g} not {op} {val:g}" if v is not None else f"{key} missing")
+            bad.append(text)
     return bad
 
 
@@ -89,7 +78,7 @@ def main():
     lims, phase = limits(cell)
     jobs = {}
     with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "2"))) as ex:
-        for corner in spice.corners():
+        for corner in spice.corners("tran"):
             jobs[("good", corner)] = ex.submit(measure, cell, corner, rc, os.path.join(outdir, f"good_{corner}"),
                                                  phase=phase)
             for i, mu in enumerate(muts):
@@ -106,7 +95,7 @@ def main():
             continue
         bad = violations(m, corner, lims)
         g = lambda k, f=1, u="": f"{m[k] * f:.4g}{u}" if k in m else "n/a"  # noqa: E731
-        line = (f"phases {phase[spice.corners()[corner]['model']] * 1e6:g}us tpLH={g('tplh', 1e6, 'us')} tpHL={g('tphl', 1e6, 'us')} X={g('xhi')}/{g('xlo')} VDDH "
+        line = (f"phases {phase[spice.spec.corner(corner)['model']] * 1e6:g}us tpLH={g('tplh', 1e6, 'us')} tpHL={g('tphl', 1e6, 'us')} X={g('xhi')}/{g('xlo')} VDDH "
                 f"drop={g('drop', 1e3, 'mV')} V(NA)={g('nahi')} V(NB)={g('nbhi')} "
                 f"I(VDDH) A=1 {g('ihhi')} A=0 {g('ihlo')} A  I(VDDL) A=1 {g('ilhi')} A=0 {g('illo')} A")
         if kind == "good":

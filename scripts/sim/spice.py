@@ -11,35 +11,24 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import spec  # noqa: E402
 
 
-def corners():
-    text = open(os.path.join(ROOT, "tech", "tech.tcl")).read()
-    block = re.search(r"set CORNERS \{(.*?)\n\}", text, re.S).group(1)
-    out = {}
-    for m in re.finditer(r"\{(\S+) (\S+) (\S+) (\S+) (\S+)\}", block):
-        name, model, temp, vddh, vddl = m.groups()
-        out[name] = dict(name=name, model=model, temp=float(temp), vddh=float(vddh), vddl=float(vddl))
-    return out
+def corners(run=None):
+    """{name: corner} of the spec (spec/sky130_ulvls.yaml), those of `run` if given."""
+    return spec.corners(run)
 
 
 # transient phase length (s) per model corner: each phase >= 5x the slowest edge
 # at that corner; shared by the tran, logic and characterisation benches
-PHASE = {"tt": 40e-6, "ss": 150e-6}
+PHASE = spec.phases()
 
 
-def phases(cell, default=PHASE):
-    """A cell's transient phase lengths (s) per model corner: the default,
-    overridden by "phase <tt|ss> <seconds>" lines of
-    cells/<cell>/<cell>_tran.limits (cells whose nodes settle on leakage)."""
-    out = dict(default)
-    path = os.path.join(ROOT, "cells", cell, f"{cell}_tran.limits")
-    if os.path.isfile(path):
-        for line in open(path):
-            t = line.split("#")[0].split()
-            if len(t) == 3 and t[0] == "phase" and t[1] in out:
-                out[t[1]] = float(t[2])
-    return out
+def phases(cell):
+    """A cell's transient phase lengths (s) per model corner: PHASE, or the
+    cell's own (cells: in the spec) where its nodes settle on leakage."""
+    return spec.phases(cell)
 
 
 def pdk_root():
@@ -67,7 +56,7 @@ def run(bench, corner, netlist, out, strict=True, **keys):
     """Fill the template, run ngspice in batch, return {meas: float}.
     strict=False: a failed measurement is not an error (its value is missing),
     only a deck that does not load or simulate is."""
-    c = corners()[corner] if isinstance(corner, str) else corner
+    c = spec.corner(corner) if isinstance(corner, str) else corner
     subs = dict(PDK_ROOT=pdk_root(), CORNER=c["model"], TEMP=c["temp"], VDDH=c["vddh"],
                 VDDL=c["vddl"], NETLIST=os.path.abspath(netlist), OUT=os.path.abspath(out))
     subs["TMAX"] = "1n"          # max time step; <= 1 ns keeps transition energies right
