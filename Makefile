@@ -6,11 +6,14 @@ SHELL := /bin/bash
 .SECONDEXPANSION:
 .SECONDARY:          # keep intermediate netlists: checks stay incremental
 
+# no kit, no build: one line and nothing written (make clean needs no kit)
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the directory holding sky130A)
 endif
 ifeq ($(wildcard $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc),)
-$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A kit)
+$(error PDK_ROOT=$(PDK_ROOT) holds no sky130A kit (no $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc))
+endif
 endif
 
 LIB    := sky130_ulvls
@@ -26,8 +29,21 @@ SHIFT  := $(addprefix $(LIB)__,lsbuf_wcm_1 lsbuf_rwcm_1 lsbuf_rwcm_iso_1)
 ISO    := $(LIB)__lsbuf_rwcm_iso_1
 MUT    := $(B)/mutants/fbcut
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
-# the spec (corners, limits, constraints) and its reader: every check that reads it depends on both
-SPEC   := spec/$(LIB).yaml scripts/spec.py
+# The spec (corners, limits, constraints; spec/sky130_ulvls.yaml) through its
+# reader. What reads a part of it depends on that part's stamp, rewritten only
+# when the part changes: a new limit re-runs the checks, not the characterisation.
+SPECPY     := python3 scripts/spec.py
+SPEC_SRC   := spec/$(LIB).yaml scripts/spec.py
+SPEC_CHAR  := $(B)/spec/char.json
+SPEC_CHECK := $(B)/spec/check.json
+SPEC_BLOCK := $(B)/spec/block.json
+SPEC       := $(SPEC_CHECK) scripts/spec.py
+$(SPEC_CHAR): $(SPEC_SRC)
+	@$(SPECPY) stamp $@ corners processes cells conditions characterisation runs.characterise
+$(SPEC_CHECK): $(SPEC_SRC)
+	@$(SPECPY) stamp $@ corners processes cells conditions characterisation groups limits tolerances runs
+$(SPEC_BLOCK): $(SPEC_SRC)
+	@$(SPECPY) stamp $@ block corners rc_corners runs.block_sta groups limits tolerances
 MAGIC  := scripts/magic/run.sh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
@@ -37,10 +53,19 @@ all: cells lef
 
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c)_lvs.spice $(B)/$(c)/$(c)_rc.spice $(B)/$(c)/xschem/$(c).spice)
 
-# one cell by name: make cell CELL=sky130_ulvls__tie_1
+# one cell by name: make cell CELL=sky130_ulvls__tie_1. A bad name stops make
+# while it reads this file: one line, nothing written.
+ifneq ($(filter cell,$(MAKECMDGOALS)),)
+ifeq ($(CELL),)
+$(error usage: make cell CELL=<name>; cells: $(CELLS))
+endif
+endif
+ifneq ($(CELL),)
+ifeq ($(filter $(CELL),$(CELLS)),)
+$(error unknown cell '$(CELL)'; cells: $(CELLS))
+endif
+endif
 cell:
-	@[ -n "$(CELL)" ] || { echo "usage: make cell CELL=<name>; cells: $(CELLS)"; exit 2; }
-	@[ -d cells/$(CELL) ] || { echo "unknown cell '$(CELL)'; cells: $(CELLS)"; exit 2; }
 	$(MAKE) $(B)/$(CELL)/$(CELL).gds $(B)/$(CELL)/$(CELL)_lvs.spice $(B)/$(CELL)/$(CELL)_rc.spice $(B)/$(CELL)/xschem/$(CELL).spice
 
 # layout: Magic Tcl -> .mag + .gds
@@ -89,13 +114,13 @@ $(R)/drc.done: cells
 $(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
 	@$(CHECK) $(R)/lvs/$* scripts/checks/lvs.sh $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvs
 	@touch $@
-$(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice scripts/checks/dc.py
+$(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice $$(wildcard cells/$$*/$$*_dc.spice) $(SPEC) scripts/checks/dc.py
 	@$(CHECK) $(R)/dc/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim
 	@touch $@
-$(R)/iso/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice cells/%/$$*_iso.spice scripts/checks/dc.py
+$(R)/iso/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice cells/%/$$*_iso.spice $(SPEC) scripts/checks/dc.py
 	@$(CHECK) $(R)/iso/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim --bench iso
 	@touch $@
-$(R)/logic/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice verilog/$(LIB).v scripts/checks/logic_vs_verilog.py
+$(R)/logic/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice verilog/$(LIB).v $(SPEC) scripts/checks/logic_vs_verilog.py
 	@$(CHECK) $(R)/logic/$* python3 scripts/checks/logic_vs_verilog.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/logic
 	@touch $@
 $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice $(SPEC) scripts/checks/shifter_tran.py
@@ -105,7 +130,7 @@ $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice
 $(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
 	@$(CHECK) $(R)/mutlvs/$* scripts/checks/expect_fail.sh scripts/checks/lvs.sh $* $(MUT)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(MUT)/$*/lvs
 	@touch $@
-$(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) scripts/checks/vmin.py scripts/report_compare_kit.py
+$(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/checks/vmin.py scripts/report_compare_kit.py
 	@$(CHECK) $(R)/vmin python3 scripts/checks/vmin.py $(SHIFT)
 	@touch $@
 $(R)/lef.done: lef

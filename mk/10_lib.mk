@@ -5,13 +5,30 @@
 # scripts change; the library build/liberty/sky130_ulvls__<corner>.lib is
 # formatted (libfmt.py) and assembled from those fragments, so a change of the
 # Liberty text alone re-runs no simulation.
-LIBCORNERS := tt_025C_1v80_lv0v30 ss_025C_1v60_lv0v27
+# the corners characterised (runs: characterise in the spec)
+LIBCORNERS := $(shell $(SPECPY) corners characterise)
+ifeq ($(LIBCORNERS),)
+$(error no characterisation corners from the spec ($(SPECPY) corners characterise))
+endif
+# one corner's Liberty by name: make corner CORNER=ss_025C_1v60_lv0v27 (a bad
+# name stops make while it reads this file: one line, nothing written)
+ifneq ($(filter corner,$(MAKECMDGOALS)),)
+ifeq ($(CORNER),)
+$(error usage: make corner CORNER=<name>; corners: $(LIBCORNERS))
+endif
+endif
+ifneq ($(CORNER),)
+ifeq ($(filter $(CORNER),$(LIBCORNERS)),)
+$(error unknown corner '$(CORNER)'; corners: $(LIBCORNERS))
+endif
+endif
 reverse_words = $(if $(1),$(call reverse_words,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 LIBFILES   := $(foreach k,$(LIBCORNERS),$(B)/liberty/$(LIB)__$(k).lib)
 CHAR_SRC   := scripts/char/char_cell.py scripts/char/arc_tb.spice \
-              scripts/sim/spice.py tech/tech.tcl
+              scripts/sim/spice.py $(SPEC_CHAR) scripts/spec.py
 
-.PHONY: liberty lib-update test-lib
+.PHONY: liberty lib-update test-lib corner
+corner: $(B)/liberty/$(LIB)__$(CORNER).lib
 all: liberty
 # longest runs first (shifters, slow corner) so that make -j keeps every job slot busy to the end
 liberty: $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(call reverse_words,$(SHIFT)),$(B)/$(c)/char/$(k).json)) $(LIBFILES)
@@ -28,7 +45,7 @@ endef
 $(foreach c,$(CELLS),$(eval $(call ULVLS_CHAR_RULE,$(c))))
 
 $(B)/liberty/$(LIB)__%.lib: $$(foreach c,$$(CELLS),$(B)/$$(c)/char/$$*.json $(B)/$$(c)/$$(c).lef) scripts/char/lib_assemble.py \
-                            scripts/char/libfmt.py scripts/char/char_cell.py
+                            scripts/char/libfmt.py scripts/char/char_cell.py $(SPEC_CHAR)
 	@mkdir -p $(dir $@)
 	@python3 scripts/char/lib_assemble.py $* $@ $(filter %/char/$*.json,$^)
 	@echo "liberty $@"
@@ -49,12 +66,12 @@ $(LIBCHK)/staneg.done: $(LIBFILES) scripts/checks/lib_sta.py scripts/checks/lib_
 	    $(foreach c,$(SHIFT),$(c):$(B)/$(c)/$(c)_rc.spice)
 	@touch $@
 # 2. committed LEF and Liberty equal the ones regenerated on this run
-$(LIBCHK)/equal.done: $(LIBFILES) $(B)/lef/$(LIB).lef scripts/checks/lib_equal.py
+$(LIBCHK)/equal.done: $(LIBFILES) $(B)/lef/$(LIB).lef $(SPEC) scripts/checks/lib_equal.py
 	@$(CHECK) $(LIBCHK)/equal python3 scripts/checks/lib_equal.py \
 	    $(B)/lef/$(LIB).lef=lef/$(LIB).lef $(foreach f,$(LIBFILES),$(f)=liberty/$(notdir $(f)))
 	@touch $@
 # 3. one arc per shifter re-simulated off the grid, within 10 % of the table, both corners
-$(LIBCHK)/arc/%.done: $(LIBFILES) scripts/checks/lib_arc.py $(CHAR_SRC)
+$(LIBCHK)/arc/%.done: $(LIBFILES) scripts/checks/lib_arc.py $(CHAR_SRC) $(SPEC)
 	@$(CHECK) $(LIBCHK)/arc/$* bash -c 'st=0; for k in $(LIBCORNERS); do \
 	    python3 scripts/checks/lib_arc.py $(B)/liberty/$(LIB)__$$k.lib $* $(B)/$*/$*_rc.spice $(B)/$*/libarc || st=1; done; exit $$st'
 	@touch $@

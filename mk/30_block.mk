@@ -9,15 +9,17 @@ BW         := $(B)/block
 BRES       := $(BW)/flow/results/sky130hd/ulvls_demo/base
 BLOCK_BANK ?= 1
 BANK       := $(LIB)__bank32
-BLK_LIB_TT ?= liberty/$(LIB)__tt_025C_1v80_lv0v30.lib
-BLK_LIB_SS ?= liberty/$(LIB)__ss_025C_1v60_lv0v27.lib
+# library corners of the block STA and the parasitic corner each pairs with (spec)
+BLK_CORNERS := $(shell $(SPECPY) corners block_sta)
+BLK_RCS    := $(sort $(shell $(SPECPY) corners block_sta rc))
+# our Liberty per corner (% = the corner); the flow reads the spec's flow_corner
+BLK_LIBS   := liberty/$(LIB)__%.lib
 BLK_LEFS   := lef/$(LIB).lef
 BLK_GDS    := $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 BLK_SPICE  := $(foreach c,$(CELLS),$(B)/$(c)/xschem/$(c).spice)
 ifeq ($(BLOCK_BANK),1)
 BLK_LEFS   += lef/$(BANK).lef
-BLK_LIB_TT += liberty/$(LIB)_bank__tt_025C_1v80_lv0v30.lib
-BLK_LIB_SS += liberty/$(LIB)_bank__ss_025C_1v60_lv0v27.lib
+BLK_LIBS   += liberty/$(LIB)_bank__%.lib
 BLK_GDS    += $(B)/$(BANK)/$(BANK).gds
 BLK_SPICE  += $(B)/$(BANK)/xschem/$(BANK).spice
 BLK_DEFINES := -DULVLS_BANK
@@ -31,6 +33,10 @@ BLK_DIE    := 0 0 90 90
 BLK_CORE   := 5.52 10.88 84.64 79.12
 BLK_MACRO_TCL :=
 endif
+BLK_FLOW_LIBS = $(subst %,$(shell $(SPECPY) get block.flow_corner),$(BLK_LIBS))
+BLK_STA_LIBS  = $(foreach k,$(BLK_CORNERS),$(subst %,$(k),$(BLK_LIBS)))
+# the block SDC is generated from the spec (block:)
+BLK_SDC    := $(BW)/constraint.sdc
 BLK_SRC := $(wildcard $(BLK)/*.v $(BLK)/*.sdc $(BLK)/*.tcl $(BLK)/*.mk $(BLK)/*.sh)
 
 .PHONY: block test-block
@@ -38,10 +44,15 @@ block: $(BW)/flow.done
 
 # Liberty through $(wildcard): a missing file is reported (and recorded as a
 # failure) by run_flow.sh / block_sta.tcl instead of stopping make silently
-$(BW)/flow.done: $(BLK_SRC) $(BLK_LEFS) $(wildcard $(BLK_LIB_TT)) $(BLK_GDS) mk/30_block.mk
+$(BLK_SDC): $(SPEC_BLOCK)
+	@mkdir -p $(dir $@)
+	@$(SPECPY) sdc >$@.tmp && mv $@.tmp $@
+
+$(BW)/flow.done: $(BLK_SRC) $(BLK_SDC) $(BLK_LEFS) $(wildcard $(BLK_FLOW_LIBS)) $(BLK_GDS) mk/30_block.mk
 	@: "$${FLOW_HOME:?FLOW_HOME is not set (OpenROAD-flow-scripts flow directory)}"
 	@mkdir -p $(BW)
-	@BLK_WORK=$(abspath $(BW)) BLK_LEFS="$(abspath $(BLK_LEFS))" BLK_LIB_TT="$(abspath $(BLK_LIB_TT))" \
+	@BLK_WORK=$(abspath $(BW)) BLK_LEFS="$(abspath $(BLK_LEFS))" BLK_LIB_TT="$(abspath $(BLK_FLOW_LIBS))" \
+	    BLK_SDC=$(abspath $(BLK_SDC)) \
 	    BLK_GDS="$(abspath $(BLK_GDS))" BLK_DEFINES="$(BLK_DEFINES)" BLK_DIE="$(BLK_DIE)" \
 	    BLK_CORE="$(BLK_CORE)" BLK_MACRO_TCL="$(BLK_MACRO_TCL)" NUM_CORES=2 \
 	    $(CHECK) $(BW)/flow_check $(BLK)/run_flow.sh \
@@ -67,8 +78,17 @@ $(R)/block/drc.done: $(BW)/flow.done scripts/checks/block_drc.sh
 $(R)/block/lvs.done: $(BW)/flow.done scripts/checks/block_lvs.sh $(BLK_SPICE)
 	@$(CHECK) $(R)/block/lvs scripts/checks/block_lvs.sh $(BRES) ulvls_demo $(BW)/lvs $(BLK_SPICE)
 	@touch $@
-$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(wildcard $(BLK_LIB_TT) $(BLK_LIB_SS))
-	@BLK_RES=$(BRES) BLK_LIB_TT="$(BLK_LIB_TT)" BLK_LIB_SS="$(BLK_LIB_SS)" BLK_OUT=$(BW)/sta \
+# parasitics per RC corner (OpenRCX with the kit deck the spec names)
+$(BW)/rc/%.spef: $(BW)/flow.done scripts/checks/block_rc.tcl $(SPEC_BLOCK)
+	@mkdir -p $(dir $@)
+	@BLK_RES=$(BRES) RC_NAME=$* RC_OUT=$@ \
+	    RC_RULES=$(PDK_ROOT)/sky130A/libs.tech/openlane/$(shell $(SPECPY) get rc_corners.$*) \
+	    openroad -no_init -no_splash -exit scripts/checks/block_rc.tcl >$(BW)/rc/$*.log 2>&1 \
+	    || { tail -5 $(BW)/rc/$*.log; rm -f $@; exit 1; }
+	@[ -s $@ ]
+$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(SPEC_BLOCK) scripts/spec.py \
+                     $(foreach r,$(BLK_RCS),$(BW)/rc/$(r).spef) $(wildcard $(BLK_STA_LIBS))
+	@BLK_RES=$(BRES) BLK_RC=$(BW)/rc BLK_LIBS="$(BLK_LIBS)" BLK_OUT=$(BW)/sta \
 	    $(CHECK) $(R)/block/sta sta -no_init -no_splash -exit scripts/checks/block_sta.tcl
 	@touch $@
 

@@ -6,15 +6,20 @@ Python:  sys.path.insert(0, <repo>/scripts); import spec
          spec.corners("tran"), spec.corner(name), spec.phases(cell),
          spec.limits(check, cell, corner), spec.gate(row, value), spec.tolerance(name)
 Shell, make and Tcl (one line each, exit 2 with one line on a bad name):
-  spec.py corners [RUN]              corner names used by RUN (runs: in the spec), one line
+  spec.py corners [RUN [FIELD]]      corner names used by RUN (runs: in the spec), one line;
+                                     with FIELD, that field of each instead (e.g. rc)
   spec.py corner NAME [FIELD]        check a corner name; print one field (process, temp, vddh, vddl, rc, kit_liberty)
   spec.py get KEY[.KEY...]           one value (lists space-separated)
   spec.py gate CHECK METRIC VALUE [--cell C] [--corner K]
                                      compare VALUE with every row of CHECK/METRIC that
                                      applies; print one GATE line per row; exit 1 on a violation
   spec.py tcl                        the whole spec as a Tcl dict
+  spec.py stamp OUT KEY...           write the JSON of those top-level keys (dotted for one
+                                     entry: runs.tran) to OUT only when it differs, so make
+                                     re-runs only what reads a part that changed
   spec.py sdc                        the block SDC generated from block:
 """
+import json
 import os
 import sys
 
@@ -202,8 +207,11 @@ def main(argv):
         sys.exit(__doc__)
     cmd, args = argv[0], argv[1:]
     try:
-        if cmd == "corners" and len(args) <= 1:
-            print(" ".join(corners(args[0] if args else None)))
+        if cmd == "corners" and len(args) <= 2:
+            cs = corners(args[0] if args else None)
+            if len(args) == 2 and any(args[1] not in c for c in cs.values()):
+                raise SpecError(f"corner field '{args[1]}' unknown; fields: {' '.join(next(iter(cs.values())))}")
+            print(" ".join(str(c[args[1]]) for c in cs.values()) if len(args) == 2 else " ".join(cs))
         elif cmd == "corner" and len(args) in (1, 2):
             c = corner(args[0])
             if len(args) == 2:
@@ -234,6 +242,14 @@ def main(argv):
                 print(f"GATE {check} {where + ' ' if where else ''}{text} {'ok' if ok else 'FAIL'}")
                 bad += not ok
             return 1 if bad else 0
+        elif cmd == "stamp" and len(args) >= 2:
+            text = json.dumps({k: get(k) for k in args[1:]}, indent=1, sort_keys=True) + "\n"
+            old = open(args[0]).read() if os.path.exists(args[0]) else None
+            if text != old:
+                os.makedirs(os.path.dirname(os.path.abspath(args[0])), exist_ok=True)
+                with open(args[0] + ".tmp", "w") as fh:
+                    fh.write(text)
+                os.replace(args[0] + ".tmp", args[0])
         elif cmd == "tcl" and not args:
             print(_tcl(load()))
         elif cmd == "sdc" and not args:

@@ -1,5 +1,6 @@
 # sky130_ulvls tech numbers: the one place for rails, site, strap and rule values.
-# Sourced by Magic Tcl (layout, checks); scripts/technum reads it for shell/Python.
+# Sourced by Magic Tcl (layout, checks). Corners, limits and constraints are
+# in spec/sky130_ulvls.yaml.
 # All lengths in um.
 
 set LIB        sky130_ulvls
@@ -27,7 +28,7 @@ set VDDL_Y1    3.74
 # block). The DRC abutment array follows the rule.
 set NEEDS_TAP_RIGHT {sky130_ulvls__lsbuf_wcm_1 sky130_ulvls__lsbuf_rwcm_1 sky130_ulvls__lsbuf_rwcm_iso_1}
 
-# Implant hints so our implants reach the cell edge like the kit's (TOOLCHAIN s.1).
+# Implant hints so our implants reach the cell edge like the kit's (the kit's hd cells run NSDM/PSDM to the cell edge; Magic alone leaves slivers at a kit neighbour that only the KLayout deck flags).
 set NSDM_BOT   {-0.19 1.045}        ;# nsdm y-range in the bottom row
 set PSDM_MID   {1.405 4.035}        ;# psdm y-range around the middle rail
 set NSDM_TOP   {4.395 5.63}         ;# nsdm y-range in the top row
@@ -46,9 +47,3 @@ set M2_PITCH   0.46
 set M2_OFFSET  0.23
 set LI_PITCH   0.46
 set LI_OFFSET  0.23
-
-# PVT corners, named with both supplies: {name model-corner temp VDDH VDDL}
-set CORNERS {
-    {tt_025C_1v80_lv0v30 tt 25 1.80 0.30}
-    {ss_025C_1v60_lv0v27 ss 25 1.60 0.27}
-}

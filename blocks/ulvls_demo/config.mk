@@ -6,7 +6,8 @@ export PLATFORM        = sky130hd
 B_DIR := $(ULVLS_ROOT)/blocks/ulvls_demo
 
 export VERILOG_FILES   = $(B_DIR)/ulvls_demo.v
-export SDC_FILE        = $(B_DIR)/constraint.sdc
+# generated from the spec (block:) by mk/30_block.mk
+export SDC_FILE        = $(ULVLS_SDC)
 export ADDITIONAL_LEFS = $(ULVLS_LEFS)
 export ADDITIONAL_LIBS = $(ULVLS_LIBS)
 export ADDITIONAL_GDS  = $(ULVLS_GDS)

@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # Run the ulvls_demo block through ORFS (sky130hd) from scratch into $BLK_WORK.
-# env (set by mk/30_block.mk): FLOW_HOME, PDK_ROOT, BLK_WORK, BLK_LEFS, BLK_LIB_TT,
+# env (set by mk/30_block.mk): FLOW_HOME, PDK_ROOT, BLK_WORK, BLK_LEFS, BLK_LIB_TT, BLK_SDC,
 # BLK_GDS, BLK_DEFINES, BLK_DIE, BLK_CORE, BLK_MACRO_TCL, NUM_CORES.
 # Writes $BLK_WORK/flow_time.txt (wall seconds of the whole flow).
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 : "${FLOW_HOME:?FLOW_HOME is not set (OpenROAD-flow-scripts flow directory)}"
-for f in $BLK_LEFS $BLK_LIB_TT $BLK_GDS; do
+for f in $BLK_LEFS $BLK_LIB_TT $BLK_GDS $BLK_SDC; do
     [ -s "$f" ] || { echo "BLOCK FAIL missing input $f (not built or not committed yet)"; exit 1; }
 done
 root=$(cd "$(dirname "$0")/../.." && pwd)
@@ -21,7 +21,7 @@ t0=$(date +%s.%N)
 # jobserver (make -jN test) makes its intermediate rules race
 env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 --no-print-directory -f "$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$root/blocks/ulvls_demo/config.mk" WORK_HOME="$BLK_WORK/flow" \
-    ULVLS_ROOT="$root" ULVLS_LEFS="$BLK_LEFS" ULVLS_LIBS="$BLK_LIB_TT" ULVLS_GDS="$BLK_GDS" \
+    ULVLS_ROOT="$root" ULVLS_SDC="$BLK_SDC" ULVLS_LEFS="$BLK_LEFS" ULVLS_LIBS="$BLK_LIB_TT" ULVLS_GDS="$BLK_GDS" \
     ULVLS_DEFINES="$BLK_DEFINES" ULVLS_DIE_AREA="$BLK_DIE" ULVLS_CORE_AREA="$BLK_CORE" \
     ULVLS_MACRO_TCL="$BLK_MACRO_TCL" NUM_CORES="${NUM_CORES:-2}" \
     GDS_FILES="$KIT_GDS $BLK_GDS" >"$BLK_WORK/flow.log" 2>&1 \

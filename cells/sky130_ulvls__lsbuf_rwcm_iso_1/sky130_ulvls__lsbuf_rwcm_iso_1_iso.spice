@@ -14,41 +14,13 @@
 *    A = VDDL in sleep, falling to 0 (1 us ramp, 1..2 us) before SLEEP falls at 4 us: rel10_xmax_rel, rel10_xend_rel
 *    (M1's drain NBL is left discharged by the sleep period; checks that it does not disturb NB on release).
 * 4. SLEEP entry (A = VDDL, SLEEP rises 0 -> VDDH in 10 ns at t = 2 us): tent = SLEEP 50 % -> X 50 % falling.
-* Limits: X within 1 % of VGND and VDDH current < 20 pA in every static sleep case (lsbuf_rwcm_1 without isolation
-* draws 545 pA (tt) / 27 pA (ss) with A = 1); X < 10 % VDDH during the ramp and on release with A = 0; release delay
-* (A = 1) < 20 us: in sleep NB rests at its A = 0 level, so release with A = 1 is one ordinary low-to-high conversion
-* (R+C: about 1.2 us tt / 14 us ss; lsbuf_rwcm_1 R+C tpLH 1.3 us tt / 10.7 us ss); entry delay < 1 us.
+* Limits: check iso in spec/sky130_ulvls.yaml (read by scripts/checks/dc.py). In sleep NB rests at its
+* A = 0 level, so release with A = 1 is one ordinary low-to-high conversion (R+C: about 1.2 us tt / 14 us ss;
+* lsbuf_rwcm_1 R+C tpLH 1.3 us tt / 10.7 us ss); lsbuf_rwcm_1 without isolation draws 545 pA (tt) / 27 pA (ss)
+* with A = 1, which the sleep-current limit keeps out.
 * Input/SLEEP edges 10 ns, VDDL ramp 5 us.
 * Load on each transient X: 4 x sky130_fd_sc_hd__inv_1 on their own supply VLD (not counted).
 *
-* assert xs_rel_v000a0 < 0.01
-* assert xs_rel_v000a1 < 0.01
-* assert xs_rel_v015a0 < 0.01
-* assert xs_rel_v015a1 < 0.01
-* assert xs_rel_v030a0 < 0.01
-* assert xs_rel_v030a1 < 0.01
-* assert xs_rel_flta0 < 0.01
-* assert xs_rel_fltafl < 0.01
-* assert ihs_pa_v000a0 < 20
-* assert ihs_pa_v000a1 < 20
-* assert ihs_pa_v015a0 < 20
-* assert ihs_pa_v015a1 < 20
-* assert ihs_pa_v030a0 < 20
-* assert ihs_pa_v030a1 < 20
-* assert ihs_pa_flta0 < 20
-* assert ihs_pa_fltafl < 20
-* assert ramp_a0_xmax_rel < 0.1
-* assert ramp_a1_xmax_rel < 0.1
-* assert ramp_afl_xmax_rel < 0.1
-* assert trel > 0
-* assert trel < 20e-6
-* assert rel1_xend_rel > 0.99
-* assert rel0_xmax_rel < 0.1
-* assert rel0_xend_rel < 0.01
-* assert rel10_xmax_rel < 0.1
-* assert rel10_xend_rel < 0.01
-* assert tent > 0
-* assert tent < 1e-6
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @NETLIST@

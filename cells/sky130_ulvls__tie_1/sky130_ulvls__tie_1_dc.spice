@@ -1,5 +1,6 @@
 * sky130_ulvls__tie_1 DC bench: HI and LO each drive 4 sky130_fd_sc_hd__inv_1
-* inputs (their gate leakage is the only DC load). Run by scripts/checks/dc.py.
+* inputs (their gate leakage is the only DC load). Run by scripts/checks/dc.py;
+* its limits: check dc in spec/sky130_ulvls.yaml (tolerance dc_rail).
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @NETLIST@
@@ -23,7 +24,3 @@ let dlo = v(lo)
 print dhi dlo
 .endc
 .end
-* assert dhi < 1e-3
-* assert dhi > -1e-3
-* assert dlo < 1e-3
-* assert dlo > -1e-3

@@ -69,7 +69,7 @@ def devices(rc):
 def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A", fixed=None):
     """One ngspice run: edge_pin ramps 0 -> V -> 0 with 20-80 % slew `slew` (s).
     Returns per-copy measurements."""
-    c = spice.corners()[corner]
+    c = spice.spec.corner(corner)
     vh, vl = c["vddh"], c["vddl"]
     vin = vl if edge_pin == "A" else vh
     fixed = fixed or {}
@@ -143,21 +143,20 @@ def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A
     return copies, cap
 
 
-# table indices (shared by both corners):
-# input slew (20-80 %, s): from a strong 0.3 V driver (~0.1 us) to the kit inv_1 at FO4 in a 0.3 V
-# core (20-80 % of the 306 us 10-90 % rise ~ 180 us) and a weak/long net beyond it (400 us)
-SLEWS = [0.1e-6, 1e-6, 10e-6, 60e-6, 400e-6]
-# load on X (F): one kit gate input (~2 fF) down to a bare pin, up to a routed net with fanout in a 32-bit bank
-LOADS = [0.5e-15, 2e-15, 6e-15, 18e-15, 50e-15]
-# SLEEP comes from the always-on VDDH domain: kit-like 1.8 V slews (20-80 %)
-SLEEP_SLEWS = [0.02e-9, 0.1e-9, 0.4e-9, 1.2e-9, 3e-9]
+# table indices (shared by every corner; characterisation: in the spec): input slew (20-80 %, s)
+# from a strong 0.3 V driver (~0.1 us) to the kit inv_1 at FO4 in a 0.3 V core (20-80 % of the
+# 306 us 10-90 % rise ~ 180 us) and a weak/long net beyond it (400 us); load on X (F) from a bare
+# pin and one kit gate input (~2 fF) up to a routed net with fanout in a 32-bit bank; SLEEP slews
+# from the always-on VDDH domain (kit-like 1.8 V slews)
+SLEWS, LOADS, SLEEP_SLEWS = ([float(x) for x in spice.spec.get("characterisation." + k)]
+                             for k in ("slews", "loads", "sleep_slews"))
 # settle time per phase (>= 5x the slowest edge, as in the tran check), max time step
 SETTLE = spice.PHASE
 TMAX = "100n"   # adaptive steps resolve the ns output edges: 100n vs 1n differ by < 2 % (delays, slews)
 
 
 def char_shifter(cell, pins, rc, corner, outp):
-    c = spice.corners()[corner]
+    c = spice.spec.corner(corner)
     settle = SETTLE[c["model"]]
     runs = os.path.join(outp + "_runs")
     fixed = {"SLEEP": "0"} if "SLEEP" in pins else {}
@@ -203,7 +202,7 @@ def char_shifter(cell, pins, rc, corner, outp):
 
 def leak_op(cell, pins, rc, corner, out, state):
     """Supply power (W) at a DC operating point with inputs fixed ({pin: 0|1})."""
-    c = spice.corners()[corner]
+    c = spice.spec.corner(corner)
     lvl = {"A": c["vddl"], "SLEEP": c["vddh"]}
     conn = []
     for p in pins:
@@ -227,8 +226,8 @@ def leak_op(cell, pins, rc, corner, out, state):
 def main():
     cell, rc, corner, outp = sys.argv[1:5]
     spice.pdk_root()
-    if corner not in spice.corners():
-        sys.exit(f"char: unknown corner {corner}; corners {list(spice.corners())}")
+    if corner not in spice.corners("characterise"):
+        sys.exit(f"char: unknown corner '{corner}'; corners: {' '.join(spice.corners('characterise'))}")
     pins = ports(rc, cell)
     os.makedirs(os.path.dirname(os.path.abspath(outp)), exist_ok=True)
     if "A" in pins and "X" in pins:

@@ -14,10 +14,15 @@ sys.path.insert(0, HERE)
 import spice  # noqa: E402
 from char_cell import SIG  # noqa: E402  (numbers are rounded by char_cell.py)
 
-# input levels the shifters are characterised/known to convert at (V): the slow-corner VDDL up to
-# the 0.76 V point of reports/compare_kit.md; output: the VDDH of the two corners
-IN_RANGE = (0.27, 0.76)
-OUT_RANGE = (1.6, 1.8)
+
+
+def voltage_ranges():
+    """(input, output) voltage ranges of the shifters: input from the lowest
+    VDDL of the characterised corners up to the spec's input_voltage_max,
+    output over the VDDH of those corners."""
+    cs = spice.corners("characterise").values()
+    vin = (min(c["vddl"] for c in cs), float(spice.spec.get("characterisation.input_voltage_max")))
+    return vin, (min(c["vddh"] for c in cs), max(c["vddh"] for c in cs))
 
 
 def brace_span(text, start):
@@ -62,9 +67,10 @@ def cell_group(d):
     L = [f"    cell (\"{cell}\") {{", f"        area : {num(d['area'])};"]
     leak = d["leakage"]
     if d["kind"] == "shifter":
+        vin, vout = voltage_ranges()
         L += ["        is_level_shifter : true;", "        level_shifter_type : LH;",
-              f"        input_voltage_range ({IN_RANGE[0]}, {IN_RANGE[1]});",
-              f"        output_voltage_range ({OUT_RANGE[0]}, {OUT_RANGE[1]});"]
+              f"        input_voltage_range ({vin[0]}, {vin[1]});",
+              f"        output_voltage_range ({vout[0]}, {vout[1]});"]
         if "SLEEP" in pins:
             L += ["        is_isolation_cell : true;"]
     # one value per input state (iso: A0/A1 are the awake states, SLEEP = 0); the cell value is their mean
@@ -136,7 +142,7 @@ def cell_group(d):
 
 
 def header(corner, slews, loads, sleep_slews):
-    c = spice.corners()[corner]
+    c = spice.spec.corner(corner)
     lib = f"sky130_ulvls__{corner}"
     vh, vl = c["vddh"], c["vddl"]
     L = [f"library (\"{lib}\") {{",

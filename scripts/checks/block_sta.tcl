@@ -1,24 +1,38 @@
-# OpenSTA on the routed ulvls_demo block at both library corners (routed
-# netlist + SPEF from the final database). Prints, per corner, the A->X delay
-# of every level shifter on its worst path (leaf shifters and each bank32 bit)
-# and the worst path of the block; fails if a corner has negative setup slack
-# or no shifter arc is timed.
-# Kit hd Liberty per corner: tt_025C_1v80 with our tt_025C_1v80_lv0v30;
-# ss_100C_1v60 with our ss_025C_1v60_lv0v27 (the kit ships no ss 25 C hd
-# Liberty: its ss at 100 C is the slower, pessimistic choice for the kit cells).
-# env: PDK_ROOT, BLK_RES, BLK_LIB_TT, BLK_LIB_SS (space-separated), BLK_OUT
+# OpenSTA on the routed ulvls_demo block at every library corner of the spec
+# (runs: block_sta), each with its kit hd Liberty (kit_liberty) and the SPEF of
+# its parasitic corner (rc; build/block/rc/<rc>.spef, scripts/checks/block_rc.tcl).
+# Prints, per corner, the A->X delay of every level shifter on its worst path
+# (leaf shifters and each bank32 bit) and the worst path of the block; fails if
+# a corner's setup slack breaks the spec (check block_sta) or no shifter arc is
+# timed. Records what it read for the spec check: $BLK_OUT/corners.txt (one
+# line per corner: Liberty files and SPEF) and $BLK_OUT/in_use.sdc (the
+# constraints and derates as OpenSTA holds them, write_sdc).
+# env: PDK_ROOT, BLK_RES, BLK_RC (dir of <rc>.spef), BLK_LIBS (our Liberty files,
+# % for the corner name), BLK_OUT
 if {![info exists ::env(PDK_ROOT)]} { puts "PDK_ROOT is not set"; exit 2 }
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set spec [exec python3 $root/scripts/spec.py tcl]
+proc gate {args} {
+    if {[catch {exec python3 $::root/scripts/spec.py gate {*}$args} out]} { puts $out; return 0 }
+    puts $out; return 1
+}
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 set res $::env(BLK_RES)
 file mkdir $::env(BLK_OUT)
-set corners {tt ss}
-set kitlib(tt) $kit/sky130_fd_sc_hd__tt_025C_1v80.lib
-set kitlib(ss) $kit/sky130_fd_sc_hd__ss_100C_1v60.lib
-set ourlib(tt) $::env(BLK_LIB_TT)
-set ourlib(ss) $::env(BLK_LIB_SS)
+set corners [exec python3 $root/scripts/spec.py corners block_sta]
+set rec [open $::env(BLK_OUT)/corners.txt w]
 foreach c $corners {
-    foreach l $ourlib($c) { if {![file exists $l]} { puts "BLOCK FAIL missing Liberty $l"; exit 1 } }
+    foreach cd [dict get $spec corners] { if {[dict get $cd name] eq $c} { set cdef $cd } }
+    set kitlib($c) $kit/[dict get $cdef kit_liberty].lib
+    set spef($c) $::env(BLK_RC)/[dict get $cdef rc].spef
+    set ourlib($c) {}
+    foreach p $::env(BLK_LIBS) { lappend ourlib($c) [string map [list % $c] $p] }
+    foreach l [concat $kitlib($c) $ourlib($c) $spef($c)] {
+        if {![file exists $l]} { puts "BLOCK FAIL $c: missing $l"; exit 1 }
+    }
+    puts $rec "corner $c rc [dict get $cdef rc] spef [file tail $spef($c)] kit [file tail $kitlib($c)] libs [join [lmap l $ourlib($c) {file tail $l}] ,]"
 }
+close $rec
 define_corners {*}$corners
 foreach c $corners {
     read_liberty -corner $c $kitlib($c)
@@ -27,7 +41,8 @@ foreach c $corners {
 read_verilog $res/6_final.v
 link_design ulvls_demo
 read_sdc $res/6_final.sdc
-foreach c $corners { read_spef -corner $c $res/6_final.spef }
+write_sdc $::env(BLK_OUT)/in_use.sdc
+foreach c $corners { read_spef -corner $c $spef($c) }
 set fails 0
 # shifter instances: library cells with a data pin A and an output X
 set shifters {}
@@ -67,7 +82,7 @@ foreach c $corners {
         [get_full_name [get_property [lindex $wpe 0] startpoint]] [get_full_name [get_property [lindex $wpe 0] endpoint]] $ws]
     report_checks -corner $c -path_delay max -fields {slew cap input_pins} -digits 3 > $::env(BLK_OUT)/worst_$c.rpt
     report_checks -corner $c -path_delay max -format end -group_path_count 1000 > $::env(BLK_OUT)/ends_$c.rpt
-    if {$ws < 0} { puts "BLOCK FAIL $c: setup slack $ws ns"; incr fails }
+    if {![gate block_sta setup_slack $ws --corner $c]} { puts "BLOCK FAIL $c: setup slack $ws ns"; incr fails }
 }
 puts "BLOCK STA: $fails failures"
 exit [expr {$fails ? 1 : 0}]

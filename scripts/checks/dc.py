@@ -4,11 +4,11 @@
 - The extracted netlist's port order must equal the xschem netlist's (benches
   connect by position).
 - A cell with a bench cells/<cell>/<cell>_<kind>.spice (kind "dc" unless
-  --bench <kind> is given): run it at every corner and check its
-  "* assert <name> <|> <value>" lines against the printed values.
+  --bench <kind> is given): run it at every corner and compare the values it
+  prints with the spec's limits of check <kind> for the cell.
 - A cell without devices (tap, fill): the netlist must hold no device and no
-  supply may draw current when every port sits at a different voltage
-  (a short between two supply nets would).
+  supply may draw current (spec: check dc, metric supply_current) when every
+  port sits at a different voltage (a short between two supply nets would).
 usage: dc.py <cell> <rc.spice> <schematic.spice> <outdir> [--bench <kind>]
 """
 import concurrent.futures as cf
@@ -19,7 +19,6 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "sim"))
 import spice  # noqa: E402
 
-LEAK_LIMIT = 1e-12   # A, per supply, for device-less cells
 
 
 def ports(path, cell):
@@ -42,31 +41,33 @@ def main():
         print(f"DC {cell} FAIL no bench {bench}")
         return 1
     fails = []
+    corners = spice.corners("tran")
     if os.path.exists(bench):
-        asserts = re.findall(r"^\*\s*assert\s+(\w+)\s*([<>])\s*(\S+)", open(bench).read(), re.M)
-        if not asserts:
-            print(f"DC {cell} FAIL bench {bench} asserts nothing")
+        rows = spice.spec.limits(kind, cell)
+        if not rows:
+            print(f"DC {cell} FAIL the spec holds no limits of check {kind} for {cell}")
             return 1
         # the corners side by side (the iso bench is minutes per corner)
         with cf.ThreadPoolExecutor(max_workers=int(os.environ.get("JOBS", "2"))) as ex:
-            runs = {c: ex.submit(spice.run, bench, c, rc, os.path.join(outdir, f"{kind}_{c}"))
-                    for c in spice.corners()}
+            runs = {c: ex.submit(spice.run, bench, c, rc, os.path.join(outdir, f"{kind}_{c}")) for c in corners}
         for corner, fut in runs.items():
             res = fut.result()
             shown = []
-            for name, op, lim in asserts:
-                v = res.get(name.lower())
-                ok = v is not None and (v < float(lim) if op == "<" else v > float(lim))
+            for r in rows:
+                if r["corners"] != "all" and corner not in r["corners"]:
+                    continue
+                v = res.get(r["metric"].lower())
+                ok, text = spice.spec.gate(r, v)
                 if not ok:
-                    fails.append(f"{corner} {name}={v} not {op} {lim}")
-                shown.append(f"{name}={v:.3g}" if v is not None else f"{name}=missing")
+                    fails.append(f"{corner} {text}")
+                shown.append(f"{r['metric']}={v:.3g}" if v is not None else f"{r['metric']}=missing")
             print(f"DC {cell} {corner} " + " ".join(dict.fromkeys(shown)))
     else:
         devs = [l for l in open(rc) if re.match(r"^[XxMmDdQq]", l)]
         if devs:
             print(f"DC {cell} FAIL has devices but no DC bench ({bench})")
             return 1
-        corner = next(iter(spice.corners()))
+        corner = next(iter(corners))
         lines = [".include @NETLIST@", ".option gmin=1e-15"]
         for i, p in enumerate(p_rc):
             lines.append(f"V{p} n_{p} 0 {0.1 + 0.25 * i:.2f}")
@@ -77,10 +78,15 @@ def main():
         os.makedirs(outdir, exist_ok=True)
         open(tb, "w").write("* supply-short check\n" + "\n".join(lines) + "\n")
         res = spice.run(tb, corner, rc, os.path.join(outdir, "supply_dc"))
+        rows = [r for r in spice.spec.limits("dc", cell, corner) if r["metric"] == "supply_current"]
+        if not rows:
+            print(f"DC {cell} FAIL the spec holds no supply_current limit for {cell}")
+            return 1
         for p in p_rc:
-            v = res.get(f"i_{p}".lower())
-            if v is None or v > LEAK_LIMIT:
-                fails.append(f"supply {p} draws {v} A (short to another supply?)")
+            for r in rows:
+                ok, text = spice.spec.gate(r, res.get(f"i_{p}".lower()))
+                if not ok:
+                    fails.append(f"supply {p}: {text} (short to another supply?)")
         print(f"DC {cell} no devices; max supply current {max(res.values()):.3g} A over {len(p_rc)} ports")
     if fails:
         print(f"DC {cell} FAIL " + "; ".join(fails))

@@ -14,8 +14,9 @@ weight 0.5625, so halving it alone moves the interpolated value by 28 %
 (halving all four by 50 %): either fails the 10 % bound.
 A fresh ngspice run (scripts/char/char_cell.py's bench, one copy of the cell
 at that slew and load, finer max step than the characterisation) gives
-cell_rise, cell_fall, rise_transition, fall_transition; each must lie within
-10 % of the interpolated value. Exit 1 otherwise.
+cell_rise, cell_fall, rise_transition, fall_transition; the relative error of
+each against the interpolated value is compared with the spec (check lib_arc,
+tolerance liberty_resim). Exit 1 otherwise.
 """
 import os
 import re
@@ -28,7 +29,6 @@ import char_cell  # noqa: E402
 import libfmt  # noqa: E402
 import spice  # noqa: E402
 
-TOL = 0.10
 FRAC = 0.75          # position between index 1 and index 2 (linear)
 KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TMAX = "20n"         # characterisation runs at 100n
@@ -53,7 +53,7 @@ def parse(lib, cell):
     corner = name.split("__", 1)[1] if "__" in name else None
     corners = spice.corners()
     if corner not in corners:
-        sys.exit(f"ARC FAIL library {name}: no corner of tech/tech.tcl ({list(corners)}) in its name")
+        sys.exit(f"ARC FAIL library {name}: no corner of the spec ({list(corners)}) in its name")
     oc = re.search(r'operating_conditions\s*\(\s*"?([\w.]+)"?\s*\)', text)
     nv = re.search(r"nom_voltage\s*:\s*([0-9.eE+-]+)", text)
     if not oc or oc.group(1) != corner or not nv or abs(float(nv.group(1)) - corners[corner]["vddh"]) > 1e-6:
@@ -105,7 +105,10 @@ def main():
                      + FRAC * (1 - FRAC) * v[2][1] + FRAC * FRAC * v[2][2])
     pins = char_cell.ports(rc, cell)
     fixed = {"SLEEP": "0"} if "SLEEP" in pins else {}
-    settle = char_cell.SETTLE[spice.corners()[corner]["model"]]
+    settle = char_cell.SETTLE[spice.spec.corner(corner)["model"]]
+    rows = {r["metric"]: r for r in spice.spec.limits("lib_arc", cell, corner)}
+    if set(rows) != set(KEYS):
+        sys.exit(f"ARC FAIL {cell} {corner}: the spec's lib_arc limits cover {sorted(rows)}, not {list(KEYS)}")
     copies, _ = char_cell.run_slew(cell, pins, rc, corner, os.path.join(outdir, f"arc_{corner}"), s * ts,
                                    [c * cs], settle, TMAX, fixed=fixed)
     sim = copies[0]
@@ -115,10 +118,10 @@ def main():
     for k in KEYS:
         got = sim[k] / ts
         err = (got - interp[k]) / interp[k]
-        ok = abs(err) <= TOL
+        ok, text = spice.spec.gate(rows[k], err)
         fail |= not ok
         print(f"ARC {cell} {corner} {k}: simulated {got:.5g} table {interp[k]:.5g} "
-              f"({err * 100:+.1f} %) {'ok' if ok else 'FAIL > 10 %'}")
+              f"({err * 100:+.1f} %) {'ok' if ok else 'FAIL ' + text}")
     sys.exit(1 if fail else 0)
 
 

@@ -9,8 +9,12 @@ are already rounded to libfmt.SIG significant digits by the generator.
 Prints the first differing lines of each file that differs; exit 1 on any.
 """
 import difflib
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import spec  # noqa: E402
 
 DATE = re.compile(r"^\s*(date\s*:|\S*\s*[Dd]ate\b|.*Generated on)", re.I)
 
@@ -20,6 +24,7 @@ def lines(path):
 
 
 def main():
+    row, = spec.limits("lib_equal")
     bad = 0
     for pair in sys.argv[1:]:
         gen, com = pair.split("=", 1)
@@ -29,12 +34,14 @@ def main():
             print(f"EQUAL FAIL {e}")
             bad += 1
             continue
-        if a == b:
+        diff = list(difflib.unified_diff(b, a, com, gen, n=0, lineterm=""))
+        ndiff = sum(1 for d in diff[2:] if d[:1] in "+-")
+        ok, text = spec.gate(row, ndiff)
+        if ok:
             print(f"EQUAL ok {com} == {gen} ({len(a)} lines)")
         else:
             bad += 1
-            diff = list(difflib.unified_diff(b, a, com, gen, n=0, lineterm=""))
-            print(f"EQUAL FAIL {com} differs from {gen} ({sum(1 for d in diff if d[:1] in '+-') - 2} lines); "
+            print(f"EQUAL FAIL {com} differs from {gen} ({text}); "
                   f"`make lib-update` / `make lef-update` rewrites it:")
             print("\n".join(diff[:30]))
     sys.exit(1 if bad else 0)

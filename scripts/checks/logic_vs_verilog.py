@@ -63,7 +63,7 @@ def main():
     seq = sequence(len(ins))
     expect = verilog_expect(cell, ins, outs, seq, outdir)
     fail = False
-    for corner, c in spice.corners().items():
+    for corner, c in spice.corners("tran").items():
         ph = PHASE[c["model"]]
         lines = [f".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@",
                  ".include @NETLIST@", ".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15",

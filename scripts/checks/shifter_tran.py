@@ -23,7 +23,7 @@ import spice  # noqa: E402
 
 PHASE = spice.PHASE
 # max time step: levels, us-scale delays and static currents are settled at
-# 5 ns; transition energy needs <= 1 ns (TOOLCHAIN s.8), so it is measured by
+# 5 ns; transition energy needs <= 1 ns (a coarser step under-reads it by tens of %), so it is measured by
 # scripts/report_compare_kit.py, not here
 TMAX = "5n"
 SLEW, T1 = (f"{spice.spec.get(k):g}" for k in ("conditions.tran_slew", "conditions.tran_t1"))
