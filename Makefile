@@ -108,7 +108,7 @@ lef-update: lef
 R := $(B)/results
 CHECK := scripts/checks/record.sh
 
-$(R)/drc.done: cells
+$(R)/drc.done: cells scripts/checks/drc.sh scripts/checks/drc_magic.tcl scripts/checks/drc_gate.sh scripts/checks/drc_klayout.sh $(SPEC)
 	@$(CHECK) $(R)/drc scripts/checks/drc.sh $(CELLS)
 	@touch $@
 $(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
@@ -141,7 +141,7 @@ $(R)/place.done: lef scripts/checks/place_rows.tcl
 	@ULVLS_TMP=$(B)/checks/place ULVLS_LEF=lef/$(LIB).lef ULVLS_CELLS="$(CELLS)" \
 	    $(CHECK) $(R)/place openroad -no_init -no_splash -exit scripts/checks/place_rows.tcl
 	@touch $@
-$(R)/xor.done: cells
+$(R)/xor.done: cells $(SPEC) scripts/checks/xor_kit.py
 	@$(CHECK) $(R)/xor python3 scripts/checks/xor_kit.py $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds)
 	@touch $@
 

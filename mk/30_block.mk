@@ -68,11 +68,11 @@ $(R)/block/flow.done: $(BW)/flow.done
 	@touch $@
 
 # router DRC, antennas, check_placement, double rows, VDDL reach
-$(R)/block/route.done: $(BW)/flow.done scripts/checks/block_route.tcl
+$(R)/block/route.done: $(BW)/flow.done scripts/checks/block_route.tcl $(SPEC_BLOCK) scripts/spec.py
 	@BLK_RES=$(BRES) BLK_LOGS=$(BW)/flow/logs/sky130hd/ulvls_demo/base BLK_BANK=$(BLOCK_BANK) \
 	    $(CHECK) $(R)/block/route openroad -no_init -no_splash -exit scripts/checks/block_route.tcl
 	@touch $@
-$(R)/block/drc.done: $(BW)/flow.done scripts/checks/block_drc.sh
+$(R)/block/drc.done: $(BW)/flow.done scripts/checks/block_drc.sh scripts/checks/drc_gate.sh scripts/checks/drc_klayout.sh $(SPEC_BLOCK) scripts/spec.py
 	@$(CHECK) $(R)/block/drc scripts/checks/block_drc.sh $(BRES)/6_final.gds ulvls_demo $(BW)/drc
 	@touch $@
 $(R)/block/lvs.done: $(BW)/flow.done scripts/checks/block_lvs.sh $(BLK_SPICE)

@@ -15,7 +15,7 @@ $(R)/mutate.done: cells lef $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done $(R)/tran
 	@touch $@
 
 ifneq ($(wildcard mk/20_bank.mk),)
-$(R)/xor_macro.done: $(BANK_GDS) scripts/checks/xor_kit.py
+$(R)/xor_macro.done: $(BANK_GDS) $(SPEC) scripts/checks/xor_kit.py
 	@$(CHECK) $(R)/xor_macro scripts/mutate/timed.sh python3 scripts/checks/xor_kit.py $(BANK_GDS)
 	@touch $@
 else

@@ -36,49 +36,42 @@ $(SPECCHK)/rc.done: $(foreach r,$(BLK_RCS),$(BW)/rc/$(r).spef) $(SPEC_DEPS)
 	@$(CHECK) $(SPECCHK)/rc $(SPECUSE) rc $(BW)/rc
 	@touch $@
 
-# ---- damaged copies: each must be rejected
+# ---- damaged copies (scripts/checks/spec_damage.py): each must be rejected
 MUTFAIL := scripts/checks/expect_fail.sh
+DAMAGE  := python3 scripts/checks/spec_damage.py
+SPEC_DDEPS := $(SPEC_DEPS) scripts/checks/spec_damage.py $(MUTFAIL)
 # the SDC clock period one unit longer
-$(SPECCHK)/mut_period.done: $(BLK_SDC) $(BW)/flow.done $(SPEC_DEPS)
-	@mkdir -p $(SPECW)
-	@sed -E 's/(-period [0-9.]+)/\11/' $(BLK_SDC) >$(SPECW)/period.sdc; ! cmp -s $(BLK_SDC) $(SPECW)/period.sdc
+$(SPECCHK)/mut_period.done: $(BLK_SDC) $(BW)/flow.done $(SPEC_DDEPS)
+	@mkdir -p $(SPECW) && $(DAMAGE) period $(BLK_SDC) $(SPECW)/period.sdc
 	@$(CHECK) $(SPECCHK)/mut_period $(MUTFAIL) $(SPECUSE) sdc $(SPECW)/period.sdc $(BRES)/6_final.v ulvls_demo
 	@touch $@
 # one voltage_map (VDDL) 10 mV higher in the committed Liberty of the first corner
-$(SPECCHK)/mut_vmap.done: liberty/$(LIB)__$(SPEC_K1).lib $(SPEC_DEPS)
-	@mkdir -p $(SPECW)
-	@python3 -c 'import re,sys; t=open(sys.argv[1]).read(); n=re.sub(r"(voltage_map \(\"VDDL\", )([0-9.]+)", lambda m: m.group(1)+"%g" % (float(m.group(2))+0.01), t, count=1); assert n!=t; open(sys.argv[2],"w").write(n)' \
-	    $< $(SPECW)/$(LIB)__$(SPEC_K1).lib
-	@$(CHECK) $(SPECCHK)/mut_vmap $(MUTFAIL) $(SPECUSE) liberty $(SPECW)/$(LIB)__$(SPEC_K1).lib
+$(SPECCHK)/mut_vmap.done: liberty/$(LIB)__$(SPEC_K1).lib $(SPEC_DDEPS)
+	@mkdir -p $(SPECW)/vmap && $(DAMAGE) vmap $< $(SPECW)/vmap/$(notdir $<)
+	@$(CHECK) $(SPECCHK)/mut_vmap $(MUTFAIL) $(SPECUSE) liberty $(SPECW)/vmap/$(notdir $<)
 	@touch $@
 # one timing derate 0.01 larger in what the block STA held
-$(SPECCHK)/mut_derate.done: $(R)/block/sta.done $(SPEC_DEPS)
-	@rm -rf $(SPECW)/derate; mkdir -p $(SPECW)/derate; cp $(BW)/sta/corners.txt $(SPECW)/derate/
-	@python3 -c 'import re,sys; t=open(sys.argv[1]).read(); n=re.sub(r"(set_timing_derate -late )([0-9.]+)", lambda m: m.group(1)+"%.4f" % (float(m.group(2))+0.01), t, count=1); assert n!=t; open(sys.argv[2],"w").write(n)' \
-	    $(BW)/sta/in_use.sdc $(SPECW)/derate/in_use.sdc
+$(SPECCHK)/mut_derate.done: $(R)/block/sta.done $(SPEC_DDEPS)
+	@rm -rf $(SPECW)/derate && mkdir -p $(SPECW)/derate && cp $(BW)/sta/corners.txt $(SPECW)/derate/
+	@$(DAMAGE) derate $(BW)/sta/in_use.sdc $(SPECW)/derate/in_use.sdc
 	@$(CHECK) $(SPECCHK)/mut_derate $(MUTFAIL) $(SPECUSE) sta $(SPECW)/derate
 	@touch $@
 # one corner's temperature 1 C higher: in a Liberty (nom and operating conditions) ...
-$(SPECCHK)/mut_temp_lib.done: liberty/$(LIB)__$(SPEC_K1).lib $(SPEC_DEPS)
-	@mkdir -p $(SPECW)/temp
-	@python3 -c 'import re,sys; t=open(sys.argv[1]).read(); n=re.sub(r"((?:nom_)?temperature : )([-0-9.]+)", lambda m: m.group(1)+"%g" % (float(m.group(2))+1), t); assert n!=t; open(sys.argv[2],"w").write(n)' \
-	    $< $(SPECW)/temp/$(LIB)__$(SPEC_K1).lib
-	@$(CHECK) $(SPECCHK)/mut_temp_lib $(MUTFAIL) $(SPECUSE) liberty $(SPECW)/temp/$(LIB)__$(SPEC_K1).lib
+$(SPECCHK)/mut_temp_lib.done: liberty/$(LIB)__$(SPEC_K1).lib $(SPEC_DDEPS)
+	@mkdir -p $(SPECW)/temp && $(DAMAGE) templib $< $(SPECW)/temp/$(notdir $<)
+	@$(CHECK) $(SPECCHK)/mut_temp_lib $(MUTFAIL) $(SPECUSE) liberty $(SPECW)/temp/$(notdir $<)
 	@touch $@
 # ... and in one deck the characteriser ran
-$(SPECCHK)/mut_temp_char.done: $(B)/$(SPEC_MUTCELL)/char/$(SPEC_K1).json $(SPEC_DEPS)
-	@rm -rf $(SPECW)/tempchar; mkdir -p $(SPECW)/tempchar/$(SPEC_MUTCELL)/char
+$(SPECCHK)/mut_temp_char.done: $(B)/$(SPEC_MUTCELL)/char/$(SPEC_K1).json $(SPEC_DDEPS)
+	@rm -rf $(SPECW)/tempchar && mkdir -p $(SPECW)/tempchar/$(SPEC_MUTCELL)/char
 	@cp -r $(B)/$(SPEC_MUTCELL)/char/*.json $(B)/$(SPEC_MUTCELL)/char/*_runs $(SPECW)/tempchar/$(SPEC_MUTCELL)/char/
-	@d=$$(ls $(SPECW)/tempchar/$(SPEC_MUTCELL)/char/$(SPEC_K1)_runs/*.spice | head -1); \
-	    python3 -c 'import re,sys; t=open(sys.argv[1]).read(); n=re.sub(r"^(\.temp )([-0-9.]+)", lambda m: m.group(1)+"%g" % (float(m.group(2))+1), t, count=1, flags=re.M); assert n!=t; open(sys.argv[1],"w").write(n)' $$d
+	@d=$(SPECW)/tempchar/$(SPEC_MUTCELL)/char/$(SPEC_K1)_runs/a_s0.spice; $(DAMAGE) tempdeck $$d $$d
 	@$(CHECK) $(SPECCHK)/mut_temp_char $(MUTFAIL) $(SPECUSE) char $(SPECW)/tempchar/$(SPEC_MUTCELL)
 	@touch $@
 # the parasitic corners of the first two library corners of the block STA swapped
-$(SPECCHK)/mut_rcswap.done: $(R)/block/sta.done $(SPEC_DEPS)
-	@rm -rf $(SPECW)/rcswap; mkdir -p $(SPECW)/rcswap; cp $(BW)/sta/in_use.sdc $(SPECW)/rcswap/
-	@python3 -c 'import sys; L=open(sys.argv[1]).read().splitlines(); i=[k for k,l in enumerate(L) if l.startswith("corner ")][:2]; a,b=(L[k].split() for k in i); \
-	    a[3],b[3],a[5],b[5]=b[3],a[3],b[5],a[5]; assert a[3]!=b[3]; L[i[0]],L[i[1]]=" ".join(a)," ".join(b); open(sys.argv[2],"w").write("\n".join(L)+"\n")' \
-	    $(BW)/sta/corners.txt $(SPECW)/rcswap/corners.txt
+$(SPECCHK)/mut_rcswap.done: $(R)/block/sta.done $(SPEC_DDEPS)
+	@rm -rf $(SPECW)/rcswap && mkdir -p $(SPECW)/rcswap && cp $(BW)/sta/in_use.sdc $(SPECW)/rcswap/
+	@$(DAMAGE) rcswap $(BW)/sta/corners.txt $(SPECW)/rcswap/corners.txt
 	@$(CHECK) $(SPECCHK)/mut_rcswap $(MUTFAIL) $(SPECUSE) sta $(SPECW)/rcswap
 	@touch $@
 

@@ -189,7 +189,6 @@ def sdc():
         f"set_load {b['output_load']} [all_outputs]",
         f"set_timing_derate -early {b['derate']['early']}",
         f"set_timing_derate -late {b['derate']['late']}",
-        f"set_max_transition {b['max_transition']} [current_design]",
     ]) + "\n"
 
 
@@ -251,7 +250,7 @@ def main(argv):
                     fh.write(text)
                 os.replace(args[0] + ".tmp", args[0])
         elif cmd == "tcl" and not args:
-            print(_tcl(load()))
+            print(_tcl(load())[1:-1])   # the dict itself, not a one-element list
         elif cmd == "sdc" and not args:
             sys.stdout.write(sdc())
         else:

@@ -12,6 +12,11 @@ set res $::env(BLK_RES)
 set logs $::env(BLK_LOGS)
 set fails 0
 proc fail {msg} { puts "BLOCK FAIL $msg"; incr ::fails }
+# a count against its limit in the spec (check block_route)
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+proc gate {metric value} {
+    if {[catch {exec python3 $::root/scripts/spec.py gate block_route $metric $value} out]} { fail $out } else { puts $out }
+}
 
 read_db $res/6_final.odb
 set blk [ord::get_db_block]
@@ -23,7 +28,7 @@ set nv [regexp -all -inline {Number of violations = (\d+)} $log]
 if {![llength $nv]} { fail "no 'Number of violations' in 5_2_route.log" } else {
     set drc [lindex $nv end]
     puts "BLOCK router violations (final iteration): $drc"
-    if {$drc != 0} { fail "router ends with $drc violations" }
+    gate router_violations $drc
 }
 set rt "?"
 if {[regexp {Elapsed time: ([0-9:.]+)} $log -> rt]} { puts "BLOCK router elapsed $rt (5_2_route, NUM_CORES=2)" }
@@ -31,13 +36,13 @@ set rpt $res/../../../../reports/sky130hd/ulvls_demo/base/5_route_drc.rpt
 if {[file exists $rpt]} {
     set f [open $rpt]; set n [regexp -all {violation type} [read $f]]; close $f
     puts "BLOCK 5_route_drc.rpt items: $n"
-    if {$n} { fail "5_route_drc.rpt lists $n violations" }
+    gate route_drc_items $n
 }
 
 # ---- antennas
 set ant [check_antennas]
 puts "BLOCK antenna violations: $ant"
-if {$ant != 0} { fail "$ant antenna violations" }
+gate antenna_violations $ant
 
 # ---- placement
 if {[catch {check_placement -verbose} e]} { fail "check_placement: $e" } else { puts "BLOCK check_placement ok" }
@@ -45,7 +50,7 @@ set core [$blk getCoreArea]
 set unpl 0
 foreach i [$blk getInsts] { if {![$i isPlaced]} { incr unpl; puts "unplaced [$i getName]" } }
 puts "BLOCK unplaced instances: $unpl of [llength [$blk getInsts]]"
-if {$unpl} { fail "$unpl unplaced instances" }
+gate unplaced $unpl
 
 set dblrows {}
 foreach r [$blk getRows] {

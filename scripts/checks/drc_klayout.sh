@@ -1,6 +1,8 @@
 #!/usr/bin/env bash
 # The kit's KLayout deck (feol, beol, offgrid on) on each GDS given; prints
-#   KDRC <layout> <items>  and per-category counts; exit 1 if any layout has items.
+#   KDRC <layout> <items>  and per-category counts (KRULE <layout> <n> <rule>);
+# exit 1 if the deck gave no count for a layout. The counts are compared with
+# the spec by drc_gate.sh.
 # usage: drc_klayout.sh file.gds...
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT is not set (path holding sky130A)}"
@@ -22,4 +24,4 @@ PY
 export -f one; export deck
 out=$(printf '%s\n' "$@" | xargs -P "${JOBS:-2}" -I{} bash -c 'one "$@"' _ {})
 echo "$out"
-! echo "$out" | awk '$1=="KDRC" && $3!="0" {bad=1} END {exit !bad}'
+! echo "$out" | awk '$1=="KDRC" && $3 !~ /^[0-9]+$/ {bad=1} END {exit !bad}'

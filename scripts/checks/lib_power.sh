@@ -5,7 +5,10 @@
 # power > 0, or reports zero internal power for a shifter instance.
 # usage: lib_power.sh <lib.lib>...
 [ -n "$PDK_ROOT" ] && [ -d "$PDK_ROOT/sky130A" ] || { echo "LIBPOWER FAIL PDK_ROOT is not set to a directory holding sky130A"; exit 1; }
-kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+# the kit Liberty of the corner the flow reads (spec block.flow_corner)
+spec="python3 $(cd "$(dirname "$0")/../.." && pwd)/scripts/spec.py"
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/$($spec corner "$($spec get block.flow_corner)" kit_liberty).lib
+[ -f "$kit" ] || { echo "LIBPOWER FAIL no kit Liberty $kit"; exit 1; }
 tcl=$(cd "$(dirname "$0")/../.." && pwd)/tests/cases/lib_power/lib_power.tcl
 st=0
 for lib in "$@"; do

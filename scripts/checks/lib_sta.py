@@ -14,6 +14,8 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, ".."))
+import spec  # noqa: E402
 PG = {"VDDL", "VPWR", "VGND", "VPB", "VNB"}
 
 
@@ -23,7 +25,9 @@ def main():
     pdk = os.environ.get("PDK_ROOT")
     if not pdk or not os.path.isdir(os.path.join(pdk, "sky130A")):
         sys.exit("error: PDK_ROOT is not set to a directory holding sky130A")
-    kit = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    # the kit Liberty of the corner the flow reads (spec block.flow_corner)
+    kit = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/lib",
+                       spec.corner(spec.get("block.flow_corner"))["kit_liberty"] + ".lib")
     ports = {}
     for cr in cells:
         cell, rc = cr.split(":", 1)

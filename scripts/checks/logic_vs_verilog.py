@@ -6,7 +6,7 @@ gives every input both edges in every state of the others (Gray cycle, both ways
 for a phase and X is sampled at its end, on the Magic R+C netlist at every
 corner. The same sequence runs through the Verilog model
 (verilog/sky130_ulvls.v, Icarus); every sample must agree (analog X > 90 %
-VDDH = 1, < 10 % = 0, otherwise a failure). Input A swings to VDDL, other
+VDDH = 1, < 10 % = 0, otherwise a failure; levels: check logic in the spec). Input A swings to VDDL, other
 inputs (SLEEP) to VDDH.
 usage: logic_vs_verilog.py <cell> <rc.spice> <schematic.spice> <outdir>
 """
@@ -88,10 +88,14 @@ def main():
         open(tpl, "w").write(f"* {cell}: logic sequence vs Verilog\n" + "\n".join(lines) + "\n")
         res = spice.run(tpl, corner, rc, os.path.join(outdir, f"logic_{corner}"))
         bad = []
+        # logic levels (spec, check logic): 1 above x_high, 0 below x_low (V/VDDH), otherwise x
+        lv = {r["metric"]: r for r in spice.spec.limits("logic", cell, corner)}
         for i, vec in enumerate(seq):
             for k, o in enumerate(outs):
                 v = res.get(f"s{i}_{o}".lower())
-                got = "x" if v is None else ("1" if v > 0.9 * c["vddh"] else "0" if v < 0.1 * c["vddh"] else "x")
+                rel = None if v is None else v / c["vddh"]
+                got = ("1" if spice.spec.gate(lv["x_high"], rel)[0] else
+                       "0" if spice.spec.gate(lv["x_low"], rel)[0] else "x")
                 want = expect[i][k]
                 if got != want:
                     bad.append(f"{dict(zip(ins, vec))} {o}={got} (V={v}) model {want}")

@@ -190,8 +190,6 @@ def sdc_values(path):
         elif t[0] == "set_timing_derate":
             key = "early" if "-early" in t else "late" if "-late" in t else "?"
             v.setdefault("derate", {}).setdefault(key, []).append(float(t[-1]))
-        elif t[0] == "set_max_transition":
-            v.setdefault("max_transition", []).append(float(t[1]))
     return v
 
 
@@ -219,7 +217,6 @@ def check_sdc(path, ports, label=None):
     for k in ("early", "late"):
         for val in v.get("derate", {}).get(k, [None]):
             expect(f"{path} timing derate {k}", val, float(b["derate"][k]))
-    expect(f"{path} max_transition", (v.get("max_transition") or [None])[0], float(b["max_transition"]))
 
 
 STA_READ = """
@@ -273,6 +270,12 @@ def sta(d):
         expect(f"block STA {name} parasitic corner", g.get("rc"), c["rc"])
         expect(f"block STA {name} SPEF", g.get("spef"), f"{c['rc']}.spef")
         expect(f"block STA {name} kit Liberty", g.get("kit"), c["kit_liberty"] + ".lib")
+        kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
+                           c["kit_liberty"] + ".lib")
+        with open(kit) as fh:
+            head = fh.read(20000)
+        expect(f"{c['kit_liberty']} default_max_transition (the block relies on)",
+               num(lib_attr(head, "default_max_transition")), float(spec.get("block.max_transition")))
         if c["rc"] not in rules:
             expect(f"spec rc_corners has {c['rc']}", None, c["rc"])
     sdcf = os.path.join(d, "in_use.sdc")

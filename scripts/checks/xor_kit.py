@@ -9,6 +9,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import spec  # noqa: E402
+
 LAYERS = [(65, 20), (66, 20), (68, 20)]   # diff, poly, met1
 ORIENT = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 
@@ -40,6 +43,7 @@ def main():
         if c.name.startswith("sky130_fd_sc_hd__"):
             regs, w, h = normalise(regions(kit, c))
             kit_sigs.append((c.name, regs, w, h))
+    row, = spec.limits("xor")
     bad = False
     for gds in sys.argv[1:]:
         name = os.path.basename(gds)[:-4]
@@ -60,8 +64,9 @@ def main():
                     continue
                 if all((a ^ b).is_empty() for a, b in zip(regs, kregs)):
                     equal.append(f"{kname}({oname})")
-        if equal:
-            print(f"XOR {name} FAIL equal to kit cell(s) {', '.join(equal)}")
+        ok, text = spec.gate(row, len(equal))
+        if not ok:
+            print(f"XOR {name} FAIL equal to kit cell(s) {', '.join(equal)} ({text})")
             bad = True
         else:
             print(f"XOR {name} ok: no equal cell among {len(kit_sigs)} sky130_fd_sc_hd cells")

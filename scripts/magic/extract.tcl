@@ -1,13 +1,32 @@
-# Extract one built cell. env: ULVLS_DIR (the cell's build dir), ULVLS_CELL,
-# ULVLS_FLAVOUR = lvs (devices only, for netgen) | rc (R and C, for ngspice).
-# Each flavour runs in its own Magic process (TOOLCHAIN s.3).
+# Extract one built cell, leaf or tile. env: ULVLS_DIR (the cell's build dir),
+# ULVLS_CELL, ULVLS_FLAVOUR = lvs (devices only, for netgen) | rc (R and C, for
+# ngspice); for the tiles and the macro also ULVLS_EXTRACT_GDS, their GDS.
+# Leaf: the cell's .mag in ULVLS_DIR, extracted as drawn.
+# ULVLS_EXTRACT_GDS: the cell read back from that GDS (the taped-out data,
+# leaves included) and flattened: a connection the leaf GDS lacks but the tile
+# supplies would otherwise show only as an extra leaf port (netgen flattens the
+# schematic's leaf instances to compare). The netlist keeps the cell's name.
+# (Not ULVLS_GDS: blocks/ulvls_demo/run_flow.sh passes the block's extra GDS
+# files under that name.)
+# Each flavour runs in a fresh Magic process: an extraction in a reused one
+# once gave a substrate node disconnected from VNB in the .res.ext.
 set dir  $env(ULVLS_DIR)
 set cell $env(ULVLS_CELL)
 set flavour $env(ULVLS_FLAVOUR)
-addpath $dir
-cd $dir
+if {[info exists env(ULVLS_EXTRACT_GDS)] && $env(ULVLS_EXTRACT_GDS) ne ""} {
+    file mkdir $dir
+    cd $dir
+    gds read $env(ULVLS_EXTRACT_GDS)
+    load $cell
+    flatten ${cell}_flat
+    set top ${cell}_flat
+} else {
+    addpath $dir
+    cd $dir
+    set top $cell
+}
 file mkdir ext_$flavour
-load $cell
+load $top
 select top cell
 extract path ext_$flavour
 extract do aliases
@@ -26,5 +45,12 @@ if {$flavour eq "lvs"} {
     ext2spice -p ext_$flavour -o ${cell}_rc.spice
 } else {
     error "unknown extraction flavour '$flavour' (lvs|rc)"
+}
+if {$top ne $cell} {
+    # the flat copy was extracted as <cell>_flat: give the netlist the cell's name
+    set out ${cell}_${flavour}.spice
+    set fh [open $out]; set text [read $fh]; close $fh
+    set text [string map [list "${top} " "$cell "] $text]
+    set fh [open $out w]; puts -nonewline $fh $text; close $fh
 }
 quit -noprompt

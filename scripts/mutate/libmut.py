@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Liberty mutant: a copy of a built library with every cell_rise value of one
-cell halved; scripts/checks/lib_arc.py (arc re-simulated within 10 %) must
+cell halved; scripts/checks/lib_arc.py (arc re-simulated within the spec tolerance liberty_resim) must
 reject it on the cell_rise line. The clean library's verdict is read from the
 lib stage's arc results (build/results/lib/arc/<cell>.log), not re-simulated.
 
@@ -60,14 +60,14 @@ def rows(lib, build, out, jobs, sh):
         try:
             what = halve(lib, cell, mlib)
         except ValueError as e:
-            return [("libhalf", cell, "lib_arc.py fails (cell_rise > 10 %)", False, str(e))]
+            return [("libhalf", cell, "lib_arc.py fails (cell_rise beyond the spec tolerance liberty_resim)", False, str(e))]
         rc, txt = sh(["python3", "scripts/checks/lib_arc.py", mlib, cell,
                       f"{build}/{cell}/{cell}_rc.spice", os.path.join(d, cell)],
                      log=os.path.join(d, f"{cell}.log"))
         line = next((l for l in txt.splitlines() if re.match(rf"ARC {cell} \S+ cell_rise: .*FAIL", l)), None)
         caught = rc != 0 and line is not None
         ev = line or f"lib_arc exit {rc}: " + (txt.strip().splitlines() or ["no output"])[-1]
-        out_rows = [("libhalf", cell, "lib_arc.py fails (cell_rise > 10 %)", caught, f"{what}; {ev}")]
+        out_rows = [("libhalf", cell, "lib_arc.py fails (cell_rise beyond the spec tolerance liberty_resim)", caught, f"{what}; {ev}")]
         # control: the clean library passed the same arc check in the lib stage
         clog = os.path.join(build, "results", "lib", "arc", f"{cell}.log")
         ctxt = open(clog).read() if os.path.exists(clog) else ""

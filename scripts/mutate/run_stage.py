@@ -27,6 +27,8 @@ from collections import Counter
 from xml.etree import ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import spec  # noqa: E402
 LIB = "sky130_ulvls"
 SHIFT = [f"{LIB}__lsbuf_wcm_1", f"{LIB}__lsbuf_rwcm_1", f"{LIB}__lsbuf_rwcm_iso_1"]
 LEAVES = SHIFT + [f"{LIB}__tie_1", f"{LIB}__tap_1", f"{LIB}__fill_1", f"{LIB}__fill_2", f"{LIB}__fill_4"]
@@ -147,7 +149,7 @@ def fbcut_rows(results):
         rej = re.findall(r"^TRAN \S+ mutant:\S+ (\S+ rejected(?: \(.*?\))?)", txt, re.M)
         bad = re.findall(r"^TRAN \S+ mutant:\S+ (\S+) FAIL not rejected", txt, re.M)
         rej = list(dict.fromkeys(rej))   # the log repeats each verdict
-        caught = len({r.split()[0] for r in rej}) >= 2 and not bad   # both corners
+        caught = {r.split()[0] for r in rej} == set(spec.corners("tran")) and not bad   # every corner
         rows.append(("fbcut", cell, "post-extraction transient (tran stage)", caught,
                      "; ".join(rej) if rej else (f"no result {log}" if not txt else "not rejected")))
     return rows

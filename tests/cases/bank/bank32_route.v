@@ -1,5 +1,5 @@
 // Route test of the bank32 macro: every A/X pin wired to a top-level port
-// (cells/sky130_ulvls__bank32/route_check.tcl).
+// (scripts/checks/route_check.tcl).
 module bank32_route (a, x);
   input  [31:0] a;
   output [31:0] x;

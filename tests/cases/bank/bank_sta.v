@@ -1,5 +1,5 @@
 // OpenSTA test netlist for the bank Liberty: one bank32, one bank8 and one leaf
-// shifter side by side (cells/sky130_ulvls__bank32/bank_lib_sta.tcl).
+// shifter side by side (scripts/checks/bank_lib_sta.tcl).
 module bank_sta (a, x, b, y, c, z);
   input  [31:0] a; output [31:0] x;
   input  [7:0]  b; output [7:0]  y;

@@ -1,7 +1,8 @@
 # OpenROAD routes to every pin of the bank32 macro from outside: the macro is
 # placed in a die with its A/X pins wired to top-level ports on the die edges,
 # global + detailed routing (sky130hd tracks). Prints ROUTE lines; the verdict
-# (every net routed, 0 DRC violations) is taken by route_check.sh.
+# (every net routed, no DRC violation, through the spec gate) is taken by
+# route_check.sh.
 # env: FLOW_HOME, ULVLS_ROOT (repository), ULVLS_WORK
 set p $env(FLOW_HOME)/platforms/sky130hd
 set root $env(ULVLS_ROOT)

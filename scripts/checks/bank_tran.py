@@ -4,41 +4,45 @@
 Four phases of 12 us; in phase k bit b's input is bit k of its code CODE[b]
 (all codes different and non-constant, so a swapped, shorted or stuck bit
 fails). Each X is read 0.5 us before the end of every phase; pass = every
-reading within 1 % of VDDH of the expected rail (high >= 0.99 VDDH, low <=
-0.01 VDDH). Also prints the first tpLH and tpHL of every bit (50 %-50 %,
-input slew 1 us 10-90 %, load 4 x inv_1).
+reading, relative to VDDH, through the spec gate of check bank_tran (metric
+xhi where the expected rail is VDDH, xlo where it is VGND). Also prints the
+first tpLH and tpHL of every bit (50 %-50 %, input slew 1 us 10-90 %, load
+4 x inv_1).
 
-usage: bank_tran.py <cell> <rc-netlist> <workdir> [corner]   (default tt)
+usage: bank_tran.py <cell> <rc-netlist> <workdir> [corner]
+  corner: one of the spec's run bank_tran (default: each of them in turn)
 """
 import os
 import re
-import subprocess
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "scripts", "sim"))
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts", "sim"))
 import spice  # noqa: E402
+spec = spice.spec
 
 PHASE = 12e-6
 NPH = 4
 TR = 1.25e-6          # ramp for a 1 us 10-90 % slew
 CODE = {0: 0b0010, 1: 0b0101, 2: 0b0110, 3: 0b1001, 4: 0b0100, 5: 0b1011, 6: 0b1010, 7: 0b1101}   # bit k = input in phase k; every code has a rise and a fall
-HERE = os.path.dirname(os.path.abspath(__file__))
-ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
+BENCH = os.path.join(ROOT, "cells", "sky130_ulvls__bank8", "sky130_ulvls__bank8_tran.spice")
 
 
-def corners():
-    txt = open(os.path.join(ROOT, "tech", "tech.tcl")).read()
-    return {m[0]: (m[1], float(m[3]), float(m[4]))
-            for m in re.findall(r"\{(\S+) (\S+) (\S+) (\S+) (\S+)\}", txt.split("set CORNERS", 1)[1])}
+def swing_rows(cname):
+    """{metric: rows} of the full-swing gate: xhi and xlo of check bank_tran at the corner."""
+    rows = {m: [r for r in spec.limits("bank_tran", corner=cname) if r["metric"] == m] for m in ("xhi", "xlo")}
+    missing = [m for m, r in rows.items() if not r]
+    if missing:
+        sys.exit(f"TRAN FAIL the spec holds no bank_tran row for {' '.join(missing)} at {cname}")
+    return rows
 
 
-def main():
-    if len(sys.argv) < 4:
-        sys.exit(__doc__)
-    cell, net, work = sys.argv[1:4]
-    cname = sys.argv[4] if len(sys.argv) > 4 else "tt_025C_1v80_lv0v30"
-    pdk = os.environ.get("PDK_ROOT") or sys.exit("PDK_ROOT is not set (path holding sky130A)")
-    model, vh, vl = corners()[cname]
+def run(cell, net, work, cname):
+    """One corner; returns the number of bad readings (ngspice failure: exit)."""
+    c = spec.corner(cname)
+    vh, vl = c["vddh"], c["vddl"]
+    rows = swing_rows(cname)
     text = open(net).read().replace("\n+", " ")
     m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", text, re.M | re.I)
     if not m:
@@ -72,20 +76,14 @@ def main():
         meas.append(f"meas tran hl_{b} trig v(a{b}) val={vl/2} fall=1 targ v(x{b}) val={vh/2} fall=1")
         meas.append(f'echo "RES lh_{b} $&lh_{b}"')
         meas.append(f'echo "RES hl_{b} $&hl_{b}"')
-    tpl = open(os.path.join(HERE, "sky130_ulvls__bank8_tran.spice")).read()
-    deck = (tpl.replace("@PDK_ROOT@", pdk).replace("@CORNER@", model).replace("@VH@", str(vh))
-            .replace("@VL@", str(vl)).replace("@NETLIST@", os.path.abspath(net)).replace("@CELL@", cell)
-            .replace("@PORTS@", " ".join(nodes)).replace("@INPUTS@", "\n".join(inputs))
-            .replace("@LOADS@", "\n".join(loads)).replace("@MEAS@", "\n".join(meas)))
-    os.makedirs(work, exist_ok=True)
-    tb = os.path.join(work, f"{cell}_tran_{cname}.spice")
-    open(tb, "w").write(deck)
-    spice.write_spiceinit(work, pdk)
-    p = subprocess.run(["ngspice", "-b", os.path.basename(tb)], cwd=work, capture_output=True, text=True)
-    open(tb[:-6] + ".log", "w").write(p.stdout + p.stderr)
-    res = dict(re.findall(r"^RES (\S+) (\S+)", p.stdout, re.M))
+    out = os.path.join(work, f"{cell}_tran_{cname}")
+    spice.run(BENCH, cname, net, out, strict=False, VH=vh, VL=vl, CELL=cell, PORTS=" ".join(nodes),
+              INPUTS="\n".join(inputs), LOADS="\n".join(loads), MEAS="\n".join(meas))
+    log = open(out + ".log").read()
+    res = dict(re.findall(r"^RES (\S+) (\S+)", log, re.M))
     bad = 0
-    print(f"TRAN {cell} {cname}: VDDH {vh} V, VDDL {vl} V, high >= {0.99*vh:.4f} V, low <= {0.01*vh:.4f} V")
+    need = ", ".join(f"{m} {r['op']} {r['value']:g}" for m in rows for r in rows[m])
+    print(f"TRAN {cell} {cname}: VDDH {vh} V, VDDL {vl} V, readings / VDDH: {need}")
     lh, hl = [], []
     for b in bits:
         line = []
@@ -95,9 +93,11 @@ def main():
                 v = float(res[f"x{b}_p{k}"])
             except (KeyError, ValueError):
                 line.append(f"p{k}=missing"); bad += 1; continue
-            ok = v >= 0.99 * vh if hi else v <= 0.01 * vh
+            gates = [spec.gate(r, v / vh) for r in rows["xhi" if hi else "xlo"]]
+            ok = all(g[0] for g in gates)
             bad += not ok
-            line.append(f"p{k}={'H' if hi else 'L'}:{v:.4f}{'' if ok else '(FAIL)'}")
+            line.append(f"p{k}={'H' if hi else 'L'}:{v:.4f}"
+                        + ("" if ok else "(FAIL " + "; ".join(t for g, t in gates if not g) + ")"))
         try:
             d = (float(res[f"lh_{b}"]), float(res[f"hl_{b}"]))
             lh.append(d[0]); hl.append(d[1])
@@ -107,9 +107,21 @@ def main():
         print(f"  X[{b}] {' '.join(line)}  {dl}")
     if lh and hl:
         print(f"  tpLH {min(lh)*1e6:.3f}..{max(lh)*1e6:.3f} us, tpHL {min(hl)*1e6:.3f}..{max(hl)*1e6:.3f} us")
-    if p.returncode != 0 or not res:
-        print(f"TRAN {cell} FAIL ngspice rc {p.returncode} (log {tb[:-6]}.log)"); sys.exit(1)
-    print(f"TRAN {cell} {'FAIL' if bad else 'pass'} ({len(bits)} bits, {bad} bad readings)")
+    if not res:
+        print(f"TRAN {cell} FAIL no readings (log {out}.log)"); sys.exit(1)
+    print(f"TRAN {cell} {cname} {'FAIL' if bad else 'pass'} ({len(bits)} bits, {bad} bad readings)")
+    return bad
+
+
+def main():
+    if len(sys.argv) not in (4, 5):
+        sys.exit(__doc__)
+    cell, net, work = sys.argv[1:4]
+    spice.pdk_root()
+    run_corners = list(spec.corners("bank_tran"))
+    if len(sys.argv) == 5 and sys.argv[4] not in run_corners:
+        sys.exit(f"TRAN FAIL corner {sys.argv[4]} is not in the spec's run bank_tran: {' '.join(run_corners)}")
+    bad = sum(run(cell, net, work, cn) for cn in (sys.argv[4:] or run_corners))
     sys.exit(1 if bad else 0)
 
 

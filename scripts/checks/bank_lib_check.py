@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Check of the bank Liberty in OpenSTA: the file reads without any warning or
 error; every bit has its arc A[i] -> X[i], with the arrival the leaf cell gets
-at the same slew and load (within 0.1 %); cross-bit pairs have no arc.
+at the same slew and load (within the spec's tolerance bank_arc, relative);
+cross-bit pairs have no arc.
 
 usage: bank_lib_check.py <leaf.lib> <bank.lib> <workdir>
 """
@@ -12,6 +13,8 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import spec  # noqa: E402
 
 
 def main():
@@ -30,12 +33,16 @@ def main():
         if re.search(r"\b(Warning|Error)\b", ln):
             bad.append(f"sta: {ln.strip()}")
     arcs = dict(((a, b), v) for a, b, v in re.findall(r"^ARC (\S+) (\S+) (\S+)", log, re.M))
+    tol = spec.tolerance("bank_arc")["value"]
     ref = arcs.get(("c", "z"))
     if ref in (None, "none"):
         bad.append("leaf arc c -> z missing")
     else:
         ref = float(ref)
         print(f"leaf A -> X arrival {ref*1e6:.4f} us (slew 1000 ns, load 6 fF)")
+        if ref <= 0:   # the arcs are compared relative to it
+            bad.append(f"leaf arc c -> z arrival {ref:g} s is not positive")
+            ref = None
     for (a, b), v in sorted(arcs.items()):
         if (a, b) == ("c", "z"):
             continue
@@ -43,8 +50,8 @@ def main():
         if same:
             if v == "none":
                 bad.append(f"no arc {a} -> {b}")
-            elif isinstance(ref, float) and abs(float(v) - ref) > 1e-3 * ref:
-                bad.append(f"arc {a} -> {b} {float(v)*1e6:.4f} us differs from the leaf")
+            elif isinstance(ref, float) and not spec.passes("abs<=", (float(v) - ref) / ref, tol):
+                bad.append(f"arc {a} -> {b} {float(v)*1e6:.4f} us differs from the leaf by more than {tol:g} (bank_arc)")
         elif v != "none":
             bad.append(f"cross-bit arc {a} -> {b} exists")
     n = sum(1 for (a, b) in arcs if (a, b) != ("c", "z"))

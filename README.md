@@ -17,13 +17,13 @@ to restrict). `.ci/run` runs exactly `make test`.
 |---|---|
 | `tech/tech.tcl` | every tech number: site, rails, wells, VDDL strap, implant hints, rule values, corners, the tap-right placement rule |
 | `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem, the source of truth), `<cell>.tcl` (Magic Tcl drawing the layout), benches `<cell>_*.spice`, limits, DESIGN.md |
-| `cells/sky130_ulvls__bank8/`, `cells/sky130_ulvls__bank32/` | the 8-bit tile and 32-bit macro: assembly Tcl, schematics from the leaf symbols, benches, Liberty generator, DESIGN.md |
+| `cells/sky130_ulvls__bank8/`, `cells/sky130_ulvls__bank32/` | the 8-bit tile and 32-bit macro: assembly Tcl, schematics from the leaf symbols, bench, DESIGN.md |
 | `blocks/ulvls_demo/` | the OpenROAD (ORFS, sky130hd) block that routes bank32 and every leaf cell |
 | `mk/NN_<stage>.mk` | make fragments of the later stages (lib, bank, block, mutate), included by the Makefile |
 | `scripts/magic/` | shared Magic Tcl: the cell frame (`ulvls.tcl`), placement (`place.tcl`), extraction, LEF, batch runner |
-| `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, block sign-off) |
+| `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, bank tiles, block sign-off) |
 | `scripts/sim/` | `spice.py` (bench template filler + ngspice runner), `sch_bench.sh <cell>` (schematic-level design bench of a shifter, bounds in `cells/<cell>/<cell>_sch_bench.conf`) |
-| `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly |
+| `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly; the bank Liberty generator (`bank_lib.py`) |
 | `scripts/mutate/` | damaged copies generated from the real sources, and the check that each is caught |
 | `lef/`, `liberty/`, `verilog/` | committed views: library and tile/macro LEF, Liberty at both corners, Verilog models (functional + `USE_POWER_PINS`) |
 | `reports/` | `compare_kit.md` (against the kit's isowell_4), `liberty.md`, `block.md` |
