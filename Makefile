@@ -130,7 +130,7 @@ $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice
 $(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
 	@$(CHECK) $(R)/mutlvs/$* scripts/checks/expect_fail.sh scripts/checks/lvs.sh $* $(MUT)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(MUT)/$*/lvs
 	@touch $@
-$(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/checks/vmin.py scripts/report_compare_kit.py
+$(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/checks/vmin.py scripts/sim/kitbench.py scripts/sim/spice.py
 	@$(CHECK) $(R)/vmin python3 scripts/checks/vmin.py $(SHIFT)
 	@touch $@
 $(R)/lef.done: lef

@@ -19,6 +19,9 @@ done
 pass=$(find build/results -name '*.pass' 2>/dev/null | wc -l)
 fail=$(find build/results -name '*.fail' 2>/dev/null | wc -l)
 [ -d build/results ] && find build/results -name '*.fail' | sed 's#build/results/#failed: #; s#\.fail$##'
-printf 'make test wall time %.1f s\n' "$(echo "$(date +%s.%N) - $t0" | bc)"
+wall=$(echo "$(date +%s.%N) - $t0" | bc)
+# reported against the spec's CI budget, never asserted (wall time depends on the host)
+printf 'make test wall time %.1f s (%.1f min on %s jobs; CI budget %s min on %s cores, spec ci:)\n' "$wall" \
+    "$(echo "$wall / 60" | bc -l)" "$J" "$(python3 scripts/spec.py get ci.budget_minutes)" "$(python3 scripts/spec.py get ci.cores)"
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ] && [ "$pass" -gt 0 ]

@@ -1,4 +1,4 @@
-* Transient bench for a sky130_ulvls up-shifter (template; filled in by scripts/checks/shifter_tran.py, scripts/sim/sch_bench.sh).
+* Transient bench for a sky130_ulvls up-shifter (template; filled in by scripts/checks/shifter_tran.py, scripts/sim/sch_bench.py).
 * CELL @CELL@  corner @CORNER@  25 C  VDDH=@VH@ V  VDDL=@VL@ V  variant @VARIANT@
 * Input A: linear ramp 0 <-> VDDL with 10-90 % slew @SLEW@ s (ramp = slew/0.8); A rises at T1, falls at T1+TH.
 * Load on X: 4 x sky130_fd_sc_hd__inv_1 inputs, powered from their own VDDH source VLD (not counted).

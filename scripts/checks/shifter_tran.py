@@ -37,11 +37,15 @@ def limits(cell):
     return rows, spice.phases(cell)
 
 
-def measure(cell, corner, netlist, out, tmax=TMAX, phase=PHASE):
-    c = spice.spec.corner(corner)
+def measure(cell, corner, netlist, out, tmax=TMAX, phase=PHASE, vddl=None):
+    """The bench's RES values at a corner (vddl: another VDDL than the corner's,
+    for the VDDL sweep of scripts/sim/sch_bench.py)."""
+    c = dict(spice.spec.corner(corner))
+    if vddl is not None:
+        c["vddl"] = vddl
     bench = os.path.join(spice.ROOT, "cells", cell, f"{cell}_tb.spice")
     ph = phase[c["model"]]
-    spice.run(bench, corner, netlist, out, CELL=cell, SLEW=SLEW, T1=T1, TH=ph, TL=ph,
+    spice.run(bench, c, netlist, out, CELL=cell, SLEW=SLEW, T1=T1, TH=ph, TL=ph,
               VH=c["vddh"], VL=c["vddl"], VARIANT=os.path.basename(out), TMAX=tmax, strict=False)
     log = open(out + ".log").read()
     m = {k.lower(): float(v) for k, v in re.findall(r"(\w+)= ([-+0-9.eE]+)", " ".join(

@@ -9,20 +9,26 @@ Both need `PDK_ROOT` pointing at the directory holding `sky130A`, and the tools
 of the chip machine on PATH: Magic, netgen, KLayout (+ its Python module
 `klayout`), xschem, ngspice, OpenROAD/OpenSTA (`openroad`, `sta`), Icarus
 Verilog, bc; the `block` stage also needs OpenROAD-flow-scripts at `$FLOW_HOME`.
+Without a kit both commands stop with one line and write nothing.
 `make -jN` builds in parallel; `make test` uses all cores (`JOBS=2 make test`
-to restrict). `.ci/run` runs exactly `make test`.
+to restrict). `.ci/run` runs `.ci/install` (checks every tool and module the
+build and the checks use, installs what Debian or PyPI serves, names the EDA
+tool that is missing) and then exactly `make test`.
+One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
+`make corner CORNER=ss_025C_1v60_lv0v27` (an unknown name: one line, nothing written).
 
 ## Layout of the repository
 | path | what |
 |---|---|
-| `tech/tech.tcl` | every tech number: site, rails, wells, VDDL strap, implant hints, rule values, corners, the tap-right placement rule |
-| `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem, the source of truth), `<cell>.tcl` (Magic Tcl drawing the layout), benches `<cell>_*.spice`, limits, DESIGN.md |
+| `spec/sky130_ulvls.yaml` | the specification, each value once: corners (with their parasitic corner and the kit Liberty they pair with), bench conditions, the characterisation grid, every limit (check, metric, operator, value, unit, cells, corners, kind) and tolerance, the steps of just-past cases, the block constraints (the SDC is generated from them), the CI budget. Read through `scripts/spec.py` by Python, make, shell and Tcl |
+| `tech/tech.tcl` | every tech number: site, rails, wells, VDDL strap, implant hints, rule values, the tap-right placement rule |
+| `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem, the source of truth), `<cell>.tcl` (Magic Tcl drawing the layout), benches `<cell>_*.spice`, DESIGN.md |
 | `cells/sky130_ulvls__bank8/`, `cells/sky130_ulvls__bank32/` | the 8-bit tile and 32-bit macro: assembly Tcl, schematics from the leaf symbols, bench, DESIGN.md |
 | `blocks/ulvls_demo/` | the OpenROAD (ORFS, sky130hd) block that routes bank32 and every leaf cell |
-| `mk/NN_<stage>.mk` | make fragments of the later stages (lib, bank, block, mutate), included by the Makefile |
+| `mk/NN_<stage>.mk` | make fragments of the later stages (lib, bank, block, mutate, spec, nokit), included by the Makefile |
 | `scripts/magic/` | shared Magic Tcl: the cell frame (`ulvls.tcl`), placement (`place.tcl`), extraction, LEF, batch runner |
-| `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, bank tiles, block sign-off) |
-| `scripts/sim/` | `spice.py` (bench template filler + ngspice runner), `sch_bench.sh <cell>` (schematic-level design bench of a shifter, bounds in `cells/<cell>/<cell>_sch_bench.conf`) |
+| `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, bank tiles, block sign-off, spec in use, nokit) |
+| `scripts/sim/` | `spice.py` (bench template filler + ngspice runner), `kitbench.py` (benches of the kit comparison, shared with `scripts/checks/vmin.py`), `sch_bench.py <cell> [quick]` (schematic-level design bench of a shifter: bounds from the spec, feedback-cut mutants in `cells/<cell>/<cell>_sch_bench.conf`) |
 | `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly; the bank Liberty generator (`bank_lib.py`) |
 | `scripts/mutate/` | damaged copies generated from the real sources, and the check that each is caught |
 | `lef/`, `liberty/`, `verilog/` | committed views: library and tile/macro LEF, Liberty at both corners, Verilog models (functional + `USE_POWER_PINS`) |
@@ -62,7 +68,9 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
   (as the tiles do).
 - Pins: A, X, SLEEP, HI, LO on met1; supplies VDDL, VPWR, VGND; wells VPB
   (VDDH nwell), VNB (pwell). One PORT per pin in the LEF.
-- Corners carry both supplies: `tt_025C_1v80_lv0v30`, `ss_025C_1v60_lv0v27`.
+- Corners carry both supplies: `tt_025C_1v80_lv0v30`, `ss_025C_1v60_lv0v27`
+  (the list, with temperatures, supplies and parasitic corners, is in the spec;
+  adding a corner is one line there).
 
 ## Checks (`make test`)
 Stages run in this order, each parallel inside; the wall time of each is
@@ -80,12 +88,14 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | lvs | netgen with the kit setup: "Circuits match uniquely", no property or pin errors; device-less cells: no devices and equal port sets; each shifter's feedback-cut mutant must fail |
 | lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect is drawn in the layout and every pin has a met1-or-above shape (its well, for VPB/VNB) carrying its net's label; OpenROAD places leaf cells among kit cells: check_placement passes and every leaf cell is on an even row |
 | dc | on the R+C netlist at both corners: tie HI/LO within 1 mV of the rails; tap/fill have no device and draw no current |
-| tran | shifters on the R+C netlist at both corners, load 4 x inv_1, 1 us input slew: full swing, no standing drop at node A (<= 18 mV), delay and static-current bounds (`cells/<cell>/<cell>_tran.limits`); feedback-cut mutants must break a bound; every shifter against its Verilog model on every input combination and edge; the iso cell's isolation bench; full swing at VDDL 0.20 V (`scripts/checks/vmin.py`) |
+| tran | shifters on the R+C netlist at both corners, load 4 x inv_1, 1 us input slew: full swing, no standing drop at node A (<= 18 mV), delay and static-current bounds (check `tran` in the spec); feedback-cut mutants must break a bound; every shifter against its Verilog model on every input combination and edge; the iso cell's isolation bench; full swing at VDDL 0.20 V (`scripts/checks/vmin.py`) |
 | xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell: no equal cell |
 | lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental |
 | bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, bank Liberty read by OpenSTA, ngspice on the extracted bank8: all 8 bits full swing |
-| block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores): 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS (merged with the kit's hd GDS from `$PDK_ROOT`, not ORFS's older copy); Magic + netgen LVS against the power-pin netlist; OpenSTA A->X at both corners |
+| block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores) with the SDC generated from the spec: 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS (merged with the kit's hd GDS from `$PDK_ROOT`, not ORFS's older copy); Magic + netgen LVS against the power-pin netlist; OpenRCX parasitics per parasitic corner of the spec (kit OpenRCX decks) and OpenSTA A->X at every spec corner with its kit Liberty and its parasitic corner, derates from the SDC |
 | mutate | damaged copies generated from the sources (spacing cut, lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
+| spec | what is in use equals the spec (`scripts/checks/spec_use.py`): every committed Liberty (name, nom_voltage, nom_temperature, operating_conditions, each voltage_map, default_max_transition, pin max_transition / max_capacitance, voltage ranges) and the set of Liberty corners; the corners the characteriser ran and the model, temperature and supplies of every deck it ran; the generated SDC and the flow's `6_final.sdc` as OpenSTA reads them back (clock, input/output delay, input transition, load, derates); what the block STA read (kit Liberty and parasitic corner per library corner, derates) and the OpenRCX deck of each parasitic corner. Damaged copies must each fail: clock period +1 unit, VDDL voltage_map +10 mV, a derate +0.01, a corner's temperature +1 C (Liberty, and a characterisation deck), the parasitic corners of two library corners swapped |
+| nokit | `make` and `make test` with PDK_ROOT unset, pointing at an empty folder, and at a folder holding a kit named `nokit`; `make cell` with an unknown cell, `make corner` with an unknown corner: each in a fresh copy of the sources, one line naming the problem, a non-zero exit, nothing under build/ |
 
 ## Tool notes
 - Leaf LEFs are written with `lef write` without `-hide` (detailed

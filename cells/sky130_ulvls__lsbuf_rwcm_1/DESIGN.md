@@ -43,7 +43,7 @@ effect, so multiple minimum fingers are worse; single wider devices are used.
 
 ## Bench
 
-`scripts/sim/sch_bench.sh sky130_ulvls__lsbuf_rwcm_1 [quick]` (template `…_tb.spice`; output in
+`scripts/sim/sch_bench.py sky130_ulvls__lsbuf_rwcm_1 [quick]` (template `…_tb.spice`; output in
 `build/sky130_ulvls__lsbuf_rwcm_1/sim/`). xschem netlist of the .sch (simulation flavour, i.e. with ad/as/pd/ps;
 the LVS flavour is netlisted too and its `.subckt` pin list checked). ngspice-45, `.lib … sky130.lib.spice tt|ss`,
 `.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15`, `tran 1n … 0 1n` (max step 1 ns everywhere), 25 °C.
@@ -88,7 +88,7 @@ when comparing; energy grows with input slew).
 ## Feedback-cut mutants (bench detects both)
 
 Mutant = M7 gate disconnected from ND and tied to VGND (M7 always off) or VPWR (M7 always on); made by `sed` on the
-simulation netlist. As TOOLCHAIN §8 predicts, both still convert with full swing and no drop, so the bench bounds the
+simulation netlist. As expected of a diode-chain shifter, both still convert with full swing and no drop, so the bench bounds the
 static current and the delay:
 
 | bound (good must meet, mutant must break one) | tt | ss | good tt / ss | M7→VGND tt / ss | M7→VPWR tt / ss |

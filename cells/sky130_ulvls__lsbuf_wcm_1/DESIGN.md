@@ -14,7 +14,7 @@ NB held by the diode M3 against M5's off-current) sources as much as M2 leaks. T
 balance, not the widths: the first version (M3/M4 hvt, M5 standard) settled 288 mV (tt) low, and upsizing M4
 17x only took 45 mV off (table below), which read like the paper's Wilson limit but was a leakage-ratio
 problem. The last tens of mV are climbed on pA into fF: within 18 mV of VDDH ~40 us (tt) / ~300 us (ss) after
-the edge (extracted), so this cell's checks run 150 us / 500 us phases (`_tran.limits`, `_sch_bench.conf`). X is
+the edge (extracted), so this cell's checks run 150 us / 500 us phases (its `phase` in `spec/sky130_ulvls.yaml`). X is
 at full swing after tpLH.
 
 ## Sizes (12 devices, all nf=1, m=1)
@@ -85,7 +85,7 @@ Width does not move the balance: 17× wider M4 took 45 mV off at tt while tpHL a
 
 ## Bench
 
-`scripts/sim/sch_bench.sh sky130_ulvls__lsbuf_wcm_1 [quick]` (template `…_tb.spice`; output in
+`scripts/sim/sch_bench.py sky130_ulvls__lsbuf_wcm_1 [quick]` (template `…_tb.spice`; output in
 `build/sky130_ulvls__lsbuf_wcm_1/sim/`). Identical method to the rwcm bench: xschem netlist of the .sch (simulation
 flavour with ad/as/pd/ps; LVS-flavour pin list checked), ngspice-45, `.option method=gear reltol=1e-4 abstol=1e-15
 gmin=1e-15`, max step 1 ns, 25 °C, input A linear ramp 0↔VDDL with **10–90 % slew 1 µs**, load 4 × hd inv_1 on their
