@@ -29,21 +29,49 @@ SHIFT  := $(addprefix $(LIB)__,lsbuf_wcm_1 lsbuf_rwcm_1 lsbuf_rwcm_iso_1)
 ISO    := $(LIB)__lsbuf_rwcm_iso_1
 MUT    := $(B)/mutants/fbcut
 FRAME  := tech/tech.tcl scripts/magic/ulvls.tcl
-# The spec (corners, limits, constraints; spec/sky130_ulvls.yaml) through its
-# reader. What reads a part of it depends on that part's stamp, rewritten only
-# when the part changes: a new limit re-runs the checks, not the characterisation.
+# The spec (corners, limits, constraints; spec/sky130_ulvls.yaml), read through
+# scripts/spec.py.
 SPECPY     := python3 scripts/spec.py
-SPEC_SRC   := spec/$(LIB).yaml scripts/spec.py
+# the corners characterised (runs: characterise in the spec)
+LIBCORNERS := $(shell $(SPECPY) corners characterise)
+ifeq ($(LIBCORNERS),)
+$(error no characterisation corners from the spec ($(SPECPY) corners characterise))
+endif
+
+# One cell or one corner by name: make cell CELL=sky130_ulvls__tie_1, make
+# corner CORNER=ss_025C_1v60_lv0v27. A bad name stops make while it reads this
+# file: one line, nothing written. $(call need_name,VAR,goal,what,names)
+define need_name
+ifneq ($(filter $(2),$(MAKECMDGOALS)),)
+ifeq ($($(1)),)
+$$(error usage: make $(2) $(1)=<name>; $(3)s: $(4))
+endif
+endif
+ifneq ($($(1)),)
+ifeq ($(filter $($(1)),$(4)),)
+$$(error unknown $(3) '$($(1))'; $(3)s: $(4))
+endif
+endif
+endef
+$(eval $(call need_name,CELL,cell,cell,$(CELLS)))
+$(eval $(call need_name,CORNER,corner,corner,$(LIBCORNERS)))
+
+# What reads a part of the spec depends on that part's stamp, a JSON copy of
+# the part rewritten (here, while make reads this file) only when the part
+# changed: a new limit re-runs the checks, not the characterisation, and make -n
+# sees nothing to do when nothing changed.
 SPEC_CHAR  := $(B)/spec/char.json
 SPEC_CHECK := $(B)/spec/check.json
 SPEC_BLOCK := $(B)/spec/block.json
 SPEC       := $(SPEC_CHECK) scripts/spec.py
-$(SPEC_CHAR): $(SPEC_SRC)
-	@$(SPECPY) stamp $@ corners processes cells conditions characterisation runs.characterise
-$(SPEC_CHECK): $(SPEC_SRC)
-	@$(SPECPY) stamp $@ corners processes cells conditions characterisation groups limits tolerances runs
-$(SPEC_BLOCK): $(SPEC_SRC)
-	@$(SPECPY) stamp $@ block corners rc_corners runs.block_sta groups limits tolerances
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+SPEC_STAMPS := $(shell $(SPECPY) stamp $(SPEC_CHAR) corners processes cells conditions characterisation runs.characterise \
+    && $(SPECPY) stamp $(SPEC_CHECK) corners processes cells conditions characterisation groups limits tolerances runs \
+    && $(SPECPY) stamp $(SPEC_BLOCK) block corners rc_corners runs.block_sta groups limits tolerances && echo ok)
+ifneq ($(SPEC_STAMPS),ok)
+$(error cannot read the spec: $(SPECPY) stamp failed)
+endif
+endif
 MAGIC  := scripts/magic/run.sh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
@@ -53,18 +81,6 @@ all: cells lef
 
 cells: $(foreach c,$(CELLS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c)_lvs.spice $(B)/$(c)/$(c)_rc.spice $(B)/$(c)/xschem/$(c).spice)
 
-# one cell by name: make cell CELL=sky130_ulvls__tie_1. A bad name stops make
-# while it reads this file: one line, nothing written.
-ifneq ($(filter cell,$(MAKECMDGOALS)),)
-ifeq ($(CELL),)
-$(error usage: make cell CELL=<name>; cells: $(CELLS))
-endif
-endif
-ifneq ($(CELL),)
-ifeq ($(filter $(CELL),$(CELLS)),)
-$(error unknown cell '$(CELL)'; cells: $(CELLS))
-endif
-endif
 cell:
 	$(MAKE) $(B)/$(CELL)/$(CELL).gds $(B)/$(CELL)/$(CELL)_lvs.spice $(B)/$(CELL)/$(CELL)_rc.spice $(B)/$(CELL)/xschem/$(CELL).spice
 

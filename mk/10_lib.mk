@@ -5,23 +5,6 @@
 # scripts change; the library build/liberty/sky130_ulvls__<corner>.lib is
 # formatted (libfmt.py) and assembled from those fragments, so a change of the
 # Liberty text alone re-runs no simulation.
-# the corners characterised (runs: characterise in the spec)
-LIBCORNERS := $(shell $(SPECPY) corners characterise)
-ifeq ($(LIBCORNERS),)
-$(error no characterisation corners from the spec ($(SPECPY) corners characterise))
-endif
-# one corner's Liberty by name: make corner CORNER=ss_025C_1v60_lv0v27 (a bad
-# name stops make while it reads this file: one line, nothing written)
-ifneq ($(filter corner,$(MAKECMDGOALS)),)
-ifeq ($(CORNER),)
-$(error usage: make corner CORNER=<name>; corners: $(LIBCORNERS))
-endif
-endif
-ifneq ($(CORNER),)
-ifeq ($(filter $(CORNER),$(LIBCORNERS)),)
-$(error unknown corner '$(CORNER)'; corners: $(LIBCORNERS))
-endif
-endif
 reverse_words = $(if $(1),$(call reverse_words,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 LIBFILES   := $(foreach k,$(LIBCORNERS),$(B)/liberty/$(LIB)__$(k).lib)
 CHAR_SRC   := scripts/char/char_cell.py scripts/char/arc_tb.spice \

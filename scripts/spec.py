@@ -246,9 +246,10 @@ def main(argv):
             old = open(args[0]).read() if os.path.exists(args[0]) else None
             if text != old:
                 os.makedirs(os.path.dirname(os.path.abspath(args[0])), exist_ok=True)
-                with open(args[0] + ".tmp", "w") as fh:
+                tmp = f"{args[0]}.{os.getpid()}.tmp"   # concurrent makes each write their own
+                with open(tmp, "w") as fh:
                     fh.write(text)
-                os.replace(args[0] + ".tmp", args[0])
+                os.replace(tmp, args[0])
         elif cmd == "tcl" and not args:
             print(_tcl(load())[1:-1])   # the dict itself, not a one-element list
         elif cmd == "sdc" and not args:

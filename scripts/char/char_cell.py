@@ -54,14 +54,6 @@ def rounded(d):
     return out
 
 
-def ports(rc, cell):
-    for line in open(rc):
-        t = line.split()
-        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == cell:
-            return t[2:]
-    sys.exit(f"char: no .subckt {cell} in {rc}")
-
-
 def devices(rc):
     return [l for l in open(rc) if re.match(r"^[XxMmDdQq]", l)]
 
@@ -228,7 +220,7 @@ def main():
     spice.pdk_root()
     if corner not in spice.corners("characterise"):
         sys.exit(f"char: unknown corner '{corner}'; corners: {' '.join(spice.corners('characterise'))}")
-    pins = ports(rc, cell)
+    pins = spice.subckt_ports(rc, cell, "char")
     os.makedirs(os.path.dirname(os.path.abspath(outp)), exist_ok=True)
     if "A" in pins and "X" in pins:
         data = char_shifter(cell, pins, rc, corner, outp)

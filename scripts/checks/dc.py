@@ -21,17 +21,9 @@ import spice  # noqa: E402
 
 
 
-def ports(path, cell):
-    for line in open(path):
-        t = line.split()
-        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == cell:
-            return t[2:]
-    sys.exit(f"DC {cell} FAIL no .subckt {cell} in {path}")
-
-
 def main():
     cell, rc, sch, outdir = sys.argv[1:5]
-    p_rc, p_sch = ports(rc, cell), ports(sch, cell)
+    p_rc, p_sch = (spice.subckt_ports(p, cell, f"DC {cell} FAIL") for p in (rc, sch))
     if p_rc != p_sch:
         print(f"DC {cell} FAIL port order differs: extracted {p_rc} schematic {p_sch}")
         return 1

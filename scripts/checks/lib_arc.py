@@ -103,7 +103,7 @@ def main():
             sys.exit(f"ARC FAIL {cell}: {k} indices differ from cell_rise")
         interp[k] = ((1 - FRAC) * (1 - FRAC) * v[1][1] + (1 - FRAC) * FRAC * v[1][2]
                      + FRAC * (1 - FRAC) * v[2][1] + FRAC * FRAC * v[2][2])
-    pins = char_cell.ports(rc, cell)
+    pins = spice.subckt_ports(rc, cell, "ARC FAIL")
     fixed = {"SLEEP": "0"} if "SLEEP" in pins else {}
     settle = char_cell.SETTLE[spice.spec.corner(corner)["model"]]
     rows = {r["metric"]: r for r in spice.spec.limits("lib_arc", cell, corner)}

@@ -68,14 +68,6 @@ def rc_netlist(cell):
 
 
 # ------------------------------------------------------------------ netlists
-def subckt_ports(path, name):
-    for line in open(path):
-        t = line.split()
-        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
-            return t[2:]
-    sys.exit(f"error: no .subckt {name} in {path}")
-
-
 def build_netlists(out):
     """Bring our R+C netlists up to date with make; write the patched kit netlist into out.
     Returns {cell: netlist} for CELLS."""
@@ -118,7 +110,7 @@ def wrapper(cell, net, sleep="VGND"):
     else:
         conn = {"A": "A", "SLEEP": sleep, "X": "X", "VDDL": "VDDL", "VPWR": "VPWR", "VGND": "VGND",
                 "VPB": "VPWR", "VNB": "VGND"}
-        inst = "X0 " + " ".join(conn[p] for p in subckt_ports(net, cell)) + f" {cell}"
+        inst = "X0 " + " ".join(conn[p] for p in spice.subckt_ports(net, cell)) + f" {cell}"
     return f".subckt dut A X VDDL VPWR VGND\n{inst}\n.ends dut"
 
 

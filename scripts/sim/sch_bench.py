@@ -150,7 +150,7 @@ def main():
 
     lvs = netlist(cell, os.path.join(out, "net_lvs"), "lvs")
     net = netlist(cell, os.path.join(out, "net_sim"), "sim")
-    pins = kitbench.subckt_ports(lvs, cell)
+    pins = spice.subckt_ports(lvs, cell, "sch_bench")
     if pins != PINS:
         print(f"FAIL pin list: .subckt {cell} {' '.join(pins)} (expected {' '.join(PINS)})")
         fail = True

@@ -31,6 +31,16 @@ def phases(cell):
     return spec.phases(cell)
 
 
+def subckt_ports(path, name, who="error"):
+    """Port list of .subckt name in a netlist; exit with one line naming
+    `who` (the caller's tag) if there is none."""
+    for line in open(path):
+        t = line.split()
+        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
+            return t[2:]
+    sys.exit(f"{who}: no .subckt {name} in {path}")
+
+
 def pdk_root():
     p = os.environ.get("PDK_ROOT")
     if not p or not os.path.isdir(os.path.join(p, "sky130A")):
