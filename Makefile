@@ -127,7 +127,7 @@ CHECK := scripts/checks/record.sh
 $(R)/drc.done: cells scripts/checks/drc.sh scripts/checks/drc_magic.tcl scripts/checks/drc_gate.sh scripts/checks/drc_klayout.sh $(SPEC)
 	@$(CHECK) $(R)/drc scripts/checks/drc.sh $(CELLS)
 	@touch $@
-$(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
+$(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh scripts/checks/lvs_verdict.py $(SPEC)
 	@$(CHECK) $(R)/lvs/$* scripts/checks/lvs.sh $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvs
 	@touch $@
 $(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice $$(wildcard cells/$$*/$$*_dc.spice) $(SPEC) scripts/checks/dc.py
@@ -143,7 +143,7 @@ $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice
 	@$(CHECK) $(R)/tran/$* python3 scripts/checks/shifter_tran.py $* $(B)/$*/$*_rc.spice $(B)/$*/tran --mutant $(MUT)/$*/$*_rc.spice
 	@touch $@
 # the mutant must fail LVS against the real schematic
-$(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh
+$(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh scripts/checks/lvs_verdict.py $(SPEC)
 	@$(CHECK) $(R)/mutlvs/$* scripts/checks/expect_fail.sh scripts/checks/lvs.sh $* $(MUT)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(MUT)/$*/lvs
 	@touch $@
 $(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/checks/vmin.py scripts/sim/kitbench.py scripts/sim/spice.py

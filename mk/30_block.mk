@@ -75,7 +75,7 @@ $(R)/block/route.done: $(BW)/flow.done scripts/checks/block_route.tcl $(SPEC_BLO
 $(R)/block/drc.done: $(BW)/flow.done scripts/checks/block_drc.sh scripts/checks/drc_gate.sh scripts/checks/drc_klayout.sh $(SPEC_BLOCK) scripts/spec.py
 	@$(CHECK) $(R)/block/drc scripts/checks/block_drc.sh $(BRES)/6_final.gds ulvls_demo $(BW)/drc
 	@touch $@
-$(R)/block/lvs.done: $(BW)/flow.done scripts/checks/block_lvs.sh $(BLK_SPICE)
+$(R)/block/lvs.done: $(BW)/flow.done scripts/checks/block_lvs.sh scripts/checks/lvs_verdict.py $(SPEC_BLOCK) scripts/spec.py $(BLK_SPICE)
 	@$(CHECK) $(R)/block/lvs scripts/checks/block_lvs.sh $(BRES) ulvls_demo $(BW)/lvs $(BLK_SPICE)
 	@touch $@
 # parasitics per RC corner (OpenRCX with the kit deck the spec names)
@@ -86,7 +86,7 @@ $(BW)/rc/%.spef: $(BW)/flow.done scripts/checks/block_rc.tcl $(SPEC_BLOCK)
 	    openroad -no_init -no_splash -exit scripts/checks/block_rc.tcl >$(BW)/rc/$*.log 2>&1 \
 	    || { tail -5 $(BW)/rc/$*.log; rm -f $@; exit 1; }
 	@[ -s $@ ]
-$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(SPEC_BLOCK) scripts/spec.py \
+$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(SPEC_BLOCK) scripts/spec.py spec/unmet.yaml \
                      $(foreach r,$(BLK_RCS),$(BW)/rc/$(r).spef) $(wildcard $(BLK_STA_LIBS))
 	@BLK_RES=$(BRES) BLK_RC=$(BW)/rc BLK_LIBS="$(BLK_LIBS)" BLK_OUT=$(BW)/sta \
 	    $(CHECK) $(R)/block/sta sta -no_init -no_splash -exit scripts/checks/block_sta.tcl

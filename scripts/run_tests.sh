@@ -16,6 +16,8 @@ for s in "$@"; do
     printf '=== stage %s: %s, %.1f s\n' "$s" "$([ $st -eq 0 ] && echo ok || echo FAILED)" "$(echo "$(date +%s.%N) - $t" | bc)"
     [ $st -eq 0 ] || [ "$s" != build ] || { echo "build failed: later stages skipped"; break; }
 done
+# the figures not yet met, with the values this run measured (spec/unmet.yaml)
+python3 scripts/unmet.py print
 pass=$(find build/results -name '*.pass' 2>/dev/null | wc -l)
 fail=$(find build/results -name '*.fail' 2>/dev/null | wc -l)
 [ -d build/results ] && find build/results -name '*.fail' | sed 's#build/results/#failed: #; s#\.fail$##'

@@ -13,6 +13,9 @@ Shell, make and Tcl (one line each, exit 2 with one line on a bad name):
   spec.py gate CHECK METRIC VALUE [--cell C] [--corner K]
                                      compare VALUE with every row of CHECK/METRIC that
                                      applies; print one GATE line per row; exit 1 on a violation
+                                     (a gate on spec/unmet.yaml that fails prints UNMET, exit 0)
+  spec.py record FIGURE VALUE [UNIT [BY]]
+                                     keep a figure measured in this run (for the unmet list)
   spec.py tcl                        the whole spec as a Tcl dict
   spec.py stamp OUT KEY...           write the JSON of those top-level keys (dotted for one
                                      entry: runs.tran) to OUT only when it differs, so make
@@ -167,13 +170,87 @@ def gate(row, value):
 
 
 def step(row):
-    """Size of a just-past step for a row (issue 13's cases), from steps: by its kind."""
+    """Size of a just-past step for a row (scripts/checks/gate_table.py), from steps: by its kind."""
     st = load()["steps"][row["kind"]]
     if "abs" in st:
         return float(st["abs"])
     if "tol" in st:
         return float(st["tol"]) * abs(row["value"])
-    return float(st["rel"]) * abs(row["value"])
+    return max(float(st["rel"]) * abs(row["value"]), float(st.get("floor", 0)))
+
+
+# ------------------------------------------------------------------ figures not yet met
+UNMET = os.path.join(ROOT, "spec", "unmet.yaml")
+FIGURES = os.path.join(ROOT, "build", "results", "figures")
+
+
+def unmet(path=None):
+    """Rows of the list of figures not yet met (spec/unmet.yaml)."""
+    import yaml
+    with open(path or UNMET) as fh:
+        return (yaml.safe_load(fh) or {}).get("unmet") or []
+
+
+def unmet_row(check, metric, cell=None, corner=None):
+    """The unmet row whose gate is this check/metric (and cell/corner, where it names them)."""
+    for u in unmet():
+        g = u.get("gate") or {}
+        if g.get("check") == check and g.get("metric") == metric \
+                and g.get("cell", cell) == cell and g.get("corner", corner) == corner:
+            return u
+    return None
+
+
+def judge(check, row, value, cell=None, corner=None, keep=True):
+    """(state, text) of a gate as a check reports it: ok / FAIL, or for a gate
+    that stands on the unmet list UNMET (fails its limit: reported, not
+    failed) / STALE (meets it: the row must leave the list, a failure). The
+    value of a gate on the list is recorded as a figure of this run (keep)."""
+    ok, text = gate(row, value)
+    u = unmet_row(check, row["metric"], cell, corner)
+    if u is None:
+        return ("ok" if ok else "FAIL"), text
+    if keep:
+        record(u["figure"], value, row.get("unit", ""), check)
+    if ok:
+        return "STALE", f"{text}: met, so its row {u['figure']} must leave {os.path.relpath(UNMET, ROOT)}"
+    return "UNMET", f"{text} (on {os.path.relpath(UNMET, ROOT)} as {u['figure']}, target {u['target']})"
+
+
+def record(figure, value, unit="", by=""):
+    """Keep a figure measured in this run (build/results/figures/), for the unmet list's printout."""
+    os.makedirs(FIGURES, exist_ok=True)
+    path = os.path.join(FIGURES, figure.replace("/", "__") + ".json")
+    with open(f"{path}.{os.getpid()}.tmp", "w") as fh:
+        json.dump({"figure": figure, "value": value, "unit": unit, "by": by}, fh)
+    os.replace(f"{path}.{os.getpid()}.tmp", path)
+
+
+def recorded(figure):
+    path = os.path.join(FIGURES, figure.replace("/", "__") + ".json")
+    return json.load(open(path)) if os.path.exists(path) else None
+
+
+def gate_cli(check, metric, value, cell=None, corner=None, out=print, keep=True):
+    """The gate command of shell and Tcl checks: every row of check/metric that
+    applies, judged; returns the number of failures (UNMET is not one)."""
+    if corner is not None and corner not in corners():
+        raise SpecError(f"unknown corner '{corner}'; corners: {' '.join(corners())}")
+    sel = [r for r in limits(check, cell, corner) if r["metric"] == metric]
+    if not sel:
+        raise SpecError(f"no limit of check '{check}' on metric '{metric}'"
+                        f"{' for ' + cell if cell else ''} in the spec")
+    try:
+        v = float(value)
+    except (TypeError, ValueError):
+        v = None
+    bad = 0
+    where = " ".join(x for x in (cell, corner) if x)
+    for r in sel:
+        state, text = judge(check, r, v, cell, corner, keep)
+        out(f"GATE {check} {where + ' ' if where else ''}{text} {state}")
+        bad += state in ("FAIL", "STALE")
+    return bad
 
 
 def sdc():
@@ -221,26 +298,14 @@ def main(argv):
             v = get(args[0])
             print(" ".join(str(x) for x in v) if isinstance(v, list) else v)
         elif cmd == "gate" and len(args) >= 3:
-            check, metric, value = args[:3]
             opt = dict(zip(args[3::2], args[4::2]))
-            cell, cn = opt.get("--cell"), opt.get("--corner")
-            if cn is not None:
-                corner(cn)
-            sel = [r for r in limits(check, cell, cn) if r["metric"] == metric]
-            if not sel:
-                raise SpecError(f"no limit of check '{check}' on metric '{metric}'"
-                                f"{' for ' + cell if cell else ''} in the spec")
+            return 1 if gate_cli(*args[:3], cell=opt.get("--cell"), corner=opt.get("--corner")) else 0
+        elif cmd == "record" and len(args) in (2, 3, 4):
             try:
-                v = float(value)
+                v = float(args[1])
             except ValueError:
-                v = None
-            bad = 0
-            for r in sel:
-                ok, text = gate(r, v)
-                where = " ".join(x for x in (cell, cn) if x)
-                print(f"GATE {check} {where + ' ' if where else ''}{text} {'ok' if ok else 'FAIL'}")
-                bad += not ok
-            return 1 if bad else 0
+                v = args[1]
+            record(args[0], v, *args[2:])
         elif cmd == "stamp" and len(args) >= 2:
             text = json.dumps({k: get(k) for k in args[1:]}, indent=1, sort_keys=True) + "\n"
             old = open(args[0]).read() if os.path.exists(args[0]) else None

@@ -33,7 +33,7 @@ def main():
         if re.search(r"\b(Warning|Error)\b", ln):
             bad.append(f"sta: {ln.strip()}")
     arcs = dict(((a, b), v) for a, b, v in re.findall(r"^ARC (\S+) (\S+) (\S+)", log, re.M))
-    tol = spec.tolerance("bank_arc")["value"]
+    row, = spec.limits("bank_lib")
     ref = arcs.get(("c", "z"))
     if ref in (None, "none"):
         bad.append("leaf arc c -> z missing")
@@ -50,8 +50,10 @@ def main():
         if same:
             if v == "none":
                 bad.append(f"no arc {a} -> {b}")
-            elif isinstance(ref, float) and not spec.passes("abs<=", (float(v) - ref) / ref, tol):
-                bad.append(f"arc {a} -> {b} {float(v)*1e6:.4f} us differs from the leaf by more than {tol:g} (bank_arc)")
+            elif isinstance(ref, float):
+                ok, text = spec.gate(row, (float(v) - ref) / ref)
+                if not ok:
+                    bad.append(f"arc {a} -> {b} {float(v)*1e6:.4f} us differs from the leaf: {text}")
         elif v != "none":
             bad.append(f"cross-bit arc {a} -> {b} exists")
     n = sum(1 for (a, b) in arcs if (a, b) != ("c", "z"))

@@ -2,8 +2,8 @@
 # LVS of a routed block: Magic extraction of the merged final GDS against the
 # power-pin Verilog netlist OpenROAD writes from the final database, kit cells
 # resolved from the kit SPICE and our cells (leaf cells, bank32) from their
-# xschem netlists; netgen with the kit setup. Pass = "Circuits match uniquely",
-# no property, pin or port errors.
+# xschem netlists; netgen with the kit setup; the verdict by lvs_verdict.py
+# (check lvs in the spec).
 # usage: block_lvs.sh <results-dir> <top> <workdir> <cell.spice>...
 set -uo pipefail
 : "${PDK_ROOT:?PDK_ROOT is not set (path holding sky130A)}"
@@ -45,10 +45,6 @@ TCL
 r=$wd/lvs.txt
 [ -s "$r" ] || { echo "BLOCK FAIL netgen wrote no report ($wd/lvs.log)"; tail -20 "$wd/lvs.log"; exit 1; }
 grep -E "^(Circuit|Number of (devices|nets))|Final result|match" "$r" | tail -12
-if ! grep -q "Final result: Circuits match uniquely." "$r"; then
-    echo "BLOCK FAIL LVS $top: $(grep -m1 -E 'do not match|failed pin matching|Final result' "$r" || echo 'no match')"; exit 1
-fi
-for bad in "Property errors were found." "failed pin matching" "port errors" "do not match"; do
-    grep -q "$bad" "$r" && { echo "BLOCK FAIL LVS $top: $bad"; exit 1; }
-done
+# the verdict against the spec's lvs limits (scripts/checks/lvs_verdict.py)
+python3 "$(dirname "$0")/lvs_verdict.py" "$top" "$r" || { echo "BLOCK FAIL LVS $top"; exit 1; }
 echo "BLOCK LVS $top match"

@@ -3,8 +3,9 @@
 # its parasitic corner (rc; build/block/rc/<rc>.spef, scripts/checks/block_rc.tcl).
 # Prints, per corner, the A->X delay of every level shifter on its worst path
 # (leaf shifters and each bank32 bit) and the worst path of the block; fails if
-# a corner's setup slack breaks the spec (check block_sta) or no shifter arc is
-# timed. Records what it read for the spec check: $BLK_OUT/corners.txt (one
+# a corner's setup slack or a design-rule violation count (max slew, cap,
+# fanout over every corner) breaks the spec (check block_sta), or no shifter
+# arc is timed. Records what it read for the spec check: $BLK_OUT/corners.txt (one
 # line per corner: Liberty files and SPEF) and $BLK_OUT/in_use.sdc (the
 # constraints and derates as OpenSTA holds them, write_sdc).
 # env: PDK_ROOT, BLK_RES, BLK_RC (dir of <rc>.spef), BLK_LIBS (our Liberty files,
@@ -83,6 +84,17 @@ foreach c $corners {
     report_checks -corner $c -path_delay max -fields {slew cap input_pins} -digits 3 > $::env(BLK_OUT)/worst_$c.rpt
     report_checks -corner $c -path_delay max -format end -group_path_count 1000 > $::env(BLK_OUT)/ends_$c.rpt
     if {![gate block_sta setup_slack $ws --corner $c]} { puts "BLOCK FAIL $c: setup slack $ws ns"; incr fails }
+}
+# design rule checks over every corner (a gate on spec/unmet.yaml reports UNMET
+# while it fails). Fanout is counted from the violator report: OpenSTA 26Q2's
+# sta::max_fanout_violation_count crashes (signal 11) on this design.
+report_check_types -max_slew -max_capacitance -violators > $::env(BLK_OUT)/drv.rpt
+report_check_types -max_fanout -violators > $::env(BLK_OUT)/drv_fanout.rpt
+set f [open $::env(BLK_OUT)/drv_fanout.rpt]; set nfo [regexp -all {\(VIOLATED\)} [read $f]]; close $f
+foreach {metric n} [list max_slew_violations [sta::max_slew_violation_count] \
+                         max_cap_violations [sta::max_capacitance_violation_count] max_fanout_violations $nfo] {
+    puts "BLOCK $metric $n (every corner)"
+    if {![gate block_sta $metric $n]} { incr fails }
 }
 puts "BLOCK STA: $fails failures"
 exit [expr {$fails ? 1 : 0}]

@@ -112,6 +112,9 @@ def main():
     copies, _ = char_cell.run_slew(cell, pins, rc, corner, os.path.join(outdir, f"arc_{corner}"), s * ts,
                                    [c * cs], settle, TMAX, fixed=fixed)
     sim = copies[0]
+    # the largest X transition the Liberty ships for this arc (a figure of the unmet list)
+    xt = max(v for k in ("rise_transition", "fall_transition") for row in tables[k][2] for v in row)
+    spice.spec.record(f"x_transition_max/{cell}/{corner}", xt * ts * 1e9, "ns", "lib_arc")
     fail = False
     print(f"ARC {cell} {corner}: slew {s:.5g} x {ts:g} s, load {c:.5g} x {cs:g} F "
           f"(3/4 from index 1 to 2; entries [1..2][1..2] of {os.path.basename(lib)})")

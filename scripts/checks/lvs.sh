@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # netgen LVS of a Magic-extracted netlist against the xschem netlist, with the
-# kit's setup file. Pass = "Circuits match uniquely", no property errors, no
-# port/pin errors. Prints one line: LVS <cell> match|FAIL <reason>.
+# kit's setup file; the verdict (match uniquely, no mismatch, property or pin
+# error: check lvs in the spec) by lvs_verdict.py. Prints one line: LVS <cell> match|FAIL <reason>.
 # usage: lvs.sh <cell> <layout.spice> <schematic.spice> <report-prefix>
 set -euo pipefail
 : "${PDK_ROOT:?PDK_ROOT is not set (path holding sky130A)}"
@@ -20,14 +20,5 @@ if [ "$(ndev "$sch")" = 0 ]; then
 fi
 setup=$PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl
 netgen -batch lvs "$lay $cell" "$sch $cell" "$setup" "$out.txt" -json >"$out.log" 2>&1 || true
-r=$out.txt
-[ -s "$r" ] || { echo "LVS $cell FAIL netgen wrote no report ($out.log)"; exit 1; }
-if ! grep -q "Final result: Circuits match uniquely." "$r"; then
-    why=$(grep -m1 -E "do not match|Netlists do not|failed pin matching|Final result" "$r" || echo "no match")
-    echo "LVS $cell FAIL $why"; exit 1
-fi
-for bad in "Property errors were found." "failed pin matching" "port errors" "do not match"; do
-    if grep -q "$bad" "$r"; then echo "LVS $cell FAIL $bad"; exit 1; fi
-done
-devs=$(grep -m1 "^Number of devices:" "$r" | awk '{print $4}' || true)
-echo "LVS $cell match (${devs:-0} devices)"
+# the verdict against the spec's lvs limits (scripts/checks/lvs_verdict.py)
+exec python3 "$(dirname "$0")/lvs_verdict.py" "$cell" "$out.txt"

@@ -105,11 +105,18 @@ def main():
         if kind == "good":
             print(f"TRAN {cell} {corner} {'ok' if not bad else 'FAIL ' + '; '.join(bad)} | {line}")
             fail |= bool(bad)
+            if "ihhi" in m and "ilhi" in m:
+                c = spice.spec.corner(corner)
+                # settled static power with A = 1 (both supplies), a figure of the unmet list
+                spice.spec.record(f"static_power_a1/{cell}/{corner}",
+                                  (m["ihhi"] * c["vddh"] + m["ilhi"] * c["vddl"]) * 1e12, "pW", "tran")
         else:
             caught = bool(bad)
             print(f"TRAN {cell} {kind} {corner} {'rejected' if caught else 'FAIL not rejected'}"
                   f" ({'; '.join(bad) or 'all limits met'}) | {line}")
             fail |= not caught
+    # the PVT points this check covers (a figure of the unmet list)
+    spice.spec.record("pvt_points_checked", len(spice.corners("tran")), "of 15", "tran")
     sys.exit(1 if fail else 0)
 
 

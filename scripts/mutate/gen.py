@@ -6,6 +6,13 @@ kinds:
   m1space   two met1 shapes at the closest facing gap: one grows so the gap is
             one grid step (0.005 um) under met1.2 (0.14 um)
   polyspace the same for poly against poly.2 (0.21 um), away from diff
+  m1width   a new met1 strip one grid step narrower than met1.1 (0.14 um),
+            1 um long, in free space of the cell
+  m1enc     a new li1 / mcon / met1 stack in free space whose met1 encloses the
+            mcon one grid step short of met1.4 (0.03 um) on one side (0.06 on
+            the others, so met1.5 holds)
+  <kind>_legal  (for the four above) the same edit one grid step on the legal
+            side: the gap, width or enclosure exactly at the rule
   nocon     erase the only mcon joining a labelled met1 net to its li1 (the
             connectivity of li1/met1/met2/poly/diff is traced to be sure the
             removal splits a net that reaches a device)
@@ -30,6 +37,8 @@ from lef_check import texts  # noqa: E402  (labels of the given layers, with pos
 
 GRID = 5          # nm, Magic internal unit and the manufacturing grid
 RULE = {"m1space": ((68, 20), 140, "met1.2"), "polyspace": ((66, 20), 210, "poly.2")}
+# new shapes in free space: met1.1 width, met1.4 mcon enclosure (nm)
+M1_WIDTH, M1_SPACE, M1_ENC, M1_ENC2, MCON, LI_SPACE = 140, 140, 30, 60, 170, 170
 SWAPS = [("A", "SLEEP"), ("A", "X"), ("HI", "LO")]
 MAXGAP = 1000     # nm: a gap wider than this is not "at minimum spacing"
 
@@ -45,8 +54,11 @@ def mi(v):
     return v // GRID
 
 
-def spacing(kind, layout, top):
+def spacing(kind, layout, top, legal=False):
+    """Grow a shape towards its closest facing neighbour: gap one grid step under
+    the rule, or (legal) exactly at it."""
     ld, rule, name = RULE[kind]
+    cut = 0 if legal else GRID
     reg = region(layout, top, ld)
     avoid = region(layout, top, (65, 20)) + region(layout, top, (65, 44)) if kind == "polyspace" else db.Region()
     pairs = reg.isolated_check(MAXGAP, False, db.Metrics.Projection)
@@ -57,13 +69,13 @@ def spacing(kind, layout, top):
         if e1.dx() == 0 and e2.dx() == 0:
             lo, hi = max(min(e1.p1.y, e1.p2.y), min(e2.p1.y, e2.p2.y)), min(max(e1.p1.y, e1.p2.y), max(e2.p1.y, e2.p2.y))
             d = abs(e1.p1.x - e2.p1.x)
-            grow = d - (rule - GRID)
+            grow = d - (rule - cut)
             x0 = e1.p1.x if e2.p1.x > e1.p1.x else e1.p1.x - grow
             box = db.Box(x0, lo, x0 + grow, hi)
         elif e1.dy() == 0 and e2.dy() == 0:
             lo, hi = max(min(e1.p1.x, e1.p2.x), min(e2.p1.x, e2.p2.x)), min(max(e1.p1.x, e1.p2.x), max(e2.p1.x, e2.p2.x))
             d = abs(e1.p1.y - e2.p1.y)
-            grow = d - (rule - GRID)
+            grow = d - (rule - cut)
             y0 = e1.p1.y if e2.p1.y > e1.p1.y else e1.p1.y - grow
             box = db.Box(lo, y0, hi, y0 + grow)
         else:
@@ -84,8 +96,54 @@ def spacing(kind, layout, top):
     layer = {"m1space": "metal1", "polyspace": "poly"}[kind]
     edit = f"box {mi(b.left)}i {mi(b.bottom)}i {mi(b.right)}i {mi(b.top)}i\npaint {layer}\n"
     what = (f"{name}: gap {d/1000:.3f} um at ({b.left/1000:.3f},{b.bottom/1000:.3f}) cut to "
-            f"{(rule-GRID)/1000:.3f} um (rule {rule/1000:.3f})")
+            f"{(rule-cut)/1000:.3f} um (rule {rule/1000:.3f})")
     return edit, what
+
+
+def free_spot(layout, top, boxes):
+    """Lower-left offset (nm, on the grid) at which every (layer, box, clearance)
+    of a new structure keeps its clearance from the cell's shapes on that layer,
+    inside the cell's abutment box (rails included); None if there is none."""
+    bb = top.bbox()
+    regs = {ld: region(layout, top, ld) for ld, _, _ in boxes}
+    w = max(b.right for _, b, _ in boxes)
+    h = max(b.top for _, b, _ in boxes)
+    for y in range(bb.bottom + 300, bb.top - 300 - h, 50):
+        for x in range(bb.left + 300, bb.right - 300 - w, 50):
+            if all((regs[ld] & db.Region(b.moved(x, y).enlarged(c, c))).is_empty() for ld, b, c in boxes):
+                return x, y
+    return None
+
+
+def m1width(layout, top, legal=False):
+    w = M1_WIDTH - (0 if legal else GRID)
+    strip = db.Box(0, 0, w, 1000)
+    at = free_spot(layout, top, [((68, 20), strip, M1_SPACE + 10)])
+    if at is None:
+        return None
+    b = strip.moved(*at)
+    edit = f"box {mi(b.left)}i {mi(b.bottom)}i {mi(b.right)}i {mi(b.top)}i\npaint metal1\n"
+    return edit, (f"met1.1: new met1 strip {w/1000:.3f} x 1.000 um at ({b.left/1000:.3f},{b.bottom/1000:.3f}) "
+                  f"(rule {M1_WIDTH/1000:.3f})")
+
+
+def m1enc(layout, top, legal=False):
+    e = M1_ENC - (0 if legal else GRID)
+    # mcon at (e, M1_ENC2); met1 encloses it by e on the left, 0.06 top and bottom, 0.30 right (area)
+    con = db.Box(e, M1_ENC2, e + MCON, M1_ENC2 + MCON)
+    m1 = db.Box(0, 0, e + MCON + 300, MCON + 2 * M1_ENC2)
+    li = db.Box(e, M1_ENC2, e + MCON + 230, M1_ENC2 + MCON)
+    at = free_spot(layout, top, [((68, 20), m1, M1_SPACE + 10), ((67, 20), li, LI_SPACE + 10),
+                                 ((67, 44), con, 200), ((66, 44), li, 200)])
+    if at is None:
+        return None
+    edit = ""
+    for layer, b in (("locali", li), ("metal1", m1), ("mcon", con)):
+        b = b.moved(*at)
+        edit += f"box {mi(b.left)}i {mi(b.bottom)}i {mi(b.right)}i {mi(b.top)}i\npaint {layer}\n"
+    c = con.moved(*at)
+    return edit, (f"met1.4: new li1/mcon/met1 stack at ({c.left/1000:.3f},{c.bottom/1000:.3f}), met1 enclosure "
+                  f"of the mcon {e/1000:.3f} um on one side (rule {M1_ENC/1000:.3f})")
 
 
 class UF:
@@ -201,8 +259,12 @@ def main():
     if abs(layout.dbu - 0.001) > 1e-9:
         sys.exit(f"gen: {gds} dbu {layout.dbu}, expected 0.001")
     edit, what = "", "no damage (control)"
-    if kind in RULE:
-        r = spacing(kind, layout, top)
+    base = kind[:-len("_legal")] if kind.endswith("_legal") else kind
+    legal = base != kind
+    if base in RULE:
+        r = spacing(base, layout, top, legal)
+    elif base in ("m1width", "m1enc"):
+        r = {"m1width": m1width, "m1enc": m1enc}[base](layout, top, legal)
     elif kind == "nocon":
         r = nocon(layout, top)
     elif kind == "swap":

@@ -10,7 +10,10 @@ it to <outdir>/table.md. Exit 1 if any mutant is not caught or any control fails
 
 Mutants (see gen.py, lef_pin.py):
   m1space, polyspace -> Magic drc(full) (tap|cell|tap row) AND the kit KLayout deck
-                        report the spacing rule more often than on the control
+                        report the spacing rule more often than on the control (every cell)
+  m1width, m1enc     -> the same for met1.1 width and met1.4 mcon enclosure (one shifter)
+  <kind>_legal       -> the same four edits at the rule, one grid step on the legal
+                        side: Magic and the deck report 0 (in the controls table)
   nocon, swap        -> netgen LVS (scripts/checks/lvs.sh) against the schematic fails
   fbcut              -> LVS and the post-extraction transient fail; read from the
                         results of the lvs (mutlvs) and tran stages, not re-simulated
@@ -29,11 +32,17 @@ from xml.etree import ElementTree as ET
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import spec  # noqa: E402
-LIB = "sky130_ulvls"
+LIB = spec.get("library")
 SHIFT = [f"{LIB}__lsbuf_wcm_1", f"{LIB}__lsbuf_rwcm_1", f"{LIB}__lsbuf_rwcm_iso_1"]
 LEAVES = SHIFT + [f"{LIB}__tie_1", f"{LIB}__tap_1", f"{LIB}__fill_1", f"{LIB}__fill_2", f"{LIB}__fill_4"]
-# Magic message fragment and KLayout category of each spacing mutant's rule
-DRC_RULE = {"m1space": ("(met1.2)", "m1.2"), "polyspace": ("(poly.2)", "poly.2")}
+# Magic message fragment and KLayout category of each physical mutant's rule:
+# spacing cut on every leaf cell, width and enclosure cut on one shifter
+DRC_RULE = {"m1space": ("(met1.2)", "m1.2"), "polyspace": ("(poly.2)", "poly.2"),
+            "m1width": ("(met1.1)", "m1.1"), "m1enc": ("(met1.4)", "791_m1.4")}
+EVERY_CELL = ("m1space", "polyspace")
+# the same edits one grid step on the legal side (at the rule), on that shifter: must pass both
+ONE_SHIFTER = f"{LIB}__lsbuf_rwcm_1"
+LEGAL = [k + "_legal" for k in DRC_RULE]
 
 
 def sh(cmd, env=None, log=None):
@@ -171,11 +180,14 @@ def main():
     rows, controls = [], []
     with cf.ThreadPoolExecutor(jobs) as ex:
         fut_c = {c: ex.submit(job_control, c, build, out) for c in cells}
-        fut_m = [ex.submit(job_drc, k, c, build, out) for k in DRC_RULE for c in cells]
+        fut_m = [ex.submit(job_drc, k, c, build, out) for k in DRC_RULE
+                 for c in (cells if k in EVERY_CELL else [ONE_SHIFTER])]
+        fut_g = [ex.submit(job_drc, k, ONE_SHIFTER, build, out) for k in LEGAL]
         fut_m += [ex.submit(job_lvs, k, c, build, out) for k in ("nocon", "swap") for c in cells]
         fut_l = [ex.submit(job_lef, c, build, out) for c in SHIFT]
         ctrl = {c: f.result() for c, f in fut_c.items()}
         muts = [r for r in (f.result() for f in fut_m) if r is not None]
+        legal = [f.result() for f in fut_g]
         lefs = [f.result() for f in fut_l]
     # controls: every check the mutants rely on passes on the clean copy
     for c, r in ctrl.items():
@@ -187,6 +199,36 @@ def main():
         ktop = ", ".join(f"{k} {v}" for k, v in r["k"].most_common(4)) if r["k"] else ""
         controls.append(("control", c, "KLayout deck = 0", ok_k, f"{kn} items {ktop}".strip()))
         controls.append(("control", c, "LVS match", bool(r["lvs"]), r["lvsline"]))
+    # the physical gates one grid step past and at each rule, for the gate table
+    # (scripts/checks/gate_table.py): gate, kind, side, value fed, limit, expected, got
+    physical = []
+    for r in muts:
+        if r["kind"] in DRC_RULE:
+            mrule, krule = DRC_RULE[r["kind"]]
+            mm = sum(v for k, v in r["rules"].items() if mrule in k)
+            m0 = sum(v for k, v in ctrl[r["cell"]]["rules"].items() if mrule in k)
+            km = (r["k"] or {}).get(krule, 0) if r["k"] is not None else None
+            k0 = (ctrl[r["cell"]]["k"] or {}).get(krule, 0) if ctrl[r["cell"]]["k"] is not None else None
+            for tool, caught in (("magic", mm > m0), ("klayout", km is not None and k0 is not None and km > k0)):
+                physical.append((f"{tool}:{mrule.strip('()')}[{r['cell']}]", "geometry", "past", r["what"],
+                                 mrule.strip("()"), "fail", "fail" if caught else "pass"))
+    for r, k in zip(legal, LEGAL):
+        mrule = DRC_RULE[k[:-len("_legal")]][0].strip("()")
+        for tool, n in (("magic", r["n"] if r else None),
+                        ("klayout", sum(r["k"].values()) if r and r["k"] is not None else None)):
+            physical.append((f"{tool}:{mrule}[{ONE_SHIFTER}]", "geometry", "at the rule",
+                             r["what"] if r else "no place for the edit", mrule, "pass",
+                             "pass" if n == 0 else "fail"))
+    import json
+    with open(os.path.join(out, "physical.json"), "w") as f:
+        json.dump(physical, f, indent=1)
+    for r, k in zip(legal, LEGAL):
+        if r is None:
+            controls.append((k, ONE_SHIFTER, "the edit applies", False, "no place for the edit (gen.py n/a)"))
+            continue
+        kn = sum(r["k"].values()) if r["k"] is not None else None
+        controls.append((k, ONE_SHIFTER, "Magic drc(full) = 0", r["n"] == 0, f"{r['what']}; Magic {r['n']}"))
+        controls.append((k, ONE_SHIFTER, "KLayout deck = 0", kn == 0, f"KLayout {kn}"))
     rc, txt = sh(["python3", "scripts/checks/lef_check.py", f"{build}/lef/{LIB}.lef", build])
     controls.append(("control", "library LEF", "lef_check pass", rc == 0,
                      "; ".join(l for l in txt.splitlines() if "FAIL" in l) or f"{txt.count(' ok (')} cells ok"))

@@ -14,6 +14,11 @@ Without a kit both commands stop with one line and write nothing.
 to restrict). `.ci/run` runs `.ci/install` (checks every tool and module the
 build and the checks use, installs what Debian or PyPI serves, names the EDA
 tool that is missing) and then exactly `make test`.
+`make release` writes a versioned archive of every view (LEF, Liberty of
+every corner, Verilog, GDS, SPICE netlists, README, reports, spec) into
+build/release/, and refuses with one line while `spec/unmet.yaml` lists a
+figure not yet met (it does today). Every `make test` ends by printing that
+list with the values the run measured.
 One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
 `make corner CORNER=ss_025C_1v60_lv0v27` (an unknown name: one line, nothing written).
 
@@ -21,6 +26,7 @@ One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
 | path | what |
 |---|---|
 | `spec/sky130_ulvls.yaml` | the specification, each value once: corners (with their parasitic corner and the kit Liberty they pair with), bench conditions, the characterisation grid, every limit (check, metric, operator, value, unit, cells, corners, kind) and tolerance, the steps of just-past cases, the block constraints (the SDC is generated from them), the CI budget. Read through `scripts/spec.py` by Python, make, shell and Tcl |
+| `spec/unmet.yaml` | the one list of figures the library has not met yet (figure, target, value measured, the check that will assert it); printed by every `make test` (`scripts/unmet.py`), blocks `make release`; a row leaves only when a check asserts the figure |
 | `tech/tech.tcl` | every tech number: site, rails, wells, VDDL strap, implant hints, rule values, the tap-right placement rule |
 | `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem, the source of truth), `<cell>.tcl` (Magic Tcl drawing the layout), benches `<cell>_*.spice`, DESIGN.md |
 | `cells/sky130_ulvls__bank8/`, `cells/sky130_ulvls__bank32/` | the 8-bit tile and 32-bit macro: assembly Tcl, schematics from the leaf symbols, bench, DESIGN.md |
@@ -93,8 +99,10 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental |
 | bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, bank Liberty read by OpenSTA, ngspice on the extracted bank8: all 8 bits full swing |
 | block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores) with the SDC generated from the spec: 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS (merged with the kit's hd GDS from `$PDK_ROOT`, not ORFS's older copy); Magic + netgen LVS against the power-pin netlist; OpenRCX parasitics per parasitic corner of the spec (kit OpenRCX decks) and OpenSTA A->X at every spec corner with its kit Liberty and its parasitic corner, derates from the SDC |
-| mutate | damaged copies generated from the sources (spacing cut, lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
+| mutate | damaged copies generated from the sources (spacing cut on every cell; width and enclosure cut, and all four edits at the rule, on lsbuf_rwcm_1; lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
 | spec | what is in use equals the spec (`scripts/checks/spec_use.py`): every committed Liberty (name, nom_voltage, nom_temperature, operating_conditions, each voltage_map, default_max_transition, pin max_transition / max_capacitance, voltage ranges) and the set of Liberty corners; the corners the characteriser ran and the model, temperature and supplies of every deck it ran; the generated SDC and the flow's `6_final.sdc` as OpenSTA reads them back (clock, input/output delay, input transition, load, derates); what the block STA read (kit Liberty and parasitic corner per library corner, derates) and the OpenRCX deck of each parasitic corner. Damaged copies must each fail: clock period +1 unit, VDDL voltage_map +10 mV, a derate +0.01, a corner's temperature +1 C (Liberty, and a characterisation deck), the parasitic corners of two library corners swapped |
+| gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test |
+| release | `make release` refuses now (one line naming `spec/unmet.yaml`, no archive); a copy of the repository with an empty list builds the archive and it holds every view of every shipped cell (`scripts/release.py check`) |
 | nokit | `make` and `make test` with PDK_ROOT unset, pointing at an empty folder, and at a folder holding a kit named `nokit`; `make cell` with an unknown cell, `make corner` with an unknown corner: each in a fresh copy of the sources, one line naming the problem, a non-zero exit, nothing under build/ |
 
 ## Tool notes
