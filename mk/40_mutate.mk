@@ -9,7 +9,7 @@ MUTATE_LIBS := $(if $(wildcard scripts/checks/lib_arc.py),$(filter %__tt_025C_1v
 # tiles and macro, built by mk/20_bank.mk (BANKS)
 BANK_GDS := $(foreach b,$(or $(BANKS),$(LIB)__bank8 $(LIB)__bank32),$(B)/$(b)/$(b).gds)
 
-$(R)/mutate.done: cells lef $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done $(R)/tran/$(c).done) $(MUTATE_SRC) $(MUTATE_LIBS)
+$(R)/mutate.done: cells lef $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done $(R)/tran/$(c).done) $(MUTATE_SRC) $(MUTATE_LIBS) $(SPEC) tech/tech.tcl scripts/lef_assemble.py
 	@$(CHECK) $(R)/mutate python3 scripts/mutate/run_stage.py $(B) $(B)/mutate --jobs $${JOBS:-3} \
 	    $(foreach l,$(MUTATE_LIBS),--lib $(l))
 	@touch $@

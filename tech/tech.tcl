@@ -39,6 +39,13 @@ set LICON       0.17
 set MCON        0.17
 set VIA1        0.15                ;# via.1a
 set POLY_EDGE   0.105               ;# keep poly this far from top/bottom edge (poly.2 across rows)
+# ... and by the damaged copies of scripts/mutate/gen.py (one grid step past / at each)
+set POLY_SPACE  0.21                ;# poly.2
+set MET1_WIDTH  0.14                ;# met1.1
+set MET1_SPACE  0.14                ;# met1.2
+set MET1_ENC    0.03                ;# met1.4: met1 enclosure of mcon
+set MET1_ENC2   0.06                ;# met1.5: met1 enclosure of mcon on two adjacent sides
+set LI_SPACE    0.17                ;# li.3
 
 # Routing grid of sky130hd (for pin access checks).
 set M1_PITCH   0.34

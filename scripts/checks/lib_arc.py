@@ -4,7 +4,7 @@
 usage: lib_arc.py <liberty-file> <cell> <rc.spice> <outdir>
 
 The corner comes from the library name sky130_ulvls__<corner> (cross-checked
-against the file's operating_conditions and nom_voltage and tech/tech.tcl).
+against the file's operating_conditions and nom_voltage and the spec).
 Point checked: input slew and load each 3/4 of the way (linear) from table
 index 1 to index 2 (0-based; with the 5-point indices that is between the
 second and the centre entry), so it lies on no index line and at no table

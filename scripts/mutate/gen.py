@@ -35,10 +35,25 @@ import klayout.db as db
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "checks"))
 from lef_check import texts  # noqa: E402  (labels of the given layers, with positions)
 
-GRID = 5          # nm, Magic internal unit and the manufacturing grid
-RULE = {"m1space": ((68, 20), 140, "met1.2"), "polyspace": ((66, 20), 210, "poly.2")}
-# new shapes in free space: met1.1 width, met1.4 mcon enclosure (nm)
-M1_WIDTH, M1_SPACE, M1_ENC, M1_ENC2, MCON, LI_SPACE = 140, 140, 30, 60, 170, 170
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import spec  # noqa: E402
+from lef_assemble import tech  # noqa: E402  (the reader of tech/tech.tcl)
+
+_T = tech(os.path.join(ROOT, "tech", "tech.tcl"))
+
+
+def nm(name):
+    """A rule value of tech/tech.tcl (um) in nm."""
+    return round(float(_T[name]) * 1000)
+
+
+# one grid step (the spec's geometry step; Magic's internal unit is the same 5 nm)
+GRID = round(float(spec.get("steps.geometry.abs")) * 1000)
+RULE = {"m1space": ((68, 20), nm("MET1_SPACE"), "met1.2"), "polyspace": ((66, 20), nm("POLY_SPACE"), "poly.2")}
+# new shapes in free space: met1.1 width, met1.4 mcon enclosure
+M1_WIDTH, M1_SPACE, M1_ENC, M1_ENC2, MCON, LI_SPACE = (nm(k) for k in (
+    "MET1_WIDTH", "MET1_SPACE", "MET1_ENC", "MET1_ENC2", "MCON", "LI_SPACE"))
 SWAPS = [("A", "SLEEP"), ("A", "X"), ("HI", "LO")]
 MAXGAP = 1000     # nm: a gap wider than this is not "at minimum spacing"
 
@@ -48,10 +63,13 @@ def region(layout, top, ld):
     return db.Region(top.begin_shapes_rec(li)).merged() if li is not None else db.Region()
 
 
+MAGIC_UNIT = 5    # nm per Magic internal unit (the kit's Magic technology)
+
+
 def mi(v):
-    """nm -> Magic internal units (0.005 um)."""
-    assert v % GRID == 0, f"{v} nm is off the 5 nm grid"
-    return v // GRID
+    """nm -> Magic internal units."""
+    assert v % MAGIC_UNIT == 0, f"{v} nm is off Magic's {MAGIC_UNIT} nm unit"
+    return v // MAGIC_UNIT
 
 
 def spacing(kind, layout, top, legal=False):
