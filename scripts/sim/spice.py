@@ -98,13 +98,3 @@ def run(bench, corner, netlist, out, strict=True, **keys):
         raise RuntimeError(f"ngspice failed on {deck_path} (see {out}.log)")
     return res
 
-
-if __name__ == "__main__":
-    # shell benches: python3 scripts/sim/spice.py spiceinit <dir> | phases <cell>
-    if len(sys.argv) == 3 and sys.argv[1] == "spiceinit":
-        write_spiceinit(sys.argv[2])
-    elif len(sys.argv) == 3 and sys.argv[1] == "phases":
-        # shell assignments, e.g. "PH_tt=4e-05 PH_ss=0.00015"
-        print(" ".join(f"PH_{k}={v:g}" for k, v in phases(sys.argv[2]).items()))
-    else:
-        sys.exit("usage: spice.py spiceinit <dir> | phases <cell>")
