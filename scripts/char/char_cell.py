@@ -127,8 +127,7 @@ def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A
         er = g["er"] - g["pa"] * (g["txr"] - t1) - g["pb"] * (t1 + th - g["txr"]) - cl * vh * vh
         ef = g["ef"] - g["pb"] * (g["txf"] - t1 - th) - g["pc"] * (t1 + 2 * th - g["txf"])
         copies.append(dict(cell_rise=g["dr"], cell_fall=g["df"], rise_transition=g["sr"],
-                           fall_transition=g["sf"], rise_power=er, fall_power=ef,
-                           p_before=g["pa"], p_mid=g["pb"], p_end=g["pc"]))
+                           fall_transition=g["sf"], rise_power=er, fall_power=ef))
     n = len(loads)
     q1, q2 = abs(res["qr"]) / (vin * n), abs(res["qf"]) / (vin * n)
     cap = dict(rise=q1, fall=q2) if sense > 0 else dict(rise=q2, fall=q1)
@@ -163,14 +162,12 @@ def char_shifter(cell, pins, rc, corner, outp):
             tables[k].append([cp[k] for cp in copies])
         if i == 0:
             caps = cap
-            # settled power, copy 0: A=1 before the fall, A=0 at the end (the state before the
-            # rise comes from the operating point and settles more slowly than the run)
-            leak = {"A0": copies[0]["p_end"], "A1": copies[0]["p_mid"]}
-    if spice.phases(cell) != SETTLE:
-        # a cell with its own settling phase (tran.limits) settles on leakage currents, far
-        # beyond these runs: its leakage is the DC operating point (= the settled transient)
-        leak = {f"A{a}": leak_op(cell, pins, rc, corner, os.path.join(runs, f"leak_a{a}"), {"A": a})
-                for a in (0, 1)}
+    # leakage per input state from the DC operating point: the settled value. The end of a
+    # transient phase is not settled where nodes move on pA into fF (lsbuf_rwcm_1, A = 0: 101 pW
+    # there against 40 pW settled, tt)
+    awake = {"SLEEP": 0} if "SLEEP" in pins else {}
+    leak = {f"A{a}": leak_op(cell, pins, rc, corner, os.path.join(runs, f"leak_a{a}"), dict(awake, A=a))
+            for a in (0, 1)}
     out = dict(cell=cell, corner=corner, pins=pins,
                slews=SLEWS, loads=LOADS, arcs={"A": tables}, caps={"A": caps})
     if "SLEEP" in pins:
@@ -183,17 +180,19 @@ def char_shifter(cell, pins, rc, corner, outp):
                 st[k].append([cp[k] for cp in copies])
             if i == 0:
                 out["caps"]["SLEEP"] = cap
-                leak["S1A1"] = copies[0]["p_end"]
         out["arcs"]["SLEEP"] = st
         out["sleep_slews"] = SLEEP_SLEWS
-        # SLEEP=1, A=0: DC state; clamped, X=0 whatever the history (the iso bench checks that)
-        leak["S1A0"] = leak_op(cell, pins, rc, corner, os.path.join(runs, "leak_s1a0"), {"A": 0, "SLEEP": 1})
+        # SLEEP = 1: clamped, X = 0 whatever the history (the iso bench checks that)
+        for a in (0, 1):
+            leak[f"S1A{a}"] = leak_op(cell, pins, rc, corner, os.path.join(runs, f"leak_s1a{a}"), {"A": a, "SLEEP": 1})
     out["leakage"] = leak
     return out
 
 
 def leak_op(cell, pins, rc, corner, out, state):
-    """Supply power (W) at a DC operating point with inputs fixed ({pin: 0|1})."""
+    """Supply power (W) at a DC operating point with inputs fixed ({pin: 0|1});
+    a shifter's X must sit at its logic level there (the spec's logic rows),
+    so the operating point is the state the `when` names."""
     c = spice.spec.corner(corner)
     lvl = {"A": c["vddl"], "SLEEP": c["vddh"]}
     conn = []
@@ -210,8 +209,16 @@ def leak_op(cell, pins, rc, corner, out, state):
                  ".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15\n.temp @TEMP@\n"
                  "VH vh 0 @VDDH@\nVL vl 0 @VDDL@\n"
                  f"XD {' '.join(conn)} {cell}\n"
-                 ".control\nop\nlet pleak = -v(vh)*i(VH) - v(vl)*i(VL)\necho \"pleak = $&pleak\"\n.endc\n.end\n")
+                 ".control\nop\nlet pleak = -v(vh)*i(VH) - v(vl)*i(VL)\necho \"pleak = $&pleak\"\n"
+                 + ("let xrel = v(x)/v(vh)\necho \"xrel = $&xrel\"\n" if "X" in pins else "")
+                 + ".endc\n.end\n")
     res = spice.run(deck, corner, rc, out)
+    if "X" in pins:
+        want = "x_high" if state.get("A") and not state.get("SLEEP") else "x_low"
+        row = next(r for r in spice.spec.limits("logic", cell, corner) if r["metric"] == want)
+        ok, text = spice.spec.gate(row, res.get("xrel"))
+        if not ok:
+            raise RuntimeError(f"{out}: operating point with {state} is not the state it stands for: {text}")
     return res["pleak"]
 
 

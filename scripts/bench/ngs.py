@@ -1,0 +1,53 @@
+"""ngspice runner of the independent bench (scripts/bench/): the bench builds
+its own decks; this writes each into its run folder with a .spiceinit (the
+kit's spinit plus one thread per ngspice process) and returns what the deck
+prints as "name = value" lines. It shares no code with the characteriser
+(scripts/char/) or its runner (scripts/sim/spice.py).
+"""
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import spec  # noqa: E402  (the data: corners, tolerances)
+
+
+def kit():
+    p = os.environ.get("PDK_ROOT", "")
+    if not os.path.isdir(os.path.join(p, "sky130A")):
+        sys.exit("bench: PDK_ROOT is not set to a directory holding sky130A")
+    return os.path.join(p, "sky130A")
+
+
+def header(corner, netlists):
+    """Model library of the corner, its temperature, the netlists, the solver options."""
+    c = spec.corner(corner)
+    lines = [f".lib {kit()}/libs.tech/combined/sky130.lib.spice {c['process']}"]
+    lines += [f".include {os.path.abspath(n)}" for n in netlists]
+    lines += [".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15", f".temp {c['temp']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def run(deck, path):
+    """Write deck to path (.spice), run ngspice in batch there, return {name: value}
+    of every "name = value" line of its output (log beside the deck)."""
+    d = os.path.dirname(os.path.abspath(path))
+    os.makedirs(d, exist_ok=True)
+    init = os.path.join(d, ".spiceinit")
+    if not os.path.exists(init):
+        with open(os.path.join(kit(), "libs.tech", "ngspice", "spinit")) as fh, open(init, "w") as out:
+            out.write(fh.read() + "\n* bench: one BSIM4 thread per ngspice process\nset num_threads=1\n")
+    with open(path, "w") as fh:
+        fh.write(deck)
+    p = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=d, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.splitext(path)[0] + ".log", "w") as fh:
+        fh.write(log)
+    if p.returncode != 0 or re.search(r"^\s*(fatal|Error: .*(singular|timestep too small))", log, re.M | re.I):
+        raise RuntimeError(f"bench: ngspice failed on {path} (see its .log)")
+    out = {}
+    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$", log, re.M):
+        out[m.group(1).lower()] = float(m.group(2))
+    return out
