@@ -80,11 +80,14 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
 
 ## Checks (`make test`)
 Stages run in this order, each parallel inside; the wall time of each is
-printed, and the run ends with "N passed, M failed". Measured on a clean clone
-restricted to 2 cores (`taskset -c 2,3 .ci/run`, so nproc = 2 jobs):
-15.5 min in all, 58 passed, 0 failed (build 336 s incl. characterisation,
-drc 38, lvs 2, lef 0.6, dc 7, tran 251, xor 0.5, lib 28, bank 41, block 166,
-mutate 62).
+printed, then the list of figures not yet met (`spec/unmet.yaml`) with the
+values this run measured, and the run ends with "N passed, M failed" (every
+row of the gate table is a test). Measured on a clean clone with an empty
+HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
+15.2 min in all, 729 passed, 0 failed (build 296 s incl. characterisation,
+drc 39, lvs 5, lef 3, dc 9, tran 199, xor 3, lib 36, bank 36, block 182,
+mutate 79, spec 5, nokit 3, gates 11, release 6); the CI budget (`ci:` in
+the spec) is 60 min on 2 cores.
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |
