@@ -91,6 +91,17 @@ def phases(cell=None):
     return out
 
 
+def input_voltage_range(cell):
+    """(low, high) of a shifter's input_voltage_range: the lowest VDDL of the
+    characterised corners up to the cell's input_voltage_max (cells:), else the
+    library's (characterisation.input_voltage_max)."""
+    cells = load().get("cells") or {}
+    cell = cells.get(cell, {}).get("shifter", cell)      # a tile's range is its shifter's
+    lo = min(c["vddl"] for c in corners("characterise").values())
+    hi = cells.get(cell, {}).get("input_voltage_max", load()["characterisation"]["input_voltage_max"])
+    return lo, float(hi)
+
+
 def get(key):
     """A value by dotted key, e.g. "block.clock.period"."""
     v = load()

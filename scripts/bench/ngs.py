@@ -30,6 +30,15 @@ def header(corner, netlists):
     return "\n".join(lines) + "\n"
 
 
+def ports(netlist, name):
+    """Port names of .subckt name in a netlist; exit with one line if it has none."""
+    for line in open(netlist):
+        t = line.split()
+        if len(t) > 2 and t[0].lower() == ".subckt" and t[1] == name:
+            return t[2:]
+    sys.exit(f"bench: no .subckt {name} in {netlist}")
+
+
 def run(deck, path):
     """Write deck to path (.spice), run ngspice in batch there, return {name: value}
     of every "name = value" line of its output (log beside the deck)."""

@@ -58,9 +58,11 @@ def devices(rc):
     return [l for l in open(rc) if re.match(r"^[XxMmDdQq]", l)]
 
 
-def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A", fixed=None):
+def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A", fixed=None, settled=None):
     """One ngspice run: edge_pin ramps 0 -> V -> 0 with 20-80 % slew `slew` (s).
-    Returns per-copy measurements."""
+    Returns per-copy measurements; with settled = (P with X low, P with X high),
+    the supply powers of the two states at their DC operating points, also the
+    internal energy of each edge."""
     c = spice.spec.corner(corner)
     vh, vl = c["vddh"], c["vddl"]
     vin = vl if edge_pin == "A" else vh
@@ -98,10 +100,6 @@ def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A
             f"meas tran txr{j} when v(x{j})={vh / 2} rise=1",
             f"meas tran txf{j} when v(x{j})={vh / 2} fall=1",
             f"let p{j} = -v(vh{j})*i(VH{j}) - v(vl{j})*i(VL{j})",
-            # settled power of the state before each edge: last 5 % of each phase
-            f"meas tran pa{j} avg p{j} from={{@T1@*0.8}} to={{@T1@*0.98}}",
-            f"meas tran pb{j} avg p{j} from={{t2-0.2*@T1@}} to={{t2-0.02*@T1@}}",
-            f"meas tran pc{j} avg p{j} from={{tend-0.2*@T1@}} to={{tend-0.02*@T1@}}",
             f"meas tran er{j} integ p{j} from=@T1@ to={{t2}}",
             f"meas tran ef{j} integ p{j} from={{t2}} to={{tend}}",
         ]
@@ -118,16 +116,20 @@ def run_slew(cell, pins, rc, corner, out, slew, loads, settle, tmax, edge_pin="A
                     INSTANCES="\n".join(inst), MEAS=deck_meas)
     copies = []
     for j, cl in enumerate(loads):
-        g = {k: res.get(f"{k}{j}") for k in ("dr", "df", "sr", "sf", "txr", "txf", "pa", "pb", "pc", "er", "ef")}
+        g = {k: res.get(f"{k}{j}") for k in ("dr", "df", "sr", "sf", "txr", "txf", "er", "ef")}
         miss = [k for k, v in g.items() if v is None]
         if miss:
             raise RuntimeError(f"{out}: copy {j} (load {cl}) missing {miss}; see {out}.log")
-        # energy drawn per edge minus the settled power of the states around it,
-        # minus the load's C*VDDH^2 on the rising output (the STA tool adds that itself)
-        er = g["er"] - g["pa"] * (g["txr"] - t1) - g["pb"] * (t1 + th - g["txr"]) - cl * vh * vh
-        ef = g["ef"] - g["pb"] * (g["txf"] - t1 - th) - g["pc"] * (t1 + 2 * th - g["txf"])
-        copies.append(dict(cell_rise=g["dr"], cell_fall=g["df"], rise_transition=g["sr"],
-                           fall_transition=g["sf"], rise_power=er, fall_power=ef))
+        cp = dict(cell_rise=g["dr"], cell_fall=g["df"], rise_transition=g["sr"], fall_transition=g["sf"])
+        if settled:
+            # energy drawn per edge (the phase after it) minus the settled power of the
+            # state before and after X's 50 % crossing (DC operating points: a phase's
+            # end has not settled where nodes move on pA), minus the load's C*VDDH^2 on
+            # the rising output (the STA tool adds that itself)
+            p_lo, p_hi = settled
+            cp["rise_power"] = g["er"] - p_lo * (g["txr"] - t1) - p_hi * (t1 + th - g["txr"]) - cl * vh * vh
+            cp["fall_power"] = g["ef"] - p_hi * (g["txf"] - t1 - th) - p_lo * (t1 + 2 * th - g["txf"])
+        copies.append(cp)
     n = len(loads)
     q1, q2 = abs(res["qr"]) / (vin * n), abs(res["qf"]) / (vin * n)
     cap = dict(rise=q1, fall=q2) if sense > 0 else dict(rise=q2, fall=q1)
@@ -153,38 +155,39 @@ def char_shifter(cell, pins, rc, corner, outp):
     fixed = {"SLEEP": "0"} if "SLEEP" in pins else {}
     tables = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                               "rise_power", "fall_power")}
-    caps = None
-    leak = None
-    for i, s in enumerate(SLEWS):
-        copies, cap = run_slew(cell, pins, rc, corner, os.path.join(runs, f"a_s{i}"), s, LOADS, settle, TMAX,
-                               fixed=fixed)
-        for k in tables:
-            tables[k].append([cp[k] for cp in copies])
-        if i == 0:
-            caps = cap
     # leakage per input state from the DC operating point: the settled value. The end of a
     # transient phase is not settled where nodes move on pA into fF (lsbuf_rwcm_1, A = 0: 101 pW
     # there against 40 pW settled, tt)
     awake = {"SLEEP": 0} if "SLEEP" in pins else {}
     leak = {f"A{a}": leak_op(cell, pins, rc, corner, os.path.join(runs, f"leak_a{a}"), dict(awake, A=a))
             for a in (0, 1)}
+    if "SLEEP" in pins:
+        for a in (0, 1):
+            leak[f"S1A{a}"] = leak_op(cell, pins, rc, corner, os.path.join(runs, f"leak_s1a{a}"), {"A": a, "SLEEP": 1})
+    caps = None
+    for i, s in enumerate(SLEWS):
+        # A rises then falls: X low (A = 0) before and after, high (A = 1) between
+        copies, cap = run_slew(cell, pins, rc, corner, os.path.join(runs, f"a_s{i}"), s, LOADS, settle, TMAX,
+                               fixed=fixed, settled=(leak["A0"], leak["A1"]))
+        for k in tables:
+            tables[k].append([cp[k] for cp in copies])
+        if i == 0:
+            caps = cap
     out = dict(cell=cell, corner=corner, pins=pins,
                slews=SLEWS, loads=LOADS, arcs={"A": tables}, caps={"A": caps})
     if "SLEEP" in pins:
         # SLEEP->X with A = 1 (SLEEP falls: X rises after a conversion; SLEEP rises: X clamps to 0)
         st = {k: [] for k in tables}
         for i, s in enumerate(SLEEP_SLEWS):
+            # A = 1, SLEEP falls then rises: X low (clamped) before and after, high between
             copies, cap = run_slew(cell, pins, rc, corner, os.path.join(runs, f"s_s{i}"), s, LOADS, settle, TMAX,
-                                   edge_pin="SLEEP", fixed={"A": "vl{j}"})
+                                   edge_pin="SLEEP", fixed={"A": "vl{j}"}, settled=(leak["S1A1"], leak["A1"]))
             for k in st:
                 st[k].append([cp[k] for cp in copies])
             if i == 0:
                 out["caps"]["SLEEP"] = cap
         out["arcs"]["SLEEP"] = st
         out["sleep_slews"] = SLEEP_SLEWS
-        # SLEEP = 1: clamped, X = 0 whatever the history (the iso bench checks that)
-        for a in (0, 1):
-            leak[f"S1A{a}"] = leak_op(cell, pins, rc, corner, os.path.join(runs, f"leak_s1a{a}"), {"A": a, "SLEEP": 1})
     out["leakage"] = leak
     return out
 

@@ -16,13 +16,12 @@ from char_cell import SIG  # noqa: E402  (numbers are rounded by char_cell.py)
 
 
 
-def voltage_ranges():
-    """(input, output) voltage ranges of the shifters: input from the lowest
-    VDDL of the characterised corners up to the spec's input_voltage_max,
-    output over the VDDH of those corners."""
+def voltage_ranges(cell):
+    """(input, output) voltage ranges of a shifter: input as the spec gives it
+    for the cell (spec.input_voltage_range), output over the VDDH of the
+    characterised corners."""
     cs = spice.corners("characterise").values()
-    vin = (min(c["vddl"] for c in cs), float(spice.spec.get("characterisation.input_voltage_max")))
-    return vin, (min(c["vddh"] for c in cs), max(c["vddh"] for c in cs))
+    return spice.spec.input_voltage_range(cell), (min(c["vddh"] for c in cs), max(c["vddh"] for c in cs))
 
 
 def brace_span(text, start):
@@ -67,7 +66,7 @@ def cell_group(d):
     L = [f"    cell (\"{cell}\") {{", f"        area : {num(d['area'])};"]
     leak = d["leakage"]
     if d["kind"] == "shifter":
-        vin, vout = voltage_ranges()
+        vin, vout = voltage_ranges(cell)
         L += ["        is_level_shifter : true;", "        level_shifter_type : LH;",
               f"        input_voltage_range ({vin[0]}, {vin[1]});",
               f"        output_voltage_range ({vout[0]}, {vout[1]});"]

@@ -86,9 +86,8 @@ def liberty(files):
             expect(f"{base} corner in runs.{run}", corner, " | ".join(spec.corners(run)))
             continue
         c = spec.corner(corner)
-        vin, vout = (min(x["vddl"] for x in spec.corners("characterise").values()), ch["input_voltage_max"]), \
-            (min(x["vddh"] for x in spec.corners("characterise").values()),
-             max(x["vddh"] for x in spec.corners("characterise").values()))
+        vout = (min(x["vddh"] for x in spec.corners("characterise").values()),
+                max(x["vddh"] for x in spec.corners("characterise").values()))
         expect(f"{base} nom_voltage", num(lib_attr(text, "nom_voltage")), c["vddh"])
         expect(f"{base} nom_temperature", num(lib_attr(text, "nom_temperature")), c["temp"])
         ocs = dict(lib_groups(text, "operating_conditions"))
@@ -107,7 +106,8 @@ def liberty(files):
         for cell, body in lib_groups(text, "cell"):
             rng = re.search(r"input_voltage_range\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", body)
             if rng:
-                expect(f"{base} {cell} input_voltage_range", tuple(map(float, rng.groups())), tuple(vin))
+                expect(f"{base} {cell} input_voltage_range", tuple(map(float, rng.groups())),
+                       spec.input_voltage_range(cell))
                 rng = re.search(r"output_voltage_range\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", body)
                 expect(f"{base} {cell} output_voltage_range", rng and tuple(map(float, rng.groups())), tuple(vout))
             for pin, pb in lib_groups(body, "pin"):

@@ -1,0 +1,52 @@
+# Stage "bench": the independent bench (scripts/bench/, issue 14) re-simulates
+# every Liberty entry type of each shifter at every characterised corner and
+# compares the committed Liberty with it; damaged copies of that Liberty must
+# each be rejected.
+# Per shifter and corner: build/bench/<cell>/<corner>.json (lib_bench.py sim,
+# its own decks on the R+C netlist), rebuilt only when the netlist, the bench
+# scripts it runs or the spec's characterisation part change; then one check of
+# liberty/<lib>__<corner>.lib against it (lib_bench.py check, spec check libbench).
+BENCHW    := $(B)/bench
+BENCHR    := $(R)/bench
+BENCHPY   := python3 scripts/bench/lib_bench.py
+# the simulation reads only lib_bench.py and ngs.py of scripts/bench/ (not the other benches there)
+BENCH_SRC := scripts/bench/lib_bench.py scripts/bench/ngs.py $(SPEC_CHAR) scripts/spec.py
+BENCH_CHK := $(SPEC) scripts/bench/lib_bench.py scripts/bench/libread.py
+# damaged copies: the iso cell (its SLEEP arc and four leakage states) at the first corner
+BENCH_K1   := $(firstword $(LIBCORNERS))
+BENCH_CELL := $(ISO)
+BENCH_LIB  := liberty/$(LIB)__$(BENCH_K1).lib
+BENCH_JSON := $(BENCHW)/$(BENCH_CELL)/$(BENCH_K1).json
+BENCH_FAIL := scripts/checks/expect_fail.sh
+BDAMAGE    := python3 scripts/bench/lib_damage.py
+BENCH_MUTS := swap_delay swap_transition swap_power swap_leakage sense scale2 scale05 index_swap maxcap vrange
+# the arc each damage edits (lib_damage.py's pin argument): SLEEP where the iso cell's SLEEP arc
+# gives the sharper case (SLEEP rise/fall transitions differ 30x; its sense is negative_unate)
+bench_pin = $(if $(filter swap_transition sense,$(1)),SLEEP,A)
+
+# one rule per shifter, the stem is the corner; a failed simulation is recorded as a failed test
+define ULVLS_BENCH_RULE
+$(BENCHW)/$(1)/%.json: $(B)/$(1)/$(1)_rc.spice $(BENCH_SRC)
+	@mkdir -p $$(dir $$@)
+	@echo "bench   $(1) $$*"
+	@$(BENCHPY) sim $(1) $$* $$< $$@ >$(BENCHW)/$(1)/$$*.log 2>&1 || { tail -5 $(BENCHW)/$(1)/$$*.log; rm -f $$@; \
+	    mkdir -p $(BENCHR)/sim && cp $(BENCHW)/$(1)/$$*.log $(BENCHR)/sim/$(1)__$$*.log && touch $(BENCHR)/sim/$(1)__$$*.fail; exit 1; }
+	@tail -1 $(BENCHW)/$(1)/$$*.log
+$(BENCHR)/$(1)/%.done: liberty/$(LIB)__%.lib $(BENCHW)/$(1)/%.json $(BENCH_CHK)
+	@$(CHECK) $(BENCHR)/$(1)/$$* $(BENCHPY) check $$< $(1) $$* $(BENCHW)/$(1)/$$*.json
+	@touch $$@
+endef
+$(foreach c,$(SHIFT),$(eval $(call ULVLS_BENCH_RULE,$(c))))
+
+# each damaged copy (lib_damage.py: no change made is a failure) must fail the check on an entry
+# the clean copy passes (check --clean): a failure both share does not count as the damage caught
+$(BENCHR)/mut_%.done: $(BENCH_LIB) $(BENCH_JSON) $(BENCH_CHK) scripts/bench/lib_damage.py $(BENCH_FAIL)
+	@mkdir -p $(BENCHW)/damage
+	@$(CHECK) $(BENCHR)/mut_$* sh -c '$(BDAMAGE) $* $(BENCH_LIB) $(BENCHW)/damage/$*.lib $(BENCH_CELL) $(call bench_pin,$*) \
+	    && $(BENCH_FAIL) $(BENCHPY) check $(BENCHW)/damage/$*.lib $(BENCH_CELL) $(BENCH_K1) $(BENCH_JSON) --clean $(BENCH_LIB)'
+	@touch $@
+
+.PHONY: test-bench
+test-bench: $(foreach k,$(LIBCORNERS),$(foreach c,$(SHIFT),$(BENCHR)/$(c)/$(k).done)) \
+            $(foreach m,$(BENCH_MUTS),$(BENCHR)/mut_$(m).done)
+STAGES += bench
