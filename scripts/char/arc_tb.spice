@@ -7,7 +7,10 @@
 * sources (VLj, VHj) so that each copy's energy is measured alone; all copies share the input source VIN.
 .lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
 .include @NETLIST@
-.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15
+* chgtol: ngspice's default (1e-14 C) exceeds X's whole charge swing at 0.5 fF, and the solver
+* then steps over an edge; with chgtol 1e-18 and trtol 1 the tables agree with the independent
+* bench (scripts/bench/lib_bench.py) within 0.1 % where they were 6 % apart (pin capacitance)
+.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15 chgtol=1e-18 trtol=1
 .temp @TEMP@
 .param vh=@VDDH@ vl=@VDDL@ tr={@SLEW@/0.6} t1=@T1@ th=@TH@ tl=@TL@
 VIN a 0 PWL(0 @V0@ {t1} @V0@ {t1+tr} @V1@ {t1+th} @V1@ {t1+th+tr} @V0@)

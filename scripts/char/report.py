@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """reports/liberty.md: centre-of-table figures of each shifter at each corner,
-read from the characterisation fragments build/<cell>/char/<corner>.json, and
-the characterisation wall times recorded by make (build/<cell>/char/*.time).
-usage: report.py <out.md> [<time-note> ...]
+read from the characterisation fragments build/<cell>/char/<corner>.json.
+(Wall times vary with the machine: the lib stage prints them, the report does not.)
+usage: report.py <out.md>
 """
 import glob
 import json
@@ -15,15 +15,15 @@ import spice  # noqa: E402
 
 
 def main():
-    out, notes = sys.argv[1], sys.argv[2:]
+    if len(sys.argv) != 2:
+        sys.exit(__doc__)
+    out = sys.argv[1]
     B = os.path.join(spice.ROOT, "build")
-    rows, times = [], []
+    rows = []
     for f in sorted(glob.glob(os.path.join(B, "*", "char", "*.json"))):
         d = json.load(open(f))
         if d["kind"] == "shifter":
             rows.append(d)
-    for f in sorted(glob.glob(os.path.join(B, "*", "char", "*.time"))):
-        times.append(open(f).read().strip())
     if not rows:
         sys.exit("report: no characterised shifter in build/*/char/")
     d0 = rows[0]
@@ -56,28 +56,29 @@ def main():
             t = d["arcs"]["SLEEP"]
             L.append(f"| {d['corner']} | {t['cell_rise'][ic][jc] / 1e3:.4g} us | {t['cell_fall'][ic][jc]:.4g} ns | "
                      f"{d['leakage']['S1A0'] * 1e3:.4g} / {d['leakage']['S1A1'] * 1e3:.4g} pW |")
+    # lib_arc's point: 3/4 of the way from index 1 to index 2 of both axes (scripts/checks/lib_arc.py)
+    arc_s = d0["slews"][1] + 0.75 * (d0["slews"][2] - d0["slews"][1])
+    arc_c = d0["loads"][1] + 0.75 * (d0["loads"][2] - d0["loads"][1])
     L += ["", "## How the numbers are made", "",
-          "- One ngspice run per input slew drives 5 copies of the cell (one per load, each with its own VDDL/VPWR "
-          "source), both edges; `.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15`, max step 100 ns (adaptive "
-          "steps resolve the ns output edges: 100 ns vs 1 ns max step differ by < 2 % in delay and transition).",
-          "- Slew index: 0.1 us (a strong 0.3 V driver) to 400 us (beyond a kit inv_1 at FO4 in a 0.3 V core, "
-          "~180 us 20-80 %). Load index: a bare pin (0.5 fF) to a routed net with fanout in a 32-bit bank (50 fF).",
-          "- At 400 us input slew the falling delay is negative at tt (X falls before A reaches 50 %: the shifter "
-          "trips high on the slow ramp); NLDM allows it, and it is what the cell does.",
-          "- Internal energy: supply energy (VPWR + VDDL) over each half of the run minus the settled power of the "
-          "states around the edge, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).",
-          "- Leakage per state: settled supply power at the end of a phase that followed a real transition "
-          "(A=0: end of run, A=1: end of the high phase); SLEEP=1 A=0 from a DC operating point (clamped); "
-          "lsbuf_wcm_1 both states from the DC operating point (it settles on leakage currents over ~100 us, far "
-          "beyond the runs; the DC point equals its settled transient). "
+          "- One ngspice run per input slew drives one copy of the cell per load (each with its own VDDL/VPWR "
+          "source), both edges; `.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15 chgtol=1e-18 trtol=1`, "
+          "max step 100 ns (scripts/char/arc_tb.spice).",
+          "- Slew index: a strong 0.3 V driver up to beyond a kit inv_1 at FO4 in a 0.3 V core (its stage slew: "
+          "reports/compare_kit.md). Load index: a bare pin up to a routed net with fanout in a 32-bit bank.",
+          "- At the largest input slew the falling delay can be negative (X falls before A reaches 50 %: the shifter "
+          "trips on the slow ramp); NLDM allows it, and it is what the cell does.",
+          "- Internal energy: supply energy (VPWR + VDDL) over the phase after each edge, minus the DC operating-point "
+          "power of the state before and after X's 50 % crossing, minus C_load*VPWR^2 on the rising output (the STA "
+          "tool adds the load's share).",
+          "- Leakage per state: the DC operating point with the inputs held (X checked at the state's level there). "
           "Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.",
           "- Pin capacitance: input charge over the fastest ramp / (swing x copies).",
-          "- `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from "
-          "index 1 to 2 in both; bilinear weight of the centre entry [2][2] = 0.5625) at 20 ns max step: "
-          "all four quantities within 4 % of the table at both corners on the last run.",
+          f"- `scripts/checks/lib_arc.py` re-simulates each shifter at slew {arc_s / 1e3:g} us, load {arc_c * 1e3:g} fF "
+          "(3/4 of the way from index 1 to 2 in both) within the spec's tolerance liberty_resim; the independent "
+          "bench (`scripts/bench/lib_bench.py`, stage bench) re-simulates every table at three points, every "
+          "leakage state and the pin capacitances within the spec's bench_* tolerances.",
           ]
-    L += ["", "## Characterisation time", ""] + [f"- {n}" for n in notes]
-    L += ["", "Per cell and corner (wall, from the last `make liberty`):", "", "```"] + times + ["```", ""]
+    L += [""]
     with open(out, "w") as fh:
         fh.write("\n".join(L))
 

@@ -36,6 +36,7 @@ One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
 | `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, bank tiles, block sign-off, spec in use, nokit) |
 | `scripts/sim/` | `spice.py` (bench template filler + ngspice runner), `kitbench.py` (benches of the kit comparison, shared with `scripts/checks/vmin.py`), `sch_bench.py <cell> [quick]` (schematic-level design bench of a shifter: bounds from the spec, feedback-cut mutants in `cells/<cell>/<cell>_sch_bench.conf`) |
 | `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly; the bank Liberty generator (`bank_lib.py`) |
+| `scripts/bench/` | the independent bench: its own Liberty reader (`libread.py`) and ngspice runner (`ngs.py`), the leaf Liberty bench and its damaged copies (`lib_bench.py`, `lib_damage.py`), the bank bench, the report checks |
 | `scripts/mutate/` | damaged copies generated from the real sources, and the check that each is caught |
 | `lef/`, `liberty/`, `verilog/` | committed views: library and tile/macro LEF, Liberty at both corners, Verilog models (functional + `USE_POWER_PINS`) |
 | `reports/` | `compare_kit.md` (against the kit's isowell_4), `liberty.md`, `block.md` |
@@ -106,6 +107,8 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | spec | what is in use equals the spec (`scripts/checks/spec_use.py`): every committed Liberty (name, nom_voltage, nom_temperature, operating_conditions, each voltage_map, default_max_transition, pin max_transition / max_capacitance, voltage ranges) and the set of Liberty corners; the corners the characteriser ran and the model, temperature and supplies of every deck it ran; the generated SDC and the flow's `6_final.sdc` as OpenSTA reads them back (clock, input/output delay, input transition, load, derates); what the block STA read (kit Liberty and parasitic corner per library corner, derates) and the OpenRCX deck of each parasitic corner. Damaged copies must each fail: clock period +1 unit, VDDL voltage_map +10 mV, a derate +0.01, a corner's temperature +1 C (Liberty, and a characterisation deck), the parasitic corners of two library corners swapped |
 | nokit | `make` and `make test` with PDK_ROOT unset, pointing at an empty folder, and at a folder holding a kit named `nokit`; `make cell` with an unknown cell, `make corner` with an unknown corner: each in a fresh copy of the sources, one line naming the problem, a non-zero exit, nothing under build/ |
 | gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test |
+| bench | the independent bench (`scripts/bench/`: its own Liberty reader, decks, stimulus and measurement, no code of the characteriser) re-simulates every shifter at every characterised corner on its R+C netlist: every table of every arc (delay, transition, internal energy) at three points (smallest, centre, largest slew and load), the leakage of every `when` state (DC operating point), the input pin capacitances, the timing sense, max_capacitance / max_transition (full swing and one X edge per input edge there), input_voltage_range (converts cleanly at both ends); against the committed Liberty within the spec's bench_* tolerances. Ten damaged Liberty copies (cell_rise/fall, transitions, powers, two leakage states swapped; timing_sense flipped; a table x2 and x0.5; index_1/index_2 swapped; max_capacitance = smallest load; input_voltage_range widened 10 %) must each fail |
+| bankbench | ngspice on the extracted bank8 (bits A[0] and A[4], three table points) against every A[i] -> X[i] arc of bank8 and bank32 in the bank Liberty (a copy with one arc doubled must fail); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
 | release | `make release` refuses now (one line naming `spec/unmet.yaml`, no archive); a copy of the repository with an empty list builds the archive and it holds every view of every shipped cell (`scripts/release.py check`) |
 
 ## Tool notes

@@ -7,51 +7,26 @@ Centre of the table: slew 10000 ns, load 0.006 pF (entry [2][2]).
 
 | cell | corner | cell_rise | cell_fall | rise_transition | fall_transition | rise/fall internal energy | leakage A=0 / A=1 | A cap |
 |---|---|---|---|---|---|---|---|---|
-| lsbuf_rwcm_1 | tt_025C_1v80_lv0v30 | 6.49 us | 7.369 us | 5.812 ns | 8.72 ns | 764.1 / 1221 fJ | 101.2 / 981.7 pW | 3.08 fF |
-| lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.76 us | 38.83 us | 30.4 ns | 65.81 ns | 197.2 / 610.1 fJ | 30.18 / 42.65 pW | 2.8 fF |
-| lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.784 us | 7.913 us | 6.102 ns | 10.1 ns | 712.1 / 1397 fJ | 120.5 / 982.4 pW | 3.34 fF |
-| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.58 us | 46.15 us | 35.04 ns | 76.47 ns | 209.6 / 715.8 fJ | 41.8 / 42.85 pW | 3.09 fF |
-| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.838 us | 9.552 us | 6.196 ns | 11.27 ns | 700.6 / 2083 fJ | 124.8 / 50.64 pW | 2.53 fF |
-| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 19.39 us | 68.19 us | 36.32 ns | 81.24 ns | 206.6 / 940.5 fJ | 13.42 / 3.35 pW | 2.31 fF |
+| lsbuf_rwcm_1 | tt_025C_1v80_lv0v30 | 6.494 us | 7.37 us | 5.731 ns | 8.6 ns | 760.3 / 1212 fJ | 39.82 / 979.6 pW | 3.25 fF |
+| lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.77 us | 38.83 us | 30.29 ns | 65.16 ns | 195.4 / 613.2 fJ | 5.29 / 42.14 pW | 2.97 fF |
+| lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.786 us | 7.913 us | 6.065 ns | 10.05 ns | 710.2 / 1391 fJ | 39.92 / 979.7 pW | 3.54 fF |
+| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.58 us | 46.15 us | 34.99 ns | 76.65 ns | 209.3 / 720.7 fJ | 5.33 / 42.15 pW | 3.29 fF |
+| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.84 us | 9.555 us | 6.166 ns | 11.22 ns | 697.5 / 2050 fJ | 124.8 / 50.64 pW | 2.67 fF |
+| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 19.39 us | 68.2 us | 36.23 ns | 78.69 ns | 205.3 / 954.6 fJ | 13.42 / 3.35 pW | 2.46 fF |
 
 Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and sleep-state leakage:
 
 | corner | SLEEP fall -> X rise | SLEEP rise -> X fall | leakage SLEEP=1 A=0 / A=1 |
 |---|---|---|---|
-| ss_025C_1v60_lv0v27 | 14.61 us | 1.696 ns | 1.701 / 28.43 pW |
-| tt_025C_1v80_lv0v30 | 1.217 us | 0.9162 ns | 8.641 / 98.3 pW |
+| ss_025C_1v60_lv0v27 | 14.62 us | 1.68 ns | 1.701 / 1.757 pW |
+| tt_025C_1v80_lv0v30 | 1.223 us | 0.9215 ns | 8.641 / 9.308 pW |
 
 ## How the numbers are made
 
-- One ngspice run per input slew drives 5 copies of the cell (one per load, each with its own VDDL/VPWR source), both edges; `.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15`, max step 100 ns (adaptive steps resolve the ns output edges: 100 ns vs 1 ns max step differ by < 2 % in delay and transition).
-- Slew index: 0.1 us (a strong 0.3 V driver) to 400 us (beyond a kit inv_1 at FO4 in a 0.3 V core, ~180 us 20-80 %). Load index: a bare pin (0.5 fF) to a routed net with fanout in a 32-bit bank (50 fF).
-- At 400 us input slew the falling delay is negative at tt (X falls before A reaches 50 %: the shifter trips high on the slow ramp); NLDM allows it, and it is what the cell does.
-- Internal energy: supply energy (VPWR + VDDL) over each half of the run minus the settled power of the states around the edge, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).
-- Leakage per state: settled supply power at the end of a phase that followed a real transition (A=0: end of run, A=1: end of the high phase); SLEEP=1 A=0 from a DC operating point (clamped); lsbuf_wcm_1 both states from the DC operating point (it settles on leakage currents over ~100 us, far beyond the runs; the DC point equals its settled transient). Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.
+- One ngspice run per input slew drives one copy of the cell per load (each with its own VDDL/VPWR source), both edges; `.option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15 chgtol=1e-18 trtol=1`, max step 100 ns (scripts/char/arc_tb.spice).
+- Slew index: a strong 0.3 V driver up to beyond a kit inv_1 at FO4 in a 0.3 V core (its stage slew: reports/compare_kit.md). Load index: a bare pin up to a routed net with fanout in a 32-bit bank.
+- At the largest input slew the falling delay can be negative (X falls before A reaches 50 %: the shifter trips on the slow ramp); NLDM allows it, and it is what the cell does.
+- Internal energy: supply energy (VPWR + VDDL) over the phase after each edge, minus the DC operating-point power of the state before and after X's 50 % crossing, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).
+- Leakage per state: the DC operating point with the inputs held (X checked at the state's level there). Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.
 - Pin capacitance: input charge over the fastest ramp / (swing x copies).
-- `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from index 1 to 2 in both; bilinear weight of the centre entry [2][2] = 0.5625) at 20 ns max step: all four quantities within 4 % of the table at both corners on the last run.
-
-## Characterisation time
-
-- This copy: a clean clone's `.ci/run` restricted to 2 cores (`taskset -c 2,3`, make -j2); characterisation of the whole library took 336 s of its build stage, `make test` 930 s in all.
-
-Per cell and corner (wall, from the last `make liberty`):
-
-```
-sky130_ulvls__fill_1 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_1 tt_025C_1v80_lv0v30 0.2 s
-sky130_ulvls__fill_2 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_2 tt_025C_1v80_lv0v30 0.1 s
-sky130_ulvls__fill_4 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__fill_4 tt_025C_1v80_lv0v30 0.1 s
-sky130_ulvls__lsbuf_rwcm_1 ss_025C_1v60_lv0v27 68.2 s
-sky130_ulvls__lsbuf_rwcm_1 tt_025C_1v80_lv0v30 52.4 s
-sky130_ulvls__lsbuf_rwcm_iso_1 ss_025C_1v60_lv0v27 144.3 s
-sky130_ulvls__lsbuf_rwcm_iso_1 tt_025C_1v80_lv0v30 118.4 s
-sky130_ulvls__lsbuf_wcm_1 ss_025C_1v60_lv0v27 65.7 s
-sky130_ulvls__lsbuf_wcm_1 tt_025C_1v80_lv0v30 60.3 s
-sky130_ulvls__tap_1 ss_025C_1v60_lv0v27 0.2 s
-sky130_ulvls__tap_1 tt_025C_1v80_lv0v30 0.1 s
-sky130_ulvls__tie_1 ss_025C_1v60_lv0v27 6.4 s
-sky130_ulvls__tie_1 tt_025C_1v80_lv0v30 4.6 s
-```
+- `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from index 1 to 2 in both) within the spec's tolerance liberty_resim; the independent bench (`scripts/bench/lib_bench.py`, stage bench) re-simulates every table at three points, every leakage state and the pin capacitances within the spec's bench_* tolerances.
