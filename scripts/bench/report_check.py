@@ -440,10 +440,6 @@ def check_block(path, out=print):
         V.reread("early derate", m.group(2), der[0] if len(der) == 2 else None, "build/block/sta/in_use.sdc")
         V.reread("late derate", m.group(3), der[1] if len(der) == 2 else None, "build/block/sta/in_use.sdc")
 
-    def r_hash(m):
-        got = re.findall(r"^5_2_route\s+\d+\s+\d+\s+(\w+)\s*$", logs["flow"], re.M)
-        V.add("routed result hash", m.group(1), bool(got) and set(got) == {m.group(1)}, "flow_check.log", f"found {got}")
-
     def count(label, rx, log):
         def fn(m):
             V.reread(label, m.group(1), find(log, rx), f"{log}.log")
@@ -564,8 +560,7 @@ def check_block(path, out=print):
          r"(\d+) shifted bits\s+into a parity flop\. ([\d.]+) V logic", r_design),
         (r"draw a ([\d.]+) um row's", r_row),
         (r"Clock (\d+) us \((\d+) kHz; spec `block\.clock\.period`\): at VDDL = ([\d.]+) V", r_clock),
-        (r"with the spec's SDC \((\d+) us input\s+transition, derates ([\d.]+) / ([\d.]+)\)", r_intro),
-        (r"result hash\s+`(\w+)`", r_hash),
+        (r"with the spec's SDC \((\d+) us input\s+transition,\s+derates ([\d.]+) / ([\d.]+)\)", r_intro),
         (r"\| router violations \(final\) \| (\d+); `5_route_drc\.rpt`: (\d+) items \|",
          lambda m: (count("router violations", r"router violations \(final iteration\): (\d+)", "route")(m),
                     V.reread("route DRC items", m.group(2), find("route", r"5_route_drc\.rpt items: (\d+)"),

@@ -34,13 +34,13 @@ Every figure below is checked against the file named beside it by
   corner's, spec) a shifter takes microseconds.
 
 ## Results
-Figures of one run of `make test-block` with the spec's SDC (1 us input
-transition, derates 0.95 / 1.05): the flow whose step table in
-`build/block/flow_check.log` gives `5_2_route` the result hash
-`f474ebefa6c8a6f34935`, and the sign-off checks of that flow in
-`build/results/block/` (`route.log`, `drc.log`, `lvs.log`, `sta.log`). The
-flow's wall time is not a figure of this report: it changes from run to run
-with the same result (`flow_check.log` and `route.log` give it).
+Figures of `make test-block` with the spec's SDC (1 us input transition,
+derates 0.95 / 1.05): the sign-off checks of the flow in
+`build/results/block/` (`route.log`, `drc.log`, `lvs.log`, `sta.log`); a
+fresh clone reproduces them (the flow runs with fixed seeds). Neither the
+flow's wall time nor its result file hashes are figures of this report: they
+change from run to run and from folder to folder with the same result
+(`flow_check.log` and `route.log` give them).
 
 | item | value | source |
 |---|---|---|
