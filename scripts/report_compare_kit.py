@@ -52,9 +52,9 @@ def eng(x, unit, digits=3):
 
 # ------------------------------------------------------------------ main
 # max step of the runs at the kit's lowest VDDL: held at 100 ps for 200 ns after each input edge (GUIDE)
-# (the output edges there take ~10-30 ns), TMAX_HI elsewhere. A 400 ps step over the whole run took the
-# switching energy ~1 fJ (2 %) off a 10 ps-step run, ~6 % of lsbuf_rwcm_1's 17 fJ mean energy there, which
-# is a difference of such parts (the A = 1 static power, 4.4 uW, over the edge).
+# (the output edges there take ~10-30 ns), TMAX_HI elsewhere. A 340 ps step over the whole run put
+# lsbuf_rwcm_1's mean energy there 4 % (0.6 fJ) below a 10 ps-step run's: that mean is a small difference
+# of parts of ~60 fJ (its A = 1 static power, 4.4 uW, starts with X, ~10 ns after the input edge).
 GUIDE = [("rf", 0.0, 100e-12, 200e-9)]
 TMAX_HI = 20e-9
 # the kit cell there flips X ~1 ms after the input edge; that event carries ~25 % of its VDDL energy, which

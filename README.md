@@ -109,6 +109,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test |
 | bench | the independent bench (`scripts/bench/`: its own Liberty reader, decks, stimulus and measurement, no code of the characteriser) re-simulates every shifter at every characterised corner on its R+C netlist: every table of every arc (delay, transition, internal energy) at three points (smallest, centre, largest slew and load), the leakage of every `when` state (DC operating point), the input pin capacitances, the timing sense, max_capacitance / max_transition (full swing and one X edge per input edge there), input_voltage_range (converts cleanly at both ends); against the committed Liberty within the spec's bench_* tolerances. Ten damaged Liberty copies (cell_rise/fall, transitions, powers, two leakage states swapped; timing_sense flipped; a table x2 and x0.5; index_1/index_2 swapped; max_capacitance = smallest load; input_voltage_range widened 10 %) must each fail |
 | bankbench | ngspice on the extracted bank8 (bits A[0] and A[4], three table points) against every A[i] -> X[i] arc of bank8 and bank32 in the bank Liberty (a copy with one arc doubled must fail); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
+| reports | every figure of `reports/compare_kit.md` (delays, FO4, energies, leakage per state, the kit cell's figures, minimum VDDL: full swing there and none 10 mV below) re-simulated by the independent bench (`scripts/bench/kit_compare.py`, no code of the report's generator) within the spec's bench_report tolerance, areas re-read from the layouts; a copy with one figure doubled must fail |
 | release | `make release` refuses now (one line naming `spec/unmet.yaml`, no archive); a copy of the repository with an empty list builds the archive and it holds every view of every shipped cell (`scripts/release.py check`) |
 
 ## Tool notes
@@ -132,6 +133,8 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
   150 us / 500 us phases (its `_tran.limits`), and its Liberty leakage is the
   DC operating point (equal to the settled transient). X itself is at full
   swing after tpLH (1.65 us tt).
-- The full minimum-VDDL sweep (10 mV steps: 0.09 V passes, 0.08 V fails for
-  all three shifters) costs about 30 CPU-minutes per cell, so `make test`
-  asserts the margin at 0.20 V and `scripts/report_compare_kit.py` runs the sweep.
+- The full minimum-VDDL sweep (10 mV steps: lsbuf_rwcm_1 and lsbuf_rwcm_iso_1
+  0.09 V pass, 0.08 V fail; lsbuf_wcm_1 0.13 V passes, 0.12 V fails) costs
+  about 30 CPU-minutes per cell, so `make test` asserts the margin at 0.20 V,
+  `scripts/report_compare_kit.py` runs the sweep and stage reports re-checks
+  its result (two runs per cell); the sweep itself is on `spec/unmet.yaml`.

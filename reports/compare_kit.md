@@ -23,7 +23,7 @@ Leakage: static power at the DC operating point of each input state, P = I(VPWR)
 
 \* does not convert at this VDDL: the A = 1 figure is the DC state with X high, which the cell does not reach from A = 0 here.
 
-## VDDL = 0.76 V (lowest VDDL at which the kit cell converts within the sweep's phases, up to 1.28 ms there): input slew 17 ns (10-90 %, = inv_1 FO4 stage slew there); phases / max step / energy window: ours 40 us (lsbuf_wcm_1 150 us: settles on leakage currents) / 100 ps for 200 ns after each input edge, 20 ns elsewhere / 1 us after each edge, kit 4.4 ms (4 x its delay at its minimum-VDDL point, 2 digits) / the same after each input edge, 44 ns elsewhere / whole phase
+## VDDL = 0.76 V (lowest VDDL at which the kit cell converts within the sweep's phases, up to 1.28 ms there): input slew 17 ns (10-90 %, = inv_1 FO4 stage slew there); phases / max step / energy window: ours 40 us (lsbuf_wcm_1 150 us: settles on leakage currents) / 100 ps for 200 ns after each input edge, 20 ns elsewhere / 1 us after each edge, kit 4.4 ms (4 x its delay at its minimum-VDDL point, 2 digits) / the same after each input edge and 5 ns within 10% of that delay around each X edge, 44 ns elsewhere / whole phase
 
 | | lsbuf_wcm_1 | lsbuf_rwcm_1 | lsbuf_rwcm_iso_1 | kit isowell_4 |
 |---|---|---|---|---|
@@ -33,7 +33,7 @@ Leakage: static power at the DC operating point of each input state, P = I(VPWR)
 | mean delay | 12 ns | 10.5 ns | 10.8 ns | 913 us |
 | mean delay / FO4 | 0.795 | 0.695 | 0.715 | 60,400 |
 | E/transition from VDDH | 68 fJ | 17.4 fJ | 24.9 fJ | 45.1 nJ |
-| E/transition from VDDL | 1.09 fJ | 1.1 fJ | 1.1 fJ | 1.31 fJ |
+| E/transition from VDDL | 1.09 fJ | 1.1 fJ | 1.1 fJ | 1.35 fJ |
 | E/transition total | 69 fJ | 18.5 fJ | 26 fJ | 45.1 nJ |
 | leakage A=0 (VDDH + VDDL) | 126 pW (125 pW + 232 fW) | 40 pW (39.8 pW + 232 fW) | 40.1 pW (39.9 pW + 232 fW) | 14.7 pW (14.7 pW + 15.3 fW) |
 | leakage A=1 (VDDH + VDDL) | 52.8 pW (49.9 pW + 2.96 pW) | 4.37 uW (4.37 uW + 2.96 pW) | 4.26 uW (4.26 uW + 2.96 pW) | 7.11 pW (7.1 pW + 9.41 fW) |
