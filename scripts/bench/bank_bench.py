@@ -65,17 +65,6 @@ TMAX = 1e-6
 
 
 # ------------------------------------------------------------------ Liberty side
-def units(lib):
-    """(seconds per Liberty time unit, farads per capacitive load unit)."""
-    m = re.fullmatch(r"1\s*([munpf]?s)", lib.attrs["time_unit"].strip())
-    if not m:
-        raise ValueError(f"time_unit {lib.attrs['time_unit']!r} not understood")
-    t = {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[m.group(1)]
-    n, u = lib.complex["capacitive_load_unit"][0]
-    c = float(n) * {"pf": 1e-12, "ff": 1e-15, "nf": 1e-9}[u.strip().lower()]
-    return t, c
-
-
 def lib_corner(lib):
     """The corner a library stands for: its default operating conditions."""
     return lib.attrs.get("default_operating_conditions") or lib.one("operating_conditions").name
@@ -122,14 +111,6 @@ def points(tab):
 
 
 # ------------------------------------------------------------------ sim
-def ports(netlist, cell):
-    text = open(netlist).read().replace("\n+", " ")
-    m = re.search(r"^\.subckt\s+" + re.escape(cell) + r"\s+(.*)$", text, re.M | re.I)
-    if not m:
-        raise ValueError(f"no .subckt {cell} in {netlist}")
-    return m.group(1).split()
-
-
 def deck(corner, netlist, bit, slew, load):
     """One run: A[bit] ramps up and down, the other A at VGND, C = load on every X."""
     c = spec.corner(corner)
@@ -140,7 +121,7 @@ def deck(corner, netlist, bit, slew, load):
     t2 = t1 + ramp + hold                       # start of the falling ramp
     tstop = t2 + ramp + hold
     conn = []
-    for p in ports(netlist, TILE):
+    for p in ngs.ports(netlist, TILE):
         m = re.fullmatch(r"([AX])\[(\d+)\]", p)
         if m and m.group(1) == "A":
             conn.append(f"a{m.group(2)}" if int(m.group(2)) == bit else "0")
@@ -182,7 +163,8 @@ def sim(corner, netlist, libpath, out):
     lib = libread.read(libpath)
     if lib_corner(lib) != corner:
         sys.exit(f"BANKBENCH FAIL {libpath} is corner {lib_corner(lib)}, not {corner}")
-    ts, cs = units(lib)
+    u = libread.units(lib)
+    ts, cs = u["t"], u["c"]
     tab = arcs(lib, TILE)[0]["cell_rise"]
     i1, i2, _ = tab
     vh = spec.corner(corner)["vddh"]
@@ -229,7 +211,8 @@ def check(libpath, cell, jpath, out=print):
     if corner != d["corner"]:
         out(f"BANKBENCH FAIL {libpath} is corner {corner}, the bench {jpath} ran {d['corner']}")
         return None
-    ts, cs = units(lib)
+    u = libread.units(lib)
+    ts, cs = u["t"], u["c"]
     rows = {e: [r for r in spec.limits("bankbench", cell, corner) if r["metric"] == e] for e in ENTRIES}
     if not all(rows.values()):
         out(f"BANKBENCH FAIL the spec holds no bankbench row for {[e for e in ENTRIES if not rows[e]]}")

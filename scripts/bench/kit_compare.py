@@ -122,10 +122,6 @@ def subckt(path, name, text=None):
     return m.group(0)
 
 
-def pins(path, name):
-    return subckt(path, name).split("\n", 1)[0].split()[2:]
-
-
 def cells_file(out):
     """inv_1 and the kit cell, a_424_82# renamed VGND, copied from the kit .spice into out; returns its path."""
     text = open(kit_hd()).read()
@@ -149,7 +145,7 @@ class Decks:
         self.out = out
         self.cells = cells_file(out)
         self.vh = spec.corner(CORNER)["vddh"]
-        self.inv_pins = pins(self.cells, "sky130_fd_sc_hd__inv_1")
+        self.inv_pins = ngs.ports(self.cells, "sky130_fd_sc_hd__inv_1")
 
     def head(self, cells):
         nets = [self.cells] + [rc(c) for c in cells if c in OURS]
@@ -159,7 +155,7 @@ class Decks:
         name, path = (KIT_TIED, self.cells) if cell == KIT else (cell, rc(cell))
         node = {"A": a, "X": x, "VDDL": vl, "LOWLVPWR": vl, "VPWR": vh, "VPB": vh, "VGND": "0", "VNB": "0",
                 "SLEEP": sleep}
-        return f"XD{tag} " + " ".join(node[p] for p in pins(path, name)) + f" {name}"
+        return f"XD{tag} " + " ".join(node[p] for p in ngs.ports(path, name)) + f" {name}"
 
     def inv(self, tag, a, y, supply):
         node = {"A": a, "Y": y, "VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply}

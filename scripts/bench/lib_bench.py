@@ -315,17 +315,6 @@ def sim(cell, corner, rc, out):
 
 
 # ------------------------------------------------------------------ check
-PREFIX = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-def unit(text, base):
-    """SI factor of a Liberty unit such as "1ns" or ("1", "pf"): base "s" or "f", "V", "W"."""
-    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([A-Za-z]*?)(%s)\s*" % base, text, re.I)
-    if not m or m.group(2).lower() not in PREFIX:
-        raise ValueError(f"unit {text!r} is not a multiple of {base}")
-    return float(m.group(1) or 1) * PREFIX[m.group(2).lower()]
-
-
 def when_states(expr, states):
     """The states (dicts pin -> 0/1) in which a `when` expression of !, &, |, () holds."""
     toks = re.findall(r"\s*([A-Za-z_]\w*|[!&|()])", expr)
@@ -387,9 +376,8 @@ def check(lib_path, cell, corner, sim_path, out=print):
     rep.line(data["grid"] == dict(slews=slews, loads=loads, sleep_slews=sleeps, points=[list(p) for p in pts]),
              "simulated grid", f"equals the spec's characterisation grid ({sim_path})")
     lib = libread.read(lib_path)
-    tu, vu = unit(lib.attrs["time_unit"], "s"), unit(lib.attrs["voltage_unit"], "V")
-    cu = unit("".join(lib.complex["capacitive_load_unit"][0]), "f")
-    pu = unit(lib.attrs["leakage_power_unit"], "W")
+    u = libread.units(lib)
+    tu, vu, cu, pu = u["t"], u["v"], u["c"], u["p"]
     eu = cu * vu * vu
     out(f"LIBBENCH {cell} {corner}: {lib_path} (units: time {tu:g} s, capacitance {cu:g} F, "
         f"voltage {vu:g} V, leakage {pu:g} W, energy {eu:g} J) against {sim_path}")

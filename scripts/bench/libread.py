@@ -11,6 +11,26 @@ name) and .groups (child groups, in file order).
 """
 import re
 
+PREFIX = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def unit(text, base):
+    """SI factor of a Liberty unit such as "1ns" or "1pf": base "s", "f", "V" or "W"."""
+    m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([A-Za-z]*?)(%s)\s*" % base, text, re.I)
+    if not m or m.group(2).lower() not in PREFIX:
+        raise ValueError(f"unit {text!r} is not a multiple of {base}")
+    return float(m.group(1) or 1) * PREFIX[m.group(2).lower()]
+
+
+def units(lib):
+    """SI factors of a library's units: t (time), v (voltage), c (capacitance),
+    p (leakage power), e (internal energy: capacitance x voltage^2)."""
+    u = dict(t=unit(lib.attrs["time_unit"], "s"), v=unit(lib.attrs["voltage_unit"], "V"),
+             c=unit("".join(lib.complex["capacitive_load_unit"][0]), "f"),
+             p=unit(lib.attrs["leakage_power_unit"], "W"))
+    u["e"] = u["c"] * u["v"] ** 2
+    return u
+
 _TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:\\.|[^"\\])*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
 
 

@@ -31,8 +31,9 @@ def header(corner, netlists):
 
 
 def ports(netlist, name):
-    """Port names of .subckt name in a netlist; exit with one line if it has none."""
-    for line in open(netlist):
+    """Port names of .subckt name in a netlist (continuation lines joined); exit
+    with one line if it has none."""
+    for line in open(netlist).read().replace("\n+", " ").splitlines():
         t = line.split()
         if len(t) > 2 and t[0].lower() == ".subckt" and t[1] == name:
             return t[2:]

@@ -47,7 +47,7 @@ from decimal import Decimal
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-import bank_bench  # noqa: E402  (ports of a subcircuit)
+import lib_bench  # noqa: E402  (the spec's characterisation grid)
 import libread  # noqa: E402
 import ngs  # noqa: E402
 from ngs import spec  # noqa: E402
@@ -137,27 +137,11 @@ def nums(s):
     return [float(x) for x in re.split(r"[,\s]+", s.strip()) if x]
 
 
-def grid():
-    g = spec.get("characterisation")
-    return [float(x) for x in g["slews"]], [float(x) for x in g["loads"]], [float(x) for x in g["sleep_slews"]]
-
-
 def read_lib(corner, cache={}):
     path = os.path.join(ROOT, "liberty", f"{LIB}__{corner}.lib")
     if path not in cache:
         cache[path] = libread.read(path)
     return cache[path]
-
-
-def lib_units(lib):
-    t = re.fullmatch(r"1\s*(\w+)", lib.attrs["time_unit"]).group(1)
-    n, u = lib.complex["capacitive_load_unit"][0]
-    c = float(n) * {"pf": 1e-12, "ff": 1e-15}[u.strip().lower()]
-    v = re.fullmatch(r"1\s*V", lib.attrs["voltage_unit"])
-    p = re.fullmatch(r"1\s*(\w+)", lib.attrs["leakage_power_unit"]).group(1)
-    if not v:
-        raise ValueError(f"voltage_unit {lib.attrs['voltage_unit']}")
-    return dict(t=SI[t], c=c, e=c, p=SI[p])       # energy: capacitance unit x 1 V^2
 
 
 def arc(cg, pin, kind):
@@ -200,7 +184,7 @@ def bench_leak(d, state):
 def check_liberty(path, out=print):
     V = Verdicts(os.path.relpath(path, ROOT), out)
     text = open(path).read()
-    slews, loads, sleeps = grid()
+    slews, loads, sleeps, _ = lib_bench.grid()
     corners = spec.corners("characterise")
     shifters = spec.get("groups.shifters")
     tt = next(k for k, c in corners.items() if c["process"] == "tt")
@@ -259,7 +243,7 @@ def check_liberty(path, out=print):
         if cell not in shifters or corner not in corners or len(cols) != 7:
             return V.add(f"{m.group(1)} {corner} row", "|".join(cols), False, "table", "unknown cell/corner or columns")
         lib = read_lib(corner)
-        u = lib_units(lib)
+        u = libread.units(lib)
         cg = lib.one("cell", cell)
         t, p = arc(cg, "A", "timing"), arc(cg, "A", "internal_power")
         d, dsrc = bench_json(cell, corner)
@@ -296,7 +280,7 @@ def check_liberty(path, out=print):
         corner = m.group(1)
         cell = next(c for c in shifters if "iso" in c)
         lib = read_lib(corner)
-        u = lib_units(lib)
+        u = libread.units(lib)
         cg = lib.one("cell", cell)
         t = arc(cg, "SLEEP", "timing")
         d, dsrc = bench_json(cell, corner)
