@@ -11,7 +11,7 @@ SPEC_TESTS := liberty libset char sdc_gen sdc_flow sta rc \
 # the typical library corner and a cell whose characterisation decks are damaged
 SPEC_K1 = $(firstword $(LIBCORNERS))
 SPEC_MUTCELL := $(LIB)__lsbuf_rwcm_1
-SPEC_DEPS := $(SPEC) scripts/checks/spec_use.py
+SPEC_DEPS := $(SPEC) scripts/checks/spec_use.py scripts/bench/libread.py
 
 $(SPECCHK)/liberty.done: $(wildcard liberty/*.lib) $(SPEC_DEPS)
 	@$(CHECK) $(SPECCHK)/liberty $(SPECUSE) liberty $(wildcard liberty/*.lib)

@@ -29,6 +29,8 @@ import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "scripts", "bench"))
+import libread  # noqa: E402  (a Liberty reader that is not the writer's code)
 import spec  # noqa: E402
 
 LIB = spec.get("library")
@@ -48,23 +50,6 @@ def expect(what, got, want):
 
 
 # ------------------------------------------------------------------ Liberty
-def lib_groups(text, kind):
-    """[(name, body)] of every `kind ("name") { ... }` group (brace-matched)."""
-    out = []
-    for m in re.finditer(r"\b%s\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{" % kind, text):
-        depth, i = 1, m.end()
-        while depth and i < len(text):
-            depth += {"{": 1, "}": -1}.get(text[i], 0)
-            i += 1
-        out.append((m.group(1), text[m.end():i - 1]))
-    return out
-
-
-def lib_attr(text, name):
-    m = re.search(r"^\s*%s\s*:\s*\"?([^\";]+)\"?\s*;" % name, text, re.M)
-    return m.group(1).strip() if m else None
-
-
 def num(v):
     try:
         return float(v)
@@ -72,51 +57,64 @@ def num(v):
         return None
 
 
+def pins(group):
+    """Every pin and bus group below a group (a bus carries its bits' limits)."""
+    return [g for g in group.groups if g.kind in ("pin", "bus")] + [p for g in group.groups for p in pins(g)]
+
+
 def liberty(files):
+    """Each file read with the bench's Liberty reader (scripts/bench/libread.py,
+    not the writer's code); values compared in SI units."""
     ch = spec.get("characterisation")
     for f in files:
-        text = re.sub(r"/\*.*?\*/", "", open(f).read(), flags=re.S)
         base = os.path.basename(f)
-        m = re.search(r'^\s*library\s*\(\s*"?([\w.]+)"?\s*\)', text, re.M)
-        name = m.group(1) if m else None
-        corner = name.split("__", 1)[1] if name and "__" in name else None
-        run = "bank_liberty" if name and name.startswith(f"{LIB}_bank__") else "characterise"
+        try:
+            lib = libread.read(f)
+        except (ValueError, IndexError) as e:
+            expect(f"{base} readable", str(e), "a Liberty library")
+            continue
+        name = lib.name
+        corner = name.split("__", 1)[1] if "__" in name else None
+        run = "bank_liberty" if name.startswith(f"{LIB}_bank__") else "characterise"
         expect(f"{base} library name", name, f"{os.path.splitext(base)[0]}")
         if corner not in spec.corners(run):
             expect(f"{base} corner in runs.{run}", corner, " | ".join(spec.corners(run)))
             continue
         c = spec.corner(corner)
+        u = libread.units(lib)
         vout = (min(x["vddh"] for x in spec.corners("characterise").values()),
                 max(x["vddh"] for x in spec.corners("characterise").values()))
-        expect(f"{base} nom_voltage", num(lib_attr(text, "nom_voltage")), c["vddh"])
-        expect(f"{base} nom_temperature", num(lib_attr(text, "nom_temperature")), c["temp"])
-        ocs = dict(lib_groups(text, "operating_conditions"))
+        expect(f"{base} nom_voltage", num(lib.attrs.get("nom_voltage")), c["vddh"])
+        expect(f"{base} nom_temperature", num(lib.attrs.get("nom_temperature")), c["temp"])
+        ocs = {g.name: g for g in lib.find("operating_conditions")}
         expect(f"{base} operating_conditions", sorted(ocs), [corner])
-        oc = ocs.get(corner, "")
-        expect(f"{base} operating_conditions temperature", num(lib_attr(oc, "temperature")), c["temp"])
-        expect(f"{base} operating_conditions voltage", num(lib_attr(oc, "voltage")), c["vddh"])
-        expect(f"{base} default_operating_conditions", lib_attr(text, "default_operating_conditions"), corner)
-        vmap = {k: float(v) for k, v in re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-+0-9.eE]+)\s*\)', text)}
+        oc = ocs[corner].attrs if corner in ocs else {}
+        expect(f"{base} operating_conditions temperature", num(oc.get("temperature")), c["temp"])
+        expect(f"{base} operating_conditions voltage", num(oc.get("voltage")), c["vddh"])
+        expect(f"{base} default_operating_conditions", lib.attrs.get("default_operating_conditions"), corner)
+        vmap = {a[0]: num(a[1]) for a in lib.complex.get("voltage_map", []) if len(a) == 2}
         want = {"VPWR": c["vddh"], "VDDL": c["vddl"], "VGND": 0.0, "VPB": c["vddh"], "VNB": 0.0}
         expect(f"{base} voltage_map names", sorted(vmap), sorted(want))
         for k, v in want.items():
-            expect(f"{base} voltage_map {k}", vmap.get(k), v)
-        expect(f"{base} default_max_transition", num(lib_attr(text, "default_max_transition")),
-               ch["slews"][-1] * 1e9)
-        for cell, body in lib_groups(text, "cell"):
-            rng = re.search(r"input_voltage_range\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", body)
+            expect(f"{base} voltage_map {k} (V)", None if vmap.get(k) is None else vmap[k] * u["v"], v)
+        dmt = num(lib.attrs.get("default_max_transition"))
+        expect(f"{base} default_max_transition (s)", None if dmt is None else dmt * u["t"], ch["slews"][-1])
+        for cell in lib.find("cell"):
+            rng = cell.complex.get("input_voltage_range")
             if rng:
-                expect(f"{base} {cell} input_voltage_range", tuple(map(float, rng.groups())),
-                       spec.input_voltage_range(cell))
-                rng = re.search(r"output_voltage_range\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)", body)
-                expect(f"{base} {cell} output_voltage_range", rng and tuple(map(float, rng.groups())), tuple(vout))
-            for pin, pb in lib_groups(body, "pin"):
-                p = re.sub(r"\[\d+\]$", "", pin)
-                limit = {"A": ("max_transition", ch["slews"][-1] * 1e9),
-                         "SLEEP": ("max_transition", ch["sleep_slews"][-1] * 1e9),
-                         "X": ("max_capacitance", ch["loads"][-1] * 1e12)}.get(p)
+                expect(f"{base} {cell.name} input_voltage_range", tuple(map(float, rng[0])),
+                       spec.input_voltage_range(cell.name))
+                rng = cell.complex.get("output_voltage_range")
+                expect(f"{base} {cell.name} output_voltage_range", rng and tuple(map(float, rng[0])), tuple(vout))
+            for pin in pins(cell):
+                p = re.sub(r"\[\d+\]$", "", pin.name)
+                limit = {"A": ("max_transition", u["t"], ch["slews"][-1]),
+                         "SLEEP": ("max_transition", u["t"], ch["sleep_slews"][-1]),
+                         "X": ("max_capacitance", u["c"], ch["loads"][-1])}.get(p)
                 if limit:
-                    expect(f"{base} {cell} pin {pin} {limit[0]}", num(lib_attr(pb, limit[0])), limit[1])
+                    v = num(pin.attrs.get(limit[0]))
+                    expect(f"{base} {cell.name} pin {pin.name} {limit[0]} (SI)", None if v is None else v * limit[1],
+                           limit[2])
 
 
 def libset(d):
