@@ -270,10 +270,12 @@ def sta(d):
         expect(f"block STA {name} kit Liberty", g.get("kit"), c["kit_liberty"] + ".lib")
         kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.ref", "sky130_fd_sc_hd", "lib",
                            c["kit_liberty"] + ".lib")
+        # the library-level attribute from the head of the kit's file (a 12 MB Liberty
+        # need not be parsed whole for it)
         with open(kit) as fh:
-            head = fh.read(20000)
+            m = re.search(r"^\s*default_max_transition\s*:\s*([-+0-9.eE]+)\s*;", fh.read(20000), re.M)
         expect(f"{c['kit_liberty']} default_max_transition (the block relies on)",
-               num(lib_attr(head, "default_max_transition")), float(spec.get("block.max_transition")))
+               num(m and m.group(1)), float(spec.get("block.max_transition")))
         if c["rc"] not in rules:
             expect(f"spec rc_corners has {c['rc']}", None, c["rc"])
     sdcf = os.path.join(d, "in_use.sdc")
