@@ -68,6 +68,19 @@ $(LIBCHK)/incr.done: $(LIBFILES) scripts/checks/lib_incr.sh
 	@$(CHECK) $(LIBCHK)/incr scripts/checks/lib_incr.sh $(LIB)__lsbuf_rwcm_1 "$(CELLS)" "$(LIBCORNERS)"
 	@touch $@
 
-test-lib: $(LIBCHK)/sta.done $(LIBCHK)/staneg.done $(LIBCHK)/power.done $(LIBCHK)/equal.done $(LIBCHK)/incr.done $(foreach c,$(SHIFT),$(LIBCHK)/arc/$(c).done)
+# 6. no negative leakage in any shipped Liberty (leaf and bank, every corner); a copy with one
+#    value negated must fail where the clean file passes
+SHIPPED_LIBS = $(sort $(wildcard liberty/*.lib))
+$(LIBCHK)/leakage.done: $$(SHIPPED_LIBS) scripts/checks/lib_leakage.py $(SPEC)
+	@$(CHECK) $(LIBCHK)/leakage python3 scripts/checks/lib_leakage.py $(SHIPPED_LIBS)
+	@touch $@
+$(LIBCHK)/leakage_neg.done: $$(SHIPPED_LIBS) scripts/checks/lib_leakage.py scripts/checks/expect_fail.sh $(SPEC)
+	@mkdir -p $(B)/checks/lib_leakage
+	@$(CHECK) $(LIBCHK)/leakage_neg sh -c 'python3 scripts/checks/lib_leakage.py $(firstword $(SHIPPED_LIBS)) \
+	    && python3 scripts/checks/lib_leakage.py damage $(firstword $(SHIPPED_LIBS)) $(B)/checks/lib_leakage/negative.lib \
+	    && scripts/checks/expect_fail.sh python3 scripts/checks/lib_leakage.py $(B)/checks/lib_leakage/negative.lib'
+	@touch $@
+
+test-lib: $(LIBCHK)/leakage.done $(LIBCHK)/leakage_neg.done $(LIBCHK)/sta.done $(LIBCHK)/staneg.done $(LIBCHK)/power.done $(LIBCHK)/equal.done $(LIBCHK)/incr.done $(foreach c,$(SHIFT),$(LIBCHK)/arc/$(c).done)
 
 STAGES += lib

@@ -195,24 +195,40 @@ def char_shifter(cell, pins, rc, corner, outp):
 def leak_op(cell, pins, rc, corner, out, state):
     """Supply power (W) at a DC operating point with inputs fixed ({pin: 0|1});
     a shifter's X must sit at its logic level there (the spec's logic rows),
-    so the operating point is the state the `when` names."""
+    so the operating point is the state the `when` names.
+
+    Every pin held at a level has a source of its own (VGND, VNB and the inputs
+    at 0 on 0 V sources), so every current the cell draws returns through one
+    and the sum of all source currents is the part that returns through none:
+    the operating point's round-off. It is not zero: on tie_1 (tt) the solver
+    leaves 2.5 fA flowing into VPWR out of nothing, because ngspice resolves a
+    1.8 V node to one unit in the last place (2^-52 x 1.8 V = 4e-16 V) and the
+    63 mOhm port resistor the extraction puts on HI (16 S) turns that into fA
+    (the same netlist with that resistor at 100 Ohm: 1.7e-18 A; at 1 mOhm:
+    -1.2e-13 A). The tie's devices all sit at Vds = 0, so the models give it no
+    leakage at all and the power read off the sources was that round-off,
+    negative (-4.456e-6 nW). So: the power P = sum of V x I over the sources is
+    known to +-E, E = VDDH x |sum of I|; where that interval holds 0 the cell
+    draws nothing the simulator resolves, and its leakage is given as E, the
+    most it can draw (never a negative number); elsewhere P as measured."""
     c = spice.spec.corner(corner)
     lvl = {"A": c["vddl"], "SLEEP": c["vddh"]}
     conn = []
     for p in pins:
         if p in state:
-            conn.append("vh" if state[p] and lvl[p] == c["vddh"] else "vl" if state[p] else "0")
+            conn.append("vh" if state[p] and lvl[p] == c["vddh"] else "vl" if state[p] else "vg")
         else:
-            conn.append({"VDDL": "vl", "VPWR": "vh", "VPB": "vh", "VGND": "0", "VNB": "0"}.get(p, p.lower()))
+            conn.append({"VDDL": "vl", "VPWR": "vh", "VPB": "vh", "VGND": "vg", "VNB": "vn"}.get(p, p.lower()))
     deck = os.path.join(os.path.dirname(out), "op_tb.spice")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(deck, "w") as fh:
         fh.write("* DC supply power of one cell (template for scripts/sim/spice.py)\n"
                  ".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@\n.include @NETLIST@\n"
                  ".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15\n.temp @TEMP@\n"
-                 "VH vh 0 @VDDH@\nVL vl 0 @VDDL@\n"
+                 "VH vh 0 @VDDH@\nVL vl 0 @VDDL@\nVG vg 0 0\nVN vn 0 0\n"
                  f"XD {' '.join(conn)} {cell}\n"
                  ".control\nop\nlet pleak = -v(vh)*i(VH) - v(vl)*i(VL)\necho \"pleak = $&pleak\"\n"
+                 "let iunret = i(VH) + i(VL) + i(VG) + i(VN)\necho \"iunret = $&iunret\"\n"
                  + ("let xrel = v(x)/v(vh)\necho \"xrel = $&xrel\"\n" if "X" in pins else "")
                  + ".endc\n.end\n")
     res = spice.run(deck, corner, rc, out)
@@ -222,7 +238,13 @@ def leak_op(cell, pins, rc, corner, out, state):
         ok, text = spice.spec.gate(row, res.get("xrel"))
         if not ok:
             raise RuntimeError(f"{out}: operating point with {state} is not the state it stands for: {text}")
-    return res["pleak"]
+    p, e = res["pleak"], c["vddh"] * abs(res["iunret"])
+    # where the unreturned current is all at one supply, P = -E to the last bit: only a
+    # P well past -E (twice) is a cell delivering power, which a passive cell cannot
+    if p < -2 * e:
+        raise RuntimeError(f"{out}: the cell delivers {-p:.4g} W with {state}, beyond the operating point's "
+                           f"round-off ({e:.4g} W): a passive cell cannot; the bench is wrong")
+    return p if p > e else e
 
 
 def main():

@@ -34,7 +34,8 @@ def phases(cell):
 def subckt_ports(path, name, who="error"):
     """Port list of .subckt name in a netlist; exit with one line naming
     `who` (the caller's tag) if there is none."""
-    for line in open(path):
+    # (continuation lines joined: the extracted tiles list their ports over several)
+    for line in open(path).read().replace("\n+", " ").splitlines():
         t = line.split()
         if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == name:
             return t[2:]
