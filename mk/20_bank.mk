@@ -13,8 +13,8 @@ BANK8_SRC := $(BANK_D)/$(LIB)__bank8.tcl $(FRAME) scripts/magic/place.tcl lef/$(
 
 .PHONY: banks test-bank
 all: banks
-banks: $(foreach c,$(BANKS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c)_lvs.spice $(B)/$(c)/xschem/$(c).spice) \
-       $(B)/$(LIB)__bank8/$(LIB)__bank8_rc.spice
+banks: $(foreach c,$(BANKS),$(B)/$(c)/$(c).gds $(B)/$(c)/$(c).lef $(B)/$(c)/$(c)_lvs.spice $(B)/$(c)/xschem/$(c).spice \
+       $(B)/$(c)/$(c)_rc.spice)
 
 # layouts (+ LEF from the same Magic session)
 $(B)/$(LIB)__bank8/$(LIB)__bank8.gds: $(BANK8_SRC) $(call BANK_LEAF,$(LIB)__lsbuf_rwcm_1)
@@ -92,37 +92,64 @@ $(BANK_TRAN): $(R)/bank/tran/$(LIB)__bank8_%.done: $(B)/$(LIB)__bank8/$(LIB)__ba
 	@$(CHECK) $(R)/bank/tran/$(LIB)__bank8_$* python3 scripts/checks/bank_tran.py $(LIB)__bank8 $< $(B)/$(LIB)__bank8/sim/$* $*
 	@touch $@
 
-# Liberty of the banks from the committed leaf Liberty (leaf arc A -> X per bit).
-# The check generates it (a missing leaf Liberty is then a recorded failure).
+# Liberty of the banks, each characterised on its own R+C netlist (scripts/char/bank_char.py):
+# per bank and corner of the spec's run bank_liberty, one part per ngspice process
+# (leak: DC operating points; a<i>: the A -> X arcs at slew i; s<i>: SLEEP -> X at SLEEP
+# slew i) in build/<bank>/char/<corner>/, rebuilt only when that bank's netlist or the
+# characteriser changes; scripts/char/bank_lib.py assembles the library of each corner.
 BANK_CORNERS := $(shell $(SPECPY) corners bank_liberty)
 ifeq ($(BANK_CORNERS),)
 $(error no bank Liberty corners from the spec ($(SPECPY) corners bank_liberty))
 endif
-BANK_SPECS := $(LIB)__bank8:8:6.90x43.52 $(LIB)__bank32:32:6.90x174.08
-$(B)/liberty/$(LIB)_bank__%.lib: liberty/$(LIB)__%.lib scripts/char/bank_lib.py scripts/char/libfmt.py
+BANK_NSLEW  := $(words $(shell $(SPECPY) get characterisation.slews))
+BANK_APARTS := $(addprefix a,$(shell seq 0 $$(($(BANK_NSLEW) - 1))))
+BANK_SPARTS := $(addprefix s,$(shell seq 0 $$(($(words $(shell $(SPECPY) get characterisation.sleep_slews)) - 1))))
+# the parts of a bank: SLEEP arcs for the bank with SLEEP
+bank_parts = leak $(BANK_APARTS) $(if $(findstring _iso,$(1)),$(BANK_SPARTS))
+BANK_CHAR_SRC := scripts/char/bank_char.py scripts/char/char_cell.py scripts/sim/spice.py $(SPEC_CHAR) scripts/spec.py
+BANK_CHAR = $(foreach c,$(BANKS),$(foreach p,$(call bank_parts,$(c)),$(B)/$(c)/char/$(1)/$(p).json))
+
+define ULVLS_BANK_CHAR_RULE
+$(B)/$(1)/char/%/leak.json: $(B)/$(1)/$(1)_rc.spice $(BANK_CHAR_SRC)
+	@mkdir -p $$(dir $$@); echo "char    $(1) $$* leak"
+	@python3 scripts/char/bank_char.py $(1) $$< $$* leak $$@ >$$(@:.json=.log) 2>&1 || { tail -5 $$(@:.json=.log); exit 1; }
+$(B)/$(1)/char/%.json: $(B)/$(1)/$(1)_rc.spice $(BANK_CHAR_SRC) $$$$(dir $$$$@)leak.json
+	@echo "char    $(1) $$(notdir $$*)"
+	@python3 scripts/char/bank_char.py $(1) $$< $$(patsubst %/,%,$$(dir $$*)) $$(notdir $$*) $$@ >$$(@:.json=.log) 2>&1 \
+	    || { tail -5 $$(@:.json=.log); exit 1; }
+endef
+$(foreach c,$(BANKS),$(eval $(call ULVLS_BANK_CHAR_RULE,$(c))))
+
+.PHONY: bank-liberty bank-lib-update
+all: bank-liberty
+# longest first (bank32, the slow corner, the slow slews) so that make -j keeps every slot busy
+bank-liberty: $(foreach k,$(call reverse_words,$(BANK_CORNERS)),$(foreach c,$(call reverse_words,$(BANKS)),\
+                  $(foreach p,$(call reverse_words,$(call bank_parts,$(c))),$(B)/$(c)/char/$(k)/$(p).json))) \
+              $(foreach k,$(BANK_CORNERS),$(B)/liberty/$(LIB)_bank__$(k).lib)
+$(B)/liberty/$(LIB)_bank__%.lib: $$(call BANK_CHAR,$$*) $(foreach c,$(BANKS),$(B)/$(c)/$(c).lef) \
+                                 scripts/char/bank_lib.py scripts/char/libfmt.py scripts/char/lib_assemble.py
 	@mkdir -p $(dir $@)
-	@python3 scripts/char/bank_lib.py $< $@ $(BANK_SPECS) >/dev/null
-$(R)/bank/lib/%.done: $$(wildcard liberty/$(LIB)__$$*.lib) scripts/char/bank_lib.py scripts/char/libfmt.py \
-        scripts/checks/bank_lib_check.py scripts/checks/bank_lib_sta.tcl tests/cases/bank/bank_sta.v $(SPEC)
-	@mkdir -p $(B)/liberty
-	@$(CHECK) $(R)/bank/lib/$* bash -c 'leaf=liberty/$(LIB)__$*.lib out=$(B)/liberty/$(LIB)_bank__$*.lib; \
-	    [ -s $$leaf ] || { echo "LIB FAIL leaf Liberty $$leaf missing"; exit 1; }; \
-	    python3 scripts/char/bank_lib.py $$leaf $$out $(BANK_SPECS) || exit 1; \
-	    cmp -s $$out liberty/$(LIB)_bank__$*.lib \
-	    || { echo "LIB FAIL liberty/$(LIB)_bank__$*.lib differs from the one generated ($$out): make bank-lib-update"; st=1; }; \
-	    python3 scripts/checks/bank_lib_check.py $$leaf $$out $(B)/checks/bank/lib_$* && exit $${st:-0}'
-	@touch $@
-.PHONY: bank-lib-update
+	@python3 scripts/char/bank_lib.py $* $@ $(foreach c,$(BANKS),$(B)/$(c)/char/$*)
+	@echo "liberty $@"
 bank-lib-update: $(foreach k,$(BANK_CORNERS),$(B)/liberty/$(LIB)_bank__$(k).lib)
 	cp $^ liberty/
 
+# the bank Liberty: regenerated equals committed; OpenSTA reads it beside the leaf Liberty
+# without a warning, every bit has its arc A[i] -> X[i] at its characterised delay, no cross-bit arc
+$(R)/bank/lib/%.done: $(B)/liberty/$(LIB)_bank__%.lib $(LIBFILES) scripts/checks/bank_lib_check.py \
+        scripts/checks/bank_lib_sta.tcl tests/cases/bank/bank_sta.v scripts/checks/lib_equal.py $(SPEC)
+	@mkdir -p $(B)/checks/bank
+	@$(CHECK) $(R)/bank/lib/$* bash -c 'st=0; python3 scripts/checks/lib_equal.py $<=liberty/$(LIB)_bank__$*.lib || st=1; \
+	    python3 scripts/checks/bank_lib_check.py $(B)/liberty/$(LIB)__$*.lib $< $(B)/checks/bank/lib_$* || st=1; exit $$st'
+	@touch $@
+
 test-bank: $(foreach c,$(BANKS),$(R)/bank/drc/$(c).done $(R)/bank/lvs/$(c).done) \
-           $(foreach c,$(LIB)__bank8 $(LIB)__bank32,$(R)/bank/lef/$(c).done $(R)/bank/pins/$(c).done) \
+           $(foreach c,$(BANKS),$(R)/bank/lef/$(c).done $(R)/bank/pins/$(c).done) \
            $(BANK_TRAN) $(R)/bank/route.done $(R)/bank/models.done $(foreach k,$(BANK_CORNERS),$(R)/bank/lib/$(k).done)
 
 # committed LEF of the tiles from the layouts
 .PHONY: bank-lef-update
-bank-lef-update: $(foreach c,$(LIB)__bank8 $(LIB)__bank32,$(B)/$(c)/$(c).lef)
+bank-lef-update: $(foreach c,$(BANKS),$(B)/$(c)/$(c).lef)
 	cp $^ lef/
 
 STAGES += bank

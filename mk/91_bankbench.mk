@@ -1,50 +1,49 @@
 # Stage "bankbench": the independent bench (scripts/bench/, issue 14) on the
 # bank Liberty and on the figures of reports/liberty.md and reports/block.md.
-# 1. bank_bench.py sim: ngspice on the extracted bank8 tile (bits A[0] and
-#    A[4], three table points) per corner of the spec's run bank_liberty ->
-#    build/bench/bank8/<corner>.json, rebuilt only when the netlist, the bench
+# 1. bank_bench.py sim: ngspice on each extracted macro (bank8, bank8_iso,
+#    bank32; two bits of the bench's own choosing each, three table points, the
+#    SLEEP arc of bank8_iso too) per corner of the spec's run bank_liberty ->
+#    build/bench/<macro>/<corner>.json, rebuilt only when the netlist, the bench
 #    scripts it runs or the spec's corners/grid change (the table points come
 #    from the bank Liberty; the check fails on a json simulated at other points).
-#    Then bank_bench.py check of every A[i] -> X[i] arc of bank8 and bank32
-#    in liberty/sky130_ulvls_bank__<corner>.lib (spec check bankbench), and a
-#    damaged copy (one arc's cell_rise doubled) that must fail on an entry the
-#    clean copy passes.
+#    Then bank_bench.py check of every arc of each macro in
+#    liberty/sky130_ulvls_bank__<corner>.lib against its own macro's json (spec
+#    check bankbench), and a damaged copy (one arc's cell_rise doubled) that
+#    must fail on an entry the clean copy passes.
 # 2. report_check.py: every figure of each report against its source (the leaf
 #    bench of mk/90_bench.mk, the Liberty, the block flow's results, LEF/GDS, the
 #    spec; spec check reports), and a copy with one figure doubled that must
 #    fail on that figure.
-BBW     := $(B)/bench/bank8
+BBW     := $(B)/bench
 BBR     := $(R)/bankbench
 BBPY    := python3 scripts/bench/bank_bench.py
 RCPY    := python3 scripts/bench/report_check.py
-BB_NET  := $(B)/$(LIB)__bank8/$(LIB)__bank8_rc.spice
 BB_SRC  := scripts/bench/bank_bench.py scripts/bench/ngs.py scripts/bench/libread.py scripts/spec.py $(SPEC_CHAR)
 BB_CHK  := $(SPEC) scripts/bench/bank_bench.py scripts/bench/libread.py
 BB_FAIL := scripts/checks/expect_fail.sh
-BB_CELLS := $(LIB)__bank8 $(LIB)__bank32
+BB_CELLS := $(BANKS)
 # the damaged bank Liberty: bank32's arc at the first corner
 BB_K1   := $(firstword $(BANK_CORNERS))
 BB_MUTCELL := $(LIB)__bank32
 
-# one simulation per corner; a failed one is recorded as a failed test
-$(BBW)/%.json: $(BB_NET) $(BB_SRC)
-	@mkdir -p $(dir $@)
-	@echo "bankbench $*"
-	@$(BBPY) sim $* $< liberty/$(LIB)_bank__$*.lib $@ >$(BBW)/$*.log 2>&1 || { tail -5 $(BBW)/$*.log; rm -f $@; \
-	    mkdir -p $(BBR)/sim && cp $(BBW)/$*.log $(BBR)/sim/$*.log && touch $(BBR)/sim/$*.fail; exit 1; }
-	@tail -1 $(BBW)/$*.log
-
+# one simulation per macro and corner; a failed one is recorded as a failed test
 define ULVLS_BANKBENCH_RULE
-$(BBR)/$(1)/%.done: liberty/$(LIB)_bank__%.lib $(BBW)/%.json $(BB_CHK)
-	@$(CHECK) $(BBR)/$(1)/$$* $(BBPY) check $$< $(1) $(BBW)/$$*.json
+$(BBW)/$(1)/%.json: $(B)/$(1)/$(1)_rc.spice $(BB_SRC)
+	@mkdir -p $$(dir $$@)
+	@echo "bankbench $(1) $$*"
+	@$(BBPY) sim $(1) $$* $$< liberty/$(LIB)_bank__$$*.lib $$@ >$(BBW)/$(1)/$$*.log 2>&1 || { tail -5 $(BBW)/$(1)/$$*.log; \
+	    rm -f $$@; mkdir -p $(BBR)/sim && cp $(BBW)/$(1)/$$*.log $(BBR)/sim/$(1)_$$*.log && touch $(BBR)/sim/$(1)_$$*.fail; exit 1; }
+	@tail -1 $(BBW)/$(1)/$$*.log
+$(BBR)/$(1)/%.done: liberty/$(LIB)_bank__%.lib $(BBW)/$(1)/%.json $(BB_CHK)
+	@$(CHECK) $(BBR)/$(1)/$$* $(BBPY) check $$< $(1) $(BBW)/$(1)/$$*.json
 	@touch $$@
 endef
 $(foreach c,$(BB_CELLS),$(eval $(call ULVLS_BANKBENCH_RULE,$(c))))
 
-$(BBR)/mut_cell_rise.done: liberty/$(LIB)_bank__$(BB_K1).lib $(BBW)/$(BB_K1).json $(BB_CHK) $(BB_FAIL)
+$(BBR)/mut_cell_rise.done: liberty/$(LIB)_bank__$(BB_K1).lib $(BBW)/$(BB_MUTCELL)/$(BB_K1).json $(BB_CHK) $(BB_FAIL)
 	@mkdir -p $(BBW)/damage
 	@$(CHECK) $(BBR)/mut_cell_rise sh -c '$(BBPY) damage $< $(BB_MUTCELL) $(BBW)/damage/cell_rise.lib \
-	    && $(BB_FAIL) $(BBPY) check $(BBW)/damage/cell_rise.lib $(BB_MUTCELL) $(BBW)/$(BB_K1).json --clean $<'
+	    && $(BB_FAIL) $(BBPY) check $(BBW)/damage/cell_rise.lib $(BB_MUTCELL) $(BBW)/$(BB_MUTCELL)/$(BB_K1).json --clean $<'
 	@touch $@
 
 # ---- reports. liberty.md: its sources are the committed Liberty, the leaf bench

@@ -13,6 +13,8 @@ for s in "$@"; do
     echo "=== stage $s (make -j$J test-$s)"
     make --no-print-directory -k -j"$J" "test-$s"
     st=$?
+    # the stage's verdict for stage promises (scripts/checks/promises.py); .ok/.bad, not counted as a test
+    mkdir -p build/results/stages && touch "build/results/stages/$s.$([ $st -eq 0 ] && echo ok || echo bad)"
     printf '=== stage %s: %s, %.1f s\n' "$s" "$([ $st -eq 0 ] && echo ok || echo FAILED)" "$(echo "$(date +%s.%N) - $t" | bc)"
     [ $st -eq 0 ] || [ "$s" != build ] || { echo "build failed: later stages skipped"; break; }
 done

@@ -1,38 +1,40 @@
 #!/usr/bin/env python3
-"""Independent bench of the bank Liberty against the extracted bank8 tile.
+"""Independent bench of the bank Liberty against the extracted macros.
 
-The bank Liberty (liberty/sky130_ulvls_bank__<corner>.lib, written by
-scripts/char/bank_lib.py) gives every bit of bank8 and bank32 the leaf arc of
-lsbuf_rwcm_1 unchanged. This bench measures what the extracted tile does:
-ngspice on the R+C netlist of bank8, one bit from the middle (A[4]) and one
-from the end (A[0]) driven in turn, every other A held at VGND, every X
-loaded by the table point's load. Its own decks, stimulus and measurement; it
-imports nothing of the characteriser (scripts/char/, scripts/sim/), only
-scripts/spec.py and scripts/bench/.
+The bank Liberty (liberty/sky130_ulvls_bank__<corner>.lib) is characterised on
+each macro's own netlist (scripts/char/bank_char.py, bank_lib.py). This bench
+measures what each extracted macro does: ngspice on the R+C netlist of
+bank8, bank8_iso and bank32, two bits of its own choosing per macro driven in
+turn (BITS: not the characteriser's bits, so that the bits between are
+checked too), every other A held at VGND, every X loaded by the table
+point's load; on bank8_iso also the SLEEP -> X arc (SLEEP falling then
+rising with the driven bit's A at VDDL). Its own decks, stimulus and
+measurement; it imports nothing of the characteriser (scripts/char/,
+scripts/sim/), only scripts/spec.py and scripts/bench/.
 
 Quantities (as the characterisation defines them, scripts/char/char_cell.py):
-delay from A crossing VDDL/2 to X crossing VDDH/2 (a negative cell_fall,
-X falling before A is half-way down, is kept as it is), transition 20-80 % of
-VDDH; the input is a linear ramp 0 -> VDDL -> 0 whose 20-80 % time is the
-table's slew (ramp = slew / 0.6).
+delay from the input crossing half its swing to X crossing VDDH/2 (a negative
+cell_fall, X falling before A is half-way down, is kept as it is),
+transition 20-80 % of VDDH; the input is a linear ramp whose 20-80 % time is
+the table's slew (ramp = slew / 0.6).
 Table points: the smallest slew and load, the centre, the largest slew and
-load, read from the bank8 A -> X arc of the bank Liberty (libread).
+load, read from the macro's own arc in the bank Liberty (libread).
 
 usage:
-  bank_bench.py sim <corner> <bank8_rc.spice> <bank.lib> <out.json>
-      run the tile (6 ngspice runs, one after the other) and write the
+  bank_bench.py sim <macro> <corner> <rc.spice> <bank.lib> <out.json>
+      run the macro (one ngspice run per bit, arc and point) and write the
       results (SI units) with the points, corner and netlist they belong to;
       the driven X must swing fully and the others stay low (the spec's
       bank_tran rows xhi / xlo), or nothing is written.
   bank_bench.py check <bank.lib> <cell> <sim.json> [--clean <clean.lib>]
-      every A[i] -> X[i] arc of <cell> in the Liberty against both simulated
-      bits at the three points: relative error (Liberty - bench) / |bench|
-      through spec.gate on the rows of check bankbench (tolerance
-      bench_bank_arc). Exit 1 on a violation, on a corner that is not the
-      json's, or on table points the json was not simulated at (stale json).
-      With --clean (a damaged copy against the file it was made from): exit 1
-      only on a violation the clean file does not have, so what is counted is
-      the damage's.
+      every A[i] -> X[i] arc (and SLEEP -> X[i]) of <cell> in the Liberty
+      against both simulated bits of the same macro at the three points:
+      relative error (Liberty - bench) / |bench| through spec.gate on the rows
+      of check bankbench (tolerance bench_bank_arc). Exit 1 on a violation, on
+      a corner or macro that is not the json's, or on table points the json
+      was not simulated at (stale json). With --clean (a damaged copy against
+      the file it was made from): exit 1 only on a violation the clean file
+      does not have, so what is counted is the damage's.
   bank_bench.py damage <bank.lib> <cell> <out.lib>
       a copy whose A -> X cell_rise table of <cell> is doubled (the check
       must reject it).
@@ -49,8 +51,9 @@ import libread  # noqa: E402
 import ngs  # noqa: E402
 from ngs import spec  # noqa: E402
 
-TILE = "sky130_ulvls__bank8"
-BITS = (0, 4)            # an end bit and a middle bit of the tile
+# the bits each macro is simulated at: an end bit and a middle bit of a tile;
+# on bank32 the first bit of its third tile (a tile boundary) and one inside it
+BITS = {"sky130_ulvls__bank8": (0, 4), "sky130_ulvls__bank8_iso": (0, 4), "sky130_ulvls__bank32": (16, 20)}
 ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 # Time step. The output edges (a few ns inside runs of up to 1.4 ms) are seen
 # by ngspice's truncation-error control only with a charge tolerance below the
@@ -75,33 +78,40 @@ def bus_width(lib, bus):
     return int(t.attrs["bit_width"])
 
 
-def arcs(lib, cell):
-    """{bit i: {entry: (index_1, index_2, rows)}} of every A[i] -> X[i] arc of a
-    cell: a pin X[i] of bus X with its own A (or A[i]) timing, else the bus
-    timing related to bus A (bus to bus of equal width: bit i to bit i)."""
+def arcs(lib, cell, pin="A"):
+    """{bit i: {entry: (index_1, index_2, rows)}} of every <pin> -> X[i] arc of a
+    cell (pin A: A[i] -> X[i]; pin SLEEP: the one SLEEP pin to every X[i]): a
+    pin X[i] of bus X with its own timing, else the bus timing related to pin
+    (bus to bus of equal width: bit i to bit i)."""
     c = lib.one("cell", cell)
-    xb, ab = c.one("bus", "X"), c.one("bus", "A")
+    xb = c.one("bus", "X")
     n = bus_width(lib, xb)
-    if bus_width(lib, ab) != n:
+    if pin == "A" and bus_width(lib, c.one("bus", "A")) != n:
         raise ValueError(f"{cell}: buses A and X differ in width")
 
     def tables(t):
         return {e: t.one(e).table() for e in ENTRIES}
 
-    bus_arcs = [t for t in xb.find("timing") if t.attrs.get("related_pin") == "A"]
+    bus_arcs = [t for t in xb.find("timing") if t.attrs.get("related_pin") == pin]
     if len(bus_arcs) > 1:
-        raise ValueError(f"{cell}: {len(bus_arcs)} bus timing groups related to A")
+        raise ValueError(f"{cell}: {len(bus_arcs)} bus timing groups related to {pin}")
     out = {}
     for i in range(n):
         own = [t for p in xb.find("pin", f"X[{i}]") for t in p.find("timing")
-               if t.attrs.get("related_pin") in ("A", f"A[{i}]")]
+               if t.attrs.get("related_pin") in (pin, f"{pin}[{i}]")]
         if len(own) > 1:
-            raise ValueError(f"{cell}: {len(own)} timing groups on X[{i}] related to A")
+            raise ValueError(f"{cell}: {len(own)} timing groups on X[{i}] related to {pin}")
         src = own or bus_arcs
         if not src:
-            raise ValueError(f"{cell}: no arc A[{i}] -> X[{i}]")
+            raise ValueError(f"{cell}: no arc {pin} -> X[{i}]")
         out[i] = tables(src[0])
     return out
+
+
+def pins_of(lib, cell):
+    """The input pins whose arcs the bench checks: A, and SLEEP where the cell has it."""
+    c = lib.one("cell", cell)
+    return ["A"] + (["SLEEP"] if c.find("pin", "SLEEP") else [])
 
 
 def points(tab):
@@ -111,43 +121,53 @@ def points(tab):
 
 
 # ------------------------------------------------------------------ sim
-def deck(corner, netlist, bit, slew, load):
-    """One run: A[bit] ramps up and down, the other A at VGND, C = load on every X."""
+def deck(macro, corner, netlist, bit, slew, load, pin="A"):
+    """One run: the input (A[bit], or SLEEP with A[bit] at VDDL) ramps one way and
+    back, every other A at VGND, C = load on every X."""
     c = spec.corner(corner)
     vh, vl = c["vddh"], c["vddl"]
     hold = spec.phases()[c["process"]]          # >= 5x the slowest edge at that process
     ramp = slew / 0.6
     t1 = hold / 4
-    t2 = t1 + ramp + hold                       # start of the falling ramp
+    t2 = t1 + ramp + hold                       # start of the second ramp
     tstop = t2 + ramp + hold
+    vin = vl if pin == "A" else vh
+    lo, hi = (0, vin) if pin == "A" else (vin, 0)   # SLEEP starts high (X clamped) and falls
+    src = f"PWL(0 {lo} {t1:.9g} {lo} {t1 + ramp:.9g} {hi} {t2:.9g} {hi} {t2 + ramp:.9g} {lo})"
+    node = f"a{bit}" if pin == "A" else "slp"
     conn = []
-    for p in ngs.ports(netlist, TILE):
+    for p in ngs.ports(netlist, macro):
         m = re.fullmatch(r"([AX])\[(\d+)\]", p)
         if m and m.group(1) == "A":
-            conn.append(f"a{m.group(2)}" if int(m.group(2)) == bit else "0")
+            mine = int(m.group(2)) == bit
+            conn.append(("a" + m.group(2) if pin == "A" else "vl") if mine else "0")
         elif m:
             conn.append(f"x{m.group(2)}")
+        elif p == "SLEEP":
+            conn.append("slp" if pin == "SLEEP" else "0")
         else:
             conn.append({"VDDL": "vl", "VPWR": "vh", "VGND": "0"}[p])
     xs = sorted({n for n in conn if n.startswith("x")})
-    lines = [f"* bank bench: {TILE} bit {bit}, slew {slew:.4g} s (ramp {ramp:.4g} s), load {load:.4g} F, {corner}",
+    lines = [f"* bank bench: {macro} bit {bit}, {pin} -> X, slew {slew:.4g} s (ramp {ramp:.4g} s), "
+             f"load {load:.4g} F, {corner}",
              ngs.header(corner, [netlist]).rstrip(),
-             OPTIONS, f"VH vh 0 {vh}", f"VL vl 0 {vl}",
-             f"VA a{bit} 0 PWL(0 0 {t1:.9g} 0 {t1 + ramp:.9g} {vl} {t2:.9g} {vl} {t2 + ramp:.9g} 0)",
-             f"XT {' '.join(conn)} {TILE}"]
+             OPTIONS, f"VH vh 0 {vh}", f"VL vl 0 {vl}", f"VIN {node} 0 {src}",
+             f"XT {' '.join(conn)} {macro}"]
     lines += [f"C{x} {x} 0 {load:.6g}" for x in xs]
     x = f"x{bit}"
     # each quantity as one trig/targ difference: ngspice keeps 7 digits of a
     # measured value, which of an 80 us time stamp would be 10 ps (0.2 % of a
-    # 5 ns transition); a target before its trigger gives a negative delay
-    ha, hx = f"val={vl / 2}", f"val={vh / 2}"
-    lo, hi = f"val={0.2 * vh}", f"val={0.8 * vh}"
+    # 5 ns transition); a target before its trigger gives a negative delay.
+    # A rises X; SLEEP falling does (negative unate)
+    up, down = ("rise", "fall") if pin == "A" else ("fall", "rise")
+    ha, hx = f"val={vin / 2}", f"val={vh / 2}"
+    lo_, hi_ = f"val={0.2 * vh}", f"val={0.8 * vh}"
     lines += [".control", "set numdgt=12", f"tran {TMAX:.3g} {tstop:.9g} 0 {TMAX:.3g}",
-              f"meas tran cell_rise trig v(a{bit}) {ha} rise=1 targ v({x}) {hx} rise=1",
-              f"meas tran cell_fall trig v(a{bit}) {ha} fall=1 targ v({x}) {hx} fall=1",
-              f"meas tran rise_transition trig v({x}) {lo} rise=1 targ v({x}) {hi} rise=1",
-              f"meas tran fall_transition trig v({x}) {hi} fall=1 targ v({x}) {lo} fall=1",
-              # full swing before the falling input edge and at the end
+              f"meas tran cell_rise trig v({node}) {ha} {up}=1 targ v({x}) {hx} rise=1",
+              f"meas tran cell_fall trig v({node}) {ha} {down}=1 targ v({x}) {hx} fall=1",
+              f"meas tran rise_transition trig v({x}) {lo_} rise=1 targ v({x}) {hi_} rise=1",
+              f"meas tran fall_transition trig v({x}) {hi_} fall=1 targ v({x}) {lo_} fall=1",
+              # full swing before the second input edge and at the end
               f"meas tran xhi find v({x}) at={t2:.9g}",
               f"meas tran xlo find v({x}) at={tstop:.9g}"]
     lines += [f"print {v}" for v in ENTRIES]
@@ -159,57 +179,62 @@ def deck(corner, netlist, bit, slew, load):
     return "\n".join(lines)
 
 
-def sim(corner, netlist, libpath, out):
+def sim(macro, corner, netlist, libpath, out):
+    if macro not in BITS:
+        sys.exit(f"BANKBENCH FAIL no bench bits for {macro} (BITS: {' '.join(BITS)})")
     lib = libread.read(libpath)
     if lib_corner(lib) != corner:
         sys.exit(f"BANKBENCH FAIL {libpath} is corner {lib_corner(lib)}, not {corner}")
     u = libread.units(lib)
     ts, cs = u["t"], u["c"]
-    tab = arcs(lib, TILE)[0]["cell_rise"]
-    i1, i2, _ = tab
     vh = spec.corner(corner)["vddh"]
     swing = {m: [row for row in spec.limits("bank_tran", corner=corner) if row["metric"] == m] for m in ("xhi", "xlo")}
     if not all(swing.values()):
         sys.exit(f"BANKBENCH FAIL the spec holds no bank_tran xhi/xlo row at {corner}")
-    pts = [dict(index=[i, j], slew=i1[i] * ts, load=i2[j] * cs) for i, j in points(tab)]
     runs = os.path.join(os.path.dirname(os.path.abspath(out)), f"{corner}_runs")
-    res = {}
-    for b in BITS:
-        res[str(b)] = []
-        for k, p in enumerate(pts):
-            r = ngs.run(deck(corner, netlist, b, p["slew"], p["load"]), os.path.join(runs, f"b{b}_p{k}.spice"))
-            need = ENTRIES + ("xhi", "xlo")
-            miss = [n for n in need if n not in r]
-            if miss:
-                sys.exit(f"BANKBENCH FAIL bit {b} point {k}: {' '.join(miss)} not measured ({runs}/b{b}_p{k}.log)")
-            others = max(v for n, v in r.items() if n.startswith("xo_"))
-            # full swing of the driven bit, the others low all along: the spec's bank_tran rows
-            res_sw = [spec.gate(row, v / vh) for m, v in (("xhi", r["xhi"]), ("xlo", r["xlo"]), ("xlo", others))
-                      for row in swing[m]]
-            if not all(ok for ok, _ in res_sw):
-                sys.exit(f"BANKBENCH FAIL bit {b} point {k}: X[{b}] high {r['xhi']:.4g} V, low {r['xlo']:.4g} V, "
-                         f"undriven X up to {others:.4g} V (VDDH {vh} V): "
-                         + "; ".join(t for ok, t in res_sw if not ok))
-            res[str(b)].append(dict({e: r[e] for e in ENTRIES}, undriven_max=others))
-            print(f"BANKBENCH sim {corner} bit {b} slew {p['slew']:.4g} s load {p['load']:.4g} F: "
-                  + " ".join(f"{e} {res[str(b)][-1][e]:.5g}" for e in ENTRIES))
+    res, pts = {}, {}
+    for pin in pins_of(lib, macro):
+        i1, i2, _ = arcs(lib, macro, pin)[0]["cell_rise"]
+        pts[pin] = [dict(index=[i, j], slew=i1[i] * ts, load=i2[j] * cs) for i, j in points((i1, i2, None))]
+        res[pin] = {}
+        for b in BITS[macro]:
+            res[pin][str(b)] = []
+            for k, p in enumerate(pts[pin]):
+                name = f"{pin.lower()}_b{b}_p{k}"
+                r = ngs.run(deck(macro, corner, netlist, b, p["slew"], p["load"], pin), os.path.join(runs, f"{name}.spice"))
+                need = ENTRIES + ("xhi", "xlo")
+                miss = [n for n in need if n not in r]
+                if miss:
+                    sys.exit(f"BANKBENCH FAIL {pin} bit {b} point {k}: {' '.join(miss)} not measured ({runs}/{name}.log)")
+                others = max(v for n, v in r.items() if n.startswith("xo_"))
+                # full swing of the driven bit, the others low all along: the spec's bank_tran rows
+                res_sw = [spec.gate(row, v / vh) for m, v in (("xhi", r["xhi"]), ("xlo", r["xlo"]), ("xlo", others))
+                          for row in swing[m]]
+                if not all(ok for ok, _ in res_sw):
+                    sys.exit(f"BANKBENCH FAIL {pin} bit {b} point {k}: X[{b}] high {r['xhi']:.4g} V, low {r['xlo']:.4g} V, "
+                             f"undriven X up to {others:.4g} V (VDDH {vh} V): "
+                             + "; ".join(t for ok, t in res_sw if not ok))
+                res[pin][str(b)].append(dict({e: r[e] for e in ENTRIES}, undriven_max=others))
+                print(f"BANKBENCH sim {macro} {corner} {pin} bit {b} slew {p['slew']:.4g} s load {p['load']:.4g} F: "
+                      + " ".join(f"{e} {res[pin][str(b)][-1][e]:.5g}" for e in ENTRIES))
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     with open(out + ".tmp", "w") as fh:
-        json.dump(dict(corner=corner, cell=TILE, netlist=os.path.relpath(netlist, ngs.ROOT), tmax=TMAX, options=OPTIONS,
-                       bits=list(BITS), points=pts, results=res), fh, indent=1, sort_keys=True)
+        json.dump(dict(corner=corner, cell=macro, netlist=os.path.relpath(netlist, ngs.ROOT), tmax=TMAX, options=OPTIONS,
+                       bits=list(BITS[macro]), points=pts, results=res), fh, indent=1, sort_keys=True)
         fh.write("\n")
     os.replace(out + ".tmp", out)
 
 
 # ------------------------------------------------------------------ check
 def check(libpath, cell, jpath, out=print):
-    """The failures (keys: arc, entry, point, simulated bit) of one Liberty cell
-    against the bench; None when the comparison cannot be made."""
+    """The failures (keys: pin, arc, entry, point, simulated bit) of one Liberty
+    cell against the bench of the same macro; None when the comparison cannot
+    be made."""
     lib = libread.read(libpath)
     d = json.load(open(jpath))
     corner = lib_corner(lib)
-    if corner != d["corner"]:
-        out(f"BANKBENCH FAIL {libpath} is corner {corner}, the bench {jpath} ran {d['corner']}")
+    if corner != d["corner"] or cell != d["cell"]:
+        out(f"BANKBENCH FAIL {libpath} {cell} at {corner}: the bench {jpath} ran {d['cell']} at {d['corner']}")
         return None
     u = libread.units(lib)
     ts, cs = u["t"], u["c"]
@@ -217,35 +242,42 @@ def check(libpath, cell, jpath, out=print):
     if not all(rows.values()):
         out(f"BANKBENCH FAIL the spec holds no bankbench row for {[e for e in ENTRIES if not rows[e]]}")
         return None
+    pins = pins_of(lib, cell)
+    if sorted(pins) != sorted(d["results"]):
+        out(f"BANKBENCH FAIL {cell}: the Liberty's arcs from {pins}, the bench simulated {sorted(d['results'])}")
+        return None
     failed = set()
     worst = {e: (0.0, "") for e in ENTRIES}
-    got = arcs(lib, cell)
-    for i, tabs in got.items():
-        for e in ENTRIES:
-            i1, i2, vals = tabs[e]
-            for k, p in enumerate(d["points"]):
-                a, b = p["index"]
-                if a >= len(i1) or b >= len(i2) or not (math.isclose(i1[a] * ts, p["slew"], rel_tol=1e-9)
-                                                        and math.isclose(i2[b] * cs, p["load"], rel_tol=1e-9)):
-                    out(f"BANKBENCH FAIL {cell} X[{i}] {e}: table point [{a}][{b}] is not the bench's "
-                        f"(slew {p['slew']:.4g} s, load {p['load']:.4g} F): {jpath} is stale, re-run its sim")
-                    return None
-                lv = vals[a][b] * ts
-                for sb in d["bits"]:
-                    sv = d["results"][str(sb)][k][e]
-                    err = (lv - sv) / abs(sv)
-                    where = f"A[{i}]->X[{i}] vs bit {sb} [{a}][{b}] lib {lv:.5g} s bench {sv:.5g} s"
-                    if abs(err) > abs(worst[e][0]):
-                        worst[e] = (err, where)
-                    for r in rows[e]:
-                        # a gate on spec/unmet.yaml reports UNMET while it fails (its worst
-                        # error is recorded below), STALE once it passes: a failure
-                        state, text = spec.judge("bankbench", r, err, cell, corner, keep=False)
-                        if state != "ok":
-                            out(f"GATE bankbench {cell} {corner} {e} {where}: {text} {state}")
-                        if state in ("FAIL", "STALE"):
-                            failed.add((i, e, a, b, sb))
-    n = len(got) * len(d["points"]) * len(d["bits"])
+    n = 0
+    for pin in pins:
+        got = arcs(lib, cell, pin)
+        for i, tabs in got.items():
+            for e in ENTRIES:
+                i1, i2, vals = tabs[e]
+                for k, p in enumerate(d["points"][pin]):
+                    a, b = p["index"]
+                    if a >= len(i1) or b >= len(i2) or not (math.isclose(i1[a] * ts, p["slew"], rel_tol=1e-9)
+                                                            and math.isclose(i2[b] * cs, p["load"], rel_tol=1e-9)):
+                        out(f"BANKBENCH FAIL {cell} {pin} -> X[{i}] {e}: table point [{a}][{b}] is not the bench's "
+                            f"(slew {p['slew']:.4g} s, load {p['load']:.4g} F): {jpath} is stale, re-run its sim")
+                        return None
+                    lv = vals[a][b] * ts
+                    src = f"A[{i}]" if pin == "A" else pin
+                    for sb in d["bits"]:
+                        sv = d["results"][pin][str(sb)][k][e]
+                        err = (lv - sv) / abs(sv)
+                        where = f"{src}->X[{i}] vs bit {sb} [{a}][{b}] lib {lv:.5g} s bench {sv:.5g} s"
+                        if abs(err) > abs(worst[e][0]):
+                            worst[e] = (err, where)
+                        for r in rows[e]:
+                            # a gate on spec/unmet.yaml reports UNMET while it fails (its worst
+                            # error is recorded below), STALE once it passes: a failure
+                            state, text = spec.judge("bankbench", r, err, cell, corner, keep=False)
+                            if state != "ok":
+                                out(f"GATE bankbench {cell} {corner} {e} {where}: {text} {state}")
+                            if state in ("FAIL", "STALE"):
+                                failed.add((pin, i, e, a, b, sb))
+        n += len(got) * len(d["points"][pin]) * len(d["bits"])
     for e in ENTRIES:
         err, where = worst[e]
         u = spec.unmet_row("bankbench", e, cell, corner)
@@ -253,8 +285,8 @@ def check(libpath, cell, jpath, out=print):
             spec.record(u["figure"], round(err * 100, 2), "%", "bankbench")
         lim = ", ".join(f"|v| <= {r['value']:g}" for r in rows[e])
         out(f"BANKBENCH {cell} {corner} {e}: worst {err * 100:+.2f} % ({where}; {n} comparisons, {lim})")
-    out(f"BANKBENCH {cell} {corner}: {len(got)} arcs x {len(d['points'])} points x {len(d['bits'])} simulated bits "
-        f"x {len(ENTRIES)} entries, {len(failed)} failures ({jpath})")
+    out(f"BANKBENCH {cell} {corner}: arcs from {'/'.join(pins)} x 3 points x {len(d['bits'])} simulated bits "
+        f"x {len(ENTRIES)} entries ({n} per entry), {len(failed)} failures ({jpath})")
     return failed
 
 
@@ -268,7 +300,7 @@ def check_main(libpath, cell, jpath, clean=None):
         return 1
     new = sorted(f - before)
     print(f"BANKBENCH {cell}: {len(f)} failures, {len(f & before)} of them on the clean {clean} too; "
-          f"new: {len(new)}" + (f" (first: arc {new[0][0]} {new[0][1]} [{new[0][2]}][{new[0][3]}] bit {new[0][4]})"
+          f"new: {len(new)}" + (f" (first: {new[0][0]} -> X[{new[0][1]}] {new[0][2]} [{new[0][3]}][{new[0][4]}] bit {new[0][5]})"
                                 if new else ""))
     return 1 if new else 0
 
@@ -290,7 +322,7 @@ def damage(libpath, cell, out):
 
 
 def main(argv):
-    if len(argv) == 5 and argv[0] == "sim":
+    if len(argv) == 6 and argv[0] == "sim":
         ngs.kit()
         sim(*argv[1:])
         return 0

@@ -1,101 +1,200 @@
 #!/usr/bin/env python3
-"""Liberty of the bank macros from the leaf Liberty (no re-simulation).
+"""Liberty of the bank macros from their own characterisation (bank_char.py).
 
-The banks are N independent copies of sky130_ulvls__lsbuf_rwcm_1 with a few
-um of met2/met3 on A and X (well under 1 fF against the 0.5..50 fF load
-axis), so each bit's arc A[i] -> X[i] is the leaf's A -> X tables unchanged
-(no wire allowance: the extracted bank8 at tt, 1 us input slew, 4 x inv_1,
-gives tpLH 1.25..1.29 us / tpHL 3.77..3.79 us, see
-cells/sky130_ulvls__bank32/DESIGN.md). Leakage is N x
-the leaf's cell_leakage_power (the average over its input states); pins are buses A[N-1:0], X[N-1:0]; the wells are tied inside the
-macro (taps), so the pg pins are VDDL, VPWR, VGND only.
+usage: bank_lib.py <corner> <out.lib> <build/<bank>/char/<corner>> ...
+Each folder holds the parts of one bank at the corner: leak.json, a0..a4.json
+(A -> X at each slew of the grid) and, for a bank with SLEEP, s0..s4.json. The
+area comes from the bank's LEF written with its layout (build/<bank>/<bank>.lef).
 
-usage: bank_lib.py <leaf.lib> <out.lib> <cell>:<bits>:<W>x<H> ...
-e.g.   bank_lib.py liberty/sky130_ulvls__tt_025C_1v80_lv0v30.lib out.lib \\
-           sky130_ulvls__bank8:8:6.90x43.52 sky130_ulvls__bank32:32:6.90x174.08
+Per bank: the A -> X (and SLEEP -> X) tables of its characterised bits (spec
+cells: <bank>: char_bits). Where those bits agree within the bench's
+tolerance for bank arcs (bench_bank_arc, the tolerance scripts/bench/
+bank_bench.py holds every arc to) on every delay and transition entry, the
+bus timing carries their mean; where they do not, every X[i] gets its own
+timing group with the tables of the characterised bit nearest to it. The
+internal energy is the characterised bits' together, shared equally
+(bank_char.py). Leakage: the mean over every A at 0 and every A at 1 (and
+both with SLEEP = 1): bits are independent, so that is the mean over all
+input states. Pins are buses A[N-1:0], X[N-1:0] (and SLEEP); the wells are
+tied inside the macro (taps), so the pg pins are VDDL, VPWR, VGND only.
 """
+import json
 import os
 import re
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import libfmt  # noqa: E402  (brace_span)
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+import libfmt  # noqa: E402
+from lib_assemble import area  # noqa: E402
 
-LEAF = "sky130_ulvls__lsbuf_rwcm_1"
-
-
-def group(text, start):
-    """Text of the brace group whose header begins at start (up to its closing brace)."""
-    return text[start:libfmt.brace_span(text, start)[1] + 1]
-
-
-def find_group(text, kind, name):
-    m = re.search(r"^\s*" + kind + r'\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{', text, re.M)
-    if not m:
-        sys.exit(f"bank_lib: no {kind} {name} in the leaf Liberty")
-    return group(text, m.start())
+spec = libfmt.spice.spec
+ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+NS, PF, NW, PJ = 1e9, 1e12, 1e9, 1e12
 
 
-def attr(g, name):
-    m = re.search(r"^\s*" + name + r"\s*:\s*([^;]+);", g, re.M)
-    return m.group(1).strip() if m else None
+def load_parts(d):
+    """{part: data} of one bank's folder at one corner; exit naming a missing part."""
+    leak = json.load(open(os.path.join(d, "leak.json")))
+    bank = leak["bank"]
+    parts = {"leak": leak}
+    kinds = ["a"] + (["s"] if "s1all0" in leak["leakage"] else [])
+    for k in kinds:
+        for i in range(len(spec.get("characterisation.slews" if k == "a" else "characterisation.sleep_slews"))):
+            p = os.path.join(d, f"{k}{i}.json")
+            if not os.path.exists(p):
+                sys.exit(f"bank_lib: {bank}: part {k}{i} missing ({p})")
+            parts[f"{k}{i}"] = json.load(open(p))
+    for name, p in parts.items():
+        if p["bank"] != bank or p["corner"] != leak["corner"] or p["bits"] != leak["bits"]:
+            sys.exit(f"bank_lib: {d}/{name}.json is not {bank} at {leak['corner']} with bits {leak['bits']}")
+    return bank, parts
 
 
-def main():
-    if len(sys.argv) < 4:
+def arc(parts, kind):
+    """(slews, {bit: {entry: rows}}, {power entry: rows}, caps) of one arc kind (a / s)."""
+    keys = sorted((k for k in parts if k[0] == kind), key=lambda k: int(k[1:]))
+    slews = [parts[k]["slew"] for k in keys]
+    bits = [str(b) for b in parts["leak"]["bits"]]
+    tab = {b: {e: [parts[k]["tables"][b][e] for k in keys] for e in ENTRIES} for b in bits}
+    pw = {e: [parts[k]["power"][e] for k in keys] for e in ("rise_power", "fall_power")}
+    return slews, tab, pw, parts[keys[0]]["caps"]
+
+
+def spread(tab):
+    """Largest relative difference between the characterised bits, over every entry and point."""
+    bits = list(tab)
+    worst = 0.0
+    for e in ENTRIES:
+        for b in bits[1:]:
+            for ra, rb in zip(tab[bits[0]][e], tab[b][e]):
+                for va, vb in zip(ra, rb):
+                    worst = max(worst, abs(va - vb) / max(abs(va), abs(vb)))
+    return worst
+
+
+def mean(rows_list):
+    return [[sum(v) / len(v) for v in zip(*rs)] for rs in zip(*rows_list)]
+
+
+def timing_lines(rp, sense, tmpl, slews, loads, t, ind="                "):
+    L = ["            timing () {", f"                related_pin : \"{rp}\";",
+         f"                timing_sense : {sense};", "                timing_type : combinational;"]
+    for k in ENTRIES:
+        L += [libfmt.table(k, tmpl, [s * NS for s in slews], [c * PF for c in loads],
+                           [[v * NS for v in row] for row in t[k]], ind).rstrip("\n")]
+    return L + ["            }"]
+
+
+def cell(bank, parts, lef):
+    info = spec.load()["cells"][bank]
+    leaf = info["shifter"]
+    n = len(re.findall(r"^\s*PIN X\[\d+\]", open(lef).read(), re.M))
+    if n == 0:
+        sys.exit(f"bank_lib: no X[i] pin in {lef}")
+    iso = "s1all0" in parts["leak"]["leakage"]
+    loads = [float(x) for x in spec.get("characterisation.loads")]
+    tol = spec.tolerance("bench_bank_arc")["value"]
+    bits = [int(b) for b in parts["leak"]["bits"]]
+    vin, vout = libfmt.voltage_ranges(leaf)
+    lk = parts["leak"]["leakage"]
+    states = ["all0", "all1"] + (["s1all0", "s1all1"] if iso else [])
+    bt = f"ulvls_bus{n}"
+    L = [f"    cell (\"{bank}\") {{",
+         f"        /* {n} x {leaf}, characterised on the macro's own R+C netlist (bits {bits}) */",
+         f"        area : {libfmt.num(area(lef, bank))};", "        is_level_shifter : true;",
+         "        level_shifter_type : LH;", f"        input_voltage_range ({vin[0]}, {vin[1]});",
+         f"        output_voltage_range ({vout[0]}, {vout[1]});"]
+    if iso:
+        L += ["        is_isolation_cell : true;"]
+    L += ["        dont_touch : true;", "        dont_use : true;",
+          f"        cell_leakage_power : {libfmt.num(sum(lk[s] for s in states) / len(states) * NW)};"]
+    for p, typ in (("VDDL", "primary_power"), ("VPWR", "primary_power"), ("VGND", "primary_ground")):
+        L += [f"        pg_pin (\"{p}\") {{", f"            pg_type : {typ};", f"            voltage_name : \"{p}\";"]
+        L += ["            std_cell_main_rail : true;"] if p == "VPWR" else []
+        L += ["        }"]
+    slews, tab, pw, caps = arc(parts, "a")
+    cr = sum(c["rise"] for c in caps.values()) / len(caps) * PF
+    cf = sum(c["fall"] for c in caps.values()) / len(caps) * PF
+    L += ["        bus (\"A\") {", f"            bus_type : \"{bt}\";", "            direction : input;",
+          "            related_power_pin : \"VDDL\";", "            related_ground_pin : \"VGND\";",
+          f"            capacitance : {libfmt.num((cr + cf) / 2)};", f"            rise_capacitance : {libfmt.num(cr)};",
+          f"            fall_capacitance : {libfmt.num(cf)};", "            input_signal_level : \"VDDL\";",
+          "            level_shifter_data_pin : true;", f"            max_transition : {libfmt.num(slews[-1] * NS)};"]
+    L += ["            isolation_cell_data_pin : true;"] if iso else []
+    L += ["        }"]
+    arcs = [("A", "positive_unate", "ulvls_del_a", slews, tab, pw)]
+    if iso:
+        ss, stab, spw, scaps = arc(parts, "s")
+        c = next(iter(scaps.values()))
+        L += ["        pin (\"SLEEP\") {", "            direction : input;", "            related_power_pin : \"VPWR\";",
+              "            related_ground_pin : \"VGND\";",
+              f"            capacitance : {libfmt.num((c['rise'] + c['fall']) / 2 * PF)};",
+              f"            rise_capacitance : {libfmt.num(c['rise'] * PF)};",
+              f"            fall_capacitance : {libfmt.num(c['fall'] * PF)};",
+              "            isolation_cell_enable_pin : true;", f"            max_transition : {libfmt.num(ss[-1] * NS)};",
+              "        }"]
+        arcs.append(("SLEEP", "negative_unate", "ulvls_del_sleep", ss, stab, spw))
+    L += ["        bus (\"X\") {", f"            bus_type : \"{bt}\";", "            direction : output;",
+          f"            function : \"{'(A&!SLEEP)' if iso else 'A'}\";", "            related_power_pin : \"VPWR\";",
+          "            related_ground_pin : \"VGND\";", "            power_down_function : \"(!VDDL+!VPWR+VGND)\";",
+          f"            max_capacitance : {libfmt.num(loads[-1] * PF)};"]
+    per_bit = []
+    for rp, sense, tmpl, sl, t, p in arcs:
+        d = spread(t)
+        print(f"bank_lib: {bank} {rp} -> X: characterised bits {bits} differ by {d * 100:.2f} % at most "
+              f"({'one bus table, their mean' if d <= tol else 'beyond bench_bank_arc: a table per bit'})")
+        if d <= tol:
+            L += timing_lines(rp, sense, tmpl, sl, loads, {e: mean([t[b][e] for b in t]) for e in ENTRIES})
+        else:
+            per_bit.append((rp, sense, tmpl, sl, t))
+        L += ["            internal_power () {", f"                related_pin : \"{rp}\";"]
+        for k in ("rise_power", "fall_power"):
+            L += [libfmt.table(k, tmpl.replace("del", "pwr"), [s * NS for s in sl], [c * PF for c in loads],
+                               [[v * PJ for v in row] for row in p[k]], " " * 16).rstrip("\n")]
+        L += ["            }"]
+    for i in range(n):
+        if not per_bit:
+            break
+        L += [f"            pin (\"X[{i}]\") {{"]
+        for rp, sense, tmpl, sl, t in per_bit:
+            near = str(min(bits, key=lambda b: (abs(b - i), b)))
+            L += ["    " + x for x in timing_lines(rp, sense, tmpl, sl, loads, t[near])]
+        L += ["            }"]
+    L += ["        }", "    }"]
+    return n, "\n".join(L)
+
+
+def main(argv):
+    if len(argv) < 3:
         sys.exit(__doc__)
-    src, out, specs = sys.argv[1], sys.argv[2], sys.argv[3:]
-    text = open(src).read()
-    lib = re.search(r'^\s*library\s*\(\s*"?([^")]+)"?\s*\)\s*\{', text, re.M)
-    if not lib:
-        sys.exit(f"bank_lib: {src} holds no library group")
-    first_cell = re.search(r"^\s*cell\s*\(", text, re.M).start()
-    header = text[:first_cell].replace(lib.group(1), lib.group(1).replace("sky130_ulvls", "sky130_ulvls_bank"), 1)
-    # header (units, voltage map, templates) as the leaf library's
-    leaf = find_group(text, "cell", LEAF)
-    pin_a = find_group(leaf, "pin", "A")
-    pin_x = find_group(leaf, "pin", "X")
-    area_leaf = float(attr(leaf, "area"))
-    cell_leak = float(attr(leaf, "cell_leakage_power"))
-    body_x = pin_x[pin_x.index("{") + 1:pin_x.rindex("}")]
-    body_a = pin_a[pin_a.index("{") + 1:pin_a.rindex("}")]
-    if attr(leaf, "level_shifter_type") is None:
-        sys.exit("bank_lib: leaf has no level_shifter_type")
-    types, cells = [], []
-    for spec in specs:
-        m = re.fullmatch(r"(\S+):(\d+):([\d.]+)x([\d.]+)", spec)
-        if not m:
-            sys.exit(f"bank_lib: bad spec {spec} (cell:bits:WxH)")
-        name, n, w, h = m.group(1), int(m.group(2)), float(m.group(3)), float(m.group(4))
-        bt = f"ulvls_bus{n}"
-        if bt not in [t[0] for t in types]:
-            types.append((bt, n))
-        ivr = re.search(r"input_voltage_range\s*\([^)]*\)\s*;", leaf).group(0)
-        ovr = re.search(r"output_voltage_range\s*\([^)]*\)\s*;", leaf).group(0)
-        L = [f'    cell ("{name}") {{',
-             f"        /* {n} x {LEAF}: tables of the leaf arc A -> X, bit i -> bit i */",
-             f"        area : {w * h:.4f};",
-             "        is_level_shifter : true;",
-             f"        level_shifter_type : {attr(leaf, 'level_shifter_type')};",
-             f"        {ivr}", f"        {ovr}",
-             "        dont_touch : true;",
-             "        dont_use : true;",
-             f"        cell_leakage_power : {n * cell_leak:.4g};"]
-        L += ['        pg_pin ("VDDL") {', "            pg_type : primary_power;", '            voltage_name : "VDDL";', "        }",
-              '        pg_pin ("VPWR") {', "            pg_type : primary_power;", '            voltage_name : "VPWR";',
-              "            std_cell_main_rail : true;", "        }",
-              '        pg_pin ("VGND") {', "            pg_type : primary_ground;", '            voltage_name : "VGND";', "        }"]
-        L += ['        bus ("A") {', f'            bus_type : "{bt}";', body_a.strip("\n"), "        }"]
-        L += ['        bus ("X") {', f'            bus_type : "{bt}";', body_x.strip("\n"), "        }", "    }"]
-        cells.append("\n".join(L))
-    tdefs = "".join(f'    type ("{t}") {{\n        base_type : array;\n        data_type : bit;\n'
+    corner, out, dirs = argv[0], argv[1], argv[2:]
+    if corner not in libfmt.spice.corners("bank_liberty"):
+        sys.exit(f"bank_lib: unknown corner '{corner}'")
+    banks, widths = [], []
+    for d in dirs:
+        bank, parts = load_parts(d)
+        if parts["leak"]["corner"] != corner:
+            sys.exit(f"bank_lib: {d} is corner {parts['leak']['corner']}, not {corner}")
+        # build/<bank>/char/<corner> -> build/<bank>/<bank>.lef
+        lef = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(d))), f"{bank}.lef")
+        n, text = cell(bank, parts, lef)
+        banks.append(text)
+        widths.append(n)
+    slews = [float(x) * NS for x in spec.get("characterisation.slews")]
+    sleeps = [float(x) * NS for x in spec.get("characterisation.sleep_slews")]
+    loads = [float(x) * PF for x in spec.get("characterisation.loads")]
+    head = libfmt.header(corner, slews, loads, sleeps, lib=f"sky130_ulvls_bank__{corner}",
+                         what="the sky130_ulvls bank macros, each characterised on its own R+C netlist "
+                              "(scripts/char/bank_char.py, scripts/char/bank_lib.py)")
+    types = "".join(f"    type (\"ulvls_bus{n}\") {{\n        base_type : array;\n        data_type : bit;\n"
                     f"        bit_width : {n};\n        bit_from : {n - 1};\n        bit_to : 0;\n"
-                    f"        downto : true;\n    }}\n" for t, n in types)
-    with open(out, "w") as fh:
-        fh.write(f"/* generated by scripts/char/bank_lib.py from {src.split('/')[-1]} */\n")
-        fh.write(header.rstrip() + "\n" + tdefs + "\n".join(cells) + "\n}\n")
-    print(f"bank_lib: {out} ({', '.join(s.split(':')[0] for s in specs)}; leaf area {area_leaf})")
+                    f"        downto : true;\n    }}\n" for n in sorted(set(widths)))
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out + ".tmp", "w") as fh:
+        fh.write(head + types + "\n".join(banks) + "\n}\n")
+    os.replace(out + ".tmp", out)
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Check of the bank Liberty in OpenSTA: the file reads without any warning or
-error; every bit has its arc A[i] -> X[i], with the arrival the leaf cell gets
-at the same slew and load (within the spec's tolerance bank_arc, relative);
+"""Check of the bank Liberty in OpenSTA: the file reads beside the leaf
+Liberty without any warning or error; every bit of bank32, bank8 and
+bank8_iso has its arc A[i] -> X[i], and its arrival is the one the bank
+Liberty's own tables give that bit (the bus table, or the bit's own where
+bank_lib.py gave it one) at the centre of the grid, within the spec's
+tolerance bank_arc (relative): what STA reads is what was characterised;
 cross-bit pairs have no arc.
 
 usage: bank_lib_check.py <leaf.lib> <bank.lib> <workdir>
@@ -14,7 +17,34 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.normpath(os.path.join(HERE, "..", ".."))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "scripts", "bench"))
+import libread  # noqa: E402  (the Liberty reader of scripts/bench/)
 import spec  # noqa: E402
+
+# test netlist port prefixes (tests/cases/bank/bank_sta.v): input bus, output bus -> bank
+NET = {("a", "x"): "sky130_ulvls__bank32", ("b", "y"): "sky130_ulvls__bank8", ("d", "w"): "sky130_ulvls__bank8_iso"}
+CROSS = 4 + 2 + 2      # cross-bit pairs bank_lib_sta.tcl asks for
+
+
+def interp(i1, i2, vals, x, y):
+    """Bilinear value of a table at (x, y) (a grid point gives the table's own value)."""
+    def seg(ax, v):
+        k = max(0, min(len(ax) - 2, next((n for n in range(len(ax) - 1) if v <= ax[n + 1]), len(ax) - 2)))
+        return k, (v - ax[k]) / (ax[k + 1] - ax[k])
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    return ((1 - fa) * (1 - fb) * vals[a][b] + fa * (1 - fb) * vals[a + 1][b]
+            + (1 - fa) * fb * vals[a][b + 1] + fa * fb * vals[a + 1][b + 1])
+
+
+def expected(lib, cell, bit, slew, load):
+    """max(cell_rise, cell_fall) of the A -> X arc a bit has in the Liberty (s)."""
+    c = lib.one("cell", cell)
+    xb = c.one("bus", "X")
+    own = [t for p in xb.find("pin", f"X[{bit}]") for t in p.find("timing") if t.attrs.get("related_pin") == "A"]
+    t = (own or [t for t in xb.find("timing") if t.attrs.get("related_pin") == "A"])[0]
+    ts = libread.units(lib)["t"]
+    return max(interp(*t.one(e).table(), slew, load) for e in ("cell_rise", "cell_fall")) * ts
 
 
 def main():
@@ -22,8 +52,14 @@ def main():
         sys.exit(__doc__)
     leaf, bank, work = sys.argv[1:]
     os.makedirs(work, exist_ok=True)
+    lib = libread.read(bank)
+    u = libread.units(lib)
+    slews = [float(x) for x in spec.get("characterisation.slews")]
+    loads = [float(x) for x in spec.get("characterisation.loads")]
+    slew, load = slews[len(slews) // 2] / u["t"], loads[len(loads) // 2] / u["c"]   # Liberty units
     env = dict(os.environ, ULVLS_LEAFLIB=os.path.abspath(leaf), ULVLS_BANKLIB=os.path.abspath(bank),
-               ULVLS_NET=os.path.join(ROOT, "tests", "cases", "bank", "bank_sta.v"))
+               ULVLS_NET=os.path.join(ROOT, "tests", "cases", "bank", "bank_sta.v"),
+               ULVLS_SLEW=f"{slew:g}", ULVLS_LOAD=f"{load:g}")
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", os.path.join(HERE, "bank_lib_sta.tcl")],
                        capture_output=True, text=True, env=env)
     log = p.stdout + p.stderr
@@ -34,34 +70,34 @@ def main():
             bad.append(f"sta: {ln.strip()}")
     arcs = dict(((a, b), v) for a, b, v in re.findall(r"^ARC (\S+) (\S+) (\S+)", log, re.M))
     row, = spec.limits("bank_lib")
-    ref = arcs.get(("c", "z"))
-    if ref in (None, "none"):
+    if arcs.get(("c", "z"), "none") == "none":
         bad.append("leaf arc c -> z missing")
-    else:
-        ref = float(ref)
-        print(f"leaf A -> X arrival {ref*1e6:.4f} us (slew 1000 ns, load 6 fF)")
-        if ref <= 0:   # the arcs are compared relative to it
-            bad.append(f"leaf arc c -> z arrival {ref:g} s is not positive")
-            ref = None
+    nbit = 0
     for (a, b), v in sorted(arcs.items()):
         if (a, b) == ("c", "z"):
             continue
-        same = re.sub(r"\D", "", a) == re.sub(r"\D", "", b)
-        if same:
-            if v == "none":
-                bad.append(f"no arc {a} -> {b}")
-            elif isinstance(ref, float):
-                ok, text = spec.gate(row, (float(v) - ref) / ref)
-                if not ok:
-                    bad.append(f"arc {a} -> {b} {float(v)*1e6:.4f} us differs from the leaf: {text}")
-        elif v != "none":
-            bad.append(f"cross-bit arc {a} -> {b} exists")
-    n = sum(1 for (a, b) in arcs if (a, b) != ("c", "z"))
-    if n != 32 + 8 + 4 + 2:
-        bad.append(f"{n} arcs reported, expected 46 (sta rc {p.returncode})")
+        ia, ib = re.fullmatch(r"(\w)\[(\d+)\]", a), re.fullmatch(r"(\w)\[(\d+)\]", b)
+        cell = NET.get((ia.group(1), ib.group(1)))
+        if cell is None:
+            bad.append(f"pair {a} -> {b}: no bank of the test netlist")
+        elif ia.group(2) != ib.group(2):
+            if v != "none":
+                bad.append(f"cross-bit arc {a} -> {b} exists")
+        elif v == "none":
+            bad.append(f"no arc {a} -> {b}")
+        else:
+            nbit += 1
+            want = expected(lib, cell, int(ia.group(2)), slew, load)
+            ok, text = spec.gate(row, (float(v) - want) / want)
+            if not ok:
+                bad.append(f"{cell} arc {a} -> {b}: STA {float(v) * 1e6:.5g} us, the Liberty's table "
+                           f"{want * 1e6:.5g} us: {text}")
+    if nbit != 32 + 8 + 8 or len(arcs) != 1 + nbit + CROSS:
+        bad.append(f"{len(arcs)} pairs reported ({nbit} bit arcs), expected {1 + 48 + CROSS} (sta rc {p.returncode})")
     for b in bad:
         print("LIB FAIL", b)
-    print(f"LIB {os.path.basename(bank)} {'FAIL' if bad else 'ok'}: {n} pairs checked")
+    print(f"LIB {os.path.basename(bank)} {'FAIL' if bad else 'ok'}: {len(arcs)} pairs checked at slew "
+          f"{slew:g} / load {load:g} (Liberty units), {nbit} bit arcs against their tables")
     sys.exit(1 if bad else 0)
 
 

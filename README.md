@@ -26,7 +26,7 @@ One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
 | path | what |
 |---|---|
 | `spec/sky130_ulvls.yaml` | the specification, each value once: corners (with their parasitic corner and the kit Liberty they pair with), bench conditions, the characterisation grid, every limit (check, metric, operator, value, unit, cells, corners, kind) and tolerance, the steps of just-past cases, the block constraints (the SDC is generated from them), the CI budget. Read through `scripts/spec.py` by Python, make, shell and Tcl |
-| `spec/unmet.yaml` | the one list of figures the library has not met yet (figure, target, value measured, the check that will assert it); printed by every `make test` (`scripts/unmet.py`), blocks `make release`; a row leaves only when a check asserts the figure |
+| `spec/unmet.yaml` | the one list of what the library has not met yet: figures (`unmet:`: figure, target, value measured, the check that will assert it) and promised items not built (`unbuilt:`: the id of an item of the spec's `promises:`, what, the check that will assert it); printed by every `make test` (`scripts/unmet.py`), blocks `make release`; a row leaves only when a check asserts the figure or the item is built and checked (stage promises fails on a stale row) |
 | `tech/tech.tcl` | every tech number: site, rails, wells, VDDL strap, implant hints, rule values, the tap-right placement rule |
 | `cells/<cell>/` | one folder per cell: `<cell>.sch` (xschem, the source of truth), `<cell>.tcl` (Magic Tcl drawing the layout), benches `<cell>_*.spice`, DESIGN.md |
 | `cells/sky130_ulvls__bank8/`, `cells/sky130_ulvls__bank32/` | the 8-bit tile and 32-bit macro: assembly Tcl, schematics from the leaf symbols, bench, DESIGN.md |
@@ -35,7 +35,7 @@ One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
 | `scripts/magic/` | shared Magic Tcl: the cell frame (`ulvls.tcl`), placement (`place.tcl`), extraction, LEF, batch runner |
 | `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, bank tiles, block sign-off, spec in use, nokit) |
 | `scripts/sim/` | `spice.py` (bench template filler + ngspice runner), `kitbench.py` (benches of the kit comparison, shared with `scripts/checks/vmin.py`), `sch_bench.py <cell> [quick]` (schematic-level design bench of a shifter: bounds from the spec, feedback-cut mutants in `cells/<cell>/<cell>_sch_bench.conf`) |
-| `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly; the bank Liberty generator (`bank_lib.py`) |
+| `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly; the bank macros characterised on their own R+C netlists (`bank_char.py`, one part per slew) and their Liberty (`bank_lib.py`) |
 | `scripts/bench/` | the independent bench: its own Liberty reader (`libread.py`) and ngspice runner (`ngs.py`), the leaf Liberty bench and its damaged copies (`lib_bench.py`, `lib_damage.py`), the bank bench, the report checks |
 | `scripts/mutate/` | damaged copies generated from the real sources, and the check that each is caught |
 | `lef/`, `liberty/`, `verilog/` | committed views: library and tile/macro LEF, Liberty at both corners, Verilog models (functional + `USE_POWER_PINS`) |
@@ -101,17 +101,18 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | dc | on the R+C netlist at both corners: tie HI/LO within 1 mV of the rails; tap/fill have no device and draw no current |
 | tran | shifters on the R+C netlist at both corners, load 4 x inv_1, 1 us input slew: full swing, no standing drop at node A (<= 18 mV), delay and static-current bounds (check `tran` in the spec); feedback-cut mutants must break a bound; every shifter against its Verilog model on every input combination and edge; the iso cell's isolation bench; full swing at VDDL 0.20 V (`scripts/checks/vmin.py`) |
 | xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell: no equal cell |
-| lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental |
-| bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, bank Liberty read by OpenSTA, ngspice on the extracted bank8: all 8 bits full swing |
+| lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental; no negative leakage in any shipped Liberty (`scripts/checks/lib_leakage.py`; a copy with one value negated must fail) |
+| bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, ngspice on the extracted bank8: all 8 bits full swing; the bank Liberty (each macro characterised on its own R+C netlist) equal to the regenerated one, read by OpenSTA without a warning, every bit's arc at the delay of the table the Liberty gives it, no cross-bit arc |
 | block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores) with the SDC generated from the spec: 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS (merged with the kit's hd GDS from `$PDK_ROOT`, not ORFS's older copy); Magic + netgen LVS against the power-pin netlist; OpenRCX parasitics per parasitic corner of the spec (kit OpenRCX decks) and OpenSTA A->X at every spec corner with its kit Liberty and its parasitic corner, derates from the SDC |
 | mutate | damaged copies generated from the sources (spacing cut on every cell; width and enclosure cut, and all four edits at the rule, on lsbuf_rwcm_1; lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
 | spec | what is in use equals the spec (`scripts/checks/spec_use.py`): every committed Liberty (name, nom_voltage, nom_temperature, operating_conditions, each voltage_map, default_max_transition, pin max_transition / max_capacitance, voltage ranges) and the set of Liberty corners; the corners the characteriser ran and the model, temperature and supplies of every deck it ran; the generated SDC and the flow's `6_final.sdc` as OpenSTA reads them back (clock, input/output delay, input transition, load, derates); what the block STA read (kit Liberty and parasitic corner per library corner, derates) and the OpenRCX deck of each parasitic corner. Damaged copies must each fail: clock period +1 unit, VDDL voltage_map +10 mV, a derate +0.01, a corner's temperature +1 C (Liberty, and a characterisation deck), the parasitic corners of two library corners swapped |
 | nokit | `make` and `make test` with PDK_ROOT unset, pointing at an empty folder, and at a folder holding a kit named `nokit`; `make cell` with an unknown cell, `make corner` with an unknown corner: each in a fresh copy of the sources, one line naming the problem, a non-zero exit, nothing under build/ |
 | gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test |
 | bench | the independent bench (`scripts/bench/`: its own Liberty reader, decks, stimulus and measurement, no code of the characteriser) re-simulates every shifter at every characterised corner on its R+C netlist: every table of every arc (delay, transition, internal energy) at three points (smallest, centre, largest slew and load), the leakage of every `when` state (DC operating point), the input pin capacitances, the timing sense, max_capacitance / max_transition (full swing and one X edge per input edge there), input_voltage_range (converts cleanly at both ends); against the committed Liberty within the spec's bench_* tolerances. Ten damaged Liberty copies (cell_rise/fall, transitions, powers, two leakage states swapped; timing_sense flipped; a table x2 and x0.5; index_1/index_2 swapped; max_capacitance = smallest load; input_voltage_range widened 10 %) must each fail |
-| bankbench | ngspice on the extracted bank8 (bits A[0] and A[4], three table points) against every A[i] -> X[i] arc of bank8 and bank32 in the bank Liberty (a copy with one arc doubled must fail); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
+| bankbench | ngspice on each extracted macro (bank8 and bank8_iso bits 0 and 4, bank32 bits 16 and 20: not the characteriser's bits; three table points; the SLEEP arc of bank8_iso too) against every A[i] -> X[i] (and SLEEP -> X[i]) arc of that macro in the bank Liberty (a copy with one arc doubled must fail); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
 | reports | every figure of `reports/compare_kit.md` (delays, FO4, energies, leakage per state, the kit cell's figures, minimum VDDL: full swing there and none 10 mV below) re-simulated by the independent bench (`scripts/bench/kit_compare.py`, no code of the report's generator) within the spec's bench_report tolerance, areas re-read from the layouts; a copy with one figure doubled must fail |
 | release | `make release` refuses now (one line naming `spec/unmet.yaml`, no archive); a copy of the repository with an empty list builds the archive and it holds every view of every shipped cell (`scripts/release.py check`) |
+| promises | everything the spec promises (`promises:`: each cell with its views at its corners, each bank, block, check stage, kit corner, tool and datasheet, an id each, with the files and results that assert it) is built and checked in this run (files built, results passed, each stage in make's STAGES with its verdict ok in `build/results/stages/`) or has its row on `spec/unmet.yaml` (`unbuilt:`); a row for an item built and checked (stale) or for an id not promised fails (`scripts/checks/promises.py`, one line per item). Runs last. Damaged copies must each fail: the spec promising one more cell with no row, the list without one row, with a row for a built item, with a row for an id not promised |
 
 ## Tool notes
 - Leaf LEFs are written with `lef write` without `-hide` (detailed

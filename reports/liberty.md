@@ -10,7 +10,7 @@ Centre of the table: slew 10000 ns, load 0.006 pF (entry [2][2]).
 | lsbuf_rwcm_1 | tt_025C_1v80_lv0v30 | 6.494 us | 7.37 us | 5.731 ns | 8.6 ns | 760.3 / 1212 fJ | 39.82 / 979.6 pW | 3.25 fF |
 | lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.77 us | 38.83 us | 30.29 ns | 65.16 ns | 195.4 / 613.2 fJ | 5.29 / 42.14 pW | 2.97 fF |
 | lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.786 us | 7.913 us | 6.065 ns | 10.05 ns | 710.2 / 1391 fJ | 39.92 / 979.7 pW | 3.54 fF |
-| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.58 us | 46.15 us | 34.99 ns | 76.65 ns | 209.3 / 720.7 fJ | 5.33 / 42.15 pW | 3.29 fF |
+| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.58 us | 46.15 us | 34.99 ns | 76.65 ns | 209.3 / 720.7 fJ | 5.331 / 42.15 pW | 3.29 fF |
 | lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.84 us | 9.555 us | 6.166 ns | 11.22 ns | 697.5 / 2050 fJ | 124.8 / 50.64 pW | 2.67 fF |
 | lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 19.39 us | 68.2 us | 36.23 ns | 78.69 ns | 205.3 / 954.6 fJ | 13.42 / 3.35 pW | 2.46 fF |
 
@@ -18,8 +18,8 @@ Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and 
 
 | corner | SLEEP fall -> X rise | SLEEP rise -> X fall | leakage SLEEP=1 A=0 / A=1 |
 |---|---|---|---|
-| ss_025C_1v60_lv0v27 | 14.62 us | 1.68 ns | 1.701 / 1.757 pW |
-| tt_025C_1v80_lv0v30 | 1.223 us | 0.9215 ns | 8.641 / 9.308 pW |
+| ss_025C_1v60_lv0v27 | 14.62 us | 1.68 ns | 1.701 / 1.758 pW |
+| tt_025C_1v80_lv0v30 | 1.223 us | 0.9215 ns | 8.641 / 9.307 pW |
 
 ## How the numbers are made
 
@@ -27,6 +27,6 @@ Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and 
 - Slew index: a strong 0.3 V driver up to beyond a kit inv_1 at FO4 in a 0.3 V core (its stage slew: reports/compare_kit.md). Load index: a bare pin up to a routed net with fanout in a 32-bit bank.
 - At the largest input slew the falling delay can be negative (X falls before A reaches 50 %: the shifter trips on the slow ramp); NLDM allows it, and it is what the cell does.
 - Internal energy: supply energy (VPWR + VDDL) over the phase after each edge, minus the DC operating-point power of the state before and after X's 50 % crossing, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).
-- Leakage per state: the DC operating point with the inputs held (X checked at the state's level there). Tie: DC operating point, outputs open. Tap/fill: 0 because the extracted netlist holds no device.
+- Leakage per state: the DC operating point with the inputs held (X checked at the state's level there). Tie: DC operating point, outputs open; its devices all sit at Vds = 0, so what it draws is below the operating point's round-off and it is given as that bound (VDDH x the current no source returns; scripts/char/char_cell.py leak_op). Tap/fill: 0 because the extracted netlist holds no device.
 - Pin capacitance: input charge over the fastest ramp / (swing x copies).
 - `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from index 1 to 2 in both) within the spec's tolerance liberty_resim; the independent bench (`scripts/bench/lib_bench.py`, stage bench) re-simulates every table at three points, every leakage state and the pin capacitances within the spec's bench_* tolerances.
