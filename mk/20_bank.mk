@@ -114,9 +114,10 @@ $(B)/$(1)/char/%/leak.json: $(B)/$(1)/$(1)_rc.spice $(BANK_CHAR_SRC)
 	@mkdir -p $$(dir $$@); echo "char    $(1) $$* leak"
 	@python3 scripts/char/bank_char.py $(1) $$< $$* leak $$@ >$$(@:.json=.log) 2>&1 || { tail -5 $$(@:.json=.log); exit 1; }
 $(B)/$(1)/char/%.json: $(B)/$(1)/$(1)_rc.spice $(BANK_CHAR_SRC) $$$$(dir $$$$@)leak.json
-	@echo "char    $(1) $$(notdir $$*)"
-	@python3 scripts/char/bank_char.py $(1) $$< $$(patsubst %/,%,$$(dir $$*)) $$(notdir $$*) $$@ >$$(@:.json=.log) 2>&1 \
-	    || { tail -5 $$(@:.json=.log); exit 1; }
+	@echo "char    $(1) $$*"
+	@s=$$$$(date +%s.%N); python3 scripts/char/bank_char.py $(1) $$< $$(patsubst %/,%,$$(dir $$*)) $$(notdir $$*) $$@ \
+	    >$$(@:.json=.log) 2>&1 || { tail -5 $$(@:.json=.log); exit 1; }; \
+	    printf '%s %s %.1f s\n' $(1) $$* "$$$$(echo "$$$$(date +%s.%N) - $$$$s" | bc)" >$$(@:.json=.time)
 endef
 $(foreach c,$(BANKS),$(eval $(call ULVLS_BANK_CHAR_RULE,$(c))))
 
@@ -143,7 +144,13 @@ $(R)/bank/lib/%.done: $(B)/liberty/$(LIB)_bank__%.lib $(LIBFILES) scripts/checks
 	    python3 scripts/checks/bank_lib_check.py $(B)/liberty/$(LIB)__$*.lib $< $(B)/checks/bank/lib_$* || st=1; exit $$st'
 	@touch $@
 
-test-bank: $(foreach c,$(BANKS),$(R)/bank/drc/$(c).done $(R)/bank/lvs/$(c).done) \
+# incremental: a change of one macro's netlist re-characterises that macro alone
+$(R)/bank/incr.done: $(foreach k,$(BANK_CORNERS),$(B)/liberty/$(LIB)_bank__$(k).lib) scripts/checks/lib_incr.sh
+	@$(CHECK) $(R)/bank/incr scripts/checks/lib_incr.sh --bank $(words $(call bank_parts,$(LIB)__bank8)) \
+	    $(LIB)__bank8 "$(BANKS)" "$(BANK_CORNERS)"
+	@touch $@
+
+test-bank: $(R)/bank/incr.done $(foreach c,$(BANKS),$(R)/bank/drc/$(c).done $(R)/bank/lvs/$(c).done) \
            $(foreach c,$(BANKS),$(R)/bank/lef/$(c).done $(R)/bank/pins/$(c).done) \
            $(BANK_TRAN) $(R)/bank/route.done $(R)/bank/models.done $(foreach k,$(BANK_CORNERS),$(R)/bank/lib/$(k).done)
 

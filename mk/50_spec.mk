@@ -19,8 +19,9 @@ $(SPECCHK)/liberty.done: $(wildcard liberty/*.lib) $(SPEC_DEPS)
 $(SPECCHK)/libset.done: $(wildcard liberty/*.lib) $(SPEC_DEPS)
 	@$(CHECK) $(SPECCHK)/libset $(SPECUSE) libset liberty
 	@touch $@
-$(SPECCHK)/char.done: $(foreach k,$(LIBCORNERS),$(foreach c,$(CELLS),$(B)/$(c)/char/$(k).json)) $(SPEC_DEPS)
-	@$(CHECK) $(SPECCHK)/char $(SPECUSE) char $(foreach c,$(CELLS),$(B)/$(c))
+$(SPECCHK)/char.done: $(foreach k,$(LIBCORNERS),$(foreach c,$(CELLS),$(B)/$(c)/char/$(k).json)) \
+                      $(foreach k,$(BANK_CORNERS),$(call BANK_CHAR,$(k))) $(SPEC_DEPS)
+	@$(CHECK) $(SPECCHK)/char $(SPECUSE) char $(foreach c,$(CELLS) $(BANKS),$(B)/$(c))
 	@touch $@
 # the generated SDC and the one the flow wrote (the block STA reads that one)
 $(SPECCHK)/sdc_gen.done: $(BLK_SDC) $(BW)/flow.done $(SPEC_DEPS)

@@ -169,7 +169,7 @@ def deck(macro, corner, netlist, bit, slew, load, pin="A"):
               f"meas tran fall_transition trig v({x}) {hi_} fall=1 targ v({x}) {lo_} fall=1",
               # full swing before the second input edge and at the end
               f"meas tran xhi find v({x}) at={t2:.9g}",
-              f"meas tran xlo find v({x}) at={tstop:.9g}"]
+              f"meas tran xlo find v({x}) at={tstop - 1e-9:.9g}"]   # (the last point may fall a rounding short of tstop)
     lines += [f"print {v}" for v in ENTRIES]
     # the bits not driven stay low all along
     for o in xs:

@@ -501,9 +501,9 @@ def check_block(path, out=print):
         V.reread("smallest violating slew", m.group(1), min(s for _, s in viol), src)
         V.reread("largest violating slew", m.group(2), max(s for _, s in viol), src)
         lims = sorted({lim for lim, _ in viol})
-        V.add("max-slew limits", f"{m.group(3)} / {m.group(4)} ns",
-              len(lims) == 2 and rounds_to(m.group(3), lims[0]) and rounds_to(m.group(4), lims[1]), src,
-              f"found {lims}")
+        said = [g for g in (m.group(3), m.group(4), m.group(5)) if g]
+        V.add("max-slew limits", " / ".join(said) + " ns",
+              len(lims) == len(said) and all(rounds_to(a, b) for a, b in zip(said, lims)), src, f"found {lims}")
 
     def r_area(m):
         size = re.search(r"SIZE ([\d.]+) BY ([\d.]+)", lef32)
@@ -565,7 +565,7 @@ def check_block(path, out=print):
         (r"^\| (tt|ss|ff) \| ([\d.]+ \w+) \| ([\d.]+ \w+) \| ([\d.]+ \w+) \| ([\d.]+ \w+) \((X\[\d+\])\) \| "
          r"(\S+) -> (\w+) flop, slack ([-\d.]+) us \|$", r_sta_row),
         (r"\(`sta\.log`\): (\d+) max-slew violations, (\d+)\s+max-capacitance, (\d+) max-fanout", r_drv),
-        (r"slews ([\d.]+) to ([\d.]+) ns against limits of ([\d.]+) / ([\d.]+) ns", r_drvlist),
+        (r"slews ([\d.]+) to ([\d.]+) ns against (?:a limit of ([\d.]+)|limits of ([\d.]+) / ([\d.]+)) ns", r_drvlist),
         (r"bank32 is ([\d.]+) x ([\d.]+) um = ([\d.]+) um\^2 =\s+\*\*([\d.]+) um\^2 per bit\*\*; (\d+) x kit "
          r"`lpflow_lsbuf_lh_isowell_4` \(([\d.]+) x ([\d.]+) =\s+([\d.]+) um\^2\) = ([\d.]+) um\^2, so the bank is "
          r"([\d.]+) x", r_area),

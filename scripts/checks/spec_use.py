@@ -125,19 +125,27 @@ def libset(d):
 
 # ------------------------------------------------------------------ characterisation
 def char(dirs):
-    want = spec.corners("characterise")
     for d in dirs:
         cell = os.path.basename(os.path.normpath(d))
-        frags = sorted(os.path.basename(f)[:-5] for f in glob.glob(os.path.join(d, "char", "*.json")))
+        # a leaf cell: char/<corner>.json and its decks in char/<corner>_runs/; a bank
+        # macro (scripts/char/bank_char.py): its parts in char/<corner>/, decks below
+        bank = cell.startswith(f"{LIB}__bank")
+        want = spec.corners("bank_liberty" if bank else "characterise")
+        if bank:
+            frags = sorted(os.path.basename(os.path.dirname(f))
+                           for f in glob.glob(os.path.join(d, "char", "*", "leak.json")))
+        else:
+            frags = sorted(os.path.basename(f)[:-5] for f in glob.glob(os.path.join(d, "char", "*.json")))
         expect(f"{cell} corners characterised", frags, sorted(want))
         for k in frags:
-            frag = json.load(open(os.path.join(d, "char", k + ".json")))
+            frag = json.load(open(os.path.join(d, "char", k, "leak.json") if bank
+                                  else os.path.join(d, "char", k + ".json")))
             expect(f"{cell} {k} fragment corner", frag.get("corner"), k)
             if k not in want:
                 continue
             c = spec.corner(k)
             # the decks ngspice ran (filled templates: no @KEY@ left)
-            decks = [f for f in sorted(glob.glob(os.path.join(d, "char", k + "_runs", "**", "*.spice"),
+            decks = [f for f in sorted(glob.glob(os.path.join(d, "char", k if bank else k + "_runs", "**", "*.spice"),
                                                  recursive=True)) if "@" not in open(f).read()]
             seen = {}
             for deck in decks:
