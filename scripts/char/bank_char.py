@@ -71,10 +71,9 @@ def ports(rc, bank):
     return ps, bus
 
 
-def header(corner, rc):
-    c = spec.corner(corner)
-    return (f".lib {spice.pdk_root()}/sky130A/libs.tech/combined/sky130.lib.spice {c['model']}\n"
-            f".include {os.path.abspath(rc)}\n{OPTIONS}\n.temp {c['temp']}\n")
+# the deck's head, as a template of scripts/sim/spice.py (it fills the kit, corner and netlist)
+HEAD = (".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@\n.include @NETLIST@\n"
+        f"{OPTIONS}\n.temp @TEMP@\n")
 
 
 def instance(bank, ps, drive, sleep, gnd="0"):
@@ -95,25 +94,14 @@ def instance(bank, ps, drive, sleep, gnd="0"):
     return f"XT {' '.join(conn)} {bank}"
 
 
-def run(deck, out):
-    """Write the deck beside out, run ngspice, return {name: value} of its echo lines."""
-    d = os.path.dirname(os.path.abspath(out))
-    os.makedirs(d, exist_ok=True)
-    spice.write_spiceinit(d)
-    path = os.path.splitext(out)[0] + ".spice"
-    with open(path, "w") as fh:
+def run(deck, rc, corner, out):
+    """Run one deck (a template of scripts/sim/spice.py) on the macro's netlist:
+    {name: value} of what it prints; deck and log beside out."""
+    tmpl = out + "_tb.spice"
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(tmpl, "w") as fh:
         fh.write(deck)
-    import subprocess
-    p = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=d, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.splitext(out)[0] + ".log", "w") as fh:
-        fh.write(log)
-    if p.returncode or re.search(r"fatal|^Error", log, re.M | re.I):
-        raise RuntimeError(f"ngspice failed on {path} (see its .log)")
-    res = {}
-    for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", log, re.M):
-        res[m.group(1).lower()] = float(m.group(2))
-    return res
+    return spice.run(tmpl, corner, rc, out)
 
 
 def leak(bank, rc, corner, out):
@@ -130,13 +118,13 @@ def leak(bank, rc, corner, out):
     for name, (ones, sl) in states.items():
         drive = {b: ("vl" if b in ones else "vg") for b in bus["A"]}
         inst = instance(bank, ps, drive, "vh" if sl else "vg", gnd="vg")
-        deck = (f"* {bank} DC supply power, {name}, {corner}\n" + header(corner, rc)
+        deck = (f"* {bank} DC supply power, {name}, {corner}\n" + HEAD
                 + f"VH vh 0 {c['vddh']}\nVL vl 0 {c['vddl']}\nVG vg 0 0\n{inst}\n"
                 + ".control\nop\nlet pleak = -v(vh)*i(VH) - v(vl)*i(VL)\necho \"pleak = $&pleak\"\n"
                 + "let iunret = i(VH) + i(VL) + i(VG)\necho \"iunret = $&iunret\"\n"
                 + "".join(f"let xr{b} = v(x{b})/v(vh)\necho \"xr{b} = $&xr{b}\"\n" for b in bus["X"])
                 + ".endc\n.end\n")
-        got = run(deck, os.path.join(out + "_runs", f"leak_{name}.json"))
+        got = run(deck, rc, corner, os.path.join(out + "_runs", f"leak_{name}"))
         # every X at the level the state stands for (the spec's logic rows)
         for b in bus["X"]:
             want = "x_high" if b in ones and not sl else "x_low"
@@ -203,8 +191,8 @@ def arcs(bank, rc, corner, part, out, settled):
                         f"meas tran qf{b} integ i({v}) from={t2:.9g} to={t2 + 2 * ramp:.9g}"]
     ctl += [".endc", ".end", ""]
     deck = (f"* {bank} {'A' if kind == 'a' else 'SLEEP'} -> X arcs, bits {bits}, slew {slew:.4g} s, {corner}\n"
-            + header(corner, rc) + f"VH vh 0 {vh}\nVL vl 0 {vl}\n" + "\n".join(lines) + "\n" + "\n".join(ctl))
-    got = run(deck, os.path.join(out + "_runs", f"{part}.json"))
+            + HEAD + f"VH vh 0 {vh}\nVL vl 0 {vl}\n" + "\n".join(lines) + "\n" + "\n".join(ctl))
+    got = run(deck, rc, corner, os.path.join(out + "_runs", part))
     # the state before the first edge and after it (DC operating points of the leak part)
     lo_key, hi_key = ("all0", "char1") if kind == "a" else ("s1char1", "char1")
     p_lo, p_hi = settled[lo_key], settled[hi_key]

@@ -71,7 +71,7 @@ def main():
           "power of the state before and after X's 50 % crossing, minus C_load*VPWR^2 on the rising output (the STA "
           "tool adds the load's share).",
           "- Leakage per state: the DC operating point with the inputs held (X checked at the state's level there). "
-          "Tie: DC operating point, outputs open; its devices all sit at Vds = 0, so what it draws is below the operating point's round-off and it is given as that bound (VDDH x the current no source returns; scripts/char/char_cell.py leak_op). Tap/fill: 0 because the extracted netlist holds no device.",
+          "Tie: DC operating point, outputs open; its devices all sit with no drain-source voltage, so what it draws is below the operating point's round-off and it is given as that bound (VDDH x the current no source returns; scripts/char/char_cell.py leak_op). Tap/fill: 0 because the extracted netlist holds no device.",
           "- Pin capacitance: input charge over the fastest ramp / (swing x copies).",
           f"- `scripts/checks/lib_arc.py` re-simulates each shifter at slew {arc_s / 1e3:g} us, load {arc_c * 1e3:g} fF "
           "(3/4 of the way from index 1 to 2 in both) within the spec's tolerance liberty_resim; the independent "

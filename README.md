@@ -17,8 +17,10 @@ tool that is missing) and then exactly `make test`.
 `make release` writes a versioned archive of every view (LEF, Liberty of
 every corner, Verilog, GDS, SPICE netlists, README, reports, spec) into
 build/release/, and refuses with one line while `spec/unmet.yaml` lists a
-figure not yet met (it does today). Every `make test` ends by printing that
-list with the values the run measured.
+figure not yet met or a promised item not built (it does today: the 3.3 V
+family, the fourth shifter, the PVT stage, the kit's corners, ...). Every
+`make test` ends by printing that list, figures and items together, with the
+values the run measured.
 One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
 `make corner CORNER=ss_025C_1v60_lv0v27` (an unknown name: one line, nothing written).
 

@@ -27,6 +27,6 @@ Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and 
 - Slew index: a strong 0.3 V driver up to beyond a kit inv_1 at FO4 in a 0.3 V core (its stage slew: reports/compare_kit.md). Load index: a bare pin up to a routed net with fanout in a 32-bit bank.
 - At the largest input slew the falling delay can be negative (X falls before A reaches 50 %: the shifter trips on the slow ramp); NLDM allows it, and it is what the cell does.
 - Internal energy: supply energy (VPWR + VDDL) over the phase after each edge, minus the DC operating-point power of the state before and after X's 50 % crossing, minus C_load*VPWR^2 on the rising output (the STA tool adds the load's share).
-- Leakage per state: the DC operating point with the inputs held (X checked at the state's level there). Tie: DC operating point, outputs open; its devices all sit at Vds = 0, so what it draws is below the operating point's round-off and it is given as that bound (VDDH x the current no source returns; scripts/char/char_cell.py leak_op). Tap/fill: 0 because the extracted netlist holds no device.
+- Leakage per state: the DC operating point with the inputs held (X checked at the state's level there). Tie: DC operating point, outputs open; its devices all sit with no drain-source voltage, so what it draws is below the operating point's round-off and it is given as that bound (VDDH x the current no source returns; scripts/char/char_cell.py leak_op). Tap/fill: 0 because the extracted netlist holds no device.
 - Pin capacitance: input charge over the fastest ramp / (swing x copies).
 - `scripts/checks/lib_arc.py` re-simulates each shifter at slew 7.75 us, load 5 fF (3/4 of the way from index 1 to 2 in both) within the spec's tolerance liberty_resim; the independent bench (`scripts/bench/lib_bench.py`, stage bench) re-simulates every table at three points, every leakage state and the pin capacitances within the spec's bench_* tolerances.
