@@ -88,7 +88,7 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
         output_voltage_range (1.6, 1.8);
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.1898;
+        cell_leakage_power : 0.1895;
         pg_pin ("VDDL") {
             pg_type : primary_power;
             voltage_name : "VDDL";
@@ -140,27 +140,27 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("3.445e+04, 3.445e+04, 3.446e+04, 3.449e+04, 3.452e+04", \
                             "3.482e+04, 3.482e+04, 3.483e+04, 3.484e+04, 3.488e+04", \
-                            "3.872e+04, 3.872e+04, 3.873e+04, 3.874e+04, 3.878e+04", \
+                            "3.872e+04, 3.872e+04, 3.873e+04, 3.875e+04, 3.878e+04", \
                             "5.925e+04, 5.925e+04, 5.926e+04, 5.928e+04, 5.932e+04", \
                             "8.97e+04, 8.97e+04, 8.971e+04, 8.973e+04, 8.977e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("25.81, 26.8, 29.2, 34.98, 44.41", \
-                            "25.7, 26.68, 29.09, 34.81, 44.23", \
-                            "25.27, 26.25, 28.64, 34.26, 43.49", \
-                            "29.85, 30.96, 33.69, 40.23, 51.45", \
-                            "56.68, 58.7, 63.7, 76.3, 101.2");
+                    values ("25.81, 26.8, 29.21, 34.98, 44.42", \
+                            "25.71, 26.7, 29.1, 34.84, 44.23", \
+                            "25.27, 26.25, 28.64, 34.27, 43.49", \
+                            "29.85, 30.97, 33.7, 40.23, 51.45", \
+                            "56.68, 58.71, 63.72, 76.33, 101.2");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("50.91, 52.59, 56.8, 67.12, 86.63", \
-                            "50.9, 52.56, 56.73, 67.12, 86.59", \
-                            "50.65, 52.3, 56.5, 66.78, 86.08", \
-                            "49.85, 51.5, 55.58, 65.7, 84.58", \
-                            "54.84, 56.7, 61.33, 72.78, 94.76");
+                    values ("50.91, 52.59, 56.79, 67.1, 86.62", \
+                            "50.9, 52.56, 56.77, 67.08, 86.56", \
+                            "50.63, 52.31, 56.49, 66.72, 86.08", \
+                            "49.86, 51.54, 55.59, 65.7, 84.58", \
+                            "54.86, 56.72, 61.28, 72.8, 94.76");
                 }
             }
             internal_power () {
@@ -169,19 +169,19 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("0.2158, 0.2148, 0.2124, 0.2078, 0.2021", \
-                            "0.2118, 0.2107, 0.2083, 0.2038, 0.1981", \
+                            "0.2118, 0.2107, 0.2084, 0.2038, 0.1981", \
                             "0.1963, 0.1952, 0.1929, 0.1884, 0.1828", \
-                            "0.2569, 0.2559, 0.2537, 0.2492, 0.2429", \
-                            "2.632, 2.632, 2.631, 2.628, 2.622");
+                            "0.2569, 0.2559, 0.2537, 0.2492, 0.243", \
+                            "2.632, 2.631, 2.631, 2.628, 2.622");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.6004, 0.6005, 0.6008, 0.6015, 0.6021", \
-                            "0.5993, 0.5994, 0.5998, 0.6004, 0.601", \
-                            "0.5897, 0.5898, 0.5901, 0.5907, 0.5912", \
-                            "0.5607, 0.5608, 0.561, 0.5614, 0.5617", \
-                            "0.762, 0.7623, 0.763, 0.7647, 0.7671");
+                    values ("0.6004, 0.6006, 0.6009, 0.6015, 0.6022", \
+                            "0.5993, 0.5995, 0.5998, 0.6004, 0.6011", \
+                            "0.5898, 0.5899, 0.5902, 0.5908, 0.5913", \
+                            "0.5608, 0.5609, 0.5611, 0.5615, 0.5617", \
+                            "0.7621, 0.7623, 0.7631, 0.7647, 0.7672");
                 }
             }
         }
@@ -196,7 +196,7 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
         is_isolation_cell : true;
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.1021;
+        cell_leakage_power : 0.1017;
         pg_pin ("VDDL") {
             pg_type : primary_power;
             voltage_name : "VDDL";
@@ -215,9 +215,9 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.003994;
-            rise_capacitance : 0.004023;
-            fall_capacitance : 0.003965;
+            capacitance : 0.003993;
+            rise_capacitance : 0.004021;
+            fall_capacitance : 0.003964;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -257,29 +257,29 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 cell_fall ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("4.188e+04, 4.189e+04, 4.19e+04, 4.191e+04, 4.196e+04", \
-                            "4.222e+04, 4.223e+04, 4.224e+04, 4.226e+04, 4.23e+04", \
-                            "4.601e+04, 4.602e+04, 4.602e+04, 4.604e+04, 4.607e+04", \
+                    values ("4.188e+04, 4.188e+04, 4.19e+04, 4.191e+04, 4.196e+04", \
+                            "4.222e+04, 4.223e+04, 4.224e+04, 4.225e+04, 4.23e+04", \
+                            "4.601e+04, 4.601e+04, 4.602e+04, 4.604e+04, 4.607e+04", \
                             "6.606e+04, 6.607e+04, 6.608e+04, 6.61e+04, 6.614e+04", \
                             "9.65e+04, 9.651e+04, 9.652e+04, 9.654e+04, 9.658e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("30.72, 31.66, 34.02, 39.89, 50.02", \
-                            "30.61, 31.55, 33.91, 39.74, 49.85", \
-                            "30.19, 31.11, 33.45, 39.22, 49.18", \
-                            "33.29, 34.3, 36.8, 43.05, 54.09", \
-                            "68.47, 70.42, 75.25, 87.78, 113.2");
+                    values ("30.71, 31.66, 34.02, 39.88, 50.02", \
+                            "30.61, 31.55, 33.91, 39.76, 49.84", \
+                            "30.18, 31.12, 33.46, 39.21, 49.17", \
+                            "33.29, 34.3, 36.78, 43.05, 54.09", \
+                            "68.47, 70.42, 75.25, 87.78, 113.1");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("62.08, 63.74, 67.83, 78.31, 98.71", \
-                            "62.01, 63.69, 67.76, 78.23, 98.62", \
-                            "61.75, 63.38, 67.45, 77.84, 98.05", \
-                            "60.81, 62.44, 66.38, 76.61, 96.39", \
-                            "65.05, 66.75, 71.13, 82.3, 104.2");
+                    values ("62.06, 63.74, 67.79, 78.3, 98.7", \
+                            "62.01, 63.7, 67.78, 78.22, 98.61", \
+                            "61.75, 63.37, 67.45, 77.84, 98.03", \
+                            "60.8, 62.44, 66.42, 76.62, 96.37", \
+                            "65.02, 66.75, 71.16, 82.28, 104.2");
                 }
             }
             internal_power () {
@@ -290,17 +290,17 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                     values ("0.2263, 0.2252, 0.2226, 0.2174, 0.2106", \
                             "0.2236, 0.2225, 0.2199, 0.2147, 0.208", \
                             "0.213, 0.2119, 0.2093, 0.2042, 0.1975", \
-                            "0.2493, 0.2482, 0.2458, 0.2405, 0.2334", \
+                            "0.2494, 0.2482, 0.2457, 0.2405, 0.2335", \
                             "1.788, 1.788, 1.787, 1.785, 1.779");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.7085, 0.7085, 0.7086, 0.7087, 0.7084", \
-                            "0.7072, 0.7072, 0.7073, 0.7074, 0.7071", \
-                            "0.6961, 0.696, 0.6961, 0.6962, 0.6958", \
+                    values ("0.7084, 0.7085, 0.7085, 0.7086, 0.7084", \
+                            "0.7071, 0.7072, 0.7073, 0.7074, 0.7071", \
+                            "0.696, 0.6961, 0.6961, 0.6962, 0.6958", \
                             "0.6646, 0.6646, 0.6646, 0.6645, 0.6639", \
-                            "0.8119, 0.812, 0.8124, 0.813, 0.8138");
+                            "0.812, 0.8121, 0.8124, 0.8131, 0.8139");
                 }
             }
             timing () {
@@ -312,7 +312,7 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("1.473e+04, 1.474e+04, 1.474e+04, 1.475e+04, 1.477e+04", \
                             "1.467e+04, 1.468e+04, 1.468e+04, 1.469e+04, 1.471e+04", \
-                            "1.46e+04, 1.46e+04, 1.46e+04, 1.461e+04, 1.463e+04", \
+                            "1.46e+04, 1.46e+04, 1.46e+04, 1.462e+04, 1.463e+04", \
                             "1.456e+04, 1.456e+04, 1.456e+04, 1.457e+04, 1.46e+04", \
                             "1.454e+04, 1.454e+04, 1.454e+04, 1.455e+04, 1.457e+04");
                 }
@@ -323,25 +323,25 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                             "1.416, 1.465, 1.559, 1.748, 2.1", \
                             "1.538, 1.588, 1.681, 1.871, 2.222", \
                             "1.8, 1.849, 1.943, 2.132, 2.483", \
-                            "2.196, 2.245, 2.339, 2.529, 2.88");
+                            "2.196, 2.244, 2.339, 2.529, 2.88");
                 }
                 rise_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("26.1, 26.94, 29.04, 34.17, 42.66", \
-                            "26.11, 26.95, 29.02, 34.16, 42.66", \
-                            "26.1, 26.93, 29.02, 34.17, 42.67", \
-                            "26.1, 26.94, 29.02, 34.17, 42.68", \
-                            "26.11, 26.93, 29.04, 34.18, 42.68");
+                    values ("26.09, 26.94, 29.04, 34.17, 42.65", \
+                            "26.11, 26.94, 29.04, 34.16, 42.66", \
+                            "26.11, 26.94, 29.02, 34.17, 42.66", \
+                            "26.11, 26.93, 29.05, 34.19, 42.67", \
+                            "26.11, 26.93, 29.05, 34.17, 42.68");
                 }
                 fall_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.1727, 0.1983, 0.2543, 0.3921, 0.7167", \
+                    values ("0.1727, 0.1983, 0.2543, 0.3923, 0.7167", \
                             "0.1727, 0.1983, 0.2543, 0.3922, 0.7167", \
-                            "0.1727, 0.1983, 0.2543, 0.3923, 0.7167", \
-                            "0.1727, 0.1984, 0.2543, 0.3923, 0.7167", \
-                            "0.1728, 0.1985, 0.2545, 0.3922, 0.7164");
+                            "0.1727, 0.1983, 0.2543, 0.3923, 0.7166", \
+                            "0.1727, 0.1983, 0.2544, 0.3921, 0.7167", \
+                            "0.1728, 0.1984, 0.2545, 0.3921, 0.7164");
                 }
             }
             internal_power () {
@@ -350,19 +350,19 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("0.1927, 0.1916, 0.1891, 0.1844, 0.1786", \
-                            "0.1918, 0.1907, 0.1882, 0.1834, 0.1776", \
+                            "0.1918, 0.1907, 0.1882, 0.1834, 0.1777", \
                             "0.1915, 0.1904, 0.1879, 0.1831, 0.1773", \
                             "0.1917, 0.1905, 0.188, 0.1833, 0.1775", \
-                            "0.1917, 0.1905, 0.188, 0.1833, 0.1775");
+                            "0.1917, 0.1906, 0.1881, 0.1833, 0.1775");
                 }
                 fall_power ("ulvls_pwr_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.05089, 0.05092, 0.05099, 0.05111, 0.05117", \
-                            "0.05014, 0.05056, 0.05063, 0.05075, 0.05076", \
-                            "0.04944, 0.04945, 0.04956, 0.04949, 0.04978", \
-                            "0.04856, 0.04863, 0.04869, 0.04897, 0.04889", \
-                            "0.04825, 0.04829, 0.04837, 0.04847, 0.04856");
+                    values ("0.05092, 0.05095, 0.05102, 0.05113, 0.0512", \
+                            "0.05056, 0.05059, 0.05066, 0.05078, 0.05084", \
+                            "0.04967, 0.04949, 0.04959, 0.04949, 0.04977", \
+                            "0.04852, 0.04856, 0.04874, 0.04895, 0.04884", \
+                            "0.04824, 0.04829, 0.0484, 0.04852, 0.04859");
                 }
             }
         }
@@ -376,7 +376,7 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
         output_voltage_range (1.6, 1.8);
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.7597;
+        cell_leakage_power : 0.7578;
         pg_pin ("VDDL") {
             pg_type : primary_power;
             voltage_name : "VDDL";
@@ -428,27 +428,27 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("3.445e+04, 3.445e+04, 3.446e+04, 3.449e+04, 3.452e+04", \
                             "3.482e+04, 3.482e+04, 3.483e+04, 3.484e+04, 3.488e+04", \
-                            "3.872e+04, 3.872e+04, 3.873e+04, 3.874e+04, 3.878e+04", \
+                            "3.872e+04, 3.872e+04, 3.873e+04, 3.875e+04, 3.878e+04", \
                             "5.925e+04, 5.925e+04, 5.926e+04, 5.928e+04, 5.932e+04", \
-                            "8.969e+04, 8.97e+04, 8.971e+04, 8.973e+04, 8.977e+04");
+                            "8.97e+04, 8.97e+04, 8.971e+04, 8.973e+04, 8.977e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("25.81, 26.8, 29.24, 34.98, 44.41", \
-                            "25.7, 26.68, 29.09, 34.82, 44.23", \
-                            "25.28, 26.25, 28.66, 34.26, 43.49", \
-                            "29.85, 30.96, 33.7, 40.2, 51.45", \
-                            "56.66, 58.7, 63.7, 76.33, 101.2");
+                    values ("25.81, 26.8, 29.21, 34.98, 44.41", \
+                            "25.71, 26.7, 29.1, 34.82, 44.23", \
+                            "25.27, 26.25, 28.66, 34.26, 43.49", \
+                            "29.85, 30.97, 33.68, 40.23, 51.45", \
+                            "56.68, 58.71, 63.71, 76.3, 101.2");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("50.93, 52.59, 56.8, 67.1, 86.63", \
-                            "50.9, 52.56, 56.77, 67.12, 86.59", \
-                            "50.64, 52.34, 56.48, 66.78, 86.11", \
-                            "49.89, 51.52, 55.56, 65.7, 84.58", \
-                            "54.86, 56.7, 61.28, 72.8, 94.81");
+                    values ("50.92, 52.62, 56.8, 67.1, 86.61", \
+                            "50.9, 52.59, 56.76, 67.12, 86.56", \
+                            "50.62, 52.3, 56.49, 66.76, 86.08", \
+                            "49.88, 51.52, 55.59, 65.7, 84.58", \
+                            "54.84, 56.7, 61.31, 72.8, 94.75");
                 }
             }
             internal_power () {
@@ -456,20 +456,20 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.2158, 0.2148, 0.2124, 0.2078, 0.2021", \
-                            "0.2118, 0.2107, 0.2083, 0.2038, 0.1981", \
-                            "0.1963, 0.1952, 0.1929, 0.1884, 0.1828", \
-                            "0.2569, 0.2559, 0.2537, 0.2492, 0.2429", \
-                            "2.632, 2.632, 2.631, 2.628, 2.622");
+                    values ("0.2159, 0.2149, 0.2125, 0.2079, 0.2022", \
+                            "0.2119, 0.2108, 0.2084, 0.2039, 0.1982", \
+                            "0.1964, 0.1953, 0.193, 0.1885, 0.1829", \
+                            "0.257, 0.2561, 0.2539, 0.2493, 0.2431", \
+                            "2.632, 2.632, 2.631, 2.629, 2.622");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.6004, 0.6005, 0.6009, 0.6015, 0.6021", \
-                            "0.5993, 0.5994, 0.5997, 0.6004, 0.601", \
-                            "0.5897, 0.5899, 0.5901, 0.5907, 0.5913", \
-                            "0.5607, 0.5608, 0.561, 0.5614, 0.5617", \
-                            "0.762, 0.7623, 0.763, 0.7647, 0.7672");
+                    values ("0.6005, 0.6007, 0.601, 0.6016, 0.6023", \
+                            "0.5994, 0.5996, 0.5999, 0.6005, 0.6011", \
+                            "0.5899, 0.59, 0.5903, 0.5909, 0.5914", \
+                            "0.5609, 0.561, 0.5612, 0.5616, 0.5619", \
+                            "0.7626, 0.7629, 0.7636, 0.7653, 0.7678");
                 }
             }
         }

@@ -88,7 +88,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
         output_voltage_range (1.6, 1.8);
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 4.078;
+        cell_leakage_power : 4.077;
         pg_pin ("VDDL") {
             pg_type : primary_power;
             voltage_name : "VDDL";
@@ -107,9 +107,9 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.00389;
+            capacitance : 0.003892;
             rise_capacitance : 0.004007;
-            fall_capacitance : 0.003774;
+            fall_capacitance : 0.003777;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -129,7 +129,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("974.2, 974.5, 974.9, 976.1, 978.4", \
+                    values ("974.3, 974.5, 974.9, 976.1, 978.4", \
                             "1518, 1518, 1519, 1520, 1522", \
                             "6487, 6488, 6488, 6489, 6493", \
                             "2.268e+04, 2.268e+04, 2.269e+04, 2.269e+04, 2.27e+04", \
@@ -147,20 +147,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("2.826, 2.937, 3.223, 3.984, 5.532", \
-                            "2.797, 2.907, 3.192, 3.949, 5.496", \
-                            "4.671, 4.83, 5.237, 6.294, 8.519", \
-                            "8.415, 8.697, 9.401, 11.24, 15.15", \
+                    values ("2.826, 2.937, 3.223, 3.986, 5.532", \
+                            "2.797, 2.907, 3.192, 3.948, 5.496", \
+                            "4.67, 4.83, 5.236, 6.295, 8.527", \
+                            "8.415, 8.696, 9.402, 11.24, 15.15", \
                             "12.3, 12.73, 13.81, 16.66, 22.87");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("6.849, 7.056, 7.568, 8.867, 11.44", \
-                            "6.819, 7.024, 7.531, 8.825, 11.39", \
-                            "6.768, 6.969, 7.473, 8.753, 11.29", \
-                            "8.277, 8.53, 9.164, 10.78, 14.05", \
-                            "11.87, 12.25, 13.24, 15.79, 21.17");
+                    values ("6.85, 7.057, 7.568, 8.868, 11.44", \
+                            "6.824, 7.027, 7.532, 8.826, 11.39", \
+                            "6.767, 6.969, 7.469, 8.753, 11.29", \
+                            "8.279, 8.529, 9.165, 10.78, 14.04", \
+                            "11.87, 12.25, 13.24, 15.8, 21.17");
                 }
             }
             internal_power () {
@@ -170,18 +170,18 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("0.2865, 0.2852, 0.2822, 0.2756, 0.2656", \
                             "0.2781, 0.2769, 0.2739, 0.2672, 0.2573", \
-                            "0.7602, 0.7596, 0.7578, 0.7532, 0.7433", \
+                            "0.7603, 0.7596, 0.7578, 0.7532, 0.7433", \
                             "4.897, 4.898, 4.9, 4.904, 4.911", \
-                            "24.02, 24.03, 24.03, 24.05, 24.09");
+                            "24.02, 24.03, 24.03, 24.05, 24.08");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("1.199, 1.199, 1.199, 1.198, 1.194", \
-                            "1.185, 1.185, 1.185, 1.184, 1.18", \
+                            "1.185, 1.185, 1.185, 1.184, 1.181", \
                             "1.158, 1.158, 1.158, 1.157, 1.153", \
                             "1.941, 1.941, 1.942, 1.944, 1.945", \
-                            "7.754, 7.755, 7.759, 7.769, 7.786");
+                            "7.754, 7.755, 7.76, 7.769, 7.786");
                 }
             }
         }
@@ -215,9 +215,9 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.004183;
+            capacitance : 0.004182;
             rise_capacitance : 0.004279;
-            fall_capacitance : 0.004087;
+            fall_capacitance : 0.004085;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -250,7 +250,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("1144, 1144, 1144, 1145, 1148", \
                             "1688, 1688, 1689, 1690, 1692", \
-                            "6781, 6781, 6781, 6782, 6786", \
+                            "6780, 6781, 6781, 6782, 6786", \
                             "2.332e+04, 2.332e+04, 2.332e+04, 2.332e+04, 2.332e+04", \
                             "1.015e+05, 1.015e+05, 1.015e+05, 1.015e+05, 1.015e+05");
                 }
@@ -258,7 +258,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("4129, 4129, 4130, 4132, 4136", \
-                            "4525, 4525, 4526, 4528, 4533", \
+                            "4525, 4526, 4526, 4528, 4533", \
                             "7910, 7910, 7911, 7914, 7918", \
                             "9927, 9927, 9928, 9930, 9935", \
                             "-4.648e+04, -4.648e+04, -4.648e+04, -4.648e+04, -4.646e+04");
@@ -266,20 +266,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3.39, 3.497, 3.773, 4.534, 6.152", \
+                    values ("3.392, 3.497, 3.772, 4.534, 6.153", \
                             "3.368, 3.473, 3.747, 4.504, 6.118", \
-                            "5.128, 5.269, 5.63, 6.604, 8.716", \
+                            "5.127, 5.269, 5.625, 6.604, 8.711", \
                             "10.09, 10.35, 11, 12.74, 16.55", \
                             "15.52, 15.94, 16.97, 19.79, 26.01");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("8.376, 8.562, 9.043, 10.29, 12.83", \
-                            "8.332, 8.522, 8.995, 10.24, 12.77", \
-                            "8.215, 8.399, 8.869, 10.1, 12.57", \
-                            "9.731, 9.955, 10.53, 12.01, 15.04", \
-                            "14.31, 14.66, 15.56, 17.91, 22.91");
+                    values ("8.376, 8.567, 9.041, 10.29, 12.83", \
+                            "8.33, 8.52, 8.997, 10.24, 12.76", \
+                            "8.215, 8.396, 8.869, 10.1, 12.58", \
+                            "9.73, 9.955, 10.52, 12.01, 15.04", \
+                            "14.31, 14.66, 15.56, 17.91, 22.9");
                 }
             }
             internal_power () {
@@ -287,7 +287,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.3366, 0.3352, 0.3318, 0.3239, 0.3119", \
+                    values ("0.3366, 0.3351, 0.3317, 0.3239, 0.3119", \
                             "0.3308, 0.3294, 0.326, 0.3182, 0.3062", \
                             "0.7028, 0.7018, 0.6991, 0.6924, 0.6794", \
                             "4.244, 4.244, 4.245, 4.246, 4.247", \
@@ -300,7 +300,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                             "1.387, 1.386, 1.386, 1.384, 1.377", \
                             "1.338, 1.337, 1.337, 1.334, 1.327", \
                             "1.996, 1.996, 1.996, 1.995, 1.992", \
-                            "7.067, 7.068, 7.07, 7.076, 7.084");
+                            "7.067, 7.068, 7.07, 7.075, 7.084");
                 }
             }
             timing () {
@@ -319,7 +319,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 cell_fall ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.7288, 0.7589, 0.8186, 0.9406, 1.171", \
+                    values ("0.7288, 0.7589, 0.8186, 0.9405, 1.171", \
                             "0.7568, 0.7869, 0.8465, 0.9685, 1.199", \
                             "0.8395, 0.8695, 0.929, 1.051, 1.281", \
                             "0.949, 0.9789, 1.038, 1.16, 1.391", \
@@ -328,20 +328,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3.067, 3.167, 3.43, 4.155, 5.681", \
-                            "3.071, 3.171, 3.434, 4.159, 5.688", \
-                            "3.074, 3.173, 3.437, 4.163, 5.69", \
-                            "3.075, 3.174, 3.438, 4.165, 5.696", \
+                    values ("3.067, 3.166, 3.43, 4.155, 5.682", \
+                            "3.071, 3.17, 3.434, 4.16, 5.688", \
+                            "3.074, 3.173, 3.437, 4.164, 5.688", \
+                            "3.075, 3.174, 3.438, 4.165, 5.692", \
                             "3.075, 3.175, 3.438, 4.165, 5.692");
                 }
                 fall_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.1021, 0.1204, 0.1589, 0.2517, 0.471", \
-                            "0.1021, 0.1205, 0.1589, 0.2518, 0.471", \
-                            "0.1021, 0.1204, 0.1589, 0.2518, 0.471", \
-                            "0.1023, 0.1205, 0.1588, 0.2517, 0.4709", \
-                            "0.1024, 0.1207, 0.1593, 0.2522, 0.4716");
+                    values ("0.1021, 0.1205, 0.1588, 0.2517, 0.471", \
+                            "0.1021, 0.1204, 0.1589, 0.2517, 0.471", \
+                            "0.1021, 0.1204, 0.1588, 0.2518, 0.471", \
+                            "0.1023, 0.1205, 0.1588, 0.2517, 0.471", \
+                            "0.1024, 0.1207, 0.1593, 0.2523, 0.4715");
                 }
             }
             internal_power () {
@@ -349,20 +349,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_power ("ulvls_pwr_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.3362, 0.3348, 0.3313, 0.3237, 0.3125", \
+                    values ("0.3362, 0.3347, 0.3313, 0.3237, 0.3125", \
                             "0.3352, 0.3337, 0.3303, 0.3227, 0.3115", \
-                            "0.3352, 0.3337, 0.3303, 0.3227, 0.3114", \
+                            "0.3352, 0.3337, 0.3303, 0.3226, 0.3114", \
                             "0.3368, 0.3354, 0.3319, 0.3243, 0.3131", \
-                            "0.342, 0.3405, 0.3371, 0.3295, 0.3182");
+                            "0.342, 0.3405, 0.3371, 0.3294, 0.3182");
                 }
                 fall_power ("ulvls_pwr_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.06452, 0.06448, 0.06447, 0.06452, 0.0645", \
-                            "0.06467, 0.06463, 0.06461, 0.06464, 0.06461", \
-                            "0.06354, 0.0635, 0.06348, 0.06352, 0.06348", \
-                            "0.06405, 0.06404, 0.06402, 0.06368, 0.06408", \
-                            "0.06813, 0.06808, 0.06807, 0.06805, 0.06808");
+                    values ("0.06453, 0.06449, 0.06448, 0.06453, 0.0645", \
+                            "0.06468, 0.06464, 0.06462, 0.06465, 0.06462", \
+                            "0.06355, 0.06351, 0.06349, 0.06352, 0.06349", \
+                            "0.06406, 0.06407, 0.06404, 0.06369, 0.06367", \
+                            "0.06813, 0.0681, 0.06808, 0.06809, 0.0681");
                 }
             }
         }
@@ -395,9 +395,9 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.00389;
+            capacitance : 0.003891;
             rise_capacitance : 0.004007;
-            fall_capacitance : 0.003773;
+            fall_capacitance : 0.003775;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -417,7 +417,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("974.2, 974.5, 974.9, 976.1, 978.4", \
+                    values ("974.3, 974.5, 974.9, 976.1, 978.4", \
                             "1518, 1518, 1519, 1520, 1522", \
                             "6487, 6488, 6488, 6489, 6493", \
                             "2.268e+04, 2.268e+04, 2.269e+04, 2.269e+04, 2.27e+04", \
@@ -435,20 +435,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("2.826, 2.937, 3.223, 3.983, 5.532", \
-                            "2.797, 2.907, 3.192, 3.95, 5.495", \
-                            "4.67, 4.83, 5.236, 6.294, 8.527", \
-                            "8.415, 8.696, 9.402, 11.24, 15.15", \
-                            "12.3, 12.73, 13.81, 16.66, 22.87");
+                    values ("2.826, 2.937, 3.223, 3.984, 5.532", \
+                            "2.797, 2.907, 3.192, 3.948, 5.487", \
+                            "4.673, 4.831, 5.234, 6.294, 8.526", \
+                            "8.415, 8.697, 9.402, 11.24, 15.15", \
+                            "12.3, 12.73, 13.81, 16.66, 22.88");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("6.849, 7.056, 7.568, 8.867, 11.44", \
-                            "6.819, 7.027, 7.531, 8.826, 11.39", \
-                            "6.768, 6.969, 7.469, 8.752, 11.29", \
-                            "8.278, 8.533, 9.164, 10.78, 14.04", \
-                            "11.85, 12.25, 13.24, 15.79, 21.17");
+                    values ("6.849, 7.059, 7.569, 8.87, 11.44", \
+                            "6.822, 7.027, 7.533, 8.827, 11.39", \
+                            "6.768, 6.969, 7.471, 8.754, 11.29", \
+                            "8.28, 8.534, 9.163, 10.78, 14.05", \
+                            "11.87, 12.25, 13.24, 15.79, 21.17");
                 }
             }
             internal_power () {
@@ -456,9 +456,9 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.2865, 0.2852, 0.2822, 0.2755, 0.2656", \
-                            "0.2781, 0.2769, 0.2739, 0.2672, 0.2573", \
-                            "0.7603, 0.7595, 0.7578, 0.7531, 0.7432", \
+                    values ("0.2865, 0.2853, 0.2823, 0.2756, 0.2656", \
+                            "0.2782, 0.2769, 0.2739, 0.2673, 0.2574", \
+                            "0.7603, 0.7596, 0.7578, 0.7532, 0.7433", \
                             "4.897, 4.898, 4.9, 4.904, 4.911", \
                             "24.02, 24.03, 24.03, 24.05, 24.08");
                 }
@@ -466,10 +466,10 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
                     values ("1.199, 1.199, 1.199, 1.198, 1.194", \
-                            "1.185, 1.185, 1.185, 1.184, 1.18", \
+                            "1.185, 1.185, 1.185, 1.184, 1.181", \
                             "1.158, 1.158, 1.158, 1.157, 1.153", \
                             "1.941, 1.941, 1.942, 1.944, 1.945", \
-                            "7.753, 7.755, 7.759, 7.769, 7.786");
+                            "7.754, 7.756, 7.76, 7.769, 7.786");
                 }
             }
         }

@@ -37,12 +37,13 @@ $(foreach c,$(BANKS),$(B)/$(c)/$(c)_lvs.spice): $(B)/%_lvs.spice: $(B)/%.gds scr
 	@ULVLS_EXTRACT_GDS=$(abspath $<) ULVLS_CELL=$(notdir $*) ULVLS_DIR=$(abspath $(dir $@)) ULVLS_FLAVOUR=lvs \
 	    $(MAGIC) scripts/magic/extract.tcl $(dir $@)extract_lvs.log
 	@[ -s $@ ]
-# (R and C put in a canonical order, their two nodes too: ext2spice's order changes from
-# run to run, and the macros' characterisation then moved in its 4th digit)
+# (in a canonical form, scripts/magic/canon_spice.py --macro: Magic extracts a flattened
+# macro in an order, and with sub-node numbers, that change from run to run, and the
+# macros' characterisation then moved in its 4th digit)
 $(foreach c,$(BANKS),$(B)/$(c)/$(c)_rc.spice): $(B)/%_rc.spice: $(B)/%.gds scripts/magic/extract.tcl scripts/magic/canon_spice.py
 	@ULVLS_EXTRACT_GDS=$(abspath $<) ULVLS_CELL=$(notdir $*) ULVLS_DIR=$(abspath $(dir $@)) ULVLS_FLAVOUR=rc \
 	    $(MAGIC) scripts/magic/extract.tcl $(dir $@)extract_rc.log
-	@[ -s $@ ] && python3 scripts/magic/canon_spice.py --pairs $@
+	@[ -s $@ ] && python3 scripts/magic/canon_spice.py --macro $@
 
 # schematic netlists: the tiles instantiate the leaf symbols (cells/ on the library path)
 $(B)/$(LIB)__bank8/xschem/$(LIB)__bank8.spice: $(BANK_D)/$(LIB)__bank8.sch $(BANK_D)/$(LIB)__bank8.sym cells/$(LIB)__lsbuf_rwcm_1/$(LIB)__lsbuf_rwcm_1.sch

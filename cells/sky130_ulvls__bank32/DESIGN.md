@@ -160,7 +160,18 @@ bit sees the same extracted resistance to its supply pins (384 Ohm VPWR,
 own row, so bits differ only by their neighbours; the end bits are the
 extremes. Both are driven by the same ramp (170 um apart on bank32: no coupling
 between them), each one's delay and transition measured on its own X, the
-supply energy shared equally. `scripts/char/bank_lib.py` gives the bus one
+supply energy shared equally. The macros' R+C netlists are put in a
+canonical form first (`scripts/magic/canon_spice.py --macro`): Magic extracts a
+flattened macro in an order that follows memory addresses, so from one run,
+folder or environment to the next its devices come in another order, the
+sub-nodes of a net get other numbers and a few capacitances move in their last
+digit; ngspice then moved the macros' figures by up to 0.08 %, and a clean
+clone's bank Liberty differed from the committed one in the 4th digit. The
+canonical form names every sub-node from what it connects to (colour
+refinement on the netlist graph), sorts devices, resistors and capacitors, and
+gives R and C values 4 significant digits; three extractions of bank32 made in
+different folders and environments give the same file, byte for byte.
+`scripts/char/bank_lib.py` gives the bus one
 table, the mean of the two bits, where they agree within bench_bank_arc (5 %);
 else each X[i] the table of the nearest characterised bit. Leakage: the mean of
 every A at 0 and every A at 1 (and both with SLEEP = 1).
