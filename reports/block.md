@@ -67,7 +67,7 @@ shifter on its worst path, from `sta.log`:
 
 Design rules over both corners (`sta.log`): 35 max-slew violations, 0
 max-capacitance, 0 max-fanout. `build/block/sta/drv.rpt` lists the max-slew
-ones: slews 52.92 to 74.23 ns against a limit of 1.50 ns (the kit
+ones: slews 52.96 to 74.23 ns against a limit of 1.50 ns (the kit
 Liberty's max_transition); the largest are the inputs of the buffers the
 resizer put on the shifters' outputs, which carry the shifters' X edges (tens
 of ns). The figure stands on `spec/unmet.yaml` (block_max_slew_violations)
