@@ -182,10 +182,12 @@ Centre of the table (10 us slew, 6 fF), the bank Liberty against its leaf's
 
 | corner | macro | cell_rise | cell_fall | rise / fall transition | rise / fall energy | A cap (rise/fall) | leakage |
 |---|---|---|---|---|---|---|---|
-| tt | bank8, bank32 | 6.488 us (-0.1 %) | 7.372 us (0.0 %) | 5.236 / 7.471 ns (-8.6 / -13.1 %) | 757.8 / 1158 fJ (-0.3 / -4.5 %) | 4.01 / 3.78 fF (leaf 3.25 / 3.03) | 4.078 / 16.31 nW |
-| tt | bank8_iso | 6.781 us (-0.1 %) | 7.911 us (0.0 %) | 5.625 / 8.869 ns (-7.3 / -11.8 %) | 699.2 / 1337 fJ | 4.28 / 4.09 fF | 2.075 nW (SLEEP states included) |
-| ss | bank8, bank32 | 16.83 us (+0.4 %) | 38.73 us (-0.3 %) | 28.63 / 56.50 ns (-5.5 / -13.3 %) | 192.9 / 590.1 fJ (-1.3 / -3.8 %) | 3.72 / 3.64 fF | 0.19 / 0.76 nW |
-| ss | bank8_iso | 18.61 us (+0.2 %) | 46.02 us (-0.3 %) | 33.45 / 67.45 ns (-4.4 / -12.0 %) | 209.3 / 696.1 fJ | 4.02 / 3.97 fF | 0.102 nW |
+| tt | bank8 | 6.488 us (-0.1 %) | 7.372 us (0.0 %) | 5.236 / 7.469 ns (-8.6 / -13.2 %) | 757.8 / 1158 fJ (-0.3 / -4.5 %) | 4.01 / 3.78 fF (leaf 3.25 / 3.03) | 4.077 nW |
+| tt | bank32 | 6.488 us | 7.372 us | 5.234 / 7.471 ns | (as bank8) | 4.01 / 3.78 fF | 16.31 nW |
+| tt | bank8_iso | 6.781 us (-0.1 %) | 7.911 us (0.0 %) | 5.625 / 8.869 ns (-7.3 / -11.8 %) | 699.1 / 1337 fJ | 4.28 / 4.09 fF | 2.075 nW (SLEEP states included) |
+| ss | bank8 | 16.83 us (+0.4 %) | 38.73 us (-0.3 %) | 28.64 / 56.49 ns (-5.4 / -13.3 %) | 192.9 / 590.2 fJ (-1.3 / -3.8 %) | 3.72 / 3.64 fF | 0.1895 nW |
+| ss | bank32 | 16.83 us | 38.73 us | 28.66 / 56.49 ns | (as bank8) | 3.72 / 3.64 fF | 0.7578 nW |
+| ss | bank8_iso | 18.61 us (+0.2 %) | 46.02 us (-0.3 %) | 33.46 / 67.45 ns (-4.4 / -12.0 %) | 209.3 / 696.1 fJ | 4.02 / 3.96 fF | 0.1017 nW |
 
 The characterised bits agree within 0.8 % on every delay and transition entry
 of every macro and corner, so each macro has one bus table. A[i] carries
