@@ -87,10 +87,10 @@ printed, then the list of figures not yet met (`spec/unmet.yaml`) with the
 values this run measured, and the run ends with "N passed, M failed" (every
 row of the gate table is a test). Measured on a clean clone with an empty
 HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
-20.7 min in all, 1001 passed, 0 failed (build 316 s incl. characterisation,
-drc 35, lvs 5, lef 3, dc 7, tran 177, xor 3, lib 29, bank 30, block 175,
-mutate 72, spec 4, nokit 3, gates 16, release 4, bench 58, bankbench 87,
-reports 220); the CI budget (`ci:` in
+47.9 min in all, 1015 passed, 0 failed (build 1305 s incl. characterisation:
+leaf cells 482 s and bank macros 1836 s of ngspice CPU, drc 41, lvs 6, lef 4,
+dc 8, tran 153, xor 3, lib 29, bank 33, block 147, mutate 78, spec 6, nokit 3,
+gates 27, release 8, bench 73, bankbench 687, reports 258, promises 4); the CI budget (`ci:` in
 the spec) is 60 min on 2 cores.
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 

@@ -193,5 +193,5 @@ The characterised bits agree within 0.8 % on every delay and transition entry
 of every macro and corner, so each macro has one bus table. A[i] carries
 0.75 fF more than the leaf's A: its via stack and met2/met3 route to the pin.
 The independent bench (bits 0 and 4 of bank8 and bank8_iso, 16 and 20 of
-bank32, three points each, the SLEEP arc too) agrees within 0.53 % on every
+bank32, three points each, the SLEEP arc too) agrees within 0.45 % on every
 entry at both corners (it was 12-26 % with the leaf's tables).
