@@ -83,7 +83,8 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
 
 ## Checks (`make test`)
 Stages run in this order, each parallel inside; the wall time of each is
-printed, then the list of figures not yet met (`spec/unmet.yaml`) with the
+printed, then the list of figures not yet met and promised items not built
+(`spec/unmet.yaml`) with the
 values this run measured, and the run ends with "N passed, M failed" (every
 row of the gate table is a test). Measured on a clean clone with an empty
 HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
