@@ -195,11 +195,13 @@ UNMET = os.path.join(ROOT, "spec", "unmet.yaml")
 FIGURES = os.path.join(ROOT, "build", "results", "figures")
 
 
-def unmet(path=None):
-    """Rows of the list of figures not yet met (spec/unmet.yaml)."""
+def unmet(path=None, key="unmet"):
+    """Rows of the list of figures not yet met (spec/unmet.yaml); key="unbuilt": its
+    rows of promised items not built (kept apart from the figures, whose readers
+    take every row of unmet: for a figure)."""
     import yaml
     with open(path or UNMET) as fh:
-        return (yaml.safe_load(fh) or {}).get("unmet") or []
+        return (yaml.safe_load(fh) or {}).get(key) or []
 
 
 def unmet_row(check, metric, cell=None, corner=None):

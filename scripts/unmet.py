@@ -18,15 +18,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spec  # noqa: E402
 
 
-def items(path=None):
-    """Rows of the promised items not built (unbuilt:). They are kept apart from
-    the figures (unmet:, spec.unmet()) because the readers of that list take
-    every row of it for a figure."""
-    import yaml
-    with open(path or spec.UNMET) as fh:
-        return (yaml.safe_load(fh) or {}).get("unbuilt") or []
-
-
 def fmt(v):
     return f"{v:.4g}" if isinstance(v, float) else str(v)
 
@@ -36,7 +27,7 @@ def main(argv):
         print(__doc__)
         return 2
     path = argv[1] if len(argv) == 2 else spec.UNMET
-    rows, its = spec.unmet(path), items(path)
+    rows, its = spec.unmet(path), spec.unmet(path, "unbuilt")
     rel = os.path.relpath(os.path.abspath(path), spec.ROOT)
     if argv[0] == "count":
         print(len(rows) + len(its))

@@ -9,7 +9,7 @@ usage: bank_char.py <bank> <rc.spice> <corner> <part> <out.json>
                switches to), for the internal energy of the arcs
         a<i>   the A -> X arcs at input slew i of the spec's grid
         s<i>   the SLEEP -> X arcs at SLEEP slew i (banks with SLEEP)
-Numbers in SI units, rounded to char_cell.SIG digits; bank_lib.py assembles
+Numbers in SI units, rounded to char_cell.SIG digits (char_cell.r); bank_lib.py assembles
 the parts of every bank and corner into the bank Liberty.
 
 Why the bank has its own tables: its bits are lsbuf_rwcm_1 (or _iso_1)
@@ -42,7 +42,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "sim"))
 sys.path.insert(0, HERE)
 import spice  # noqa: E402
-from char_cell import SIG, r  # noqa: E402
+from char_cell import leak_bound, r  # noqa: E402
 
 spec = spice.spec
 SLEWS, LOADS, SLEEP_SLEWS = ([float(x) for x in spec.get("characterisation." + k)]
@@ -114,6 +114,8 @@ def leak(bank, rc, corner, out):
     states = {"all0": (set(), 0), "all1": (set(bus["A"]), 0), "char1": (set(bits), 0)}
     if "SLEEP" in ps:
         states.update({"s1all0": (set(), 1), "s1all1": (set(bus["A"]), 1), "s1char1": (set(bits), 1)})
+    # the level every X must sit at (the spec's logic rows of the leaf)
+    level = {r["metric"]: r for r in spec.limits("logic", bank_info(bank)["shifter"], corner)}
     res = {}
     for name, (ones, sl) in states.items():
         drive = {b: ("vl" if b in ones else "vg") for b in bus["A"]}
@@ -127,15 +129,10 @@ def leak(bank, rc, corner, out):
         got = run(deck, rc, corner, os.path.join(out + "_runs", f"leak_{name}"))
         # every X at the level the state stands for (the spec's logic rows)
         for b in bus["X"]:
-            want = "x_high" if b in ones and not sl else "x_low"
-            row = next(rw for rw in spec.limits("logic", bank_info(bank)["shifter"], corner) if rw["metric"] == want)
-            ok, text = spec.gate(row, got.get(f"xr{b}"))
+            ok, text = spec.gate(level["x_high" if b in ones and not sl else "x_low"], got.get(f"xr{b}"))
             if not ok:
                 raise RuntimeError(f"{bank} {corner} {name}: X[{b}] is not at its level: {text}")
-        p, e = got["pleak"], c["vddh"] * abs(got["iunret"])
-        if p < -2 * e:
-            raise RuntimeError(f"{bank} {corner} {name}: the macro delivers {-p:.4g} W (round-off {e:.4g} W)")
-        res[name] = p if p > e else e
+        res[name] = leak_bound(got["pleak"], got["iunret"], c["vddh"], f"{bank} {corner} {name}")
     return {"leakage": res}
 
 

@@ -238,11 +238,18 @@ def leak_op(cell, pins, rc, corner, out, state):
         ok, text = spice.spec.gate(row, res.get("xrel"))
         if not ok:
             raise RuntimeError(f"{out}: operating point with {state} is not the state it stands for: {text}")
-    p, e = res["pleak"], c["vddh"] * abs(res["iunret"])
+    return leak_bound(res["pleak"], res["iunret"], c["vddh"], f"{out} with {state}")
+
+
+def leak_bound(p, iunret, vddh, what):
+    """The leakage (W) to report from an operating point's supply power p and the
+    current no source returns (iunret): p, or where the round-off interval
+    p +- VDDH x |iunret| holds 0, that bound (leak_op says why)."""
+    e = vddh * abs(iunret)
     # where the unreturned current is all at one supply, P = -E to the last bit: only a
     # P well past -E (twice) is a cell delivering power, which a passive cell cannot
     if p < -2 * e:
-        raise RuntimeError(f"{out}: the cell delivers {-p:.4g} W with {state}, beyond the operating point's "
+        raise RuntimeError(f"{what}: the cell delivers {-p:.4g} W, beyond the operating point's "
                            f"round-off ({e:.4g} W): a passive cell cannot; the bench is wrong")
     return p if p > e else e
 

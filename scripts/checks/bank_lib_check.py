@@ -9,6 +9,7 @@ cross-bit pairs have no arc.
 
 usage: bank_lib_check.py <leaf.lib> <bank.lib> <workdir>
 """
+import math
 import os
 import re
 import subprocess
@@ -26,25 +27,22 @@ NET = {("a", "x"): "sky130_ulvls__bank32", ("b", "y"): "sky130_ulvls__bank8", ("
 CROSS = 4 + 2 + 2      # cross-bit pairs bank_lib_sta.tcl asks for
 
 
-def interp(i1, i2, vals, x, y):
-    """Bilinear value of a table at (x, y) (a grid point gives the table's own value)."""
-    def seg(ax, v):
-        k = max(0, min(len(ax) - 2, next((n for n in range(len(ax) - 1) if v <= ax[n + 1]), len(ax) - 2)))
-        return k, (v - ax[k]) / (ax[k + 1] - ax[k])
-    a, fa = seg(i1, x)
-    b, fb = seg(i2, y)
-    return ((1 - fa) * (1 - fb) * vals[a][b] + fa * (1 - fb) * vals[a + 1][b]
-            + (1 - fa) * fb * vals[a][b + 1] + fa * fb * vals[a + 1][b + 1])
-
-
 def expected(lib, cell, bit, slew, load):
-    """max(cell_rise, cell_fall) of the A -> X arc a bit has in the Liberty (s)."""
+    """max(cell_rise, cell_fall) of the A -> X arc a bit has in the Liberty (s), at a
+    point of the table's grid (the check runs STA at the grid's centre)."""
     c = lib.one("cell", cell)
     xb = c.one("bus", "X")
     own = [t for p in xb.find("pin", f"X[{bit}]") for t in p.find("timing") if t.attrs.get("related_pin") == "A"]
     t = (own or [t for t in xb.find("timing") if t.attrs.get("related_pin") == "A"])[0]
-    ts = libread.units(lib)["t"]
-    return max(interp(*t.one(e).table(), slew, load) for e in ("cell_rise", "cell_fall")) * ts
+    out = []
+    for e in ("cell_rise", "cell_fall"):
+        i1, i2, vals = t.one(e).table()
+        at = [(i, j) for i, x in enumerate(i1) for j, y in enumerate(i2)
+              if math.isclose(x, slew, rel_tol=1e-9) and math.isclose(y, load, rel_tol=1e-9)]
+        if not at:
+            raise ValueError(f"{cell} X[{bit}] {e}: ({slew:g}, {load:g}) is not a point of its table")
+        out.append(vals[at[0][0]][at[0][1]])
+    return max(out) * libread.units(lib)["t"]
 
 
 def main():

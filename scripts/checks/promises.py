@@ -34,7 +34,6 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.dirname(HERE))
 import spec  # noqa: E402
-import unmet  # noqa: E402
 
 ROOT = spec.ROOT
 FIELD = re.compile(r"\{(\w+)\}")
@@ -229,7 +228,7 @@ def judge(spec_path, unmet_path, results, stages, out=print):
     """(verdicts {id: built}, failures [(kind, id, text)])."""
     pr = Promises(spec_path)
     j = Judge(results, stages)
-    rows = unmet.items(unmet_path)
+    rows = spec.unmet(unmet_path, "unbuilt")
     rel = os.path.relpath(os.path.abspath(unmet_path), ROOT)
     listed = {}
     fails = []
