@@ -88,10 +88,10 @@ printed, then the list of figures not yet met and promised items not built
 values this run measured, and the run ends with "N passed, M failed" (every
 row of the gate table is a test). Measured on a clean clone with an empty
 HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
-47.9 min in all, 1015 passed, 0 failed (build 1305 s incl. characterisation:
-leaf cells 482 s and bank macros 1836 s of ngspice CPU, drc 41, lvs 6, lef 4,
-dc 8, tran 153, xor 3, lib 29, bank 33, block 147, mutate 78, spec 6, nokit 3,
-gates 27, release 8, bench 73, bankbench 687, reports 258, promises 4); the CI budget (`ci:` in
+45.6 min in all, 1015 passed, 0 failed (build 1254 s incl. characterisation:
+leaf cells 451 s and bank macros 1777 s of ngspice CPU, drc 30, lvs 4, lef 3,
+dc 7, tran 151, xor 4, lib 30, bank 34, block 118, mutate 69, spec 6, nokit 3,
+gates 25, release 6, bench 60, bankbench 658, reports 274, promises 5); the CI budget (`ci:` in
 the spec) is 60 min on 2 cores.
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
