@@ -124,7 +124,7 @@ lef-update: lef
 R := $(B)/results
 CHECK := scripts/checks/record.sh
 
-$(R)/drc.done: cells scripts/checks/drc.sh scripts/checks/drc_magic.tcl scripts/checks/drc_gate.sh scripts/checks/drc_klayout.sh $(SPEC)
+$(R)/drc.done: cells lef scripts/checks/drc.sh scripts/checks/drc_arrangements.py scripts/checks/arrange_gds.py scripts/checks/drc_gds_magic.tcl scripts/checks/drc_gate.sh scripts/checks/drc_klayout.sh tech/tech.tcl $(SPEC)
 	@$(CHECK) $(R)/drc scripts/checks/drc.sh $(CELLS)
 	@touch $@
 $(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh scripts/checks/lvs_verdict.py $(SPEC)

@@ -11,11 +11,13 @@ import sys
 
 
 def tech(path):
+    """Values of tech/tech.tcl's "set NAME value" lines: a word, or the text
+    inside braces for a list ({a b} -> "a b")."""
     vals = {}
     for line in open(path):
-        m = re.match(r"\s*set\s+(\w+)\s+([^\s;#]+)", line)
+        m = re.match(r"\s*set\s+(\w+)\s+(\{[^}]*\}|[^\s;#]+)", line)
         if m:
-            vals[m.group(1)] = m.group(2)
+            vals[m.group(1)] = m.group(2).strip("{}")
     return vals
 
 

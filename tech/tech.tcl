@@ -28,10 +28,31 @@ set VDDL_Y1    3.74
 # block). The DRC abutment array follows the rule.
 set NEEDS_TAP_RIGHT {sky130_ulvls__lsbuf_wcm_1 sky130_ulvls__lsbuf_rwcm_1 sky130_ulvls__lsbuf_rwcm_iso_1}
 
-# Implant hints so our implants reach the cell edge like the kit's (the kit's hd cells run NSDM/PSDM to the cell edge; Magic alone leaves slivers at a kit neighbour that only the KLayout deck flags).
-set NSDM_BOT   {-0.19 1.045}        ;# nsdm y-range in the bottom row
-set PSDM_MID   {1.405 4.035}        ;# psdm y-range around the middle rail
-set NSDM_TOP   {4.395 5.63}         ;# nsdm y-range in the top row
+# Kit cells (sky130_fd_sc_hd__*) the DRC arrangements put beside every leaf
+# cell (scripts/checks/drc_arrangements.py): a filler, a logic cell, a decap,
+# and the tap cells a placer inserts (ORFS sky130hd taps with tapvpwrvgnd_1).
+# Not tapvgnd_1 / tapvgnd2_1: their lone met1 pad (0.067 um2) fails met1.6
+# (min area 0.083) by itself, in any neighbourhood; their implants, wells and
+# rails are tap_1's, which stands for them.
+set DRC_KIT_NEIGHBOURS {fill_1 inv_1 decap_3 tapvpwrvgnd_1 tap_1 tap_2}
+
+# Implant hints so our implants reach the cell edge like the kit's (the kit's hd
+# cells run NSDM/PSDM to the cell edge; Magic alone leaves slivers at a kit
+# neighbour that only the KLayout deck flags). The band edges are the kit's
+# own (inv_1, fill_1: nsdm to 1.015, psdm from 1.355, mirrored in the top row):
+# the kit's tap cells start their ntap nsdm at 1.395 and end their ptap psdm
+# at 0.975, exactly nsdm.1 / psdm.1 (0.38) from those edges.
+set NSDM_BOT   {-0.19 1.015}        ;# nsdm y-range in the bottom row
+set PSDM_MID   {1.355 4.085}        ;# psdm y-range around the middle rail
+set NSDM_TOP   {4.425 5.63}         ;# nsdm y-range in the top row
+
+# LVTN: the kit's Magic tech grows it 0.18 around an lvt gate (its enclosure
+# rule), and lvtn.2 keeps two LVTN shapes 0.38 apart. No kit hd cell has LVTN,
+# so a leaf keeps its LVTN 0.19 (half the spacing) from its top and bottom
+# edges, and any two of our cells abutted or mirrored stay 0.38 apart: the
+# bottom of an lvt diffusion is at least LVTN_ENC + LVTN_SPACE / 2 from an edge.
+set LVTN_ENC   0.18
+set LVTN_SPACE 0.38
 
 # Rule values used by the generators (sky130 periphery rules).
 set NWELL_SPACE 1.27                ;# nwell.2a: nwell to nwell (different potential)

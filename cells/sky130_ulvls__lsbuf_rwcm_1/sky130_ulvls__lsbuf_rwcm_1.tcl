@@ -20,14 +20,6 @@ set ISL {1.46 2.60}                                 ;# VDDL island x span
 set NWX [expr {[lindex $ISL 1] + $NWELL_SPACE}]     ;# VDDH nwell starts here (3.87)
 ulvls::begin $cell $W -nwell [list [list $NWX [expr {$W + $NW_EXT}]]] -lirails vgnd
 set H $CELL_H
-# implant hints at the kit's own band edges (hd cells: nsdm to 1.015, psdm from
-# 1.355; mirrored in the top row), not the frame's 1.045/1.405: at an abutting
-# kit cell the frame values leave psdm/nsdm steps (psdm.1) at our right edge.
-# Internal units (0.005 um); p+ over the VDDH nwell span only.
-set iw [expr {round($W / 0.005)}]
-set inx [expr {round($NWX / 0.005)}]
-dict set ulvls::hints NSDM "0 -38 $iw 203 0 885 $iw 1126"
-dict set ulvls::hints PSDM "$inx 271 $iw 817"
 # no pwell where the left neighbour's VDDH nwell reaches in (NW_EXT): the
 # frame's full-width pwell would cut it in a flattened row (nwell.1, diff/tap.10)
 box 0um ${NW_Y0}um ${NW_EXT}um ${NW_Y1}um
@@ -39,8 +31,14 @@ set yp 1.485                                 ;# bottom of lower pfets
 set yu 3.11                                  ;# bottom of upper pfets
 
 # ---- left, bottom: M2 | M1 | M7 (tall, lvt where the schematic says) --------
-set m2 [fet nfetlvt 0.65 $yb 1.26 0.15 1]    ;# VGND | INB | NA
-set m1 [fet nfetlvt 1.64 $yb 1.00 0.15 1]    ;# NB   | A   | NC
+# M2, M1 (lvt) start higher than band A: their LVTN (0.18 round the gate)
+# keeps 0.19 from the bottom edge, so a mirrored neighbour's is 0.38 away (lvtn.2)
+set yl [expr {$LVTN_ENC + $LVTN_SPACE / 2.0}]
+set m2 [fet nfetlvt 0.65 $yl 1.26 0.15 1]    ;# VGND | INB | NA
+set m1 [fet nfetlvt 1.64 $yl 1.00 0.15 1]
+# NB leaves M1's drain (column 0) in li over its source column (NC): NC keeps
+# two of its three contacts so that its li ends li.3 below NB's
+ulvls::drop_top_contact $m1 1 $yl 1.00 ndiff    ;# NB   | A   | NC
 set m7 [fet nfet    2.63 $yb 0.42 0.15 1]    ;# NC   | ND  | VGND
 to_rail [col $m2 0] 0.5 0
 to_rail [col $m7 1] 0.5 0
@@ -58,7 +56,7 @@ cut nsc $tx 2.61
 rect li1 [expr {$tx - 0.085}] 2.445 [expr {$tx + 0.085}] 3.30
 rect li1 [expr {[col $minp 1] - 0.085}] 3.13 [expr {$tx + 0.085}] 3.30
 # VDDL contact, A column, INB to M2, A pad (shared by all shifters)
-lassign [ulvls::input_stage $m1 $m2 $minp $minn $yb $yd] ga xi xa
+lassign [ulvls::input_stage $m1 $m2 $minp $minn $yl $yd] ga xi xa
 
 # ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
 set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR

@@ -44,8 +44,14 @@ set yp 1.485                                 ;# bottom of lower pfets
 set yu 3.11                                  ;# bottom of upper pfets
 
 # ---- left, bottom: M2 | M1 | M7 (tall, lvt where the schematic says) --------
-set m2 [fet nfetlvt 0.65 $yb 1.26 0.15 1]    ;# VGND | INB | NA
-set m1 [fet nfetlvt 1.64 $yb 1.00 0.15 1]    ;# NB   | A   | NC
+# M2, M1 (lvt) start higher than band A: their LVTN (0.18 round the gate)
+# keeps 0.19 from the bottom edge, so a mirrored neighbour's is 0.38 away (lvtn.2)
+set yl [expr {$LVTN_ENC + $LVTN_SPACE / 2.0}]
+set m2 [fet nfetlvt 0.65 $yl 1.26 0.15 1]    ;# VGND | INB | NA
+set m1 [fet nfetlvt 1.64 $yl 1.00 0.15 1]
+# NB leaves M1's drain (column 0) in li over its source column (NC): NC keeps
+# two of its three contacts so that its li ends li.3 below NB's
+ulvls::drop_top_contact $m1 1 $yl 1.00 ndiff    ;# NB   | A   | NC
 set m7 [fet nfet    2.63 $yb 0.42 0.15 2 {1 0 1}]  ;# NC | SLEEPB (MS2) | NC2 | ND (M7) | VGND
 to_rail [col $m2 0] 0.5 0
 to_rail [col $m7 2] 0.5 0
@@ -65,7 +71,7 @@ cut nsc $tx 2.69
 rect li1 [expr {$tx - 0.085}] 2.49 [expr {$tx + 0.085}] 3.40
 rect li1 [expr {[col $minp 1] - 0.085}] 3.245 [expr {[col $minp 1] + 0.085}] 3.99
 # VDDL contact, A column, INB to M2, A pad (shared by all shifters)
-lassign [ulvls::input_stage $m1 $m2 $minp $minn $yb $yd] ga xi xa
+lassign [ulvls::input_stage $m1 $m2 $minp $minn $yl $yd] ga xi xa
 
 # ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
 set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR

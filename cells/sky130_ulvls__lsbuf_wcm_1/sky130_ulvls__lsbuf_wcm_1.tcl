@@ -38,8 +38,11 @@ box 0um ${NW_Y0}um ${NW_EXT}um ${NW_Y1}um
 erase pwell
 
 # ---- left, bottom: M2 | M1 ------------------------------------------------
-set m2 [fet nfetlvt 0.65 $yb 1.26 0.15 1]    ;# VGND | INB | NA
-set m1 [fet nfetlvt 1.64 $yb 1.00 0.15 1]    ;# VGND | A   | NC
+# M2, M1 (lvt) start higher than band A: their LVTN (0.18 round the gate)
+# keeps 0.19 from the bottom edge, so a mirrored neighbour's is 0.38 away (lvtn.2)
+set yl [expr {$LVTN_ENC + $LVTN_SPACE / 2.0}]
+set m2 [fet nfetlvt 0.65 $yl 1.26 0.15 1]    ;# VGND | INB | NA
+set m1 [fet nfetlvt 1.64 $yl 1.00 0.15 1]    ;# VGND | A   | NC
 to_rail [col $m2 0] 0.5 0
 to_rail [col $m1 0] 0.5 0
 
@@ -58,7 +61,7 @@ rect li1 [expr {$tx - 0.085}] 2.56 [expr {$tx + 0.085}] 2.89
 rect li1 [expr {[col $minp 1] - 0.085}] 2.64 [expr {$tx + 0.085}] 2.81
 rect li1 [expr {[col $minp 1] - 0.085}] 2.64 [expr {[col $minp 1] + 0.085}] 3.245
 # VDDL contact, A column, INB to M2, A pad (shared by all shifters)
-lassign [ulvls::input_stage $m1 $m2 $minp $minn $yb $yd] ga xi xa
+lassign [ulvls::input_stage $m1 $m2 $minp $minn $yl $yd] ga xi xa
 
 # ---- right, bottom row: MO1 (NA -> ND) and MO2 (ND -> X) ---------------------
 set mo1p [fet pfethvt 4.05 $yp 0.42 1.00 1]                       ;# ND | NA | VPWR

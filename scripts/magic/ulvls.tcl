@@ -206,15 +206,38 @@ proc ulvls::fet {type x y w l nf {sd {}}} {
         rect $type $g0 $y $g1 [expr {$y + $w}]
     }
     # contacts: as many as fit at 0.34 pitch, centred on the strip
-    set n [expr {max(1, int(floor(($w - 0.08 - $c) / 0.34)) + 1)}]
-    set y0 [expr {$y + $w / 2.0 - ($n - 1) * 0.17}]
+    set ys [contact_ys $y $w]
     for {set i 0} {$i <= $nf} {incr i} {
         if {![lindex $sd $i]} continue
         set cx [lindex $out [expr {2 * $i}]]
-        for {set k 0} {$k < $n} {incr k} { cut $dc $cx [expr {$y0 + 0.34 * $k}] }
-        rect li1 [expr {$cx - 0.085}] [expr {$y0 - 0.165}] [expr {$cx + 0.085}] [expr {$y0 + 0.34 * ($n - 1) + 0.165}]
+        foreach yc $ys { cut $dc $cx $yc }
+        rect li1 [expr {$cx - 0.085}] [expr {[lindex $ys 0] - 0.165}] [expr {$cx + 0.085}] [expr {[lindex $ys end] + 0.165}]
     }
     return $out
+}
+
+# y of the contacts ulvls::fet puts on an S/D column of a strip (bottom y, width w).
+proc ulvls::contact_ys {y w} {
+    set n [expr {max(1, int(floor(($w - 0.08 - $::LICON) / 0.34)) + 1)}]
+    set y0 [expr {$y + $w / 2.0 - ($n - 1) * 0.17}]
+    set ys {}
+    for {set k 0} {$k < $n} {incr k} { lappend ys [expr {$y0 + 0.34 * $k}] }
+    return $ys
+}
+
+# Take the top contact off S/D column i of a device drawn by ulvls::fet (strip
+# bottom y, width w, diffusion type diff) and end its li stripe over the next
+# one: li can then pass above that column.
+proc ulvls::drop_top_contact {dev i y w diff} {
+    set ys [contact_ys $y $w]
+    if {[llength $ys] < 2} { error "drop_top_contact: the column has one contact only" }
+    set x [col $dev $i]
+    set yt [lindex $ys end]
+    box [expr {$x - 0.085}]um [expr {$yt - 0.085}]um [expr {$x + 0.085}]um [expr {$yt + 0.085}]um
+    erase ${diff}c
+    paint $diff
+    box [expr {$x - 0.085}]um [expr {[lindex $ys end-1] + 0.165}]um [expr {$x + 0.085}]um [expr {$yt + 0.165}]um
+    erase li1
 }
 
 # Poly contact at (x,y) with its poly pad and an li1 pad (li over licon 0.08
@@ -299,7 +322,8 @@ proc ulvls::gx {dev i} { set g [ulvls::gate $dev $i]; expr {([lindex $g 0] + [li
 # VDDL driving INB to M2, A on M1): MIN_P's VDDL contact up to the met2 strap,
 # MIN_N's source to the top VGND rail, one poly column carrying A from M1's gate
 # through MIN_P to MIN_N, INB from the MIN sources down to M2's gate, and the A
-# pad (poly contact + met1). yb/yd: bottom of the band-A / band-D diffusions.
+# pad (poly contact + met1). yb: bottom of M1's and M2's diffusions (band A),
+# yd: bottom of band D.
 # Returns {ga xi xa}: M1's gate span, the INB column x, the A contact x.
 proc ulvls::input_stage {m1 m2 minp minn yb yd} {
     cut mcon [col $minp 1] 3.48
@@ -313,9 +337,11 @@ proc ulvls::input_stage {m1 m2 minp minn yb yd} {
     set xi [col $minp 0]
     rect li1 [expr {$xi - 0.085}] 2.315 [expr {$xi + 0.085}] [expr {$yd + 0.375}]
     set xg2 [gx $m2 0]
-    polycon $xg2 1.835 v
-    rect poly [lindex [gate $m2 0] 0] [expr {$yb + 1.26}] [lindex [gate $m2 0] 1] 1.835
-    rect li1 [expr {$xg2 - 0.085}] 1.835 [expr {$xg2 + 0.085}] 2.485
+    # INB contact licon.14 (0.19) above M2's diffusion (W 1.26)
+    set yc [expr {$yb + 1.26 + 0.19 + $::LICON / 2.0}]
+    polycon $xg2 $yc v
+    rect poly [lindex [gate $m2 0] 0] [expr {$yb + 1.26}] [lindex [gate $m2 0] 1] $yc
+    rect li1 [expr {$xg2 - 0.085}] $yc [expr {$xg2 + 0.085}] 2.485
     rect li1 [expr {$xg2 - 0.085}] 2.315 [expr {$xi + 0.085}] 2.485
     # A pin: poly contact on the column, met1 pad
     set xa [expr {[lindex $ga 1] + 0.055}]

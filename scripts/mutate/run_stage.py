@@ -19,6 +19,11 @@ Mutants (see gen.py, lef_pin.py):
                         results of the lvs (mutlvs) and tran stages, not re-simulated
   lefpin             -> scripts/checks/lef_check.py fails on that cell and pin
   libhalf            -> scripts/checks/lib_arc.py fails (Liberty delay halved)
+  gdsonly            -> a met1 square one grid step inside met1.2 of the VGND rail in
+                        the cell's delivered GDS only (gds_damage.py; its .mag untouched):
+                        the drc stage (scripts/checks/drc.sh, arrangements built from
+                        the cells' own GDS) fails (every cell); the same square at the
+                        rule passes it (gdsonly_legal, one shifter)
 """
 import concurrent.futures as cf
 import os
@@ -129,6 +134,23 @@ def job_lvs(kind, cell, build, out):
     return {"kind": kind, "cell": cell, "what": what, "lvs": ok, "lvsline": line}
 
 
+def job_gds(cell, build, out, legal=False):
+    """The drc stage on a copy of the build whose <cell>.gds alone is damaged."""
+    kind = "gdsonly_legal" if legal else "gdsonly"
+    d = os.path.join(out, kind, cell)
+    shutil.rmtree(d, ignore_errors=True)
+    rc, what = sh(["python3", "scripts/mutate/gds_damage.py", cell, build, os.path.join(d, "build")]
+                  + (["--legal"] if legal else []))
+    if rc != 0:
+        return {"kind": kind, "cell": cell, "what": what.strip(), "rc": None, "gates": [], "rules": []}
+    rc, txt = sh(["scripts/checks/drc.sh", cell], env={"ULVLS_BUILD": os.path.join(d, "build"),
+                                                       "ULVLS_DRC_OUT": os.path.join(d, "drc"), "JOBS": "1"},
+                 log=os.path.join(d, "drc.log"))
+    gates = re.findall(rf"^GATE drc (drcrow__{cell}|drcarray) (\w+)=\S+ .* FAIL$", txt, re.M)
+    rules = sorted(set(re.findall(r"^(?:RULE \S+ \d+ .*\((met1\.2)\)|KRULE \S+ \d+ (m1\.2))", txt, re.M)))
+    return {"kind": kind, "cell": cell, "what": what.strip(), "rc": rc, "gates": gates, "rules": rules}
+
+
 def job_lef(cell, build, out):
     d = os.path.join(out, "lefpin")
     os.makedirs(d, exist_ok=True)
@@ -185,10 +207,12 @@ def main():
         fut_g = [ex.submit(job_drc, k, ONE_SHIFTER, build, out) for k in LEGAL]
         fut_m += [ex.submit(job_lvs, k, c, build, out) for k in ("nocon", "swap") for c in cells]
         fut_l = [ex.submit(job_lef, c, build, out) for c in SHIFT]
+        fut_s = [ex.submit(job_gds, c, build, out) for c in cells] + [ex.submit(job_gds, ONE_SHIFTER, build, out, True)]
         ctrl = {c: f.result() for c, f in fut_c.items()}
         muts = [r for r in (f.result() for f in fut_m) if r is not None]
         legal = [f.result() for f in fut_g]
         lefs = [f.result() for f in fut_l]
+        gdss = [f.result() for f in fut_s]
     # controls: every check the mutants rely on passes on the clean copy
     for c, r in ctrl.items():
         kn = sum(r["k"].values()) if r["k"] is not None else None
@@ -219,6 +243,16 @@ def main():
             physical.append((f"{tool}:{mrule}[{ONE_SHIFTER}]", "geometry", "at the rule",
                              r["what"] if r else "no place for the edit", mrule, "pass",
                              "pass" if n == 0 else "fail"))
+    for r in gdss:
+        past = r["kind"] == "gdsonly"
+        tools = {"magic": any(m for m, _ in r["rules"]), "klayout": any(k for _, k in r["rules"])}
+        for tool in ("magic", "klayout"):
+            if past:
+                got = "fail" if r["rc"] == 1 and tools[tool] else "pass"
+            else:
+                got = "pass" if r["rc"] == 0 else "fail"
+            physical.append((f"{tool}:met1.2[gds:{r['cell']}]", "geometry", "past" if past else "at the rule",
+                             r["what"], "met1.2", "fail" if past else "pass", got))
     import json
     with open(os.path.join(out, "physical.json"), "w") as f:
         json.dump(physical, f, indent=1)
@@ -248,6 +282,15 @@ def main():
         else:
             rows.append((kind, c, "LVS fails", r["lvs"] is False, f"{r['what']}; {r['lvsline']}"))
     rows += fbcut_rows(results)
+    for r in gdss:
+        fails = sorted({f"{lay} {met}" for lay, met in r["gates"]})
+        if r["kind"] == "gdsonly":
+            caught = r["rc"] == 1 and any(lay.startswith("drcrow__") for lay, _ in r["gates"]) and len(r["rules"]) > 0
+            rows.append(("gdsonly", r["cell"], "drc stage (cells' own GDS) fails", caught,
+                         f"{r['what']}; drc.sh exit {r['rc']}; failed: {', '.join(fails) or 'none'}"))
+        else:
+            controls.append(("gdsonly_legal", r["cell"], "drc stage passes", r["rc"] == 0,
+                             f"{r['what']}; drc.sh exit {r['rc']}; failed: {', '.join(fails) or 'none'}"))
     for r in lefs:
         rows.append(("lefpin", r["cell"], "lef_check fails", r["caught"], f"{r['what']}; {r['evidence']}"))
     # Liberty mutants (lib_arc.py from the characterisation work), when present

@@ -75,6 +75,12 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
   checks that arrangement (`NEEDS_TAP_RIGHT` in `tech/tech.tcl`). A placer
   that does not know the rule must get the shifter and its tap as one unit
   (as the tiles do).
+- Implants at the cell edges follow the kit's hd cells: NSDM to 1.015 um and
+  PSDM from 1.355 um (mirrored in the top row), so the kit's tap cells
+  (ntap NSDM from 1.395, ptap PSDM to 0.975) meet them at exactly nsdm.1 /
+  psdm.1. LVTN, which no kit hd cell has, stays 0.19 um (half of lvtn.2)
+  from a cell's top and bottom edges: two of our cells, abutted or mirrored,
+  keep 0.38 between their LVTN (`tech/tech.tcl`).
 - Pins: A, X, SLEEP, HI, LO on met1; supplies VDDL, VPWR, VGND; wells VPB
   (VDDH nwell), VNB (pwell). One PORT per pin in the LEF.
 - Corners carry both supplies: `tt_025C_1v80_lv0v30`, `ss_025C_1v60_lv0v27`
@@ -98,7 +104,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | stage | what it proves |
 |---|---|
 | build | every cell, tile and the macro rebuilt from Tcl and schematic; Liberty characterised |
-| drc | Magic drc(full) = 0 on each cell in a tap\|cell\|tap row and on an abutment array (every cell next to every other and to kit `fill_1`/`inv_1`, each shifter with its tap on the right; four double rows R0, MX, R0, R0, the last two shifted by 1 and 3 sites so every cell meets others above and below); the kit KLayout deck (feol, beol, offgrid) = 0 items on the same layouts. An empty layout is refused (the check once counted an empty cell) |
+| drc | every arrangement is built from the cells' own GDS, the files `make` delivers and the block's GDS merge instantiates (`scripts/checks/arrange_gds.py`: each cell placed by its LEF SIZE box, flattened, nothing re-generated), then checked by the kit KLayout deck (feol, beol, offgrid) and by Magic drc(full) on the same GDS read back: 0 items from each. Arrangements (`scripts/checks/drc_arrangements.py`): each cell between two `tap_1` in four stacked double rows R0, MX, R0, R0 (top to top, bottom to bottom, top to bottom); an abutment array where every cell meets every other and the kit cells of `DRC_KIT_NEIGHBOURS` in `tech/tech.tcl` (`fill_1`, `inv_1`, `decap_3` and the tap cells `tapvpwrvgnd_1`, `tap_1`, `tap_2`) on both sides, each shifter with its tap on the right, in four double rows R0, MX, R0, R0 starting 0, 2, 1 and 3 sites in, so every vertical abutment is met between different cells at several offsets. An empty layout is refused (the check once counted an empty cell). A Magic-assembled row streamed out by Magic would hide what the mask gets: Magic's GDS output grows and bridges implants across the gaps between neighbours |
 | lvs | netgen with the kit setup: "Circuits match uniquely", no property or pin errors; device-less cells: no devices and equal port sets; each shifter's feedback-cut mutant must fail |
 | lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect is drawn in the layout and every pin has a met1-or-above shape (its well, for VPB/VNB) carrying its net's label; OpenROAD places leaf cells among kit cells: check_placement passes and every leaf cell is on an even row |
 | dc | on the R+C netlist at both corners: tie HI/LO within 1 mV of the rails; tap/fill have no device and draw no current |
@@ -107,7 +113,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental; no negative leakage in any shipped Liberty (`scripts/checks/lib_leakage.py`; a copy with one value negated must fail) |
 | bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, ngspice on the extracted bank8: all 8 bits full swing; the bank Liberty (each macro characterised on its own R+C netlist) equal to the regenerated one, read by OpenSTA without a warning, every bit's arc at the delay of the table the Liberty gives it, no cross-bit arc |
 | block | `blocks/ulvls_demo` through ORFS (sky130hd, 2 cores) with the SDC generated from the spec: 0 router and antenna violations, check_placement, double rows, VDDL only through the grid (met2 straps, never a rail); Magic drc(full) and kit deck on the merged GDS (merged with the kit's hd GDS from `$PDK_ROOT`, not ORFS's older copy); Magic + netgen LVS against the power-pin netlist; OpenRCX parasitics per parasitic corner of the spec (kit OpenRCX decks) and OpenSTA A->X at every spec corner with its kit Liberty and its parasitic corner, derates from the SDC |
-| mutate | damaged copies generated from the sources (spacing cut on every cell; width and enclosure cut, and all four edits at the rule, on lsbuf_rwcm_1; lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); XOR of tiles and macro against the kit |
+| mutate | damaged copies generated from the sources (spacing cut on every cell; width and enclosure cut, and all four edits at the rule, on lsbuf_rwcm_1; lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); a damage in a cell's delivered GDS alone (a met1 square one grid step inside met1.2 of the VGND rail, `scripts/mutate/gds_damage.py`, every leaf cell) must fail the drc stage, and the same square at the rule must pass it; XOR of tiles and macro against the kit |
 | spec | what is in use equals the spec (`scripts/checks/spec_use.py`): every committed Liberty (name, nom_voltage, nom_temperature, operating_conditions, each voltage_map, default_max_transition, pin max_transition / max_capacitance, voltage ranges) and the set of Liberty corners; the corners the characteriser ran and the model, temperature and supplies of every deck it ran; the generated SDC and the flow's `6_final.sdc` as OpenSTA reads them back (clock, input/output delay, input transition, load, derates); what the block STA read (kit Liberty and parasitic corner per library corner, derates) and the OpenRCX deck of each parasitic corner. Damaged copies must each fail: clock period +1 unit, VDDL voltage_map +10 mV, a derate +0.01, a corner's temperature +1 C (Liberty, and a characterisation deck), the parasitic corners of two library corners swapped |
 | nokit | `make` and `make test` with PDK_ROOT unset, pointing at an empty folder, and at a folder holding a kit named `nokit`; `make cell` with an unknown cell, `make corner` with an unknown corner: each in a fresh copy of the sources, one line naming the problem, a non-zero exit, nothing under build/ |
 | gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test |
@@ -115,6 +121,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | bankbench | ngspice on each extracted macro (bank8 and bank8_iso bits 0 and 4, bank32 bits 16 and 20: not the characteriser's bits; three table points; the SLEEP arc of bank8_iso too) against every A[i] -> X[i] (and SLEEP -> X[i]) arc of that macro in the bank Liberty (a copy with one arc doubled must fail); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
 | reports | every figure of `reports/compare_kit.md` (delays, FO4, energies, leakage per state, the kit cell's figures, minimum VDDL: full swing there and none 10 mV below) re-simulated by the independent bench (`scripts/bench/kit_compare.py`, no code of the report's generator) within the spec's bench_report tolerance, areas re-read from the layouts; a copy with one figure doubled must fail |
 | release | `make release` refuses now (one line naming `spec/unmet.yaml`, no archive); a copy of the repository with an empty list builds the archive and it holds every view of every shipped cell (`scripts/release.py check`) |
+| cases | the cases handed over with the issues (`tests/fixtures/cases/`, copies of `../shared/cases/`; `cases/sync` fails when one there is missing or differs here), each with its expected verdicts: c-1 (arrangements of leaf and kit cells from the cells' own GDS: kit deck and Magic 0, `scripts/checks/case_abutment.py`) |
 | promises | everything the spec promises (`promises:`: each cell with its views at its corners, each bank, block, check stage, kit corner, tool and datasheet, an id each, with the files and results that assert it) is built and checked in this run (files built, results passed, each stage in make's STAGES with its verdict ok in `build/results/stages/`) or has its row on `spec/unmet.yaml` (`unbuilt:`); a row for an item built and checked (stale) or for an id not promised fails (`scripts/checks/promises.py`, one line per item). Runs last. Damaged copies must each fail: the spec promising one more cell with no row, the list without one row, with a row for a built item, with a row for an id not promised |
 
 ## Tool notes
