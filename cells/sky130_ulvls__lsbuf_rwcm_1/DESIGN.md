@@ -109,6 +109,17 @@ MO1_P L=1, MO2_P), MIN_P in its own VDDL nwell island (nwell spacing 1.27 µm to
 where nets allow: M1/M7 (NC), M8/M9 (NE1), M3/M4 (VPWR), MO1_N/MO2_N (VGND), MO1_P/MO2_P (VPWR). Keep NA and NB
 small (they are slow, high-impedance nodes); NB is a mirror gate — keep M3/M4 adjacent and same orientation.
 
+### Edges (issue 32: the cell's own GDS abutted as a placer abuts it)
+M1 and M2 (lvt) start 0.37 µm above the bottom edge, the other band-A devices 0.30: the kit's Magic tech
+grows LVTN 0.18 round an lvt gate, and a mirrored neighbour (an MX double row under an R0 one) brings its
+own LVTN to the shared edge, so each keeps half of lvtn.2's 0.38 µm (`LVTN_ENC`, `LVTN_SPACE` in
+`tech/tech.tcl`). Before, its LVTN ended 0.12 µm from the edge and two such cells left 0.24 µm (2 lvtn.2
+items from the kit deck, none from Magic, whose own GDS output bridges LVTN). The INB gate contact moved up
+with M2 (licon.14). The implant hints are the frame's, at the kit's band edges (NSDM to 1.015 µm, PSDM from
+1.355), so a kit tap cell beside it meets nsdm.1/psdm.1 exactly. Post-extraction figures moved by < 1 %
+(`reports/liberty.md`).
+NC (M1's source column) keeps two of its three contacts, so NB's li from M1's drain passes over it at li.3.
+
 ## Skewed corners (outside the library: not characterised, not checked)
 
 The library ships tt and ss 25 C. A DC operating point of the schematic at the skewed corners (1.80 / 0.30 V,

@@ -136,3 +136,13 @@ Post-extraction sweep (reports/compare_kit.md) goes further.
 (lvtn.3b); the p+ implant of the right neighbour's tap keeps the last 0.38 µm of the top row free of diffusion.
 5 NMOS (M1, M2, MIN_N, MO1_N, MO2_N) in the outer bands, 5 VDDH PMOS (M3, M4, M5, MO1_P L=1, MO2_P) in the middle
 band, MIN_P in its own VDDL nwell island. M5's body is VPB (VDDH nwell) as in the schematic.
+
+### Edges (issue 32: the cell's own GDS abutted as a placer abuts it)
+M1 and M2 (lvt) start 0.37 µm above the bottom edge, the other band-A devices 0.30: the kit's Magic tech
+grows LVTN 0.18 round an lvt gate, and a mirrored neighbour (an MX double row under an R0 one) brings its
+own LVTN to the shared edge, so each keeps half of lvtn.2's 0.38 µm (`LVTN_ENC`, `LVTN_SPACE` in
+`tech/tech.tcl`). Before, its LVTN ended 0.12 µm from the edge and two such cells left 0.24 µm (2 lvtn.2
+items from the kit deck, none from Magic, whose own GDS output bridges LVTN). The INB gate contact moved up
+with M2 (licon.14). The NSDM hints are the frame's, at the kit's band edges (to 1.015 µm, from 4.425), so a
+kit tap cell beside it meets nsdm.1 exactly (before: 1.045, 0.35 µm from the tap's ntap NSDM). Post-extraction figures moved by < 1 %
+(`reports/liberty.md`).
