@@ -127,8 +127,14 @@ CHECK := scripts/checks/record.sh
 $(R)/drc.done: cells lef scripts/checks/drc.sh scripts/checks/drc_arrangements.py scripts/checks/arrange_gds.py scripts/checks/drc_gds_magic.tcl scripts/checks/drc_gate.sh scripts/checks/drc_klayout.sh tech/tech.tcl $(SPEC)
 	@$(CHECK) $(R)/drc scripts/checks/drc.sh $(CELLS)
 	@touch $@
-$(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh scripts/checks/lvs_verdict.py $(SPEC)
+LVSCHK := scripts/checks/lvs.sh scripts/checks/lvs_verdict.py scripts/checks/lvs_ports.py
+$(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice $(LVSCHK) $(SPEC)
 	@$(CHECK) $(R)/lvs/$* scripts/checks/lvs.sh $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvs
+	@touch $@
+# damaged copies of the day's two netlists (ports exchanged, W/L just past and
+# inside the kit setup's tolerance): LVS alone must fail each past, pass each inside
+$(R)/lvsdmg/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs_damage.py $(LVSCHK) $(SPEC)
+	@$(CHECK) $(R)/lvsdmg/$* python3 scripts/checks/lvs_damage.py $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvsdmg
 	@touch $@
 $(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice $$(wildcard cells/$$*/$$*_dc.spice) $(SPEC) scripts/checks/dc.py
 	@$(CHECK) $(R)/dc/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim
@@ -143,7 +149,7 @@ $(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice
 	@$(CHECK) $(R)/tran/$* python3 scripts/checks/shifter_tran.py $* $(B)/$*/$*_rc.spice $(B)/$*/tran --mutant $(MUT)/$*/$*_rc.spice
 	@touch $@
 # the mutant must fail LVS against the real schematic
-$(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh scripts/checks/lvs_verdict.py $(SPEC)
+$(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice $(LVSCHK) $(SPEC)
 	@$(CHECK) $(R)/mutlvs/$* scripts/checks/expect_fail.sh scripts/checks/lvs.sh $* $(MUT)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(MUT)/$*/lvs
 	@touch $@
 $(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/checks/vmin.py scripts/sim/kitbench.py scripts/sim/spice.py
@@ -164,7 +170,7 @@ $(R)/xor.done: cells $(SPEC) scripts/checks/xor_kit.py
 .PHONY: test-build test-drc test-lvs test-dc test-tran test-lef test-xor
 test-build: all
 test-drc: $(R)/drc.done
-test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
+test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done $(R)/lvsdmg/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
 test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(R)/vmin.done
 test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/place.done

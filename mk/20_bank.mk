@@ -58,7 +58,7 @@ $(R)/bank/drc/%.done: $(B)/%/$$*.gds scripts/checks/bank_drc.sh scripts/checks/d
 	@$(CHECK) $(R)/bank/drc/$* env ULVLS_BANK_SHIFTER=$(if $(findstring _iso,$*),iso,rwcm) \
 	    scripts/checks/bank_drc.sh $(if $(findstring bank32,$*),$(BANK32_D),$(BANK_D))/$(subst _iso,,$*).tcl $< $(B)/checks/bank/$*
 	@touch $@
-$(R)/bank/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs.sh scripts/checks/lvs_verdict.py $(SPEC)
+$(R)/bank/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice $(LVSCHK) $(SPEC)
 	@$(CHECK) $(R)/bank/lvs/$* scripts/checks/lvs.sh $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvs
 	@touch $@
 $(R)/bank/lef/%.done: $(B)/%/$$*.lef scripts/checks/lef_check.py

@@ -34,13 +34,14 @@ select top cell
 set ulvls::port_index 0
 array unset ulvls::ports
 # pins over the tiles' own pin shapes (painted here too, so the labels sit on
-# paint of this cell)
-for {set n 0} {$n < $NT * $NBIT} {incr n} {
+# paint of this cell), in the schematic's port order (buses MSB first, as
+# xschem writes A[31:0]; the LVS check compares the .subckt orders)
+for {set n [expr {$NT * $NBIT - 1}]} {$n >= 0} {incr n -1} {
     set y [expr {$n * $CELL_H + $TRK}]
     ulvls::rect met3 0 [expr {$y - 0.165}] 0.80 [expr {$y + 0.165}]
     ulvls::pin A\[$n\] met3 0 [expr {$y - 0.165}] 0.80 [expr {$y + 0.165}] input signal
 }
-for {set n 0} {$n < $NT * $NBIT} {incr n} {
+for {set n [expr {$NT * $NBIT - 1}]} {$n >= 0} {incr n -1} {
     set y [expr {$n * $CELL_H + $TRK}]
     ulvls::rect met3 [expr {$W - 0.80}] [expr {$y - 0.165}] $W [expr {$y + 0.165}]
     ulvls::pin X\[$n\] met3 [expr {$W - 0.80}] [expr {$y - 0.165}] $W [expr {$y + 0.165}] output signal

@@ -209,8 +209,10 @@ for {set i 0} {$i < $NBIT} {incr i} {
 }
 stack 1 {*}$STRIPE(VGND) $H -0.25
 
-# pins: signal pins first (port order), then supplies
-for {set i 0} {$i < $NBIT} {incr i} {
+# pins: signal pins first, then supplies, in the schematic's port order (the
+# buses MSB first, as xschem writes A[7:0]): the extracted netlist's .subckt
+# line follows this order, and the LVS check compares the two orders
+for {set i [expr {$NBIT - 1}]} {$i >= 0} {incr i -1} {
     set y [expr {$i * $CELL_H + $TRK}]
     ulvls::rect met3 0 [expr {$y - 0.165}] 0.80 [expr {$y + 0.165}]
     ulvls::pin A\[$i\] met3 0 [expr {$y - 0.165}] 0.80 [expr {$y + 0.165}] input signal
@@ -220,7 +222,7 @@ if {$kind eq "iso"} {
     ulvls::rect met4 $x0 0 $x1 $H
     ulvls::pin SLEEP met4 $x0 0 $x1 $H input signal
 }
-for {set i 0} {$i < $NBIT} {incr i} {
+for {set i [expr {$NBIT - 1}]} {$i >= 0} {incr i -1} {
     set y [expr {$i * $CELL_H + $TRK}]
     ulvls::rect met3 [expr {$W - 0.80}] [expr {$y - 0.165}] $W [expr {$y + 0.165}]
     ulvls::pin X\[$i\] met3 [expr {$W - 0.80}] [expr {$y - 0.165}] $W [expr {$y + 0.165}] output signal
