@@ -46,7 +46,37 @@ $(BENCHR)/mut_%.done: $(BENCH_LIB) $(BENCH_JSON) $(BENCH_CHK) scripts/bench/lib_
 	    && $(BENCH_FAIL) $(BENCHPY) check $(BENCHW)/damage/$*.lib $(BENCH_CELL) $(BENCH_K1) $(BENCH_JSON) --clean $(BENCH_LIB)'
 	@touch $@
 
+# Liberty function / power_down_function of every cell that has one (tie,
+# shifters, banks) against its R+C netlist simulated at the file's corner
+# (scripts/bench/lib_function.py: truth table by transient, VDDL-off copies by
+# DC operating point; pins and directions from the schematic netlist). One
+# simulation per cell and corner, one check per shipped Liberty file.
+FUNCW     := $(BENCHW)/function
+FUNCPY    := python3 scripts/bench/lib_function.py
+FUNC_SRC  := scripts/bench/lib_function.py scripts/bench/ngs.py scripts/bench/libread.py $(SPEC)
+FUNC_LEAF := $(LIB)__tie_1 $(SHIFT)
+FUNC_BANK := $(or $(BANKS),$(LIB)__bank8 $(LIB)__bank8_iso $(LIB)__bank32)
+define ULVLS_FUNC_RULE
+$(FUNCW)/$(1)__%.json: $(B)/$(1)/$(1)_rc.spice $(B)/$(1)/xschem/$(1).spice $(FUNC_SRC)
+	@mkdir -p $$(dir $$@)
+	@echo "function $(1) $$*"
+	@$(FUNCPY) sim $(1) $$< $(B)/$(1)/xschem/$(1).spice $$* $$@ >$(FUNCW)/$(1)__$$*.log 2>&1 || { tail -5 $(FUNCW)/$(1)__$$*.log; \
+	    rm -f $$@; mkdir -p $(BENCHR)/function && cp $(FUNCW)/$(1)__$$*.log $(BENCHR)/function/sim_$(1)__$$*.log \
+	    && touch $(BENCHR)/function/sim_$(1)__$$*.fail; exit 1; }
+endef
+$(foreach c,$(FUNC_LEAF) $(FUNC_BANK),$(eval $(call ULVLS_FUNC_RULE,$(c))))
+FUNC_SIMS := $(foreach k,$(LIBCORNERS),$(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__$(k).json)) \
+             $(foreach k,$(or $(BANK_CORNERS),$(LIBCORNERS)),$(foreach c,$(FUNC_BANK),$(FUNCW)/$(c)__$(k).json))
+$(BENCHR)/function/$(LIB)__%.done: liberty/$(LIB)__%.lib $(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__%.json) $(FUNC_SRC)
+	@$(CHECK) $(BENCHR)/function/$(LIB)__$* $(FUNCPY) check $< $(FUNCW)
+	@touch $@
+$(BENCHR)/function/$(LIB)_bank__%.done: liberty/$(LIB)_bank__%.lib $(foreach c,$(FUNC_BANK),$(FUNCW)/$(c)__%.json) $(FUNC_SRC)
+	@$(CHECK) $(BENCHR)/function/$(LIB)_bank__$* $(FUNCPY) check $< $(FUNCW)
+	@touch $@
+FUNC_CHECKS := $(foreach k,$(LIBCORNERS),$(BENCHR)/function/$(LIB)__$(k).done) \
+               $(foreach k,$(or $(BANK_CORNERS),$(LIBCORNERS)),$(BENCHR)/function/$(LIB)_bank__$(k).done)
+
 .PHONY: test-bench
 test-bench: $(foreach k,$(LIBCORNERS),$(foreach c,$(SHIFT),$(BENCHR)/$(c)/$(k).done)) \
-            $(foreach m,$(BENCH_MUTS),$(BENCHR)/mut_$(m).done)
+            $(foreach m,$(BENCH_MUTS),$(BENCHR)/mut_$(m).done) $(FUNC_CHECKS)
 STAGES += bench

@@ -137,7 +137,8 @@ def cell(bank, parts, lef):
         arcs.append(("SLEEP", "negative_unate", "ulvls_del_sleep", ss, stab, spw))
     L += ["        bus (\"X\") {", f"            bus_type : \"{bt}\";", "            direction : output;",
           f"            function : \"{'(A&!SLEEP)' if iso else 'A'}\";", "            related_power_pin : \"VPWR\";",
-          "            related_ground_pin : \"VGND\";", "            power_down_function : \"(!VDDL+!VPWR+VGND)\";",
+          "            related_ground_pin : \"VGND\";",
+          f"            power_down_function : \"{libfmt.power_down(['SLEEP'] if iso else [])}\";",
           f"            max_capacitance : {libfmt.num(loads[-1] * PF)};"]
     per_bit = []
     for rp, sense, tmpl, sl, t, p in arcs:

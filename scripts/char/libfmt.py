@@ -16,6 +16,16 @@ from char_cell import SIG  # noqa: E402  (numbers are rounded by char_cell.py)
 
 
 
+def power_down(pins):
+    """X's power_down_function: corrupt without its own supply and ground; a
+    plain shifter's X also without VDDL (A has no level then), but the
+    isolation cell's X is clamped to 0 by SLEEP whatever VDDL does (its
+    isolation bench, and scripts/bench/lib_function.py on the R+C netlist),
+    so VDDL is not in it (as the kit's isolation cells name only their
+    output's supply)."""
+    return "(!VPWR+VGND)" if "SLEEP" in pins else "(!VDDL+!VPWR+VGND)"
+
+
 def voltage_ranges(cell):
     """(input, output) voltage ranges of a shifter: input as the spec gives it
     for the cell (spec.input_voltage_range), output over the VDDH of the
@@ -116,7 +126,7 @@ def cell_group(d):
             func = "(A&!SLEEP)" if "SLEEP" in pins else "A"
             L += ["            direction : output;", f"            function : \"{func}\";",
                   "            related_power_pin : \"VPWR\";", "            related_ground_pin : \"VGND\";",
-                  "            power_down_function : \"(!VDDL+!VPWR+VGND)\";",
+                  f"            power_down_function : \"{power_down(pins)}\";",
                   f"            max_capacitance : {num(d['loads'][-1])};"]
             for rp, t in d["arcs"].items():
                 sl = d["slews"] if rp == "A" else d["sleep_slews"]
