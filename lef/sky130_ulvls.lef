@@ -393,8 +393,8 @@ MACRO sky130_ulvls__lsbuf_wcm_1
         RECT 2.190 2.560 2.360 2.640 ;
         RECT 5.325 3.155 5.495 3.485 ;
         RECT 5.390 1.530 5.560 1.860 ;
-        RECT 0.710 0.085 0.880 1.435 ;
-        RECT 1.700 0.085 1.870 1.305 ;
+        RECT 0.710 0.085 0.880 1.505 ;
+        RECT 1.700 0.085 1.870 1.375 ;
         RECT 5.385 0.085 5.555 0.675 ;
         RECT 0.000 -0.085 6.900 0.085 ;
         RECT 0.000 5.355 6.900 5.525 ;
@@ -402,16 +402,16 @@ MACRO sky130_ulvls__lsbuf_wcm_1
         RECT 1.700 2.485 1.870 4.925 ;
         RECT 0.925 2.315 1.870 2.485 ;
         RECT 3.365 4.165 4.280 4.335 ;
-        RECT 0.925 1.670 1.095 2.315 ;
+        RECT 0.925 1.740 1.095 2.315 ;
         RECT 3.365 1.645 3.535 4.165 ;
         RECT 4.110 3.155 4.280 4.165 ;
         RECT 4.740 3.155 4.910 4.415 ;
         RECT 5.820 2.635 5.990 3.865 ;
         RECT 4.425 2.465 5.990 2.635 ;
         RECT 4.425 2.060 4.595 2.465 ;
+        RECT 1.140 0.495 1.310 1.505 ;
         RECT 2.130 1.475 3.535 1.645 ;
-        RECT 1.140 0.425 1.310 1.435 ;
-        RECT 2.130 0.295 2.300 1.475 ;
+        RECT 2.130 0.365 2.300 1.475 ;
         RECT 4.110 1.185 4.280 1.860 ;
         RECT 5.650 1.185 5.820 1.265 ;
         RECT 4.110 1.015 5.820 1.185 ;
@@ -511,7 +511,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
         RECT 4.540 2.635 4.710 3.155 ;
         RECT 5.390 2.240 5.560 2.805 ;
         RECT 5.390 1.530 5.640 2.240 ;
-        RECT 0.710 0.085 0.880 1.435 ;
+        RECT 0.710 0.085 0.880 1.505 ;
         RECT 3.120 0.085 3.290 0.675 ;
         RECT 5.470 0.085 5.640 0.675 ;
         RECT 0.000 -0.085 6.440 0.085 ;
@@ -524,20 +524,20 @@ MACRO sky130_ulvls__lsbuf_rwcm_1
         RECT 5.050 4.335 5.220 4.925 ;
         RECT 0.925 2.315 1.870 2.485 ;
         RECT 3.365 4.165 5.245 4.335 ;
-        RECT 0.925 1.670 1.095 2.315 ;
+        RECT 0.925 1.740 1.095 2.315 ;
         RECT 3.365 1.645 3.535 4.165 ;
         RECT 4.110 2.060 4.280 3.865 ;
         RECT 5.050 3.155 5.220 4.165 ;
+        RECT 1.140 0.495 1.310 1.505 ;
         RECT 1.700 1.475 3.535 1.645 ;
-        RECT 1.140 0.425 1.310 1.435 ;
-        RECT 1.700 0.295 1.870 1.475 ;
-        RECT 2.130 0.545 2.300 1.305 ;
+        RECT 1.700 0.365 1.870 1.475 ;
         RECT 4.110 1.185 4.280 1.860 ;
         RECT 5.685 1.185 5.855 1.265 ;
+        RECT 2.130 0.545 2.300 1.035 ;
         RECT 2.825 1.015 5.855 1.185 ;
         RECT 2.690 0.545 2.860 0.675 ;
         RECT 2.130 0.375 2.860 0.545 ;
-        RECT 2.130 0.295 2.300 0.375 ;
+        RECT 2.130 0.365 2.300 0.375 ;
         RECT 2.690 0.345 2.860 0.375 ;
         RECT 5.040 0.345 5.210 1.015 ;
         RECT 5.685 0.935 5.855 1.015 ;
@@ -646,7 +646,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
         RECT 4.540 2.635 4.710 3.865 ;
         RECT 5.390 1.530 5.560 2.805 ;
         RECT 6.045 2.635 6.215 3.485 ;
-        RECT 0.710 0.085 0.880 1.435 ;
+        RECT 0.710 0.085 0.880 1.505 ;
         RECT 3.520 0.085 3.690 0.675 ;
         RECT 5.435 0.085 5.605 0.675 ;
         RECT 0.000 -0.085 7.360 0.085 ;
@@ -658,7 +658,7 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
         RECT 5.050 4.335 5.220 4.850 ;
         RECT 3.365 4.285 5.220 4.335 ;
         RECT 0.925 2.315 1.870 2.485 ;
-        RECT 0.925 1.670 1.095 2.315 ;
+        RECT 0.925 1.740 1.095 2.315 ;
         RECT 2.905 1.835 3.075 4.225 ;
         RECT 3.365 4.165 5.300 4.285 ;
         RECT 3.365 1.645 3.535 4.165 ;
@@ -667,16 +667,16 @@ MACRO sky130_ulvls__lsbuf_rwcm_iso_1
         RECT 5.050 3.155 5.220 4.115 ;
         RECT 5.615 3.155 5.785 5.185 ;
         RECT 6.475 4.595 6.645 4.925 ;
+        RECT 1.140 0.495 1.310 1.505 ;
         RECT 1.700 1.475 3.535 1.645 ;
-        RECT 1.140 0.425 1.310 1.435 ;
-        RECT 1.700 0.295 1.870 1.475 ;
-        RECT 2.130 0.545 2.300 1.305 ;
+        RECT 1.700 0.365 1.870 1.475 ;
         RECT 4.110 1.185 4.280 1.860 ;
         RECT 5.650 1.185 5.820 1.265 ;
+        RECT 2.130 0.545 2.300 1.035 ;
         RECT 3.255 1.015 5.820 1.185 ;
         RECT 2.690 0.545 2.860 0.675 ;
         RECT 2.130 0.375 2.860 0.545 ;
-        RECT 2.130 0.295 2.300 0.375 ;
+        RECT 2.130 0.365 2.300 0.375 ;
         RECT 2.690 0.345 2.860 0.375 ;
         RECT 5.005 0.345 5.175 1.015 ;
         RECT 5.650 0.935 5.820 1.015 ;

@@ -107,9 +107,9 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.003679;
-            rise_capacitance : 0.003718;
-            fall_capacitance : 0.003641;
+            capacitance : 0.003652;
+            rise_capacitance : 0.003691;
+            fall_capacitance : 0.003613;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -129,38 +129,38 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1.117e+04, 1.117e+04, 1.118e+04, 1.118e+04, 1.12e+04", \
-                            "1.166e+04, 1.166e+04, 1.167e+04, 1.168e+04, 1.169e+04", \
-                            "1.682e+04, 1.683e+04, 1.683e+04, 1.684e+04, 1.686e+04", \
-                            "4.679e+04, 4.68e+04, 4.68e+04, 4.681e+04, 4.683e+04", \
-                            "1.774e+05, 1.774e+05, 1.774e+05, 1.775e+05, 1.775e+05");
+                    values ("1.113e+04, 1.113e+04, 1.114e+04, 1.114e+04, 1.116e+04", \
+                            "1.162e+04, 1.162e+04, 1.163e+04, 1.164e+04, 1.166e+04", \
+                            "1.678e+04, 1.678e+04, 1.678e+04, 1.68e+04, 1.682e+04", \
+                            "4.675e+04, 4.675e+04, 4.677e+04, 4.678e+04, 4.68e+04", \
+                            "1.773e+05, 1.773e+05, 1.773e+05, 1.774e+05, 1.774e+05");
                 }
                 cell_fall ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3.445e+04, 3.445e+04, 3.446e+04, 3.449e+04, 3.452e+04", \
-                            "3.482e+04, 3.482e+04, 3.483e+04, 3.484e+04, 3.488e+04", \
-                            "3.872e+04, 3.872e+04, 3.873e+04, 3.875e+04, 3.878e+04", \
-                            "5.925e+04, 5.925e+04, 5.926e+04, 5.928e+04, 5.932e+04", \
-                            "8.97e+04, 8.97e+04, 8.971e+04, 8.973e+04, 8.977e+04");
+                    values ("3.44e+04, 3.44e+04, 3.44e+04, 3.442e+04, 3.446e+04", \
+                            "3.476e+04, 3.476e+04, 3.476e+04, 3.478e+04, 3.482e+04", \
+                            "3.866e+04, 3.866e+04, 3.868e+04, 3.869e+04, 3.873e+04", \
+                            "5.918e+04, 5.918e+04, 5.919e+04, 5.921e+04, 5.925e+04", \
+                            "8.946e+04, 8.946e+04, 8.947e+04, 8.95e+04, 8.954e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("25.81, 26.8, 29.21, 34.98, 44.42", \
-                            "25.71, 26.7, 29.1, 34.84, 44.23", \
-                            "25.27, 26.25, 28.64, 34.27, 43.49", \
-                            "29.85, 30.97, 33.7, 40.23, 51.45", \
-                            "56.68, 58.71, 63.72, 76.33, 101.2");
+                    values ("25.54, 26.52, 28.9, 34.62, 43.93", \
+                            "25.43, 26.4, 28.79, 34.48, 43.75", \
+                            "25, 25.97, 28.34, 33.92, 43.01", \
+                            "29.55, 30.66, 33.38, 39.84, 50.93", \
+                            "56.03, 58.04, 62.99, 75.44, 99.97");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("50.91, 52.59, 56.79, 67.1, 86.62", \
-                            "50.9, 52.56, 56.77, 67.08, 86.56", \
-                            "50.63, 52.31, 56.49, 66.72, 86.08", \
-                            "49.86, 51.54, 55.59, 65.7, 84.58", \
-                            "54.86, 56.72, 61.28, 72.8, 94.76");
+                    values ("50.66, 52.33, 56.5, 66.84, 86.2", \
+                            "50.66, 52.32, 56.48, 66.81, 86.14", \
+                            "50.45, 52.06, 56.23, 66.49, 85.72", \
+                            "49.7, 51.35, 55.41, 65.44, 84.28", \
+                            "54.7, 56.57, 61.15, 72.61, 94.53");
                 }
             }
             internal_power () {
@@ -168,20 +168,20 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.2158, 0.2148, 0.2124, 0.2078, 0.2021", \
-                            "0.2118, 0.2107, 0.2084, 0.2038, 0.1981", \
-                            "0.1963, 0.1952, 0.1929, 0.1884, 0.1828", \
-                            "0.2569, 0.2559, 0.2537, 0.2492, 0.243", \
-                            "2.632, 2.631, 2.631, 2.628, 2.622");
+                    values ("0.2167, 0.2156, 0.2133, 0.2087, 0.2029", \
+                            "0.2125, 0.2114, 0.2091, 0.2045, 0.1988", \
+                            "0.1967, 0.1956, 0.1933, 0.1888, 0.1833", \
+                            "0.257, 0.256, 0.2538, 0.2492, 0.243", \
+                            "2.665, 2.664, 2.664, 2.661, 2.655");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.6004, 0.6006, 0.6009, 0.6015, 0.6022", \
-                            "0.5993, 0.5995, 0.5998, 0.6004, 0.6011", \
-                            "0.5898, 0.5899, 0.5902, 0.5908, 0.5913", \
-                            "0.5608, 0.5609, 0.5611, 0.5615, 0.5617", \
-                            "0.7621, 0.7623, 0.7631, 0.7647, 0.7672");
+                    values ("0.5957, 0.5959, 0.5962, 0.5968, 0.5974", \
+                            "0.5947, 0.5948, 0.5951, 0.5957, 0.5963", \
+                            "0.5855, 0.5856, 0.5859, 0.5865, 0.587", \
+                            "0.5578, 0.5579, 0.5581, 0.5585, 0.5587", \
+                            "0.7597, 0.76, 0.7607, 0.7623, 0.7647");
                 }
             }
         }
@@ -196,7 +196,7 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
         is_isolation_cell : true;
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.1017;
+        cell_leakage_power : 0.1018;
         pg_pin ("VDDL") {
             pg_type : primary_power;
             voltage_name : "VDDL";
@@ -215,9 +215,9 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.003993;
-            rise_capacitance : 0.004021;
-            fall_capacitance : 0.003964;
+            capacitance : 0.003966;
+            rise_capacitance : 0.003995;
+            fall_capacitance : 0.003938;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -239,7 +239,7 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
             function : "(A&!SLEEP)";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            power_down_function : "(!VDDL+!VPWR+VGND)";
+            power_down_function : "(!VPWR+VGND)";
             max_capacitance : 0.05;
             timing () {
                 related_pin : "A";
@@ -248,38 +248,38 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1.294e+04, 1.294e+04, 1.294e+04, 1.296e+04, 1.298e+04", \
-                            "1.344e+04, 1.344e+04, 1.344e+04, 1.344e+04, 1.347e+04", \
-                            "1.861e+04, 1.861e+04, 1.861e+04, 1.862e+04, 1.865e+04", \
-                            "4.868e+04, 4.868e+04, 4.87e+04, 4.87e+04, 4.873e+04", \
-                            "1.837e+05, 1.837e+05, 1.837e+05, 1.837e+05, 1.838e+05");
+                    values ("1.29e+04, 1.29e+04, 1.29e+04, 1.292e+04, 1.294e+04", \
+                            "1.34e+04, 1.34e+04, 1.34e+04, 1.341e+04, 1.343e+04", \
+                            "1.856e+04, 1.856e+04, 1.856e+04, 1.858e+04, 1.86e+04", \
+                            "4.864e+04, 4.866e+04, 4.866e+04, 4.866e+04, 4.87e+04", \
+                            "1.836e+05, 1.836e+05, 1.836e+05, 1.836e+05, 1.837e+05");
                 }
                 cell_fall ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("4.188e+04, 4.188e+04, 4.19e+04, 4.191e+04, 4.196e+04", \
-                            "4.222e+04, 4.223e+04, 4.224e+04, 4.225e+04, 4.23e+04", \
-                            "4.601e+04, 4.601e+04, 4.602e+04, 4.604e+04, 4.607e+04", \
-                            "6.606e+04, 6.607e+04, 6.608e+04, 6.61e+04, 6.614e+04", \
-                            "9.65e+04, 9.651e+04, 9.652e+04, 9.654e+04, 9.658e+04");
+                    values ("4.182e+04, 4.183e+04, 4.184e+04, 4.186e+04, 4.19e+04", \
+                            "4.217e+04, 4.217e+04, 4.218e+04, 4.22e+04, 4.224e+04", \
+                            "4.596e+04, 4.596e+04, 4.596e+04, 4.598e+04, 4.602e+04", \
+                            "6.6e+04, 6.6e+04, 6.6e+04, 6.602e+04, 6.606e+04", \
+                            "9.626e+04, 9.626e+04, 9.628e+04, 9.63e+04, 9.634e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("30.71, 31.66, 34.02, 39.88, 50.02", \
-                            "30.61, 31.55, 33.91, 39.76, 49.84", \
-                            "30.18, 31.12, 33.46, 39.21, 49.17", \
-                            "33.29, 34.3, 36.78, 43.05, 54.09", \
-                            "68.47, 70.42, 75.25, 87.78, 113.1");
+                    values ("30.48, 31.41, 33.77, 39.59, 49.64", \
+                            "30.38, 31.31, 33.66, 39.45, 49.47", \
+                            "29.96, 30.88, 33.2, 38.94, 48.81", \
+                            "33.07, 34.07, 36.55, 42.79, 53.74", \
+                            "67.91, 69.83, 74.64, 87.07, 112.2");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("62.06, 63.74, 67.79, 78.3, 98.7", \
-                            "62.01, 63.7, 67.78, 78.22, 98.61", \
-                            "61.75, 63.37, 67.45, 77.84, 98.03", \
-                            "60.8, 62.44, 66.42, 76.62, 96.37", \
-                            "65.02, 66.75, 71.16, 82.28, 104.2");
+                    values ("61.76, 63.39, 67.47, 77.94, 98.19", \
+                            "61.75, 63.39, 67.47, 77.89, 98.16", \
+                            "61.48, 63.05, 67.16, 77.51, 97.63", \
+                            "60.6, 62.2, 66.15, 76.34, 96.05", \
+                            "64.83, 66.58, 70.98, 82.06, 103.8");
                 }
             }
             internal_power () {
@@ -287,20 +287,20 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.2263, 0.2252, 0.2226, 0.2174, 0.2106", \
-                            "0.2236, 0.2225, 0.2199, 0.2147, 0.208", \
-                            "0.213, 0.2119, 0.2093, 0.2042, 0.1975", \
-                            "0.2494, 0.2482, 0.2457, 0.2405, 0.2335", \
-                            "1.788, 1.788, 1.787, 1.785, 1.779");
+                    values ("0.2261, 0.225, 0.2224, 0.2172, 0.2104", \
+                            "0.2234, 0.2222, 0.2196, 0.2145, 0.2077", \
+                            "0.2126, 0.2115, 0.2089, 0.2038, 0.1972", \
+                            "0.2491, 0.248, 0.2455, 0.2403, 0.2332", \
+                            "1.789, 1.789, 1.788, 1.786, 1.78");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.7084, 0.7085, 0.7085, 0.7086, 0.7084", \
-                            "0.7071, 0.7072, 0.7073, 0.7074, 0.7071", \
-                            "0.696, 0.6961, 0.6961, 0.6962, 0.6958", \
-                            "0.6646, 0.6646, 0.6646, 0.6645, 0.6639", \
-                            "0.812, 0.8121, 0.8124, 0.8131, 0.8139");
+                    values ("0.7032, 0.7032, 0.7032, 0.7033, 0.703", \
+                            "0.7019, 0.7019, 0.702, 0.7021, 0.7017", \
+                            "0.6912, 0.6912, 0.6912, 0.6912, 0.6909", \
+                            "0.661, 0.661, 0.6609, 0.6608, 0.6601", \
+                            "0.8094, 0.8095, 0.8098, 0.8104, 0.8112");
                 }
             }
             timing () {
@@ -310,11 +310,11 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 cell_rise ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1.473e+04, 1.474e+04, 1.474e+04, 1.475e+04, 1.477e+04", \
-                            "1.467e+04, 1.468e+04, 1.468e+04, 1.469e+04, 1.471e+04", \
-                            "1.46e+04, 1.46e+04, 1.46e+04, 1.462e+04, 1.463e+04", \
-                            "1.456e+04, 1.456e+04, 1.456e+04, 1.457e+04, 1.46e+04", \
-                            "1.454e+04, 1.454e+04, 1.454e+04, 1.455e+04, 1.457e+04");
+                    values ("1.469e+04, 1.47e+04, 1.47e+04, 1.471e+04, 1.473e+04", \
+                            "1.463e+04, 1.464e+04, 1.464e+04, 1.465e+04, 1.467e+04", \
+                            "1.455e+04, 1.456e+04, 1.456e+04, 1.457e+04, 1.459e+04", \
+                            "1.452e+04, 1.452e+04, 1.452e+04, 1.453e+04, 1.455e+04", \
+                            "1.45e+04, 1.45e+04, 1.45e+04, 1.452e+04, 1.453e+04");
                 }
                 cell_fall ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
@@ -322,26 +322,26 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                     values ("1.381, 1.43, 1.525, 1.714, 2.066", \
                             "1.416, 1.465, 1.559, 1.748, 2.1", \
                             "1.538, 1.588, 1.681, 1.871, 2.222", \
-                            "1.8, 1.849, 1.943, 2.132, 2.483", \
-                            "2.196, 2.244, 2.339, 2.529, 2.88");
+                            "1.799, 1.849, 1.942, 2.132, 2.483", \
+                            "2.196, 2.244, 2.339, 2.527, 2.879");
                 }
                 rise_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("26.09, 26.94, 29.04, 34.17, 42.65", \
-                            "26.11, 26.94, 29.04, 34.16, 42.66", \
-                            "26.11, 26.94, 29.02, 34.17, 42.66", \
-                            "26.11, 26.93, 29.05, 34.19, 42.67", \
-                            "26.11, 26.93, 29.05, 34.17, 42.68");
+                    values ("25.91, 26.74, 28.83, 33.93, 42.34", \
+                            "25.91, 26.75, 28.83, 33.93, 42.35", \
+                            "25.91, 26.75, 28.83, 33.93, 42.35", \
+                            "25.91, 26.75, 28.84, 33.94, 42.37", \
+                            "25.91, 26.75, 28.84, 33.97, 42.37");
                 }
                 fall_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.1727, 0.1983, 0.2543, 0.3923, 0.7167", \
-                            "0.1727, 0.1983, 0.2543, 0.3922, 0.7167", \
-                            "0.1727, 0.1983, 0.2543, 0.3923, 0.7166", \
-                            "0.1727, 0.1983, 0.2544, 0.3921, 0.7167", \
-                            "0.1728, 0.1984, 0.2545, 0.3921, 0.7164");
+                    values ("0.1727, 0.1983, 0.2543, 0.3922, 0.7166", \
+                            "0.1727, 0.1983, 0.2543, 0.3921, 0.7167", \
+                            "0.1727, 0.1983, 0.2543, 0.3921, 0.7166", \
+                            "0.1727, 0.1983, 0.2543, 0.3921, 0.7166", \
+                            "0.1728, 0.1985, 0.2545, 0.3921, 0.7164");
                 }
             }
             internal_power () {
@@ -349,20 +349,20 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 rise_power ("ulvls_pwr_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.1927, 0.1916, 0.1891, 0.1844, 0.1786", \
-                            "0.1918, 0.1907, 0.1882, 0.1834, 0.1777", \
-                            "0.1915, 0.1904, 0.1879, 0.1831, 0.1773", \
-                            "0.1917, 0.1905, 0.188, 0.1833, 0.1775", \
-                            "0.1917, 0.1906, 0.1881, 0.1833, 0.1775");
+                    values ("0.1917, 0.1906, 0.1881, 0.1834, 0.1776", \
+                            "0.1908, 0.1897, 0.1872, 0.1825, 0.1767", \
+                            "0.1905, 0.1894, 0.1869, 0.1821, 0.1764", \
+                            "0.1907, 0.1895, 0.187, 0.1823, 0.1765", \
+                            "0.1907, 0.1895, 0.187, 0.1823, 0.1765");
                 }
                 fall_power ("ulvls_pwr_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.05092, 0.05095, 0.05102, 0.05113, 0.0512", \
-                            "0.05056, 0.05059, 0.05066, 0.05078, 0.05084", \
-                            "0.04967, 0.04949, 0.04959, 0.04949, 0.04977", \
-                            "0.04852, 0.04856, 0.04874, 0.04895, 0.04884", \
-                            "0.04824, 0.04829, 0.0484, 0.04852, 0.04859");
+                    values ("0.05075, 0.05078, 0.05085, 0.05096, 0.05103", \
+                            "0.0504, 0.05043, 0.0505, 0.05062, 0.05068", \
+                            "0.04953, 0.04956, 0.04963, 0.04974, 0.0498", \
+                            "0.04855, 0.04863, 0.04871, 0.04884, 0.04891", \
+                            "0.04818, 0.04823, 0.04832, 0.04843, 0.0485");
                 }
             }
         }
@@ -376,7 +376,7 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
         output_voltage_range (1.6, 1.8);
         dont_touch : true;
         dont_use : true;
-        cell_leakage_power : 0.7578;
+        cell_leakage_power : 0.7582;
         pg_pin ("VDDL") {
             pg_type : primary_power;
             voltage_name : "VDDL";
@@ -395,9 +395,9 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.003679;
-            rise_capacitance : 0.003718;
-            fall_capacitance : 0.003641;
+            capacitance : 0.003652;
+            rise_capacitance : 0.003691;
+            fall_capacitance : 0.003613;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -417,38 +417,38 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1.117e+04, 1.117e+04, 1.118e+04, 1.118e+04, 1.12e+04", \
-                            "1.166e+04, 1.166e+04, 1.167e+04, 1.168e+04, 1.169e+04", \
-                            "1.682e+04, 1.683e+04, 1.683e+04, 1.684e+04, 1.686e+04", \
-                            "4.679e+04, 4.68e+04, 4.68e+04, 4.681e+04, 4.683e+04", \
-                            "1.774e+05, 1.774e+05, 1.774e+05, 1.775e+05, 1.775e+05");
+                    values ("1.113e+04, 1.113e+04, 1.114e+04, 1.114e+04, 1.116e+04", \
+                            "1.162e+04, 1.162e+04, 1.163e+04, 1.164e+04, 1.166e+04", \
+                            "1.678e+04, 1.678e+04, 1.678e+04, 1.68e+04, 1.682e+04", \
+                            "4.675e+04, 4.675e+04, 4.677e+04, 4.678e+04, 4.68e+04", \
+                            "1.773e+05, 1.773e+05, 1.773e+05, 1.774e+05, 1.774e+05");
                 }
                 cell_fall ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3.445e+04, 3.445e+04, 3.446e+04, 3.449e+04, 3.452e+04", \
-                            "3.482e+04, 3.482e+04, 3.483e+04, 3.484e+04, 3.488e+04", \
-                            "3.872e+04, 3.872e+04, 3.873e+04, 3.875e+04, 3.878e+04", \
-                            "5.925e+04, 5.925e+04, 5.926e+04, 5.928e+04, 5.932e+04", \
-                            "8.97e+04, 8.97e+04, 8.971e+04, 8.973e+04, 8.977e+04");
+                    values ("3.44e+04, 3.44e+04, 3.44e+04, 3.442e+04, 3.446e+04", \
+                            "3.476e+04, 3.476e+04, 3.476e+04, 3.478e+04, 3.482e+04", \
+                            "3.866e+04, 3.866e+04, 3.868e+04, 3.869e+04, 3.873e+04", \
+                            "5.918e+04, 5.918e+04, 5.919e+04, 5.921e+04, 5.925e+04", \
+                            "8.946e+04, 8.946e+04, 8.947e+04, 8.949e+04, 8.954e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("25.81, 26.8, 29.21, 34.98, 44.41", \
-                            "25.71, 26.7, 29.1, 34.82, 44.23", \
-                            "25.27, 26.25, 28.66, 34.26, 43.49", \
-                            "29.85, 30.97, 33.68, 40.23, 51.45", \
-                            "56.68, 58.71, 63.71, 76.3, 101.2");
+                    values ("25.54, 26.52, 28.92, 34.62, 43.94", \
+                            "25.44, 26.4, 28.81, 34.48, 43.75", \
+                            "25, 25.97, 28.34, 33.92, 43.01", \
+                            "29.55, 30.66, 33.38, 39.84, 50.92", \
+                            "56.03, 58.04, 62.98, 75.44, 99.97");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("50.92, 52.62, 56.8, 67.1, 86.61", \
-                            "50.9, 52.59, 56.76, 67.12, 86.56", \
-                            "50.62, 52.3, 56.49, 66.76, 86.08", \
-                            "49.88, 51.52, 55.59, 65.7, 84.58", \
-                            "54.84, 56.7, 61.31, 72.8, 94.75");
+                    values ("50.68, 52.36, 56.53, 66.84, 86.2", \
+                            "50.65, 52.33, 56.51, 66.78, 86.14", \
+                            "50.39, 52.06, 56.25, 66.45, 85.72", \
+                            "49.69, 51.34, 55.38, 65.44, 84.28", \
+                            "54.7, 56.54, 61.15, 72.61, 94.56");
                 }
             }
             internal_power () {
@@ -456,20 +456,20 @@ library ("sky130_ulvls_bank__ss_025C_1v60_lv0v27") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.2159, 0.2149, 0.2125, 0.2079, 0.2022", \
-                            "0.2119, 0.2108, 0.2084, 0.2039, 0.1982", \
-                            "0.1964, 0.1953, 0.193, 0.1885, 0.1829", \
-                            "0.257, 0.2561, 0.2539, 0.2493, 0.2431", \
-                            "2.632, 2.632, 2.631, 2.629, 2.622");
+                    values ("0.2168, 0.2157, 0.2134, 0.2088, 0.2031", \
+                            "0.2126, 0.2116, 0.2092, 0.2047, 0.1989", \
+                            "0.1968, 0.1958, 0.1934, 0.1889, 0.1834", \
+                            "0.2572, 0.2562, 0.254, 0.2494, 0.2432", \
+                            "2.666, 2.665, 2.664, 2.662, 2.656");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.6005, 0.6007, 0.601, 0.6016, 0.6023", \
-                            "0.5994, 0.5996, 0.5999, 0.6005, 0.6011", \
-                            "0.5899, 0.59, 0.5903, 0.5909, 0.5914", \
-                            "0.5609, 0.561, 0.5612, 0.5616, 0.5619", \
-                            "0.7626, 0.7629, 0.7636, 0.7653, 0.7678");
+                    values ("0.5959, 0.596, 0.5963, 0.5969, 0.5975", \
+                            "0.5948, 0.5949, 0.5952, 0.5958, 0.5964", \
+                            "0.5856, 0.5858, 0.586, 0.5866, 0.5871", \
+                            "0.558, 0.5581, 0.5583, 0.5587, 0.5588", \
+                            "0.7603, 0.7606, 0.7613, 0.7629, 0.7654");
                 }
             }
         }

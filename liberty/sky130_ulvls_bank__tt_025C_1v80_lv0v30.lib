@@ -107,9 +107,9 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.003892;
-            rise_capacitance : 0.004007;
-            fall_capacitance : 0.003777;
+            capacitance : 0.003863;
+            rise_capacitance : 0.003981;
+            fall_capacitance : 0.003745;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -129,38 +129,38 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("974.3, 974.5, 974.9, 976.1, 978.4", \
-                            "1518, 1518, 1519, 1520, 1522", \
-                            "6487, 6488, 6488, 6489, 6493", \
-                            "2.268e+04, 2.268e+04, 2.269e+04, 2.269e+04, 2.27e+04", \
-                            "1.005e+05, 1.005e+05, 1.005e+05, 1.005e+05, 1.005e+05");
+                    values ("971, 971.2, 971.6, 972.8, 975.1", \
+                            "1515, 1515, 1516, 1517, 1519", \
+                            "6482, 6483, 6484, 6485, 6489", \
+                            "2.267e+04, 2.267e+04, 2.267e+04, 2.268e+04, 2.268e+04", \
+                            "1.004e+05, 1.004e+05, 1.004e+05, 1.004e+05, 1.004e+05");
                 }
                 cell_fall ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3527, 3527, 3528, 3531, 3535", \
-                            "3933, 3934, 3934, 3937, 3941", \
-                            "7370, 7370, 7372, 7374, 7378", \
-                            "9272, 9272, 9273, 9276, 9282", \
-                            "-4.804e+04, -4.804e+04, -4.804e+04, -4.802e+04, -4.802e+04");
+                    values ("3521, 3521, 3522, 3524, 3528", \
+                            "3927, 3927, 3928, 3930, 3934", \
+                            "7360, 7360, 7362, 7364, 7368", \
+                            "9243, 9243, 9244, 9247, 9252", \
+                            "-4.81e+04, -4.81e+04, -4.81e+04, -4.81e+04, -4.808e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("2.826, 2.937, 3.223, 3.986, 5.532", \
-                            "2.797, 2.907, 3.192, 3.948, 5.496", \
-                            "4.67, 4.83, 5.236, 6.295, 8.527", \
-                            "8.415, 8.696, 9.402, 11.24, 15.15", \
-                            "12.3, 12.73, 13.81, 16.66, 22.87");
+                    values ("2.804, 2.913, 3.198, 3.953, 5.498", \
+                            "2.775, 2.885, 3.168, 3.921, 5.45", \
+                            "4.636, 4.789, 5.194, 6.245, 8.466", \
+                            "8.345, 8.624, 9.323, 11.15, 15.04", \
+                            "12.2, 12.63, 13.71, 16.54, 22.71");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("6.85, 7.057, 7.568, 8.868, 11.44", \
-                            "6.824, 7.027, 7.532, 8.826, 11.39", \
-                            "6.767, 6.969, 7.469, 8.753, 11.29", \
-                            "8.279, 8.529, 9.165, 10.78, 14.04", \
-                            "11.87, 12.25, 13.24, 15.8, 21.17");
+                    values ("6.821, 7.028, 7.535, 8.83, 11.39", \
+                            "6.794, 6.998, 7.503, 8.796, 11.35", \
+                            "6.747, 6.948, 7.449, 8.729, 11.27", \
+                            "8.253, 8.509, 9.139, 10.75, 14.01", \
+                            "11.78, 12.17, 13.13, 15.67, 21");
                 }
             }
             internal_power () {
@@ -168,20 +168,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.2865, 0.2852, 0.2822, 0.2756, 0.2656", \
-                            "0.2781, 0.2769, 0.2739, 0.2672, 0.2573", \
-                            "0.7603, 0.7596, 0.7578, 0.7532, 0.7433", \
-                            "4.897, 4.898, 4.9, 4.904, 4.911", \
-                            "24.02, 24.03, 24.03, 24.05, 24.08");
+                    values ("0.2853, 0.284, 0.281, 0.2744, 0.2644", \
+                            "0.2769, 0.2756, 0.2726, 0.266, 0.2561", \
+                            "0.758, 0.7573, 0.7555, 0.7508, 0.7409", \
+                            "4.907, 4.908, 4.91, 4.914, 4.921", \
+                            "24.03, 24.03, 24.04, 24.06, 24.09");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1.199, 1.199, 1.199, 1.198, 1.194", \
-                            "1.185, 1.185, 1.185, 1.184, 1.181", \
-                            "1.158, 1.158, 1.158, 1.157, 1.153", \
-                            "1.941, 1.941, 1.942, 1.944, 1.945", \
-                            "7.754, 7.755, 7.76, 7.769, 7.786");
+                    values ("1.192, 1.192, 1.192, 1.191, 1.187", \
+                            "1.179, 1.179, 1.179, 1.178, 1.174", \
+                            "1.154, 1.154, 1.154, 1.153, 1.149", \
+                            "1.935, 1.935, 1.936, 1.938, 1.939", \
+                            "7.623, 7.625, 7.629, 7.638, 7.655");
                 }
             }
         }
@@ -215,9 +215,9 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.004182;
-            rise_capacitance : 0.004279;
-            fall_capacitance : 0.004085;
+            capacitance : 0.004155;
+            rise_capacitance : 0.004252;
+            fall_capacitance : 0.004059;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -229,7 +229,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             related_ground_pin : "VGND";
             capacitance : 0.03157;
             rise_capacitance : 0.03275;
-            fall_capacitance : 0.03039;
+            fall_capacitance : 0.0304;
             isolation_cell_enable_pin : true;
             max_transition : 3;
         }
@@ -239,7 +239,7 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             function : "(A&!SLEEP)";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
-            power_down_function : "(!VDDL+!VPWR+VGND)";
+            power_down_function : "(!VPWR+VGND)";
             max_capacitance : 0.05;
             timing () {
                 related_pin : "A";
@@ -248,38 +248,38 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1144, 1144, 1144, 1145, 1148", \
-                            "1688, 1688, 1689, 1690, 1692", \
-                            "6780, 6781, 6781, 6782, 6786", \
-                            "2.332e+04, 2.332e+04, 2.332e+04, 2.332e+04, 2.332e+04", \
+                    values ("1140, 1140, 1142, 1142, 1144", \
+                            "1685, 1685, 1686, 1686, 1690", \
+                            "6776, 6776, 6777, 6778, 6781", \
+                            "2.33e+04, 2.33e+04, 2.33e+04, 2.331e+04, 2.332e+04", \
                             "1.015e+05, 1.015e+05, 1.015e+05, 1.015e+05, 1.015e+05");
                 }
                 cell_fall ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("4129, 4129, 4130, 4132, 4136", \
-                            "4525, 4526, 4526, 4528, 4533", \
-                            "7910, 7910, 7911, 7914, 7918", \
-                            "9927, 9927, 9928, 9930, 9935", \
-                            "-4.648e+04, -4.648e+04, -4.648e+04, -4.648e+04, -4.646e+04");
+                    values ("4122, 4122, 4123, 4126, 4130", \
+                            "4519, 4519, 4520, 4522, 4526", \
+                            "7900, 7900, 7901, 7903, 7907", \
+                            "9896, 9898, 9898, 9900, 9906", \
+                            "-4.655e+04, -4.654e+04, -4.654e+04, -4.654e+04, -4.654e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3.392, 3.497, 3.772, 4.534, 6.153", \
-                            "3.368, 3.473, 3.747, 4.504, 6.118", \
-                            "5.127, 5.269, 5.625, 6.604, 8.711", \
-                            "10.09, 10.35, 11, 12.74, 16.55", \
-                            "15.52, 15.94, 16.97, 19.79, 26.01");
+                    values ("3.371, 3.478, 3.752, 4.513, 6.127", \
+                            "3.348, 3.454, 3.727, 4.482, 6.092", \
+                            "5.099, 5.24, 5.597, 6.574, 8.674", \
+                            "10.03, 10.28, 10.93, 12.67, 16.45", \
+                            "15.43, 15.85, 16.89, 19.69, 25.87");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("8.376, 8.567, 9.041, 10.29, 12.83", \
-                            "8.33, 8.52, 8.997, 10.24, 12.76", \
-                            "8.215, 8.396, 8.869, 10.1, 12.58", \
-                            "9.73, 9.955, 10.52, 12.01, 15.04", \
-                            "14.31, 14.66, 15.56, 17.91, 22.9");
+                    values ("8.339, 8.526, 9.007, 10.25, 12.78", \
+                            "8.296, 8.486, 8.959, 10.21, 12.71", \
+                            "8.184, 8.371, 8.84, 10.06, 12.55", \
+                            "9.704, 9.927, 10.49, 11.97, 15", \
+                            "14.21, 14.56, 15.46, 17.8, 22.76");
                 }
             }
             internal_power () {
@@ -287,20 +287,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.3366, 0.3351, 0.3317, 0.3239, 0.3119", \
-                            "0.3308, 0.3294, 0.326, 0.3182, 0.3062", \
-                            "0.7028, 0.7018, 0.6991, 0.6924, 0.6794", \
-                            "4.244, 4.244, 4.245, 4.246, 4.247", \
-                            "23.91, 23.91, 23.91, 23.93, 23.95");
+                    values ("0.3354, 0.334, 0.3306, 0.3227, 0.3108", \
+                            "0.3296, 0.3282, 0.3248, 0.317, 0.305", \
+                            "0.7009, 0.6998, 0.6972, 0.6904, 0.6774", \
+                            "4.239, 4.239, 4.24, 4.241, 4.242", \
+                            "23.89, 23.89, 23.89, 23.91, 23.93");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1.404, 1.404, 1.403, 1.401, 1.394", \
-                            "1.387, 1.386, 1.386, 1.384, 1.377", \
-                            "1.338, 1.337, 1.337, 1.334, 1.327", \
-                            "1.996, 1.996, 1.996, 1.995, 1.992", \
-                            "7.067, 7.068, 7.07, 7.075, 7.084");
+                    values ("1.396, 1.395, 1.395, 1.392, 1.386", \
+                            "1.379, 1.379, 1.378, 1.376, 1.369", \
+                            "1.332, 1.332, 1.331, 1.329, 1.322", \
+                            "1.99, 1.99, 1.99, 1.989, 1.985", \
+                            "6.979, 6.98, 6.982, 6.987, 6.996");
                 }
             }
             timing () {
@@ -310,38 +310,38 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 cell_rise ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1233, 1233, 1234, 1234, 1237", \
-                            "1225, 1225, 1226, 1226, 1229", \
-                            "1218, 1218, 1219, 1220, 1222", \
-                            "1216, 1216, 1217, 1218, 1220", \
-                            "1217, 1217, 1217, 1218, 1220");
+                    values ("1230, 1230, 1230, 1232, 1234", \
+                            "1222, 1222, 1222, 1224, 1226", \
+                            "1215, 1215, 1216, 1217, 1219", \
+                            "1213, 1213, 1214, 1214, 1217", \
+                            "1213, 1214, 1214, 1215, 1218");
                 }
                 cell_fall ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.7288, 0.7589, 0.8186, 0.9405, 1.171", \
-                            "0.7568, 0.7869, 0.8465, 0.9685, 1.199", \
-                            "0.8395, 0.8695, 0.929, 1.051, 1.281", \
-                            "0.949, 0.9789, 1.038, 1.16, 1.391", \
-                            "1.02, 1.05, 1.11, 1.232, 1.462");
+                    values ("0.7287, 0.7589, 0.8185, 0.9405, 1.171", \
+                            "0.7568, 0.7868, 0.8464, 0.9684, 1.199", \
+                            "0.8394, 0.8693, 0.9288, 1.05, 1.281", \
+                            "0.9487, 0.9787, 1.038, 1.16, 1.391", \
+                            "1.02, 1.05, 1.109, 1.232, 1.462");
                 }
                 rise_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3.067, 3.166, 3.43, 4.155, 5.682", \
-                            "3.071, 3.17, 3.434, 4.16, 5.688", \
-                            "3.074, 3.173, 3.437, 4.164, 5.688", \
-                            "3.075, 3.174, 3.438, 4.165, 5.692", \
-                            "3.075, 3.175, 3.438, 4.165, 5.692");
+                    values ("3.049, 3.148, 3.412, 4.136, 5.655", \
+                            "3.053, 3.152, 3.416, 4.14, 5.659", \
+                            "3.056, 3.155, 3.419, 4.143, 5.668", \
+                            "3.057, 3.157, 3.42, 4.143, 5.667", \
+                            "3.057, 3.156, 3.42, 4.146, 5.666");
                 }
                 fall_transition ("ulvls_del_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.1021, 0.1205, 0.1588, 0.2517, 0.471", \
-                            "0.1021, 0.1204, 0.1589, 0.2517, 0.471", \
-                            "0.1021, 0.1204, 0.1588, 0.2518, 0.471", \
+                    values ("0.1021, 0.1204, 0.1588, 0.2518, 0.4711", \
+                            "0.1021, 0.1203, 0.1589, 0.2517, 0.471", \
+                            "0.1021, 0.1204, 0.1589, 0.2518, 0.471", \
                             "0.1023, 0.1205, 0.1588, 0.2517, 0.471", \
-                            "0.1024, 0.1207, 0.1593, 0.2523, 0.4715");
+                            "0.1024, 0.1207, 0.1593, 0.2523, 0.4716");
                 }
             }
             internal_power () {
@@ -349,20 +349,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_power ("ulvls_pwr_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.3362, 0.3347, 0.3313, 0.3237, 0.3125", \
-                            "0.3352, 0.3337, 0.3303, 0.3227, 0.3115", \
-                            "0.3352, 0.3337, 0.3303, 0.3226, 0.3114", \
-                            "0.3368, 0.3354, 0.3319, 0.3243, 0.3131", \
-                            "0.342, 0.3405, 0.3371, 0.3294, 0.3182");
+                    values ("0.3348, 0.3333, 0.3299, 0.3223, 0.3111", \
+                            "0.3338, 0.3323, 0.3289, 0.3212, 0.3101", \
+                            "0.3338, 0.3323, 0.3289, 0.3212, 0.3101", \
+                            "0.3354, 0.3339, 0.3305, 0.3229, 0.3117", \
+                            "0.3406, 0.3391, 0.3357, 0.328, 0.3168");
                 }
                 fall_power ("ulvls_pwr_sleep") {
                     index_1 ("0.02, 0.1, 0.4, 1.2, 3");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.06453, 0.06449, 0.06448, 0.06453, 0.0645", \
-                            "0.06468, 0.06464, 0.06462, 0.06465, 0.06462", \
-                            "0.06355, 0.06351, 0.06349, 0.06352, 0.06349", \
-                            "0.06406, 0.06407, 0.06404, 0.06369, 0.06367", \
-                            "0.06813, 0.0681, 0.06808, 0.06809, 0.0681");
+                    values ("0.06422, 0.06418, 0.06418, 0.06422, 0.06419", \
+                            "0.06442, 0.06437, 0.06435, 0.06439, 0.06436", \
+                            "0.06334, 0.06329, 0.06327, 0.06331, 0.06328", \
+                            "0.0637, 0.06344, 0.06364, 0.06355, 0.06352", \
+                            "0.06795, 0.06788, 0.0679, 0.06787, 0.06785");
                 }
             }
         }
@@ -395,9 +395,9 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
             direction : input;
             related_power_pin : "VDDL";
             related_ground_pin : "VGND";
-            capacitance : 0.003891;
-            rise_capacitance : 0.004007;
-            fall_capacitance : 0.003775;
+            capacitance : 0.003863;
+            rise_capacitance : 0.003981;
+            fall_capacitance : 0.003745;
             input_signal_level : "VDDL";
             level_shifter_data_pin : true;
             max_transition : 4e+05;
@@ -417,38 +417,38 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 cell_rise ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("974.3, 974.5, 974.9, 976.1, 978.4", \
-                            "1518, 1518, 1519, 1520, 1522", \
-                            "6487, 6488, 6488, 6489, 6493", \
-                            "2.268e+04, 2.268e+04, 2.269e+04, 2.269e+04, 2.27e+04", \
-                            "1.005e+05, 1.005e+05, 1.005e+05, 1.005e+05, 1.005e+05");
+                    values ("971, 971.2, 971.6, 972.8, 975.1", \
+                            "1515, 1515, 1516, 1517, 1519", \
+                            "6482, 6483, 6484, 6485, 6489", \
+                            "2.267e+04, 2.267e+04, 2.267e+04, 2.268e+04, 2.268e+04", \
+                            "1.004e+05, 1.004e+05, 1.004e+05, 1.004e+05, 1.004e+05");
                 }
                 cell_fall ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("3527, 3527, 3528, 3531, 3535", \
-                            "3933, 3934, 3934, 3937, 3941", \
-                            "7370, 7370, 7372, 7374, 7378", \
-                            "9272, 9272, 9273, 9276, 9282", \
-                            "-4.804e+04, -4.804e+04, -4.804e+04, -4.802e+04, -4.802e+04");
+                    values ("3521, 3521, 3522, 3524, 3528", \
+                            "3927, 3927, 3928, 3930, 3934", \
+                            "7360, 7360, 7362, 7364, 7368", \
+                            "9243, 9243, 9244, 9247, 9252", \
+                            "-4.81e+04, -4.81e+04, -4.81e+04, -4.81e+04, -4.808e+04");
                 }
                 rise_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("2.826, 2.937, 3.223, 3.984, 5.532", \
-                            "2.797, 2.907, 3.192, 3.948, 5.487", \
-                            "4.673, 4.831, 5.234, 6.294, 8.526", \
-                            "8.415, 8.697, 9.402, 11.24, 15.15", \
-                            "12.3, 12.73, 13.81, 16.66, 22.88");
+                    values ("2.803, 2.913, 3.198, 3.958, 5.505", \
+                            "2.775, 2.885, 3.168, 3.921, 5.45", \
+                            "4.632, 4.793, 5.194, 6.248, 8.46", \
+                            "8.345, 8.624, 9.323, 11.15, 15.03", \
+                            "12.2, 12.63, 13.71, 16.54, 22.71");
                 }
                 fall_transition ("ulvls_del_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("6.849, 7.059, 7.569, 8.87, 11.44", \
-                            "6.822, 7.027, 7.533, 8.827, 11.39", \
-                            "6.768, 6.969, 7.471, 8.754, 11.29", \
-                            "8.28, 8.534, 9.163, 10.78, 14.05", \
-                            "11.87, 12.25, 13.24, 15.79, 21.17");
+                    values ("6.822, 7.028, 7.533, 8.833, 11.39", \
+                            "6.795, 6.999, 7.504, 8.796, 11.34", \
+                            "6.747, 6.949, 7.448, 8.73, 11.27", \
+                            "8.254, 8.509, 9.139, 10.76, 14.01", \
+                            "11.78, 12.17, 13.13, 15.67, 21");
                 }
             }
             internal_power () {
@@ -456,20 +456,20 @@ library ("sky130_ulvls_bank__tt_025C_1v80_lv0v30") {
                 rise_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("0.2865, 0.2853, 0.2823, 0.2756, 0.2656", \
-                            "0.2782, 0.2769, 0.2739, 0.2673, 0.2574", \
-                            "0.7603, 0.7596, 0.7578, 0.7532, 0.7433", \
-                            "4.897, 4.898, 4.9, 4.904, 4.911", \
-                            "24.02, 24.03, 24.03, 24.05, 24.08");
+                    values ("0.2853, 0.2841, 0.2811, 0.2744, 0.2644", \
+                            "0.2769, 0.2756, 0.2726, 0.266, 0.2561", \
+                            "0.758, 0.7573, 0.7556, 0.7509, 0.7409", \
+                            "4.907, 4.908, 4.91, 4.914, 4.921", \
+                            "24.03, 24.04, 24.04, 24.06, 24.09");
                 }
                 fall_power ("ulvls_pwr_a") {
                     index_1 ("100, 1000, 1e+04, 6e+04, 4e+05");
                     index_2 ("0.0005, 0.002, 0.006, 0.018, 0.05");
-                    values ("1.199, 1.199, 1.199, 1.198, 1.194", \
-                            "1.185, 1.185, 1.185, 1.184, 1.181", \
-                            "1.158, 1.158, 1.158, 1.157, 1.153", \
-                            "1.941, 1.941, 1.942, 1.944, 1.945", \
-                            "7.754, 7.756, 7.76, 7.769, 7.786");
+                    values ("1.192, 1.192, 1.192, 1.191, 1.187", \
+                            "1.179, 1.179, 1.179, 1.178, 1.174", \
+                            "1.154, 1.154, 1.154, 1.153, 1.149", \
+                            "1.935, 1.935, 1.936, 1.938, 1.939", \
+                            "7.624, 7.626, 7.629, 7.638, 7.655");
                 }
             }
         }

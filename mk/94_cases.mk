@@ -4,6 +4,12 @@
 #   sync  every case of ../shared/cases/ has its equal committed copy
 #   c-1   (issue 32) arrangements from the cells' own GDS: kit deck and Magic
 #         drc(full) counts as expected.txt says (scripts/checks/case_abutment.py)
+#   c-2   (issue 34) the lvs stage's check on the day's netlists of lsbuf_rwcm_1,
+#         each damaged as a line of damages.txt says, with its expected verdict
+#         (scripts/checks/lvs_damage.py --case)
+#   c-3   (issue 33) copies of the shipped Liberty files with one function or
+#         power_down_function replaced, against the cells simulated
+#         (scripts/bench/lib_function.py case), and every shipped file unedited
 CASES   := tests/fixtures/cases
 CASER   := $(R)/cases
 CASEW   := $(B)/checks/cases
@@ -18,5 +24,16 @@ $(CASER)/c-1.done: cells lef $(wildcard $(CASES)/c-1/*) scripts/checks/case_abut
 	@$(CHECK) $(CASER)/c-1 python3 scripts/checks/case_abutment.py $(CASES)/c-1 $(B) $(CASEW)/c-1
 	@touch $@
 
-test-cases: $(CASER)/sync.done $(CASER)/c-1.done
+C2CELL := $(LIB)__lsbuf_rwcm_1
+$(CASER)/c-2.done: $(B)/$(C2CELL)/$(C2CELL)_lvs.spice $(B)/$(C2CELL)/xschem/$(C2CELL).spice $(wildcard $(CASES)/c-2/*) \
+        scripts/checks/lvs_damage.py $(LVSCHK) $(SPEC)
+	@$(CHECK) $(CASER)/c-2 python3 scripts/checks/lvs_damage.py $(C2CELL) $(B)/$(C2CELL)/$(C2CELL)_lvs.spice \
+	    $(B)/$(C2CELL)/xschem/$(C2CELL).spice $(CASEW)/c-2 --case $(CASES)/c-2/damages.txt
+	@touch $@
+
+$(CASER)/c-3.done: $(wildcard liberty/*.lib) $(FUNC_SIMS) $(wildcard $(CASES)/c-3/*) $(FUNC_SRC)
+	@$(CHECK) $(CASER)/c-3 $(FUNCPY) case $(CASES)/c-3 liberty $(FUNCW) $(CASEW)/c-3
+	@touch $@
+
+test-cases: $(CASER)/sync.done $(CASER)/c-1.done $(CASER)/c-2.done $(CASER)/c-3.done
 STAGES += cases

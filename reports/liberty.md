@@ -7,19 +7,19 @@ Centre of the table: slew 10000 ns, load 0.006 pF (entry [2][2]).
 
 | cell | corner | cell_rise | cell_fall | rise_transition | fall_transition | rise/fall internal energy | leakage A=0 / A=1 | A cap |
 |---|---|---|---|---|---|---|---|---|
-| lsbuf_rwcm_1 | tt_025C_1v80_lv0v30 | 6.494 us | 7.37 us | 5.731 ns | 8.6 ns | 760.3 / 1212 fJ | 39.82 / 979.6 pW | 3.25 fF |
-| lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.77 us | 38.83 us | 30.29 ns | 65.16 ns | 195.4 / 613.2 fJ | 5.29 / 42.14 pW | 2.97 fF |
-| lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.786 us | 7.913 us | 6.065 ns | 10.05 ns | 710.2 / 1391 fJ | 39.92 / 979.7 pW | 3.54 fF |
-| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.58 us | 46.15 us | 34.99 ns | 76.65 ns | 209.3 / 720.7 fJ | 5.331 / 42.15 pW | 3.29 fF |
-| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.84 us | 9.555 us | 6.166 ns | 11.22 ns | 697.5 / 2050 fJ | 124.8 / 50.64 pW | 2.67 fF |
-| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 19.39 us | 68.2 us | 36.23 ns | 78.69 ns | 205.3 / 954.6 fJ | 13.42 / 3.35 pW | 2.46 fF |
+| lsbuf_rwcm_1 | tt_025C_1v80_lv0v30 | 6.489 us | 7.361 us | 5.686 ns | 8.575 ns | 758 / 1208 fJ | 39.82 / 979.6 pW | 3.23 fF |
+| lsbuf_rwcm_1 | ss_025C_1v60_lv0v27 | 16.72 us | 38.78 us | 29.96 ns | 64.86 ns | 196.2 / 608.6 fJ | 5.29 / 42.14 pW | 2.95 fF |
+| lsbuf_rwcm_iso_1 | tt_025C_1v80_lv0v30 | 6.782 us | 7.903 us | 6.031 ns | 10.02 ns | 708.3 / 1385 fJ | 39.92 / 979.7 pW | 3.51 fF |
+| lsbuf_rwcm_iso_1 | ss_025C_1v60_lv0v27 | 18.54 us | 46.1 us | 34.71 ns | 76.24 ns | 209.1 / 715.4 fJ | 5.33 / 42.15 pW | 3.26 fF |
+| lsbuf_wcm_1 | tt_025C_1v80_lv0v30 | 6.839 us | 9.539 us | 6.16 ns | 11.21 ns | 698 / 2049 fJ | 124.8 / 50.64 pW | 2.66 fF |
+| lsbuf_wcm_1 | ss_025C_1v60_lv0v27 | 19.38 us | 68.01 us | 36.24 ns | 78.64 ns | 205.5 / 954.1 fJ | 13.42 / 3.35 pW | 2.45 fF |
 
 Isolation cell: SLEEP->X arc (A = 1, SLEEP slews 0.02, 0.1, 0.4, 1.2, 3 ns) and sleep-state leakage:
 
 | corner | SLEEP fall -> X rise | SLEEP rise -> X fall | leakage SLEEP=1 A=0 / A=1 |
 |---|---|---|---|
-| ss_025C_1v60_lv0v27 | 14.62 us | 1.68 ns | 1.701 / 1.758 pW |
-| tt_025C_1v80_lv0v30 | 1.223 us | 0.9215 ns | 8.641 / 9.307 pW |
+| ss_025C_1v60_lv0v27 | 14.58 us | 1.68 ns | 1.701 / 1.758 pW |
+| tt_025C_1v80_lv0v30 | 1.219 us | 0.9212 ns | 8.641 / 9.308 pW |
 
 ## How the numbers are made
 
