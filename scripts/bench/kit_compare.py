@@ -30,6 +30,9 @@ one of those changed fails as well.
   every shifter shares.
 - leakage: DC operating point of each input state (A from its own source),
   P = I(VPWR)*VDDH + I(VDDL)*VDDL; X there must sit at the state's level.
+  Each cell's states in a deck of their own (the kit cell has more than one
+  operating point where it does not convert; a shared deck made the one
+  found depend on the other cells).
 - energy per transition: each supply's energy in the window after each edge
   less the operating-point power of the new input state over the window, mean
   of the two edges.
@@ -275,6 +278,16 @@ class Sim:
             out[tag] = dict(ph=r[f"ih_{tag}"] * self.vh, pl=r[f"il_{tag}"] * vl, x=r[f"x_{tag}"])
         return out
 
+    def op_cells(self, name, vl, states):
+        """The operating points of each cell's states in a deck of that cell alone: the kit cell at
+        a VDDL where it does not convert has more than one per state, and which one Newton finds
+        depended on the other cells of a shared deck (our netlists changing moved its A = 0 point
+        from X low to X high at 0.30 V). Alone, as in the report's generator, it is one answer."""
+        out = {}
+        for cell in dict.fromkeys(c for _, c, _, _ in states):
+            out.update(self.op(f"{name}_{CELLS.index(cell)}", vl, [s for s in states if s[1] == cell]))
+        return out
+
     def tran(self, name, cell, vl, slew, ph, window, numerics):
         """One run; {ok, fails, xhi, xlo (V), tplh, tphl (None: not measured), eh_r, el_r, eh_f, el_f (raw
         supply energies in `window` after each edge), aborted}."""
@@ -371,7 +384,7 @@ def simulate(report_path, out_json):
     sub = s.pool.submit
     futs = {}
     for v, tag in ((vlo, "low"), (vhi, "hi")):
-        futs[("op", tag)] = sub(s.op, f"op_{tag}", v, [(f"{k}{a}", cell, a, "0")
+        futs[("op", tag)] = sub(s.op_cells, f"op_{tag}", v, [(f"{k}{a}", cell, a, "0")
                                                         for k, cell in enumerate(CELLS) for a in (0, 1)])
     futs[("op", "sleep")] = sub(s.op, "op_sleep", vlo, [(f"s{a}", OURS[2], a, "vh") for a in (0, 1)])
     for cell in CELLS:

@@ -460,10 +460,12 @@ def case(case_dir, libdir, simdir, work):
         line = line.split("#", 1)[0].strip()
         if not line:
             continue
+        # file | cell | pin | function | expected: the function may hold "|" (or) itself
         parts = [p.strip() for p in line.split("|")]
-        if len(parts) != 5:
+        if len(parts) < 5 or parts[-1] not in ("PASS", "FAIL"):
             raise SystemExit(f"lib_function: bad case line '{line}'")
-        f, cell, pin, what, want = parts
+        f, cell, pin, want = parts[0], parts[1], parts[2], parts[-1]
+        what = "|".join(parts[3:-1])
         if f.startswith("(each shipped file"):
             controls.append(want)
             continue

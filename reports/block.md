@@ -46,10 +46,10 @@ change from run to run and from folder to folder with the same result
 |---|---|---|
 | router violations (final) | 0; `5_route_drc.rpt`: 0 items | `route.log` |
 | antenna violations | 0 (check_antennas on `6_final.odb`) | `route.log` |
-| check_placement | passes; 0 of 2584 instances unplaced | `route.log` |
+| check_placement | passes; 0 of 2582 instances unplaced | `route.log` |
 | leaf cells | wcm, rwcm, iso, tie: 1 each; tap_1: 4; fill_1, fill_2, fill_4: 1 each; all on even double rows | `route.log` |
 | supplies | VDD, VSS, VDDL: all shapes connected (check_power_grid); 11 VDDL via2 on the 11 leaf straps; 6 grid vias on bank32/VDDL | `route.log` |
-| LVS (Magic extraction + netgen vs `write_verilog -include_pwr_gnd`) | Circuits match uniquely (215 devices) | `lvs.log` |
+| LVS (Magic extraction + netgen vs `write_verilog -include_pwr_gnd`) | Circuits match uniquely (214 devices) | `lvs.log` |
 | Magic drc(full), merged `6_final.gds` | 0 | `drc.log` |
 | kit KLayout deck (feol, beol, offgrid) | 0 | `drc.log` |
 
@@ -62,12 +62,12 @@ shifter on its worst path, from `sta.log`:
 
 | corner | wcm A->X | rwcm A->X | iso A->X | bank32 worst A->X | worst path (slack) |
 |---|---|---|---|---|---|
-| tt | 6.558 us | 4.135 us | 4.761 us | 4.131 us (X[1]) | a_l[0] -> par flop, slack 93.43 us |
-| ss | 66.62 us | 36.68 us | 44.49 us | 36.57 us (X[24]) | a_l[0] -> par flop, slack 33.36 us |
+| tt | 6.544 us | 4.129 us | 4.754 us | 4.124 us (X[23]) | a_l[0] -> par flop, slack 93.45 us |
+| ss | 66.42 us | 36.61 us | 44.43 us | 36.50 us (X[3]) | a_l[0] -> par flop, slack 33.56 us |
 
 Design rules over both corners (`sta.log`): 35 max-slew violations, 0
 max-capacitance, 0 max-fanout. `build/block/sta/drv.rpt` lists the max-slew
-ones: slews 52.96 to 74.23 ns against a limit of 1.50 ns (the kit
+ones: slews 52.72 to 74.24 ns against a limit of 1.50 ns (the kit
 Liberty's max_transition); the largest are the inputs of the buffers the
 resizer put on the shifters' outputs, which carry the shifters' X edges (tens
 of ns). The figure stands on `spec/unmet.yaml` (block_max_slew_violations)
