@@ -70,13 +70,14 @@ FUNC_SIMS := $(foreach k,$(LIBCORNERS),$(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__$
 $(BENCHR)/function/$(LIB)__%.done: liberty/$(LIB)__%.lib $(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__%.json) $(FUNC_SRC)
 	@$(CHECK) $(BENCHR)/function/$(LIB)__$* $(FUNCPY) check $< $(FUNCW)
 	@touch $@
-$(BENCHR)/function/$(LIB)_bank__%.done: liberty/$(LIB)_bank__%.lib $(foreach c,$(FUNC_BANK),$(FUNCW)/$(c)__%.json) $(FUNC_SRC)
+$(BENCHR)/function/$(LIB)_bank__%.done: liberty/$(LIB)_bank__%.lib $(foreach c,$(call reverse_words,$(FUNC_BANK)),$(FUNCW)/$(c)__%.json) $(FUNC_SRC)
 	@$(CHECK) $(BENCHR)/function/$(LIB)_bank__$* $(FUNCPY) check $< $(FUNCW)
 	@touch $@
-FUNC_CHECKS := $(foreach k,$(LIBCORNERS),$(BENCHR)/function/$(LIB)__$(k).done) \
-               $(foreach k,$(or $(BANK_CORNERS),$(LIBCORNERS)),$(BENCHR)/function/$(LIB)_bank__$(k).done)
+# the banks' (longest) first, the slow corner first
+FUNC_CHECKS := $(foreach k,$(call reverse_words,$(or $(BANK_CORNERS),$(LIBCORNERS))),$(BENCHR)/function/$(LIB)_bank__$(k).done) \
+               $(foreach k,$(LIBCORNERS),$(BENCHR)/function/$(LIB)__$(k).done)
 
 .PHONY: test-bench
-test-bench: $(foreach k,$(LIBCORNERS),$(foreach c,$(SHIFT),$(BENCHR)/$(c)/$(k).done)) \
-            $(foreach m,$(BENCH_MUTS),$(BENCHR)/mut_$(m).done) $(FUNC_CHECKS)
+test-bench: $(FUNC_CHECKS) $(foreach k,$(LIBCORNERS),$(foreach c,$(SHIFT),$(BENCHR)/$(c)/$(k).done)) \
+            $(foreach m,$(BENCH_MUTS),$(BENCHR)/mut_$(m).done)
 STAGES += bench

@@ -74,6 +74,8 @@ $(BBR)/report_block_x2.done: $(RP_BLOCK) $(RP_DEPS) $(BB_FAIL)
 	@touch $@
 
 .PHONY: test-bankbench
-test-bankbench: $(foreach k,$(BANK_CORNERS),$(foreach c,$(BB_CELLS),$(BBR)/$(c)/$(k).done)) $(BBR)/mut_cell_rise.done \
+# longest simulations first (bank32, then the slow corner), so that make -j keeps every slot busy to the end
+test-bankbench: $(foreach c,$(call reverse_words,$(BB_CELLS)),$(foreach k,$(call reverse_words,$(BANK_CORNERS)),$(BBR)/$(c)/$(k).done)) \
+                $(BBR)/mut_cell_rise.done \
                 $(foreach r,liberty block,$(BBR)/report_$(r).done $(BBR)/report_$(r)_x2.done)
 STAGES += bankbench

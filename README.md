@@ -93,18 +93,25 @@ printed, then the list of figures not yet met and promised items not built
 (`spec/unmet.yaml`) with the
 values this run measured, and the run ends with "N passed, M failed" (every
 row of the gate table is a test). Measured on a clean clone with an empty
-HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`):
-45.6 min in all, 1015 passed, 0 failed (build 1254 s incl. characterisation:
-leaf cells 451 s and bank macros 1777 s of ngspice CPU, drc 30, lvs 4, lef 3,
-dc 7, tran 151, xor 4, lib 30, bank 34, block 118, mutate 69, spec 6, nokit 3,
-gates 25, release 6, bench 60, bankbench 658, reports 274, promises 5); the CI budget (`ci:` in
-the spec) is 60 min on 2 cores.
+HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`),
+at 28eaaf5: 72.2 min in all, 1059 passed, 0 failed (build 1899 s incl.
+characterisation: leaf cells 583 s and bank macros 2762 s of ngspice CPU, drc
+63, lvs 30, lef 5, dc 14, tran 214, xor 4, lib 34, bank 36, block 161, mutate
+156, spec 7, nokit 5, gates 26, release 9, bench 215, bankbench 1037, reports
+352, cases 62, promises 7). **That is over the CI budget** (`ci:` in the spec:
+60 min on 2 cores). Stages whose work did not change ran 30-58 % slower than in
+the previous measurement on the same kind of machine (45.6 min: tran 151 s,
+bankbench 658 s, bank characterisation 1777 s of CPU), and the checks of
+issues 32-34 add about 6 min (drc from the cells' GDS, LVS damages, the GDS
+damages of the mutate stage, the function simulations of the bench, stage
+cases); the wall time is reported, never asserted, and nothing has yet been
+done to bring it back under 60 min.
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |
 |---|---|
 | build | every cell, tile and the macro rebuilt from Tcl and schematic; Liberty characterised |
-| drc | every arrangement is built from the cells' own GDS, the files `make` delivers and the block's GDS merge instantiates (`scripts/checks/arrange_gds.py`: each cell placed by its LEF SIZE box, flattened, nothing re-generated), then checked by the kit KLayout deck (feol, beol, offgrid) and by Magic drc(full) on the same GDS read back: 0 items from each. Arrangements (`scripts/checks/drc_arrangements.py`): each cell between two `tap_1` in four stacked double rows R0, MX, R0, R0 (top to top, bottom to bottom, top to bottom); an abutment array where every cell meets every other and the kit cells of `DRC_KIT_NEIGHBOURS` in `tech/tech.tcl` (`fill_1`, `inv_1`, `decap_3` and the tap cells `tapvpwrvgnd_1`, `tap_1`, `tap_2`) on both sides, each shifter with its tap on the right, in four double rows R0, MX, R0, R0 starting 0, 2, 1 and 3 sites in, so every vertical abutment is met between different cells at several offsets. An empty layout is refused (the check once counted an empty cell). A Magic-assembled row streamed out by Magic would hide what the mask gets: Magic's GDS output grows and bridges implants across the gaps between neighbours |
+| drc | every arrangement is built from the cells' own GDS, the files `make` delivers and the block's GDS merge instantiates (`scripts/checks/arrange_gds.py`: each cell placed by its LEF SIZE box, flattened, nothing re-generated), then checked by the kit KLayout deck (feol, beol, offgrid) and by Magic drc(full) on the same GDS read back: 0 items from each. Arrangements (`scripts/checks/drc_arrangements.py`): each cell between two `tap_1` in four stacked double rows R0, MX, R0, R0 (top to top, bottom to bottom, top to bottom); an abutment array where every cell meets every other and the kit cells of `DRC_KIT_NEIGHBOURS` in `tech/tech.tcl` (`fill_1`, `inv_1`, `decap_3` and the tap cells `tapvpwrvgnd_1`, `tap_1`, `tap_2`; not `tapvgnd_1` / `tapvgnd2_1`, whose lone 0.067 um2 met1 pad fails met1.6 by itself, their implants and wells being `tap_1`'s) on both sides, each shifter with its tap on the right, in four double rows R0, MX, R0, R0 starting 0, 2, 1 and 3 sites in, so every vertical abutment is met between different cells at several offsets. An empty layout is refused (the check once counted an empty cell). A Magic-assembled row streamed out by Magic would hide what the mask gets: Magic's GDS output grows and bridges implants across the gaps between neighbours |
 | lvs | netgen with the kit setup: "Circuits match uniquely", no property or pin errors; device-less cells: no devices and equal port sets; and the two netlists' `.subckt` port lists in the same order (`scripts/checks/lvs_ports.py`: netgen pairs pins by name and never compares the order, which every user of a shipped SPICE netlist connects by); each shifter's feedback-cut mutant must fail. Damaged copies of every cell's two netlists of the day (`scripts/checks/lvs_damage.py`): the first two ports exchanged on the schematic's and on the layout's `.subckt` line, VPWR and VGND exchanged, and for the first device of every model W and L scaled just past the kit setup's tolerance (read from `sky130A_setup.tcl`: 1 % for the MOSFETs, past by the spec's tolerance step) must each fail LVS; the same just inside, and the unedited pair, must pass. The tiles and the macro list their bus pins MSB first, as their schematics |
 | lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect is drawn in the layout and every pin has a met1-or-above shape (its well, for VPB/VNB) carrying its net's label; OpenROAD places leaf cells among kit cells: check_placement passes and every leaf cell is on an even row |
 | dc | on the R+C netlist at both corners: tie HI/LO within 1 mV of the rails; tap/fill have no device and draw no current |
