@@ -31,6 +31,23 @@ select top cell
 extract path ext_$flavour
 extract do aliases
 extract all
+# Magic writes the coupling "cap" lines of a cell in hash-table order, which
+# changes from run to run (two clean clones of one commit: the same lines in
+# another order); ext2sim, extresist and ext2spice read the .ext back from disk
+# and sum in file order, so the last digits of the R+C netlist, and after its
+# 4-digit rounding the Liberty, changed with it. Each run of cap lines is sorted.
+proc canon_ext {path} {
+    set fh [open $path]; set lines [split [read $fh] "\n"]; close $fh
+    set out {}; set run {}
+    foreach l $lines {
+        if {[string match "cap *" $l]} { lappend run $l; continue }
+        if {$run ne {}} { lappend out {*}[lsort $run]; set run {} }
+        lappend out $l
+    }
+    if {$run ne {}} { lappend out {*}[lsort $run] }
+    set fh [open $path w]; puts -nonewline $fh [join $out "\n"]; close $fh
+}
+foreach f [glob -nocomplain [file join ext_$flavour *.ext]] { canon_ext $f }
 if {$flavour eq "lvs"} {
     ext2spice lvs
     ext2spice -p ext_$flavour -o ${cell}_lvs.spice

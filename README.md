@@ -140,6 +140,11 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
   cell is read back before its GDS is written (`ulvls::finish`): Magic
   8.3.629's `property MASKHINTS_* <value>` reads uninitialised memory and had
   dropped the top NSDM band from the tie and fill GDS.
+- Magic writes a cell's coupling `cap` lines in an order that changes from run
+  to run, and ext2sim / extresist / ext2spice sum in file order: two clean
+  clones of one commit gave an R+C netlist one last digit apart, and a
+  Liberty value one 4th digit apart. `scripts/magic/extract.tcl` sorts them
+  before the netlists are written.
 - Every ngspice run gets a `.spiceinit` with the kit's spinit plus
   `set num_threads=1` (`scripts/sim/spice.py`): ngspice sets its BSIM4
   OpenMP thread count itself (OMP_NUM_THREADS is not read), and two spinning
