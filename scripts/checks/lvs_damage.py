@@ -25,6 +25,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, ".."))
 import spec  # noqa: E402
+from lvs_ports import ports  # noqa: E402  (the .subckt port reader of the LVS check)
 
 
 class DamageError(Exception):
@@ -96,10 +97,11 @@ def devices(text):
     return out
 
 
-def generated(lay, sch):
+def generated(cell, lay, sch):
     """[(netlist, what, edit-fn, expected)] of the damages made from the day's netlists."""
-    cell = CELL
-    sp = ports_of(sch)
+    sp = ports(sch, cell)
+    if sp is None:
+        raise DamageError(f"no .subckt {cell} in {sch}")
     out = [("schematic", f"exchange {sp[0]} and {sp[1]} on the .subckt line",
             lambda s: swap_ports(s, cell, sp[0], sp[1]), "FAIL"),
            ("layout", f"exchange {sp[0]} and {sp[1]} on the .subckt line",
@@ -130,7 +132,7 @@ def generated(lay, sch):
     return out
 
 
-def from_case(path):
+def from_case(cell, path):
     out = []
     for line in open(path):
         line = line.split("#", 1)[0].strip()
@@ -143,7 +145,7 @@ def from_case(path):
         m = re.match(r"exchange (\S+) and (\S+) on the \.subckt line", what)
         n = re.match(r"([WL]) of (\S+) \(([0-9.]+)\) -> ([0-9.]+)", what)
         if m:
-            fn = (lambda s, a=m.group(1), b=m.group(2): swap_ports(s, CELL, a, b))
+            fn = (lambda s, a=m.group(1), b=m.group(2): swap_ports(s, cell, a, b))
         elif n:
             fn = (lambda s, k=n.group(1).lower(), d=n.group(2), v=n.group(4): set_param(s, d, k, v))
         elif what.startswith("no edit"):
@@ -154,25 +156,13 @@ def from_case(path):
     return out
 
 
-def ports_of(path):
-    for line in lines_joined(open(path).read()):
-        t = line.split()
-        if len(t) > 1 and t[0].lower() == ".subckt" and t[1] == CELL:
-            return t[2:]
-    raise DamageError(f"no .subckt {CELL} in {path}")
-
-
-CELL = None
-
-
 def main(argv):
-    global CELL
     if len(argv) not in (4, 6):
         sys.exit(__doc__)
-    CELL, lay, sch, work = argv[:4]
+    cell, lay, sch, work = argv[:4]
     os.makedirs(work, exist_ok=True)
     try:
-        damages = from_case(argv[5]) if "--case" in argv else generated(lay, sch)
+        damages = from_case(cell, argv[5]) if "--case" in argv else generated(cell, lay, sch)
         rows, bad = [], 0
         for k, (where, what, fn, want) in enumerate(damages):
             src = sch if where == "schematic" else lay
@@ -185,7 +175,7 @@ def main(argv):
             cp = os.path.join(d, os.path.basename(src))
             open(cp, "w").write(new)
             args = [cp, sch] if where == "layout" else [lay, cp]
-            p = subprocess.run([os.path.join(HERE, "lvs.sh"), CELL] + args + [os.path.join(d, "lvs")],
+            p = subprocess.run([os.path.join(HERE, "lvs.sh"), cell] + args + [os.path.join(d, "lvs")],
                                text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
             got = "PASS" if p.returncode == 0 else "FAIL"
             ok = got == want
@@ -193,10 +183,10 @@ def main(argv):
             ev = "; ".join(l for l in p.stdout.splitlines() if l.startswith("LVS ")) or p.stdout.strip()[-200:]
             rows.append(f"LVSDAMAGE {where} | {what} | expected {want} | got {got} | {'ok' if ok else 'NOT AS EXPECTED'} | {ev}")
     except DamageError as e:
-        print(f"LVSDAMAGE FAIL {CELL}: {e}")
+        print(f"LVSDAMAGE FAIL {cell}: {e}")
         return 1
     print("\n".join(rows))
-    print(f"LVSDAMAGE {CELL}: {len(rows) - bad} of {len(rows)} as expected")
+    print(f"LVSDAMAGE {cell}: {len(rows) - bad} of {len(rows)} as expected")
     return 1 if bad else 0
 
 
