@@ -158,6 +158,11 @@ $(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/ch
 $(R)/lef.done: lef
 	@$(CHECK) $(R)/lef python3 scripts/checks/lef_check.py $(B)/lef/$(LIB).lef $(B) --equal lef/$(LIB).lef
 	@touch $@
+# antenna areas of the committed LEF against the extracted layout, and its damages
+$(R)/lef_antenna.done: lef/$(LIB).lef $(foreach c,$(CELLS),$(B)/$(c)/$(c)_lvs.spice) scripts/checks/lef_antenna.py $(SPEC)
+	@$(CHECK) $(R)/lef_antenna python3 scripts/checks/lef_antenna.py $< $(B)
+	@$(CHECK) $(R)/lef_antenna_damage python3 scripts/checks/lef_antenna.py damages $< $(B) $(B)/checks/lef_antenna
+	@touch $@
 $(R)/place.done: lef scripts/checks/place_rows.tcl
 	@mkdir -p $(B)/checks/place
 	@ULVLS_TMP=$(B)/checks/place ULVLS_LEF=lef/$(LIB).lef ULVLS_CELLS="$(CELLS)" \
@@ -173,7 +178,7 @@ test-drc: $(R)/drc.done
 test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done $(R)/lvsdmg/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
 test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(R)/vmin.done
 test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
-test-lef: $(R)/lef.done $(R)/place.done
+test-lef: $(R)/lef.done $(R)/lef_antenna.done $(R)/place.done
 test-xor: $(R)/xor.done
 
 # test stages in order; mk/NN_<stage>.mk files append their own stages

@@ -61,8 +61,10 @@ $(R)/bank/drc/%.done: $(B)/%/$$*.gds scripts/checks/bank_drc.sh scripts/checks/d
 $(R)/bank/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice $(LVSCHK) $(SPEC)
 	@$(CHECK) $(R)/bank/lvs/$* scripts/checks/lvs.sh $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvs
 	@touch $@
-$(R)/bank/lef/%.done: $(B)/%/$$*.lef scripts/checks/lef_check.py
+$(R)/bank/lef/%.done: $(B)/%/$$*.lef $(B)/%/$$*_lvs.spice scripts/checks/lef_check.py scripts/checks/lef_antenna.py $(SPEC)
 	@$(CHECK) $(R)/bank/lef/$* python3 scripts/checks/lef_check.py $(B)/$*/$*.lef $(B) --equal lef/$*.lef
+	@$(CHECK) $(R)/bank/lef/antenna_$* python3 scripts/checks/lef_antenna.py lef/$*.lef $(B)
+	@$(CHECK) $(R)/bank/lef/antenna_damage_$* python3 scripts/checks/lef_antenna.py damages lef/$*.lef $(B) $(B)/checks/lef_antenna/$*
 	@touch $@
 
 # router access: pins on sky130hd met3 tracks at the macro edges, power stripes on met4

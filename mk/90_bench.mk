@@ -77,7 +77,24 @@ $(BENCHR)/function/$(LIB)_bank__%.done: liberty/$(LIB)_bank__%.lib $(foreach c,$
 FUNC_CHECKS := $(foreach k,$(call reverse_words,$(or $(BANK_CORNERS),$(LIBCORNERS))),$(BENCHR)/function/$(LIB)_bank__$(k).done) \
                $(foreach k,$(LIBCORNERS),$(BENCHR)/function/$(LIB)__$(k).done)
 
+# Multi-voltage attributes of every shipped Liberty file (related power and
+# ground pins, input_signal_level, level_shifter_*, isolation_*) against the
+# schematic's supply domains and the simulated truth table
+# (scripts/bench/lib_mv.py), then its generated damages, each of which must fail.
+MVPY  := python3 scripts/bench/lib_mv.py
+MV_SRC := scripts/bench/lib_mv.py $(FUNC_SRC)
+$(BENCHR)/mv/$(LIB)__%.done: liberty/$(LIB)__%.lib $(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__%.json $(B)/$(c)/xschem/$(c).spice) $(MV_SRC)
+	@$(CHECK) $(BENCHR)/mv/$(LIB)__$* $(MVPY) $< $(B) $(FUNCW)
+	@$(CHECK) $(BENCHR)/mv/dmg_$(LIB)__$* $(MVPY) damages $< $(B) $(FUNCW) $(BENCHW)/mv/$(LIB)__$*
+	@touch $@
+$(BENCHR)/mv/$(LIB)_bank__%.done: liberty/$(LIB)_bank__%.lib $(foreach c,$(FUNC_BANK),$(FUNCW)/$(c)__%.json $(B)/$(c)/xschem/$(c).spice) $(MV_SRC)
+	@$(CHECK) $(BENCHR)/mv/$(LIB)_bank__$* $(MVPY) $< $(B) $(FUNCW)
+	@$(CHECK) $(BENCHR)/mv/dmg_$(LIB)_bank__$* $(MVPY) damages $< $(B) $(FUNCW) $(BENCHW)/mv/$(LIB)_bank__$*
+	@touch $@
+MV_CHECKS := $(foreach k,$(or $(BANK_CORNERS),$(LIBCORNERS)),$(BENCHR)/mv/$(LIB)_bank__$(k).done) \
+             $(foreach k,$(LIBCORNERS),$(BENCHR)/mv/$(LIB)__$(k).done)
+
 .PHONY: test-bench
-test-bench: $(FUNC_CHECKS) $(foreach k,$(LIBCORNERS),$(foreach c,$(SHIFT),$(BENCHR)/$(c)/$(k).done)) \
+test-bench: $(FUNC_CHECKS) $(MV_CHECKS) $(foreach k,$(LIBCORNERS),$(foreach c,$(SHIFT),$(BENCHR)/$(c)/$(k).done)) \
             $(foreach m,$(BENCH_MUTS),$(BENCHR)/mut_$(m).done)
 STAGES += bench

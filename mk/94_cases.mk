@@ -10,6 +10,11 @@
 #   c-3   (issue 33) copies of the shipped Liberty files with one function or
 #         power_down_function replaced, against the cells simulated
 #         (scripts/bench/lib_function.py case), and every shipped file unedited
+#   c-4   (issue 37) bank R+C netlists with two bits crossed, simulated, the
+#         bank Liberty's function checked on them (lib_function.py crossings)
+#   c-5   (issue 38) copies of the shipped Liberty files with a function or
+#         power_down_function deleted or given per bit inside a bus
+#         (lib_function.py case), and every shipped file unedited
 CASES   := tests/fixtures/cases
 CASER   := $(R)/cases
 CASEW   := $(B)/checks/cases
@@ -35,5 +40,14 @@ $(CASER)/c-3.done: $(wildcard liberty/*.lib) $(FUNC_SIMS) $(wildcard $(CASES)/c-
 	@$(CHECK) $(CASER)/c-3 $(FUNCPY) case $(CASES)/c-3 liberty $(FUNCW) $(CASEW)/c-3
 	@touch $@
 
-test-cases: $(CASER)/sync.done $(CASER)/c-1.done $(CASER)/c-2.done $(CASER)/c-3.done
+$(CASER)/c-4.done: $(foreach c,$(FUNC_BANK),$(B)/$(c)/$(c)_rc.spice $(B)/$(c)/xschem/$(c).spice) \
+        $(wildcard liberty/$(LIB)_bank__*.lib) $(FUNC_SIMS) $(wildcard $(CASES)/c-4/*) $(FUNC_SRC)
+	@$(CHECK) $(CASER)/c-4 $(FUNCPY) crossings $(CASES)/c-4 liberty $(FUNCW) $(B) $(CASEW)/c-4
+	@touch $@
+$(CASER)/c-5.done: $(wildcard liberty/*.lib) $(FUNC_SIMS) $(wildcard $(CASES)/c-5/*) $(FUNC_SRC)
+	@$(CHECK) $(CASER)/c-5 $(FUNCPY) case $(CASES)/c-5 liberty $(FUNCW) $(CASEW)/c-5
+	@touch $@
+
+# c-4 first: its bank32 simulation is the longest run of the stage
+test-cases: $(CASER)/c-4.done $(CASER)/sync.done $(CASER)/c-1.done $(CASER)/c-2.done $(CASER)/c-3.done $(CASER)/c-5.done
 STAGES += cases

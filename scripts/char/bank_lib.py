@@ -138,7 +138,7 @@ def cell(bank, parts, lef):
     L += ["        bus (\"X\") {", f"            bus_type : \"{bt}\";", "            direction : output;",
           f"            function : \"{'(A&!SLEEP)' if iso else 'A'}\";", "            related_power_pin : \"VPWR\";",
           "            related_ground_pin : \"VGND\";",
-          f"            power_down_function : \"{libfmt.power_down(['SLEEP'] if iso else [])}\";",
+          f"            power_down_function : \"{libfmt.power_down(['A', 'SLEEP'] if iso else ['A'])}\";",
           f"            max_capacitance : {libfmt.num(loads[-1] * PF)};"]
     per_bit = []
     for rp, sense, tmpl, sl, t, p in arcs:

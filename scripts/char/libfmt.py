@@ -17,13 +17,13 @@ from char_cell import SIG  # noqa: E402  (numbers are rounded by char_cell.py)
 
 
 def power_down(pins):
-    """X's power_down_function: corrupt without its own supply and ground; a
-    plain shifter's X also without VDDL (A has no level then), but the
-    isolation cell's X is clamped to 0 by SLEEP whatever VDDL does (its
+    """An output's power_down_function: corrupt without its own supply and
+    ground; a plain shifter's X also without VDDL (A has no level then), but
+    the isolation cell's X is clamped to 0 by SLEEP whatever VDDL does (its
     isolation bench, and scripts/bench/lib_function.py on the R+C netlist),
     so VDDL is not in it (as the kit's isolation cells name only their
-    output's supply)."""
-    return "(!VPWR+VGND)" if "SLEEP" in pins else "(!VDDL+!VPWR+VGND)"
+    output's supply); a cell without A (tie: HI, LO) does not read VDDL at all."""
+    return "(!VDDL+!VPWR+VGND)" if "A" in pins and "SLEEP" not in pins else "(!VPWR+VGND)"
 
 
 def voltage_ranges(cell):
@@ -142,7 +142,8 @@ def cell_group(d):
                 L += ["            }"]
         elif p in ("HI", "LO"):
             L += ["            direction : output;", f"            function : \"{1 if p == 'HI' else 0}\";",
-                  "            related_power_pin : \"VPWR\";", "            related_ground_pin : \"VGND\";"]
+                  "            related_power_pin : \"VPWR\";", "            related_ground_pin : \"VGND\";",
+                  f"            power_down_function : \"{power_down(pins)}\";"]
         else:
             sys.exit(f"libfmt: no rule for pin {p} of {cell}")
         L += ["        }"]
