@@ -86,7 +86,7 @@ $(BW)/rc/%.spef: $(BW)/flow.done scripts/checks/block_rc.tcl $(SPEC_BLOCK)
 	    openroad -no_init -no_splash -exit scripts/checks/block_rc.tcl >$(BW)/rc/$*.log 2>&1 \
 	    || { tail -5 $(BW)/rc/$*.log; rm -f $@; exit 1; }
 	@[ -s $@ ]
-$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl $(SPEC_BLOCK) scripts/spec.py spec/unmet.yaml \
+$(R)/block/sta.done: $(BW)/flow.done scripts/checks/block_sta.tcl scripts/checks/block_pick.tcl $(SPEC_BLOCK) scripts/spec.py spec/unmet.yaml \
                      $(foreach r,$(BLK_RCS),$(BW)/rc/$(r).spef) $(wildcard $(BLK_STA_LIBS))
 	@BLK_RES=$(BRES) BLK_RC=$(BW)/rc BLK_LIBS="$(BLK_LIBS)" BLK_OUT=$(BW)/sta \
 	    $(CHECK) $(R)/block/sta sta -no_init -no_splash -exit scripts/checks/block_sta.tcl

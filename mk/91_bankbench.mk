@@ -55,7 +55,8 @@ RP_LIB   := reports/liberty.md $(wildcard liberty/$(LIB)__*.lib) \
             $(foreach c,$(SHIFT),$(R)/lib/arc/$(c).done) lef/$(LIB)__bank32.lef
 RP_BLOCK := reports/block.md $(foreach t,flow route drc lvs sta,$(R)/block/$(t).done) lef/$(LIB)__bank32.lef \
             lef/$(LIB).lef $(B)/$(LIB)__bank32/$(LIB)__bank32.gds
-$(BBR)/report_liberty.done: $(RP_LIB) $(RP_DEPS)
+$(BBR)/report_liberty.done: $(RP_LIB) $(RP_DEPS) scripts/char/report.py scripts/checks/report_inputs.py
+	@$(CHECK) $(BBR)/report_liberty_remade python3 scripts/checks/report_inputs.py reports/liberty.md $(RPW)/remade
 	@$(CHECK) $(BBR)/report_liberty $(RCPY) liberty reports/liberty.md
 	@touch $@
 $(BBR)/report_block.done: $(RP_BLOCK) $(RP_DEPS)

@@ -33,6 +33,16 @@ $(RPTCHK)/every.done: $(RPT_CHK)
 	@$(CHECK) $(RPTCHK)/every $(RPTPY) every $(RPT_MD) $(RPTB)/sim.json
 	@touch $@
 
+# the report is what its command writes at this checkout: the sha256 of every
+# input it records (spec: reports) equals this checkout's (scripts/checks/report_inputs.py);
+# a copy with one recorded digest changed must fail
+$(RPTCHK)/inputs.done: $(RPT_MD) $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) lef/$(LIB).lef spec/unmet.yaml \
+        scripts/report_compare_kit.py scripts/sim/kitbench.py scripts/sim/spice.py scripts/checks/report_inputs.py $(SPEC)
+	@$(CHECK) $(RPTCHK)/inputs python3 scripts/checks/report_inputs.py $(RPT_MD) $(RPTB)/inputs
+	@$(CHECK) $(RPTCHK)/inputs_stale sh -c 'python3 scripts/checks/report_inputs.py stale $(RPT_MD) $(RPTB)/inputs/compare_kit.md \
+	    && scripts/checks/expect_fail.sh python3 scripts/checks/report_inputs.py $(RPTB)/inputs/compare_kit.md $(RPTB)/inputs'
+	@touch $@
+
 .PHONY: test-reports
-test-reports: $(RPTCHK)/compare_kit.done $(foreach k,$(RPT_KINDS),$(RPTCHK)/doubled_$(k).done) $(RPTCHK)/every.done
+test-reports: $(RPTCHK)/inputs.done $(RPTCHK)/compare_kit.done $(foreach k,$(RPT_KINDS),$(RPTCHK)/doubled_$(k).done) $(RPTCHK)/every.done
 STAGES += reports

@@ -48,6 +48,12 @@ def load(path=None):
         sys.exit("error: Python module yaml (PyYAML) is missing: run .ci/install")
     with open(path or PATH) as fh:
         data = yaml.safe_load(fh)
+    # the characterisation grid becomes Liberty index_1 / index_2, which must
+    # increase; every "largest slew / load" (max_transition, max_capacitance,
+    # default_max_transition) is taken with max(), never by position
+    for key, vals in (data.get("characterisation") or {}).items():
+        if isinstance(vals, list) and any(b <= a for a, b in zip(vals, vals[1:])):
+            raise SpecError(f"characterisation.{key} {vals} does not increase (a Liberty index must)")
     if path is None:
         _spec = data
     return data

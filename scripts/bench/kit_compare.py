@@ -1011,7 +1011,7 @@ def compare(rep, sim, area):
     # is where the kit sweep ends
     kp = sim["vmin"][KIT]["pass"]
     if kp["ok"]:
-        err = rep.conditions["kit_phase_hi"] / (4 * max(kp["tplh"], kp["tphl"])) - 1
+        err = rep.conditions["kit_phase_hi"] / kit_phase(kp["tplh"], kp["tphl"]) - 1
         out += [(ok, f"kit phase at its lowest VDDL against 4 x the bench's delay there: {t}")
                 for ok, t in (spec.gate(r, err) for r in rows)]
     else:
@@ -1095,6 +1095,12 @@ def run_check(report_text, sim, area, name, quiet=False):
         for ok, t in lines:
             print(f"{'ok  ' if ok else 'FAIL'} {t}")
     return rep, lines, bad
+
+
+def kit_phase(tplh, tphl):
+    """The report's rule for the kit's phase at its lowest VDDL: 4 x the slower
+    of its two delays there (scripts/checks/extremes.py)."""
+    return 4 * max(tplh, tphl)
 
 
 def worst(rep, lines):

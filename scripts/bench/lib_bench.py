@@ -437,13 +437,13 @@ def check(lib_path, cell, corner, sim_path, out=print):
         ok = bool(big) and converts(big[0], f"{pin}->X at the largest slew and load")
         pg = cg.one("pin", pin)
         mt = pg.num("max_transition") * tu if "max_transition" in pg.attrs else None
-        want = (slews if pin == "A" else sleeps)[-1]
+        want = max(slews if pin == "A" else sleeps)
         rep.line(mt is not None and same(mt, want) and ok, f"{pin} max_transition",
                  f"{mt} s: the largest slew of the grid {want:g} s{'' if ok else ', where the cell fails'}")
         if pin == "A":
             mc = xpin.num("max_capacitance") * cu if "max_capacitance" in xpin.attrs else None
-            rep.line(mc is not None and same(mc, loads[-1]) and ok, "X max_capacitance",
-                     f"{mc} F: the largest load of the grid {loads[-1]:g} F{'' if ok else ', where the cell fails'}")
+            rep.line(mc is not None and same(mc, max(loads)) and ok, "X max_capacitance",
+                     f"{mc} F: the largest load of the grid {max(loads):g} F{'' if ok else ', where the cell fails'}")
 
     # ---- input pins: rise / fall capacitance
     for pin, cap in sorted(data["caps"].items()):

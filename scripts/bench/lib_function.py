@@ -15,9 +15,9 @@ sim: the truth table of the cell, and what its outputs do with an input-side
   not from any Liberty. An input named A (or a bit of bus A) swings to VDDL,
   the other inputs (SLEEP) to VDDH, as every bench of the project drives them.
   Vectors: every combination of the inputs; a bus takes the patterns of
-  bus_patterns() (bit k of each bit's index, and its complement: any two bits
-  of the bus take unequal values, in both orders, on some vector) against
-  every combination of the other inputs. One transient, each
+  bus_patterns() (a constant-weight code: any two bits of the bus take
+  unequal values, in both orders, on some vector) against every combination
+  of the other inputs. One transient, each
   vector held one phase of the corner (spec processes/cells: phase), outputs
   sampled at its end and read as 1 / 0 / x by the spec's rows of check
   lib_function (x_high, x_low, V/VDDH). Then, a static condition, DC operating
@@ -44,6 +44,7 @@ crossings: the lines of case c-4's crossings.txt, each a bank's R+C netlist
   with two bits crossed, simulated and checked with its expected verdict.
 """
 import itertools
+import math
 import json
 import os
 import re
@@ -193,15 +194,20 @@ def base(pin):
 
 def bus_patterns(bits):
     """Patterns ({bit: 0|1}) of one bus that tell any two of its bits apart,
-    in both orders: for every k < ceil(log2 n), bit i takes bit k of its own
-    index i, then its complement. Two bits i != j differ in some bit k of their
-    indices, so patterns k and k' give them (1, 0) and (0, 1): a crossing,
-    copying, AND or OR of any two bits is seen; every bit takes 0 and 1. k = 0
-    is the alternating pair ("odd bits 1", "even bits 1"), neighbours opposite.
-    8 bits: 6 patterns, 32 bits: 10."""
-    idx = {p: int(re.search(r"\[(\d+)\]$", p).group(1)) for p in bits}
-    width = max(1, max(idx.values()).bit_length())
-    return [{p: ((idx[p] >> k) & 1) ^ inv for p in bits} for k in range(width) for inv in (0, 1)]
+    in both orders, in few vectors: each bit gets its own set of w = K // 2 of
+    K vectors (the smallest K with C(K, w) >= n, the sets in lexicographic
+    order by bit index) and is 1 exactly in those. Two different sets of the
+    same size each hold a vector the other lacks, so any two bits i != j take
+    (1, 0) on some vector and (0, 1) on another: a crossing, copying, AND or OR
+    of any two bits is seen; every bit takes 0 and 1. 8 bits: 5 vectors, 32
+    bits: 7 (C(7, 3) = 35)."""
+    n = len(bits)
+    k = 2
+    while math.comb(k, k // 2) < n:
+        k += 1
+    order = sorted(bits, key=lambda p: int(re.search(r"\[(\d+)\]$", p).group(1)))
+    sets = dict(zip(order, itertools.combinations(range(k), k // 2)))
+    return [{p: int(v in sets[p]) for p in bits} for v in range(k)]
 
 
 def vectors(inputs):

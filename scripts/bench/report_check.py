@@ -101,6 +101,18 @@ class Verdicts:
         return failed
 
 
+
+def max_sig_digits(numbers):
+    """The most significant digits of any of the numbers (texts); 0 for none
+    (scripts/checks/extremes.py)."""
+    return max((len(Decimal(x).normalize().as_tuple().digits) for x in numbers), default=0)
+
+
+def slew_range(viol):
+    """(smallest, largest) violating slew of drv.rpt's (limit, slew) pairs
+    (scripts/checks/extremes.py)."""
+    return min(s for _, s in viol), max(s for _, s in viol)
+
 def rounds_to(shown, value):
     """True when value, rounded to the last digit of the printed number shown, is shown."""
     d = Decimal(shown.replace("+", ""))
@@ -196,12 +208,11 @@ def check_liberty(path, out=print):
                      f"liberty/{LIB}__{k}.lib time_unit")
 
     def r_sig(m):
-        n, worst = int(m.group(1)), 0
-        for k in corners:
-            txt = open(os.path.join(ROOT, "liberty", f"{LIB}__{k}.lib")).read()
-            for vals in re.findall(r"values\s*\((.*?)\)\s*;", txt, re.S):
-                for x in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", vals):
-                    worst = max(worst, len(Decimal(x).normalize().as_tuple().digits))
+        n = int(m.group(1))
+        worst = max_sig_digits(x for k in corners
+                               for vals in re.findall(r"values\s*\((.*?)\)\s*;", open(os.path.join(
+                                   ROOT, "liberty", f"{LIB}__{k}.lib")).read(), re.S)
+                               for x in re.findall(r"[-+]?\d[\d.]*(?:e[-+]?\d+)?", vals))
         V.add("significant digits", m.group(1), worst <= n, "every table value of the committed Liberty",
               f"at most {worst} digits found")
 
@@ -498,8 +509,9 @@ def check_block(path, out=print):
         src = "build/block/sta/drv.rpt"
         if not viol:
             return V.add("max-slew list", "drv.rpt", False, src, "no violation listed")
-        V.reread("smallest violating slew", m.group(1), min(s for _, s in viol), src)
-        V.reread("largest violating slew", m.group(2), max(s for _, s in viol), src)
+        lo, hi = slew_range(viol)
+        V.reread("smallest violating slew", m.group(1), lo, src)
+        V.reread("largest violating slew", m.group(2), hi, src)
         lims = sorted({lim for lim, _ in viol})
         said = [g for g in (m.group(3), m.group(4), m.group(5)) if g]
         V.add("max-slew limits", " / ".join(said) + " ns",

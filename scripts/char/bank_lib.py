@@ -58,19 +58,28 @@ def arc(parts, kind):
     bits = [str(b) for b in parts["leak"]["bits"]]
     tab = {b: {e: [parts[k]["tables"][b][e] for k in keys] for e in ENTRIES} for b in bits}
     pw = {e: [parts[k]["power"][e] for k in keys] for e in ("rise_power", "fall_power")}
-    return slews, tab, pw, parts[keys[0]]["caps"]
+    # input capacitance over the fastest ramp, as the leaf cells' (char_cell.py)
+    return slews, tab, pw, parts[min(keys, key=lambda k: parts[k]["slew"])]["caps"]
+
+
+def rel_diff(a, b):
+    """|a - b| over the larger magnitude of the two (0 when both are 0)."""
+    m = max(abs(a), abs(b))
+    return abs(a - b) / m if m else 0.0
 
 
 def spread(tab):
-    """Largest relative difference between the characterised bits, over every entry and point."""
+    """Largest relative difference between any two characterised bits, over
+    every entry and table point (scripts/checks/extremes.py feeds it unequal
+    bits in every order)."""
     bits = list(tab)
-    worst = 0.0
-    for e in ENTRIES:
-        for b in bits[1:]:
-            for ra, rb in zip(tab[bits[0]][e], tab[b][e]):
-                for va, vb in zip(ra, rb):
-                    worst = max(worst, abs(va - vb) / max(abs(va), abs(vb)))
-    return worst
+    return max((rel_diff(va, vb) for e in ENTRIES for k, a in enumerate(bits) for b in bits[k + 1:]
+                for ra, rb in zip(tab[a][e], tab[b][e]) for va, vb in zip(ra, rb)), default=0.0)
+
+
+def nearest_bit(bits, i):
+    """The characterised bit nearest bit i (the lower one of two as near)."""
+    return min(bits, key=lambda b: (abs(b - i), b))
 
 
 def mean(rows_list):
@@ -120,7 +129,7 @@ def cell(bank, parts, lef):
           "            related_power_pin : \"VDDL\";", "            related_ground_pin : \"VGND\";",
           f"            capacitance : {libfmt.num((cr + cf) / 2)};", f"            rise_capacitance : {libfmt.num(cr)};",
           f"            fall_capacitance : {libfmt.num(cf)};", "            input_signal_level : \"VDDL\";",
-          "            level_shifter_data_pin : true;", f"            max_transition : {libfmt.num(slews[-1] * NS)};"]
+          "            level_shifter_data_pin : true;", f"            max_transition : {libfmt.num(max(slews) * NS)};"]
     L += ["            isolation_cell_data_pin : true;"] if iso else []
     L += ["        }"]
     arcs = [("A", "positive_unate", "ulvls_del_a", slews, tab, pw)]
@@ -132,14 +141,14 @@ def cell(bank, parts, lef):
               f"            capacitance : {libfmt.num((c['rise'] + c['fall']) / 2 * PF)};",
               f"            rise_capacitance : {libfmt.num(c['rise'] * PF)};",
               f"            fall_capacitance : {libfmt.num(c['fall'] * PF)};",
-              "            isolation_cell_enable_pin : true;", f"            max_transition : {libfmt.num(ss[-1] * NS)};",
+              "            isolation_cell_enable_pin : true;", f"            max_transition : {libfmt.num(max(ss) * NS)};",
               "        }"]
         arcs.append(("SLEEP", "negative_unate", "ulvls_del_sleep", ss, stab, spw))
     L += ["        bus (\"X\") {", f"            bus_type : \"{bt}\";", "            direction : output;",
           f"            function : \"{'(A&!SLEEP)' if iso else 'A'}\";", "            related_power_pin : \"VPWR\";",
           "            related_ground_pin : \"VGND\";",
           f"            power_down_function : \"{libfmt.power_down(['A', 'SLEEP'] if iso else ['A'])}\";",
-          f"            max_capacitance : {libfmt.num(loads[-1] * PF)};"]
+          f"            max_capacitance : {libfmt.num(max(loads) * PF)};"]
     per_bit = []
     for rp, sense, tmpl, sl, t, p in arcs:
         d = spread(t)
@@ -159,7 +168,7 @@ def cell(bank, parts, lef):
             break
         L += [f"            pin (\"X[{i}]\") {{"]
         for rp, sense, tmpl, sl, t in per_bit:
-            near = str(min(bits, key=lambda b: (abs(b - i), b)))
+            near = str(nearest_bit(bits, i))
             L += ["    " + x for x in timing_lines(rp, sense, tmpl, sl, loads, t[near])]
         L += ["            }"]
     L += ["        }", "    }"]

@@ -116,18 +116,18 @@ def cell_group(d):
                   f"            fall_capacitance : {num(c['fall'])};"]
             if p == "A":
                 L += ["            input_signal_level : \"VDDL\";", "            level_shifter_data_pin : true;",
-                      f"            max_transition : {num(d['slews'][-1])};"]
+                      f"            max_transition : {num(max(d['slews']))};"]
                 if "SLEEP" in pins:
                     L += ["            isolation_cell_data_pin : true;"]
             else:
                 L += ["            isolation_cell_enable_pin : true;",
-                      f"            max_transition : {num(d['sleep_slews'][-1])};"]
+                      f"            max_transition : {num(max(d['sleep_slews']))};"]
         elif p == "X":
             func = "(A&!SLEEP)" if "SLEEP" in pins else "A"
             L += ["            direction : output;", f"            function : \"{func}\";",
                   "            related_power_pin : \"VPWR\";", "            related_ground_pin : \"VGND\";",
                   f"            power_down_function : \"{power_down(pins)}\";",
-                  f"            max_capacitance : {num(d['loads'][-1])};"]
+                  f"            max_capacitance : {num(max(d['loads']))};"]
             for rp, t in d["arcs"].items():
                 sl = d["slews"] if rp == "A" else d["sleep_slews"]
                 tmpl = "ulvls_del_a" if rp == "A" else "ulvls_del_sleep"
@@ -174,7 +174,7 @@ def header(corner, slews, loads, sleep_slews, lib=None, what=None):
          "    slew_derate_from_library : 1;",
          "    default_cell_leakage_power : 0;", "    default_input_pin_cap : 0;",
          "    default_output_pin_cap : 0;", "    default_inout_pin_cap : 0;", "    default_fanout_load : 1;",
-         f"    default_max_transition : {num(slews[-1])};",
+         f"    default_max_transition : {num(max(slews))};",
          "    nom_process : 1;", f"    nom_temperature : {num(c['temp'])};", f"    nom_voltage : {num(vh)};",
          f"    voltage_map (\"VPWR\", {num(vh)});", f"    voltage_map (\"VDDL\", {num(vl)});",
          "    voltage_map (\"VGND\", 0);", f"    voltage_map (\"VPB\", {num(vh)});", "    voltage_map (\"VNB\", 0);",

@@ -52,10 +52,12 @@ foreach i [get_cells *] {
     if {[string match *sky130_ulvls__lsbuf* $ln] || [string match *sky130_ulvls__bank* $ln]} { lappend shifters $i }
 }
 if {![llength $shifters]} { puts "BLOCK FAIL no shifter instance in the netlist"; exit 1 }
+source [file join [file dirname [info script]] block_pick.tcl]
 foreach c $corners {
-    set worst_ax 0.0; set worst_ax_at ""; set n 0; set wb 0.0; set wb_at ""
+    set arcs {}
     foreach i $shifters {
         set iname [get_full_name $i]
+        set lcell [lindex [split [get_full_name [get_lib_cells -of_objects $i]] /] end]
         foreach xp [get_pins $iname/X*] {
             set xpn [get_full_name $xp]
             set ap [string map {/X /A} $xpn]
@@ -69,14 +71,17 @@ foreach c $corners {
             }
             if {$ta eq "" || $tx eq ""} { puts "BLOCK FAIL $c: path through $xpn does not pass $ap"; incr fails; continue }
             set d [expr {$tx - $ta}]
-            incr n
-            if {[string match u_* $iname] && ![string match *bank* $iname]} { puts [format "BLOCK %s A->X %-14s %10.3f ns" $c $iname $d] }
-            if {$d > $worst_ax} { set worst_ax $d; set worst_ax_at $xpn }
-            if {[string match *bank* $iname] && $d > $wb} { set wb $d; set wb_at $xpn }
+            lappend arcs [list $xpn $lcell $d]
+            if {[string match u_* $iname] && ![string match *bank* $lcell]} { puts [format "BLOCK %s A->X %-14s %10.3f ns" $c $iname $d] }
         }
     }
-    if {$wb_at ne ""} { puts [format "BLOCK %s bank32 worst A->X %.3f ns at %s" $c $wb $wb_at] }
-    puts [format "BLOCK %s worst A->X %.3f ns at %s (%d shifter arcs timed)" $c $worst_ax $worst_ax_at $n]
+    set w [block_pick::worst $arcs sky130_ulvls__bank32]
+    if {[llength [dict get $w cell]]} {
+        lassign [dict get $w cell] wb_at wb
+        puts [format "BLOCK %s bank32 worst A->X %.3f ns at %s" $c $wb $wb_at]
+    }
+    lassign [dict get $w all] worst_ax_at worst_ax
+    puts [format "BLOCK %s worst A->X %.3f ns at %s (%d shifter arcs timed)" $c $worst_ax $worst_ax_at [llength $arcs]]
     set wpe [find_timing_paths -corner $c -path_delay max]
     set ws [get_property [lindex $wpe 0] slack]
     puts [format "BLOCK %s worst path: %s -> %s, slack %.3f ns" $c \

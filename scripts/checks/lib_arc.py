@@ -34,6 +34,12 @@ KEYS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TMAX = "20n"         # characterisation runs at 100n
 
 
+
+def largest_transition(tables):
+    """The largest X transition of an arc's rise and fall transition tables
+    ({entry: (index_1, index_2, rows)}; scripts/checks/extremes.py)."""
+    return max(v for k in ("rise_transition", "fall_transition") for row in tables[k][2] for v in row)
+
 def block(text, start):
     """Text of the {...} group opening at or after start."""
     i, j = libfmt.brace_span(text, start)
@@ -113,7 +119,7 @@ def main():
                                    [c * cs], settle, TMAX, fixed=fixed)
     sim = copies[0]
     # the largest X transition the Liberty ships for this arc (a figure of the unmet list)
-    xt = max(v for k in ("rise_transition", "fall_transition") for row in tables[k][2] for v in row)
+    xt = largest_transition(tables)
     spice.spec.record(f"x_transition_max/{cell}/{corner}", xt * ts * 1e9, "ns", "lib_arc")
     fail = False
     print(f"ARC {cell} {corner}: slew {s:.5g} x {ts:g} s, load {c:.5g} x {cs:g} F "

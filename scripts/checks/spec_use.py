@@ -98,7 +98,7 @@ def liberty(files):
         for k, v in want.items():
             expect(f"{base} voltage_map {k} (V)", None if vmap.get(k) is None else vmap[k] * u["v"], v)
         dmt = num(lib.attrs.get("default_max_transition"))
-        expect(f"{base} default_max_transition (s)", None if dmt is None else dmt * u["t"], ch["slews"][-1])
+        expect(f"{base} default_max_transition (s)", None if dmt is None else dmt * u["t"], max(ch["slews"]))
         for cell in lib.find("cell"):
             rng = cell.complex.get("input_voltage_range")
             if rng:
@@ -108,9 +108,9 @@ def liberty(files):
                 expect(f"{base} {cell.name} output_voltage_range", rng and tuple(map(float, rng[0])), tuple(vout))
             for pin in pins(cell):
                 p = re.sub(r"\[\d+\]$", "", pin.name)
-                limit = {"A": ("max_transition", u["t"], ch["slews"][-1]),
-                         "SLEEP": ("max_transition", u["t"], ch["sleep_slews"][-1]),
-                         "X": ("max_capacitance", u["c"], ch["loads"][-1])}.get(p)
+                limit = {"A": ("max_transition", u["t"], max(ch["slews"])),
+                         "SLEEP": ("max_transition", u["t"], max(ch["sleep_slews"])),
+                         "X": ("max_capacitance", u["c"], max(ch["loads"]))}.get(p)
                 if limit:
                     v = num(pin.attrs.get(limit[0]))
                     expect(f"{base} {cell.name} pin {pin.name} {limit[0]} (SI)", None if v is None else v * limit[1],

@@ -124,7 +124,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | spec | what is in use equals the spec (`scripts/checks/spec_use.py`): every committed Liberty (name, nom_voltage, nom_temperature, operating_conditions, each voltage_map, default_max_transition, pin max_transition / max_capacitance, voltage ranges) and the set of Liberty corners; the corners the characteriser ran and the model, temperature and supplies of every deck it ran; the generated SDC and the flow's `6_final.sdc` as OpenSTA reads them back (clock, input/output delay, input transition, load, derates); what the block STA read (kit Liberty and parasitic corner per library corner, derates) and the OpenRCX deck of each parasitic corner. Damaged copies must each fail: clock period +1 unit, VDDL voltage_map +10 mV, a derate +0.01, a corner's temperature +1 C (Liberty, and a characterisation deck), the parasitic corners of two library corners swapped |
 | nokit | `make` and `make test` with PDK_ROOT unset, pointing at an empty folder, and at a folder holding a kit named `nokit`; `make cell` with an unknown cell, `make corner` with an unknown corner: each in a fresh copy of the sources, one line naming the problem, a non-zero exit, nothing under build/ |
 | gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test |
-| bench | the independent bench (`scripts/bench/`: its own Liberty reader, decks, stimulus and measurement, no code of the characteriser) re-simulates every shifter at every characterised corner on its R+C netlist: every table of every arc (delay, transition, internal energy) at three points (smallest, centre, largest slew and load), the leakage of every `when` state (DC operating point), the input pin capacitances, the timing sense, max_capacitance / max_transition (full swing and one X edge per input edge there), input_voltage_range (converts cleanly at both ends); against the committed Liberty within the spec's bench_* tolerances. Every `function` and `power_down_function` of every shipped Liberty file (leaf and bank, both corners) against the cell simulated on its R+C netlist at the file's corner (`scripts/bench/lib_function.py`; pins and directions from the schematic): every output of the cell must be in the Liberty with a `function` and, the cell having pg pins, a `power_down_function` (an output with nothing to judge fails), and a bit's own pin group inside a bus is judged as OpenSTA reads it (it overrides the bus's attribute for that bit); the function at every input vector, read by the spec's logic levels: a bus bit by bit, under patterns that give any two of its bits unequal values in both orders (bit k of each bit's index and its complement: 6 vectors for 8 bits, 10 for 32; the check fails on a simulation whose vectors do not tell every two bits apart), so a crossing, copy, AND or OR of any two bits is seen; power_down_function must name the output's own supply and ground, and VDDL exactly when the output is not held with VDDL off (DC operating points with VDDL and A at 0 V and floating): the isolation cells' X is held at 0 by SLEEP whatever VDDL does, so theirs is `(!VPWR+VGND)`, as the kit's isolation cells; the tie cell's HI and LO, which read no VDDL, have `(!VPWR+VGND)` too. The multi-voltage attributes of every shipped Liberty file (`scripts/bench/lib_mv.py`) against the cell: each pin's `related_power_pin` / `related_ground_pin` is the supply and ground its devices reach in the schematic (an input: the rails of the pfets / nfets it gates; an output: of its pull-up / pull-down), `input_signal_level` and `level_shifter_data_pin` exactly on the inputs whose domain is not the outputs', `is_level_shifter` and `level_shifter_type` (LH: every such input's voltage_map below the outputs'), and `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` exactly as the simulated truth table shows (an input that at one value clamps every output to one constant, VDDL on and off, the outputs following the data inputs otherwise); every attribute of every cell changed, deleted, added where the cell makes no such claim, or overridden on one bit of a bus, each in a copy that must fail. Ten damaged Liberty copies (cell_rise/fall, transitions, powers, two leakage states swapped; timing_sense flipped; a table x2 and x0.5; index_1/index_2 swapped; max_capacitance = smallest load; input_voltage_range widened 10 %) must each fail |
+| bench | the independent bench (`scripts/bench/`: its own Liberty reader, decks, stimulus and measurement, no code of the characteriser) re-simulates every shifter at every characterised corner on its R+C netlist: every table of every arc (delay, transition, internal energy) at three points (smallest, centre, largest slew and load), the leakage of every `when` state (DC operating point), the input pin capacitances, the timing sense, max_capacitance / max_transition (full swing and one X edge per input edge there), input_voltage_range (converts cleanly at both ends); against the committed Liberty within the spec's bench_* tolerances. Every `function` and `power_down_function` of every shipped Liberty file (leaf and bank, both corners) against the cell simulated on its R+C netlist at the file's corner (`scripts/bench/lib_function.py`; pins and directions from the schematic): every output of the cell must be in the Liberty with a `function` and, the cell having pg pins, a `power_down_function` (an output with nothing to judge fails), and a bit's own pin group inside a bus is judged as OpenSTA reads it (it overrides the bus's attribute for that bit); the function at every input vector, read by the spec's logic levels: a bus bit by bit, under patterns that give any two of its bits unequal values in both orders (a constant-weight code: each bit is 1 on its own set of K // 2 of K vectors, so two bits are each 1 where the other is 0; 5 vectors for 8 bits, 7 for 32; the check fails on a simulation whose vectors do not tell every two bits apart), so a crossing, copy, AND or OR of any two bits is seen; power_down_function must name the output's own supply and ground, and VDDL exactly when the output is not held with VDDL off (DC operating points with VDDL and A at 0 V and floating): the isolation cells' X is held at 0 by SLEEP whatever VDDL does, so theirs is `(!VPWR+VGND)`, as the kit's isolation cells; the tie cell's HI and LO, which read no VDDL, have `(!VPWR+VGND)` too. The multi-voltage attributes of every shipped Liberty file (`scripts/bench/lib_mv.py`) against the cell: each pin's `related_power_pin` / `related_ground_pin` is the supply and ground its devices reach in the schematic (an input: the rails of the pfets / nfets it gates; an output: of its pull-up / pull-down), `input_signal_level` and `level_shifter_data_pin` exactly on the inputs whose domain is not the outputs', `is_level_shifter` and `level_shifter_type` (LH: every such input's voltage_map below the outputs'), and `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` exactly as the simulated truth table shows (an input that at one value clamps every output to one constant, VDDL on and off, the outputs following the data inputs otherwise); every attribute of every cell changed, deleted, added where the cell makes no such claim, or overridden on one bit of a bus, each in a copy that must fail. Ten damaged Liberty copies (cell_rise/fall, transitions, powers, two leakage states swapped; timing_sense flipped; a table x2 and x0.5; index_1/index_2 swapped; max_capacitance = smallest load; input_voltage_range widened 10 %) must each fail |
 | bankbench | ngspice on each extracted macro (bank8 and bank8_iso bits 0 and 4, bank32 bits 16 and 20: not the characteriser's bits; three table points; the SLEEP arc of bank8_iso too) against every A[i] -> X[i] (and SLEEP -> X[i]) arc of that macro in the bank Liberty (a copy with one arc doubled must fail); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
 | reports | every figure of `reports/compare_kit.md` (delays, FO4, energies, leakage per state, the kit cell's figures, minimum VDDL: full swing there and none 10 mV below) re-simulated by the independent bench (`scripts/bench/kit_compare.py`, no code of the report's generator) within the spec's bench_report tolerance, areas re-read from the layouts; a copy with one figure doubled must fail |
 | release | `make release` refuses now (one line naming `spec/unmet.yaml`, no archive); a copy of the repository with an empty list builds the archive and it holds every view of every shipped cell (`scripts/release.py check`) |
