@@ -17,6 +17,14 @@ for s in "$@"; do
     mkdir -p build/results/stages && touch "build/results/stages/$s.$([ $st -eq 0 ] && echo ok || echo bad)"
     printf '=== stage %s: %s, %.1f s\n' "$s" "$([ $st -eq 0 ] && echo ok || echo FAILED)" "$(echo "$(date +%s.%N) - $t" | bc)"
     [ $st -eq 0 ] || [ "$s" != build ] || { echo "build failed: later stages skipped"; break; }
+    if [ "$s" = build ]; then
+        # the later stages' long simulations in one pool (mk/98_sims.mk); each
+        # stage then finds them made, or runs and records a failed one again
+        t=$(date +%s.%N)
+        echo "=== simulations of the later stages (make -j$J sims)"
+        make --no-print-directory -k -j"$J" sims
+        printf '=== simulations of the later stages: %.1f s\n' "$(echo "$(date +%s.%N) - $t" | bc)"
+    fi
 done
 # the figures not yet met, with the values this run measured (spec/unmet.yaml)
 python3 scripts/unmet.py print

@@ -48,7 +48,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
 import libread  # noqa: E402
-from lib_function import signal_pins, base, edit, _group, _attr  # noqa: E402
+from lib_function import signal_pins, base, edit, _group, _attr, _pin as _pin_span  # noqa: E402
 from ngs import spec  # noqa: E402
 
 
@@ -340,16 +340,6 @@ def damages(lib_path, build, simdir, work):
                   f"{'ok' if ok else 'NOT AS EXPECTED'} | {' / '.join(ev)[:200]}")
     print(f"MVDAMAGE {os.path.basename(lib_path)}: {len(copies) + 1 - bad} of {len(copies) + 1} as expected")
     return 1 if bad or not copies else 0
-
-
-def _pin_span(text, cell, pin):
-    lo, hi = _group(text, "cell", cell)
-    for kind in ("pin", "bus"):
-        try:
-            return _group(text, kind, pin, lo, hi)
-        except ValueError:
-            pass
-    raise ValueError(f"no pin {pin} in {cell}")
 
 
 if __name__ == "__main__":

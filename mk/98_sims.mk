@@ -1,0 +1,13 @@
+# The long simulations of the later stages (bench, bankbench, reports, cases),
+# started together right after the build stage by scripts/run_tests.sh
+# (`make -k -j sims`, not a stage of its own): one pool, longest first, keeps
+# every core busy where each stage alone would end on one long run. Each is
+# the same make target its stage asks for, so the stage then finds it made
+# (or, where it failed, runs and records it again). Nothing here is a check
+# that a stage would not run.
+SIMS_BANK := $(foreach c,$(call reverse_words,$(BB_CELLS)),$(foreach k,$(call reverse_words,$(BANK_CORNERS)),$(BBW)/$(c)/$(k).json))
+SIMS_FUNC := $(foreach k,$(call reverse_words,$(or $(BANK_CORNERS),$(LIBCORNERS))),$(foreach c,$(call reverse_words,$(FUNC_BANK)),$(FUNCW)/$(c)__$(k).json)) \
+             $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__$(k).json))
+SIMS_LEAF := $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(SHIFT),$(BENCHW)/$(c)/$(k).json))
+.PHONY: sims
+sims: $(SIMS_BANK) $(SIMS_FUNC) $(RPTB)/sim.json $(SIMS_LEAF) $(CASER)/c-4.done

@@ -123,10 +123,10 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | mutate | damaged copies generated from the sources (spacing cut on every cell; width and enclosure cut, and all four edits at the rule, on lsbuf_rwcm_1; lone contact removed, inputs swapped, feedback cut, LEF pin moved, Liberty delay halved): each must be caught by its check (table in `build/results/mutate/`); a damage in a cell's delivered GDS alone (a met1 square one grid step inside met1.2 of the VGND rail, `scripts/mutate/gds_damage.py`, every leaf cell) must fail the drc stage, and the same square at the rule must pass it; XOR of tiles and macro against the kit |
 | spec | what is in use equals the spec (`scripts/checks/spec_use.py`): every committed Liberty (name, nom_voltage, nom_temperature, operating_conditions, each voltage_map, default_max_transition, pin max_transition / max_capacitance, voltage ranges) and the set of Liberty corners; the corners the characteriser ran and the model, temperature and supplies of every deck it ran; the generated SDC and the flow's `6_final.sdc` as OpenSTA reads them back (clock, input/output delay, input transition, load, derates); what the block STA read (kit Liberty and parasitic corner per library corner, derates) and the OpenRCX deck of each parasitic corner. Damaged copies must each fail: clock period +1 unit, VDDL voltage_map +10 mV, a derate +0.01, a corner's temperature +1 C (Liberty, and a characterisation deck), the parasitic corners of two library corners swapped |
 | nokit | `make` and `make test` with PDK_ROOT unset, pointing at an empty folder, and at a folder holding a kit named `nokit`; `make cell` with an unknown cell, `make corner` with an unknown corner: each in a fresh copy of the sources, one line naming the problem, a non-zero exit, nothing under build/ |
-| gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test |
+| gates | every gate one step past its limit must fail and one step inside must pass (`scripts/checks/gate_table.py`, steps by kind in the spec): every limit row of the spec for every check, cell and corner it names, through the comparison the Python checks call and the gate command of the shell and Tcl checks (upper and lower bounds on their side, tolerances on both, a count of 1 must fail); netgen reports damaged four ways through `lvs_verdict.py`; LEF and Liberty with one character or one last digit changed through `lib_equal.py`; the physical cases of the mutate stage (met1/poly spacing, met1 width, mcon enclosure one grid step past the rule caught by Magic and by the kit deck, the same edits at the rule passing both). One table (gate, kind, side, value fed, limit, expected, got); every row is a test. Every worst, least or greatest value that a script judges, reports or writes to Liberty is fed unequal inputs in every order (`scripts/checks/extremes.py`): the block's worst A->X and bank32's worst bit (`scripts/checks/block_pick.tcl`, what `block_sta.tcl` prints to `sta.log` and `reports/block.md` quotes), the bank Liberty's spread between characterised bits (pairwise, zero-safe) and nearest bit, every max_transition / max_capacitance / default_max_transition (leaf and bank writers fed their real char data with the grid reversed; the spec refuses a grid that does not increase), the bank's input capacitance over the fastest ramp, input/output_voltage_range, leakage's round-off bound, the minimum VDDL sweep of `reports/compare_kit.md` (`kitbench.Bench.sweep`) and the kit's phase there, the largest X transition of the unmet list, the report checks' significant digits and violating-slew range; then each flip of `tests/cases/extremes/flips.txt` (min for max, a position for the extreme, a narrower candidate set) applied alone to a copy of `scripts/` and `spec/` must make those cases fail. Not covered: the path OpenSTA reports first (`find_timing_paths`, its own ordering), and worst-error lines that only go to a log (`lib_bench`, `bank_bench`, `bank_tran`, `dc`) |
 | bench | the independent bench (`scripts/bench/`: its own Liberty reader, decks, stimulus and measurement, no code of the characteriser) re-simulates every shifter at every characterised corner on its R+C netlist: every table of every arc (delay, transition, internal energy) at three points (smallest, centre, largest slew and load), the leakage of every `when` state (DC operating point), the input pin capacitances, the timing sense, max_capacitance / max_transition (full swing and one X edge per input edge there), input_voltage_range (converts cleanly at both ends); against the committed Liberty within the spec's bench_* tolerances. Every `function` and `power_down_function` of every shipped Liberty file (leaf and bank, both corners) against the cell simulated on its R+C netlist at the file's corner (`scripts/bench/lib_function.py`; pins and directions from the schematic): every output of the cell must be in the Liberty with a `function` and, the cell having pg pins, a `power_down_function` (an output with nothing to judge fails), and a bit's own pin group inside a bus is judged as OpenSTA reads it (it overrides the bus's attribute for that bit); the function at every input vector, read by the spec's logic levels: a bus bit by bit, under patterns that give any two of its bits unequal values in both orders (a constant-weight code: each bit is 1 on its own set of K // 2 of K vectors, so two bits are each 1 where the other is 0; 5 vectors for 8 bits, 7 for 32; the check fails on a simulation whose vectors do not tell every two bits apart), so a crossing, copy, AND or OR of any two bits is seen; power_down_function must name the output's own supply and ground, and VDDL exactly when the output is not held with VDDL off (DC operating points with VDDL and A at 0 V and floating): the isolation cells' X is held at 0 by SLEEP whatever VDDL does, so theirs is `(!VPWR+VGND)`, as the kit's isolation cells; the tie cell's HI and LO, which read no VDDL, have `(!VPWR+VGND)` too. The multi-voltage attributes of every shipped Liberty file (`scripts/bench/lib_mv.py`) against the cell: each pin's `related_power_pin` / `related_ground_pin` is the supply and ground its devices reach in the schematic (an input: the rails of the pfets / nfets it gates; an output: of its pull-up / pull-down), `input_signal_level` and `level_shifter_data_pin` exactly on the inputs whose domain is not the outputs', `is_level_shifter` and `level_shifter_type` (LH: every such input's voltage_map below the outputs'), and `is_isolation_cell`, `isolation_cell_enable_pin`, `isolation_cell_data_pin` exactly as the simulated truth table shows (an input that at one value clamps every output to one constant, VDDL on and off, the outputs following the data inputs otherwise); every attribute of every cell changed, deleted, added where the cell makes no such claim, or overridden on one bit of a bus, each in a copy that must fail. Ten damaged Liberty copies (cell_rise/fall, transitions, powers, two leakage states swapped; timing_sense flipped; a table x2 and x0.5; index_1/index_2 swapped; max_capacitance = smallest load; input_voltage_range widened 10 %) must each fail |
-| bankbench | ngspice on each extracted macro (bank8 and bank8_iso bits 0 and 4, bank32 bits 16 and 20: not the characteriser's bits; three table points; the SLEEP arc of bank8_iso too) against every A[i] -> X[i] (and SLEEP -> X[i]) arc of that macro in the bank Liberty (a copy with one arc doubled must fail); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
-| reports | every figure of `reports/compare_kit.md` (delays, FO4, energies, leakage per state, the kit cell's figures, minimum VDDL: full swing there and none 10 mV below) re-simulated by the independent bench (`scripts/bench/kit_compare.py`, no code of the report's generator) within the spec's bench_report tolerance, areas re-read from the layouts; a copy with one figure doubled must fail |
+| bankbench | ngspice on each extracted macro (bank8 and bank8_iso bits 0 and 4, bank32 bits 16 and 20: not the characteriser's bits; three table points; the SLEEP arc of bank8_iso too) against every A[i] -> X[i] (and SLEEP -> X[i]) arc of that macro in the bank Liberty (a copy with one arc doubled must fail); `reports/liberty.md` remade by its command and equal to the committed one (`report_inputs.py`); every figure of `reports/liberty.md` and `reports/block.md` against its source (the Liberty and the bench, the block flow's logs and STA reports, LEF/GDS), a copy of each with one figure doubled must fail |
+| reports | `reports/compare_kit.md` is what its command writes at this checkout: it records the sha256 of every input of its `reports:` entry in the spec (our R+C netlists, the kit netlist, LEF, spec, unmet list, generator scripts), and `scripts/checks/report_inputs.py` fails when one differs from this checkout's, naming the command (a copy with one recorded digest changed must fail; the simulations are deterministic: the extraction sorts its capacitances); every figure of `reports/compare_kit.md` (delays, FO4, energies, leakage per state, the kit cell's figures, minimum VDDL: full swing there and none 10 mV below) re-simulated by the independent bench (`scripts/bench/kit_compare.py`, no code of the report's generator) within the spec's bench_report tolerance, areas re-read from the layouts; a copy with one figure doubled must fail |
 | release | `make release` refuses now (one line naming `spec/unmet.yaml`, no archive); a copy of the repository with an empty list builds the archive and it holds every view of every shipped cell (`scripts/release.py check`) |
 | cases | the cases handed over with the issues (`tests/fixtures/cases/`, copies of `../shared/cases/`; `cases/sync` fails when one there is missing or differs here), each with its expected verdicts: c-1 (arrangements of leaf and kit cells from the cells' own GDS: kit deck and Magic 0, `scripts/checks/case_abutment.py`); c-2 (lsbuf_rwcm_1's two netlists of the day damaged line by line: ports exchanged, W and L just past and inside the tolerance, through the lvs stage's check, `scripts/checks/lvs_damage.py --case`); c-3 (copies of the shipped Liberty files with one function or power_down_function replaced, and every shipped file unedited, through `scripts/bench/lib_function.py case`); c-4 (bank8_iso and bank32 R+C netlists with two bits crossed, simulated, the bank Liberty's function checked on them, `lib_function.py crossings`); c-5 (copies of the shipped Liberty files with a function or power_down_function deleted, or given per bit inside a bus, and every shipped file unedited, `lib_function.py case`) |
 | promises | everything the spec promises (`promises:`: each cell with its views at its corners, each bank, block, check stage, kit corner, tool and datasheet, an id each, with the files and results that assert it) is built and checked in this run (files built, results passed, each stage in make's STAGES with its verdict ok in `build/results/stages/`) or has its row on `spec/unmet.yaml` (`unbuilt:`); a row for an item built and checked (stale) or for an id not promised fails (`scripts/checks/promises.py`, one line per item). Runs last. Damaged copies must each fail: the spec promising one more cell with no row, the list without one row, with a row for a built item, with a row for an id not promised |
