@@ -88,8 +88,11 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
   adding a corner is one line there).
 
 ## Checks (`make test`)
-Stages run in this order, each parallel inside; the wall time of each is
-printed, then the list of figures not yet met and promised items not built
+Stages run in this order, each parallel inside (right after the build, the
+long simulations of the later stages run together in one pool, longest first,
+`mk/98_sims.mk`: the bank bench, the function simulations, the leaf bench, the
+compare_kit bench and case c-4; each stage then finds its simulations made);
+the wall time of each is printed, then the list of figures not yet met and promised items not built
 (`spec/unmet.yaml`) with the
 values this run measured, and the run ends with "N passed, M failed" (every
 row of the gate table is a test). Measured on a clean clone with an empty
