@@ -7,7 +7,8 @@ set -uo pipefail
 out=$1; lib=$2; shift 2
 mkdir -p "$out"
 bad=$out/$(basename "$lib")
-sed '0,/level_shifter_type : LH;/s//level_shifter_type : LX;/' "$lib" >"$bad"
+# whatever the type is (whether it is the right one is lib_mv.py's judgement)
+sed -E '0,/level_shifter_type : [A-Z_]+;/s//level_shifter_type : LX;/' "$lib" >"$bad"
 cmp -s "$lib" "$bad" && { echo "STANEG FAIL no level_shifter_type to corrupt in $lib"; exit 1; }
 log=$(python3 "$(dirname "$0")/lib_sta.py" "$out/sta" "$bad" "$@")
 st=$?
