@@ -4,10 +4,12 @@
 # every core busy where each stage alone would end on one long run. Each is
 # the same make target its stage asks for, so the stage then finds it made
 # (or, where it failed, runs and records it again). Nothing here is a check
-# that a stage would not run.
+# that a stage would not run. The tran stage's and the bank stage's ngspice
+# checks join the pool too (they read only the build's netlists).
 SIMS_BANK := $(foreach c,$(call reverse_words,$(BB_CELLS)),$(foreach k,$(call reverse_words,$(BANK_CORNERS)),$(BBW)/$(c)/$(k).json))
 SIMS_FUNC := $(foreach k,$(call reverse_words,$(or $(BANK_CORNERS),$(LIBCORNERS))),$(foreach c,$(call reverse_words,$(FUNC_BANK)),$(FUNCW)/$(c)__$(k).json)) \
              $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__$(k).json))
 SIMS_LEAF := $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(SHIFT),$(BENCHW)/$(c)/$(k).json))
 .PHONY: sims
-sims: $(SIMS_BANK) $(SIMS_FUNC) $(RPTB)/sim.json $(SIMS_LEAF) $(CASER)/c-4.done
+sims: $(SIMS_BANK) $(SIMS_FUNC) $(RPTB)/sim.json $(SIMS_LEAF) $(CASER)/c-4.done \
+      $(R)/vmin.done $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(BANK_TRAN)

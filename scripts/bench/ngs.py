@@ -26,7 +26,10 @@ def header(corner, netlists):
     c = spec.corner(corner)
     lines = [f".lib {kit()}/libs.tech/combined/sky130.lib.spice {c['process']}"]
     lines += [f".include {os.path.abspath(n)}" for n in netlists]
-    lines += [".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15", f".temp {c['temp']:g}"]
+    # KLU, as the characteriser's decks: on bank32's R+C netlist a bench deck ran
+    # 44 s against 71 s with ngspice's default Sparse 1.3, the four measured
+    # figures equal within 1e-4 (build/bench/sky130_ulvls__bank32/*_runs)
+    lines += [".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15 klu", f".temp {c['temp']:g}"]
     return "\n".join(lines) + "\n"
 
 
