@@ -1,6 +1,7 @@
 # The long simulations of the later stages (bench, bankbench, reports, cases),
 # started together right after the build stage by scripts/run_tests.sh
-# (`make -k -j sims`, not a stage of its own): one pool, longest first, keeps
+# (`JOBS=1 make -k -j sims`, not a stage of its own: one ngspice per job, so
+# never more ngspice processes than jobs): one pool, longest first, keeps
 # every core busy where each stage alone would end on one long run. Each is
 # the same make target its stage asks for, so the stage then finds it made
 # (or, where it failed, runs and records it again). Nothing here is a check
@@ -11,5 +12,5 @@ SIMS_FUNC := $(foreach k,$(call reverse_words,$(or $(BANK_CORNERS),$(LIBCORNERS)
              $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(FUNC_LEAF),$(FUNCW)/$(c)__$(k).json))
 SIMS_LEAF := $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(SHIFT),$(BENCHW)/$(c)/$(k).json))
 .PHONY: sims
-sims: $(SIMS_BANK) $(SIMS_FUNC) $(RPTB)/sim.json $(SIMS_LEAF) $(CASER)/c-4.done \
+sims: $(RPTB)/sim.json $(SIMS_BANK) $(SIMS_FUNC) $(SIMS_LEAF) $(CASER)/c-4.done \
       $(R)/vmin.done $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(BANK_TRAN)

@@ -22,7 +22,8 @@ for s in "$@"; do
         # stage then finds them made, or runs and records a failed one again
         t=$(date +%s.%N)
         echo "=== simulations of the later stages (make -j$J sims)"
-        make --no-print-directory -k -j"$J" sims
+        # JOBS=1: each job runs one ngspice at a time, so the pool never runs more than J
+        JOBS=1 make --no-print-directory -k -j"$J" sims
         printf '=== simulations of the later stages: %.1f s\n' "$(echo "$(date +%s.%N) - $t" | bc)"
     fi
 done
