@@ -90,25 +90,30 @@ the characterised figures `reports/liberty.md`, the routed block `reports/block.
 ## Checks (`make test`)
 Stages run in this order, each parallel inside (right after the build, the
 long simulations of the later stages run together in one pool, longest first,
-`mk/98_sims.mk`: the bank bench, the function simulations, the leaf bench, the
-compare_kit bench and case c-4; each stage then finds its simulations made);
+`mk/98_sims.mk`: the compare_kit bench, the bank bench, the function
+simulations, the leaf bench, case c-4, the tran stage's and bank8's
+transients; one ngspice per job, never more than the jobs; each stage then
+finds its simulations made);
 the wall time of each is printed, then the list of figures not yet met and promised items not built
 (`spec/unmet.yaml`) with the
 values this run measured, and the run ends with "N passed, M failed" (every
 row of the gate table is a test). Measured on a clean clone with an empty
 HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`),
-at 28eaaf5: 72.2 min in all, 1059 passed, 0 failed (build 1899 s incl.
-characterisation: leaf cells 583 s and bank macros 2762 s of ngspice CPU, drc
-63, lvs 30, lef 5, dc 14, tran 214, xor 4, lib 34, bank 36, block 161, mutate
-156, spec 7, nokit 5, gates 26, release 9, bench 215, bankbench 1037, reports
-352, cases 62, promises 7). **That is over the CI budget** (`ci:` in the spec:
-60 min on 2 cores). Stages whose work did not change ran 30-58 % slower than in
-the previous measurement on the same kind of machine (45.6 min: tran 151 s,
-bankbench 658 s, bank characterisation 1777 s of CPU), and the checks of
-issues 32-34 add about 6 min (drc from the cells' GDS, LVS damages, the GDS
-damages of the mutate stage, the function simulations of the bench, stage
-cases); the wall time is reported, never asserted, and nothing has yet been
-done to bring it back under 60 min.
+at 23e4f01: 53.2 min in all, 1088 passed, 0 failed (build 1557 s, nearly all
+of it characterisation: bank32 alone about 31 CPU-min; simulation pool 984 s;
+drc 60, lvs 26, lef 4, dc 8, tran 3, xor 4, lib 30, bank 18, block 126,
+mutate 137, spec 5, nokit 3, gates 27, release 7, bench 10, bankbench 67,
+reports 73, cases 44, promises 5), within the CI budget (`ci:` in the spec: 60
+min on 2 cores). The same checks at 4758231 (the pool without the tran
+stage's checks, the bench decks still on Sparse 1.3) took 67.9 min (pool
+1455 s, tran 182 s). What was done to
+bring it back: the simulation pool above (each stage used to end on one long
+run with the other core idle) and KLU for the independent bench's decks, as
+the characteriser's (a bank32 deck 44 s against 71 s with ngspice's default
+Sparse 1.3, its figures equal within 1e-4). The machine's speed varies from
+day to day (an earlier day's 2-core run at 28eaaf5 took 72.2 min, its build
+1899 s): the margin is about 7 min, the wall time is reported and never
+asserted, and the bank characterisation is the largest remaining cost.
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |
