@@ -104,16 +104,20 @@ of it characterisation: bank32 alone about 31 CPU-min; simulation pool 984 s;
 drc 60, lvs 26, lef 4, dc 8, tran 3, xor 4, lib 30, bank 18, block 126,
 mutate 137, spec 5, nokit 3, gates 27, release 7, bench 10, bankbench 67,
 reports 73, cases 44, promises 5), within the CI budget (`ci:` in the spec: 60
-min on 2 cores). The same checks at 4758231 (the pool without the tran
+min on 2 cores) that time. The same checks at 4758231 (the pool without the tran
 stage's checks, the bench decks still on Sparse 1.3) took 67.9 min (pool
 1455 s, tran 182 s). What was done to
 bring it back: the simulation pool above (each stage used to end on one long
 run with the other core idle) and KLU for the independent bench's decks, as
 the characteriser's (a bank32 deck 44 s against 71 s with ngspice's default
 Sparse 1.3, its figures equal within 1e-4). The machine's speed varies from
-day to day (an earlier day's 2-core run at 28eaaf5 took 72.2 min, its build
-1899 s): the margin is about 7 min, the wall time is reported and never
-asserted, and the bank characterisation is the largest remaining cost.
+day to day, and **the budget is not met with a margin**: the next run of the
+same checks (92e7f97, a README change on 23e4f01, the same machine an hour
+later) took 60.8 min, 1088 passed, 0 failed (build 1645 s, pool 1191 s, every
+stage 10-30 % slower), and an earlier day's run at 28eaaf5 took 72.2 min. On
+such a day CI exceeds 60 min. The wall time is reported and never asserted;
+what remains is CPU: the bank characterisation (bank32 alone about 31
+CPU-min) and the bank bench, which simulate whole macros.
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |
