@@ -176,7 +176,9 @@ $(R)/xor.done: cells $(SPEC) scripts/checks/xor_kit.py
 test-build: all
 test-drc: $(R)/drc.done
 test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done $(R)/lvsdmg/$(c).done) $(foreach c,$(SHIFT),$(R)/mutlvs/$(c).done)
-test-tran: $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(R)/vmin.done
+# the tran stage's checks (also started early by the simulation pool, mk/98_sims.mk)
+TRAN_CHECKS := $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(R)/vmin.done
+test-tran: $(TRAN_CHECKS)
 test-dc: $(foreach c,$(PHYS),$(R)/dc/$(c).done)
 test-lef: $(R)/lef.done $(R)/lef_antenna.done $(R)/place.done
 test-xor: $(R)/xor.done

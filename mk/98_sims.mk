@@ -13,4 +13,4 @@ SIMS_FUNC := $(foreach k,$(call reverse_words,$(or $(BANK_CORNERS),$(LIBCORNERS)
 SIMS_LEAF := $(foreach k,$(call reverse_words,$(LIBCORNERS)),$(foreach c,$(SHIFT),$(BENCHW)/$(c)/$(k).json))
 .PHONY: sims
 sims: $(RPTB)/sim.json $(SIMS_BANK) $(SIMS_FUNC) $(SIMS_LEAF) $(CASER)/c-4.done \
-      $(R)/vmin.done $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(BANK_TRAN)
+      $(TRAN_CHECKS) $(BANK_TRAN)
