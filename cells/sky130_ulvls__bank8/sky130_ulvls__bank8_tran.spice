@@ -3,7 +3,7 @@
 * Four 12 us phases; bit b carries its own 4-bit code over the phases (every bit a different,
 * non-constant code), so a swapped, shorted or stuck bit cannot pass.
 * Load on every X: 4 x sky130_fd_sc_hd__inv_1, powered from their own VDDH source VLD.
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+.lib @MODELS@ @CORNER@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @NETLIST@
 .option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15

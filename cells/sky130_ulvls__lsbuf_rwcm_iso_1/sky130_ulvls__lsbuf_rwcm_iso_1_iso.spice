@@ -21,7 +21,7 @@
 * Input/SLEEP edges 10 ns, VDDL ramp 5 us.
 * Load on each transient X: 4 x sky130_fd_sc_hd__inv_1 on their own supply VLD (not counted).
 *
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+.lib @MODELS@ @CORNER@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @NETLIST@
 .option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15

@@ -4,7 +4,7 @@
 * Load on X: 4 x sky130_fd_sc_hd__inv_1 inputs, powered from their own VDDH source VLD (not counted).
 * Energies: integral of V*I of the VPWR (VH) and VDDL (VL) sources over each phase minus the settled
 * static current of that phase times its length; Etr = (rise+fall)/2 per transition, both supplies.
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+.lib @MODELS@ @CORNER@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @NETLIST@
 .option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15

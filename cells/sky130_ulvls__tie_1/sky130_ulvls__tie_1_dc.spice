@@ -1,7 +1,7 @@
 * sky130_ulvls__tie_1 DC bench: HI and LO each drive 4 sky130_fd_sc_hd__inv_1
 * inputs (their gate leakage is the only DC load). Run by scripts/checks/dc.py;
 * its limits: check dc in spec/sky130_ulvls.yaml (tolerance dc_rail).
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+.lib @MODELS@ @CORNER@
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @NETLIST@
 .option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15

@@ -11,20 +11,17 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import kit as kit_models  # noqa: E402  (the kit's models as every deck loads them)
 import spec  # noqa: E402  (the data: corners, tolerances)
 
 
-def kit():
-    p = os.environ.get("PDK_ROOT", "")
-    if not os.path.isdir(os.path.join(p, "sky130A")):
-        sys.exit("bench: PDK_ROOT is not set to a directory holding sky130A")
-    return os.path.join(p, "sky130A")
+kit = kit_models.kit_root
 
 
 def header(corner, netlists):
     """Model library of the corner, its temperature, the netlists, the solver options."""
     c = spec.corner(corner)
-    lines = [f".lib {kit()}/libs.tech/combined/sky130.lib.spice {c['process']}"]
+    lines = [f".lib {kit_models.models()} {c['process']}"]
     lines += [f".include {os.path.abspath(n)}" for n in netlists]
     # KLU, as the characteriser's decks: on bank32's R+C netlist a bench deck ran
     # 44 s against 71 s with ngspice's default Sparse 1.3, the four measured

@@ -5,7 +5,7 @@
 * (ramp = slew/0.6), first edge at T1, second at T1+TH.
 * @N@ independent copies of the cell, copy j loads X with a pure capacitor C_j and has its own VDDL and VPWR
 * sources (VLj, VHj) so that each copy's energy is measured alone; all copies share the input source VIN.
-.lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@
+.lib @MODELS@ @CORNER@
 .include @NETLIST@
 * chgtol: ngspice's default (1e-14 C) exceeds X's whole charge swing at 0.5 fF, and the solver
 * then steps over an edge; with chgtol 1e-18 and trtol 1 the tables agree with the independent

@@ -72,7 +72,7 @@ def ports(rc, bank):
 
 
 # the deck's head, as a template of scripts/sim/spice.py (it fills the kit, corner and netlist)
-HEAD = (".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@\n.include @NETLIST@\n"
+HEAD = (".lib @MODELS@ @CORNER@\n.include @NETLIST@\n"
         f"{OPTIONS}\n.temp @TEMP@\n")
 
 

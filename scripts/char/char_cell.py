@@ -223,7 +223,7 @@ def leak_op(cell, pins, rc, corner, out, state):
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(deck, "w") as fh:
         fh.write("* DC supply power of one cell (template for scripts/sim/spice.py)\n"
-                 ".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@\n.include @NETLIST@\n"
+                 ".lib @MODELS@ @CORNER@\n.include @NETLIST@\n"
                  ".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15\n.temp @TEMP@\n"
                  "VH vh 0 @VDDH@\nVL vl 0 @VDDL@\nVG vg 0 0\nVN vn 0 0\n"
                  f"XD {' '.join(conn)} {cell}\n"

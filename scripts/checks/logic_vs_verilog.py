@@ -65,7 +65,7 @@ def main():
     fail = False
     for corner, c in spice.corners("tran").items():
         ph = PHASE[c["model"]]
-        lines = [f".lib @PDK_ROOT@/sky130A/libs.tech/combined/sky130.lib.spice @CORNER@",
+        lines = [f".lib @MODELS@ @CORNER@",
                  ".include @NETLIST@", ".option method=gear reltol=1e-4 abstol=1e-15 gmin=1e-15",
                  ".temp @TEMP@", "VPWR vpwr 0 @VDDH@", "VDDL vddl 0 @VDDL@"]
         for p in ins:

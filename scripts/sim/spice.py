@@ -1,7 +1,8 @@
 """Run an ngspice bench template at a corner and return its .meas results.
 
-A bench is a SPICE deck with @KEY@ placeholders: @PDK_ROOT@, @CORNER@ (model
-corner), @TEMP@, @VDDH@, @VDDL@, @NETLIST@ (cell netlist to include), @OUT@
+A bench is a SPICE deck with @KEY@ placeholders: @PDK_ROOT@, @MODELS@ (the
+kit's model library as the decks load it, scripts/kit.py), @CORNER@ (model
+corner, a .lib section of @MODELS@), @TEMP@, @VDDH@, @VDDL@, @NETLIST@ (cell netlist to include), @OUT@
 (output prefix), @TMAX@ (max time step, 1n unless given), plus any keys the
 caller passes.
 """
@@ -12,6 +13,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import kit  # noqa: E402
 import spec  # noqa: E402
 
 
@@ -42,11 +44,7 @@ def subckt_ports(path, name, who="error"):
     sys.exit(f"{who}: no .subckt {name} in {path}")
 
 
-def pdk_root():
-    p = os.environ.get("PDK_ROOT")
-    if not p or not os.path.isdir(os.path.join(p, "sky130A")):
-        sys.exit("error: PDK_ROOT is not set to a directory holding sky130A")
-    return p
+pdk_root = kit.pdk_root
 
 
 def write_spiceinit(directory, pdk=None):
@@ -68,7 +66,7 @@ def run(bench, corner, netlist, out, strict=True, **keys):
     strict=False: a failed measurement is not an error (its value is missing),
     only a deck that does not load or simulate is."""
     c = spec.corner(corner) if isinstance(corner, str) else corner
-    subs = dict(PDK_ROOT=pdk_root(), CORNER=c["model"], TEMP=c["temp"], VDDH=c["vddh"],
+    subs = dict(PDK_ROOT=pdk_root(), MODELS=kit.models(), CORNER=c["model"], TEMP=c["temp"], VDDH=c["vddh"],
                 VDDL=c["vddl"], NETLIST=os.path.abspath(netlist), OUT=os.path.abspath(out))
     subs["TMAX"] = "1n"          # max time step; <= 1 ns keeps transition energies right
     subs.update(keys)

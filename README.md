@@ -36,6 +36,7 @@ One cell or one corner: `make cell CELL=sky130_ulvls__tie_1`,
 | `mk/NN_<stage>.mk` | make fragments of the later stages (lib, bank, block, mutate, spec, nokit), included by the Makefile |
 | `scripts/magic/` | shared Magic Tcl: the cell frame (`ulvls.tcl`), placement (`place.tcl`), extraction, LEF, batch runner |
 | `scripts/checks/` | one script per check (DRC, LVS, LEF, DC, transient, VDDL margin, Liberty, bank tiles, block sign-off, spec in use, nokit) |
+| `scripts/kit.py` | the kit's device models as every ngspice deck loads them: each `.lib` section of the kit's model library with its continuous models only (`kit:` in the spec), written to `build/kit/`; `scripts/checks/kit_models.py` proves it solves every cell as the whole library does |
 | `scripts/sim/` | `spice.py` (bench template filler + ngspice runner), `kitbench.py` (benches of the kit comparison, shared with `scripts/checks/vmin.py`), `sch_bench.py <cell> [quick]` (schematic-level design bench of a shifter: bounds from the spec, feedback-cut mutants in `cells/<cell>/<cell>_sch_bench.conf`) |
 | `scripts/char/` | Liberty characterisation (ngspice on the R+C netlists) and assembly; the bank macros characterised on their own R+C netlists (`bank_char.py`, one part per slew) and their Liberty (`bank_lib.py`) |
 | `scripts/bench/` | the independent bench: its own Liberty reader (`libread.py`) and ngspice runner (`ngs.py`), the leaf Liberty bench and its damaged copies (`lib_bench.py`, `lib_damage.py`), the bank bench, the report checks |
@@ -127,7 +128,7 @@ Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Ve
 | lvs | netgen with the kit setup: "Circuits match uniquely", no property or pin errors; device-less cells: no devices and equal port sets; and the two netlists' `.subckt` port lists in the same order (`scripts/checks/lvs_ports.py`: netgen pairs pins by name and never compares the order, which every user of a shipped SPICE netlist connects by); each shifter's feedback-cut mutant must fail. Damaged copies of every cell's two netlists of the day (`scripts/checks/lvs_damage.py`): the first two ports exchanged on the schematic's and on the layout's `.subckt` line, VPWR and VGND exchanged, and for the first device of every model W and L scaled just past the kit setup's tolerance (read from `sky130A_setup.tcl`: 1 % for the MOSFETs, past by the spec's tolerance step) must each fail LVS; the same just inside, and the unedited pair, must pass. The tiles and the macro list their bus pins MSB first, as their schematics |
 | lef | regenerated LEF equals `lef/sky130_ulvls.lef`; every pin rect is drawn in the layout and every pin has a met1-or-above shape (its well, for VPB/VNB) carrying its net's label; every signal pin has `ANTENNAGATEAREA` exactly when the layout connects gate area to it and `ANTENNADIFFAREA` exactly when it connects diffusion, each within 0.001 um^2 of the area in the Magic-extracted netlist (`scripts/checks/lef_antenna.py`: W x L of the devices it gates, ad/as of those it drains; OpenROAD's antenna checks read a macro pin's areas from these lines only), and copies with one area line deleted, doubled, halved or added must each fail; OpenROAD places leaf cells among kit cells: check_placement passes and every leaf cell is on an even row |
 | dc | on the R+C netlist at both corners: tie HI/LO within 1 mV of the rails; tap/fill have no device and draw no current |
-| tran | shifters on the R+C netlist at both corners, load 4 x inv_1, 1 us input slew: full swing, no standing drop at node A (<= 18 mV), delay and static-current bounds (check `tran` in the spec); feedback-cut mutants must break a bound; every shifter against its Verilog model on every input combination and edge; the iso cell's isolation bench; full swing at VDDL 0.20 V (`scripts/checks/vmin.py`) |
+| tran | shifters on the R+C netlist at both corners, load 4 x inv_1, 1 us input slew: full swing, no standing drop at node A (<= 18 mV), delay and static-current bounds (check `tran` in the spec); feedback-cut mutants must break a bound; every shifter against its Verilog model on every input combination and edge; the iso cell's isolation bench; full swing at VDDL 0.20 V (`scripts/checks/vmin.py`); the kit's models as the decks load them (`scripts/kit.py`) give every cell with devices (and the kit's inv_1) the operating point and AC solution of the kit's whole model library to 16 digits at both corners (`scripts/checks/kit_models.py`), and two damaged copies of them (another corner's FET parameters, the FET models left out) must fail |
 | xor | KLayout XOR of diff, poly, met1 against every sky130_fd_sc_hd cell: no equal cell |
 | lib | OpenSTA reads both Liberty files with the kit's without a warning about ours and lists every pg pin (and rejects a copy with a bad `level_shifter_type`); committed LEF/Liberty equal the regenerated ones; one interior arc per shifter re-simulated within 10 % of the table at both corners; characterisation incremental; no negative leakage in any shipped Liberty (`scripts/checks/lib_leakage.py`; a copy with one value negated must fail) |
 | bank | bank8, bank8_iso, bank32: Magic drc(full) and kit deck 0, LVS against the tile schematics, LEF equal and pins on their shapes, LEF antenna areas as the lef stage's, pins on sky130hd met3 tracks, OpenROAD routes all 64 bus pins from outside, Verilog models, ngspice on the extracted bank8: all 8 bits full swing; the bank Liberty (each macro characterised on its own R+C netlist) equal to the regenerated one, read by OpenSTA without a warning, every bit's arc at the delay of the table the Liberty gives it, no cross-bit arc |
