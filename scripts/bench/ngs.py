@@ -2,7 +2,10 @@
 its own decks; this writes each into its run folder with a .spiceinit (the
 kit's spinit plus one thread per ngspice process) and returns what the deck
 prints as "name = value" lines. It shares no code with the characteriser
-(scripts/char/) or its runner (scripts/sim/spice.py).
+(scripts/char/) or its runner (scripts/sim/spice.py); like them it reads the
+spec (scripts/spec.py) and loads the kit's models as scripts/kit.py selects
+them (the subset scripts/checks/kit_models.py proves equal to the kit's whole
+model library).
 """
 import os
 import re
