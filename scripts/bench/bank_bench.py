@@ -154,6 +154,9 @@ def deck(macro, corner, netlist, bit, slew, load, pin="A"):
              OPTIONS, f"VH vh 0 {vh}", f"VL vl 0 {vl}", f"VIN {node} 0 {src}",
              f"XT {' '.join(conn)} {macro}"]
     lines += [f"C{x} {x} 0 {load:.6g}" for x in xs]
+    # keep only the input and the outputs: storing every node of the macro at every
+    # time point took a fifth of a run (the solution does not depend on it)
+    lines += [f".save v({node}) " + " ".join(f"v({x})" for x in xs)]
     x = f"x{bit}"
     # each quantity as one trig/targ difference: ngspice keeps 7 digits of a
     # measured value, which of an 80 us time stamp would be 10 ps (0.2 % of a

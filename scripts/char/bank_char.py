@@ -187,8 +187,14 @@ def arcs(bank, rc, corner, part, out, settled):
                 ctl += [f"meas tran qr{b} integ i({v}) from={t1:.9g} to={t1 + 2 * ramp:.9g}",
                         f"meas tran qf{b} integ i({v}) from={t2:.9g} to={t2 + 2 * ramp:.9g}"]
     ctl += [".endc", ".end", ""]
+    # only what the measurements read is kept: ngspice otherwise stores every node of
+    # the macro at every time point (bank32: 5,700 nodes), which took a fifth of
+    # the run; the solution is the same, so are the figures (digit for digit)
+    keep = {"v(vh)", "v(vl)", "i(VH)", "i(VL)"} | {f"v(x{b})" for b in bits}
+    keep |= {f"v({a})" for a, _ in inp.values()} | {f"i({v})" for _, v in inp.values()}
     deck = (f"* {bank} {'A' if kind == 'a' else 'SLEEP'} -> X arcs, bits {bits}, slew {slew:.4g} s, {corner}\n"
-            + HEAD + f"VH vh 0 {vh}\nVL vl 0 {vl}\n" + "\n".join(lines) + "\n" + "\n".join(ctl))
+            + HEAD + f"VH vh 0 {vh}\nVL vl 0 {vl}\n" + "\n".join(lines) + "\n"
+            + f".save {' '.join(sorted(keep))}\n" + "\n".join(ctl))
     got = run(deck, rc, corner, os.path.join(out + "_runs", part))
     # the state before the first edge and after it (DC operating points of the leak part)
     lo_key, hi_key = ("all0", "char1") if kind == "a" else ("s1char1", "char1")
