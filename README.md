@@ -100,25 +100,24 @@ the wall time of each is printed, then the list of figures not yet met and promi
 values this run measured, and the run ends with "N passed, M failed" (every
 row of the gate table is a test). Measured on a clean clone with an empty
 HOME, restricted to 2 cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`),
-at 23e4f01: 53.2 min in all, 1088 passed, 0 failed (build 1557 s, nearly all
-of it characterisation: bank32 alone about 31 CPU-min; simulation pool 984 s;
-drc 60, lvs 26, lef 4, dc 8, tran 3, xor 4, lib 30, bank 18, block 126,
-mutate 137, spec 5, nokit 3, gates 27, release 7, bench 10, bankbench 67,
-reports 73, cases 44, promises 5), within the CI budget (`ci:` in the spec: 60
-min on 2 cores) that time. The same checks at 4758231 (the pool without the tran
-stage's checks, the bench decks still on Sparse 1.3) took 67.9 min (pool
-1455 s, tran 182 s). What was done to
-bring it back: the simulation pool above (each stage used to end on one long
-run with the other core idle) and KLU for the independent bench's decks, as
-the characteriser's (a bank32 deck 44 s against 71 s with ngspice's default
-Sparse 1.3, its figures equal within 1e-4). The machine's speed varies from
-day to day, and **the budget is not met with a margin**: the next run of the
-same checks (92e7f97, a README change on 23e4f01, the same machine an hour
-later) took 60.8 min, 1088 passed, 0 failed (build 1645 s, pool 1191 s, every
-stage 10-30 % slower), and an earlier day's run at 28eaaf5 took 72.2 min. On
-such a day CI exceeds 60 min. The wall time is reported and never asserted;
-what remains is CPU: the bank characterisation (bank32 alone about 31
-CPU-min) and the bank bench, which simulate whole macros.
+at 1d7d4b1: 32.1 min in all, 1092 passed, 0 failed (build 811 s, simulation pool 569 s; drc 42, lvs 21, lef 3, dc 4, tran 3, xor 3, lib 15, bank 17, block 116, mutate 107, spec 5, nokit 3, gates 26, release 7, bench 9, bankbench 63, reports 68, cases 35, promises 4),
+within the CI budget (`ci:` in the spec: 60 min on 2 cores). Two causes of the
+time were mended (issue 43), neither changing a result: the committed
+Liberty files came out byte for byte the same and the reports' figures unchanged.
+(1) Every ngspice run loaded the kit's whole model library, whose legacy
+discrete models (RF FETs, vpp capacitors, SONOS, SRAM cells) no netlist of the
+library uses: 6.5 s of parsing per run (0.13 s for the continuous models
+alone), over 300 runs in `make test`. The decks now load each corner's section
+with its continuous models only (`scripts/kit.py`, `kit:` in the spec), and
+`scripts/checks/kit_models.py` (tran stage) proves on every cell with devices
+that it gives the whole library's operating point and AC solution to 16
+digits at both corners. With that alone (15062fd): 51.3 min, 1092 passed, 0
+failed (build 1640 s, pool 804 s; before it, 53.2 and 60.8 min on two days).
+(2) The bank decks stored every node of the macro at every time point
+(bank32: 5,700 nodes); they keep only what they measure now (`.save`), which
+halved the bank characterisation (bank32 1026 against 1960 CPU-s on 8 busy
+cores) and shortened the bank bench. The machine's speed varies from day to
+day by 10-30 %; the wall time is reported and never asserted.
 Tools used where the issues name others: Icarus Verilog (`iverilog`) runs the Verilog models.
 
 | stage | what it proves |
