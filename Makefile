@@ -64,6 +64,8 @@ SPEC_CHAR  := $(B)/spec/char.json
 SPEC_CHECK := $(B)/spec/check.json
 SPEC_BLOCK := $(B)/spec/block.json
 SPEC       := $(SPEC_CHECK) scripts/spec.py
+# the build folder, for the scripts that write beside make's outputs (scripts/kit.py)
+export ULVLS_BUILD := $(abspath $(B))
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
 SPEC_STAMPS := $(shell $(SPECPY) stamp $(SPEC_CHAR) corners processes cells conditions characterisation runs.characterise \
     && $(SPECPY) stamp $(SPEC_CHECK) corners processes cells conditions characterisation groups limits tolerances runs \
@@ -74,15 +76,12 @@ endif
 # the kit's models as every ngspice deck loads them (scripts/kit.py, spec kit:),
 # rewritten here only when they differ, as the stamps; empty without a kit (the
 # scripts that simulate then stop with their own one-line error)
-KIT_MODELS := $(shell ULVLS_BUILD=$(abspath $(B)) python3 scripts/kit.py models 2>/dev/null)
+# (what every simulation reads besides its own scripts)
+KIT_MODELS := $(shell ULVLS_BUILD=$(ULVLS_BUILD) python3 scripts/kit.py models 2>/dev/null)
 endif
-# what every simulation reads besides its own scripts
-KITM := $(KIT_MODELS)
 MAGIC  := scripts/magic/run.sh
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
-# the build folder, for the scripts that write beside make's outputs (scripts/kit.py)
-export ULVLS_BUILD := $(abspath $(B))
 
 .PHONY: all cells lef lef-update test clean cell
 all: cells lef
@@ -144,23 +143,23 @@ $(R)/lvs/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice $(LVSCHK) $(SPEC)
 $(R)/lvsdmg/%.done: $(B)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice scripts/checks/lvs_damage.py $(LVSCHK) $(SPEC)
 	@$(CHECK) $(R)/lvsdmg/$* python3 scripts/checks/lvs_damage.py $* $(B)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(B)/$*/lvsdmg
 	@touch $@
-$(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice $$(wildcard cells/$$*/$$*_dc.spice) $(SPEC) scripts/checks/dc.py scripts/sim/spice.py $(KITM)
+$(R)/dc/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice $$(wildcard cells/$$*/$$*_dc.spice) $(SPEC) scripts/checks/dc.py scripts/sim/spice.py $(KIT_MODELS)
 	@$(CHECK) $(R)/dc/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim
 	@touch $@
-$(R)/iso/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice cells/%/$$*_iso.spice $(SPEC) scripts/checks/dc.py scripts/sim/spice.py $(KITM)
+$(R)/iso/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice cells/%/$$*_iso.spice $(SPEC) scripts/checks/dc.py scripts/sim/spice.py $(KIT_MODELS)
 	@$(CHECK) $(R)/iso/$* python3 scripts/checks/dc.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/sim --bench iso
 	@touch $@
-$(R)/logic/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice verilog/$(LIB).v $(SPEC) scripts/checks/logic_vs_verilog.py scripts/sim/spice.py $(KITM)
+$(R)/logic/%.done: $(B)/%/$$*_rc.spice $(B)/%/xschem/$$*.spice verilog/$(LIB).v $(SPEC) scripts/checks/logic_vs_verilog.py scripts/sim/spice.py $(KIT_MODELS)
 	@$(CHECK) $(R)/logic/$* python3 scripts/checks/logic_vs_verilog.py $* $(B)/$*/$*_rc.spice $(B)/$*/xschem/$*.spice $(B)/$*/logic
 	@touch $@
-$(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice $(SPEC) scripts/checks/shifter_tran.py scripts/sim/spice.py $(KITM)
+$(R)/tran/%.done: $(B)/%/$$*_rc.spice $(MUT)/%/$$*_rc.spice cells/%/$$*_tb.spice $(SPEC) scripts/checks/shifter_tran.py scripts/sim/spice.py $(KIT_MODELS)
 	@$(CHECK) $(R)/tran/$* python3 scripts/checks/shifter_tran.py $* $(B)/$*/$*_rc.spice $(B)/$*/tran --mutant $(MUT)/$*/$*_rc.spice
 	@touch $@
 # the mutant must fail LVS against the real schematic
 $(R)/mutlvs/%.done: $(MUT)/%/$$*_lvs.spice $(B)/%/xschem/$$*.spice $(LVSCHK) $(SPEC)
 	@$(CHECK) $(R)/mutlvs/$* scripts/checks/expect_fail.sh scripts/checks/lvs.sh $* $(MUT)/$*/$*_lvs.spice $(B)/$*/xschem/$*.spice $(MUT)/$*/lvs
 	@touch $@
-$(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/checks/vmin.py scripts/sim/kitbench.py scripts/sim/spice.py $(KITM)
+$(R)/vmin.done: $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) $(SPEC) scripts/checks/vmin.py scripts/sim/kitbench.py scripts/sim/spice.py $(KIT_MODELS)
 	@$(CHECK) $(R)/vmin python3 scripts/checks/vmin.py $(SHIFT)
 	@touch $@
 $(R)/lef.done: lef
@@ -188,12 +187,12 @@ test-lvs: $(foreach c,$(CELLS),$(R)/lvs/$(c).done $(R)/lvsdmg/$(c).done) $(forea
 # the kit's models as the decks load them solve every cell with devices as the
 # kit's whole model library does (scripts/kit.py, scripts/checks/kit_models.py),
 # and damaged copies of them must not
-KITM_CELLS := $(SHIFT) $(LIB)__tie_1
-$(R)/kit_models.done: $(foreach c,$(KITM_CELLS),$(B)/$(c)/$(c)_rc.spice) scripts/checks/kit_models.py scripts/sim/spice.py $(KITM) $(SPEC)
+KIT_MODELS_CELLS := $(SHIFT) $(LIB)__tie_1
+$(R)/kit_models.done: $(foreach c,$(KIT_MODELS_CELLS),$(B)/$(c)/$(c)_rc.spice) scripts/checks/kit_models.py scripts/sim/spice.py $(KIT_MODELS) $(SPEC)
 	@$(CHECK) $(R)/kit_models python3 scripts/checks/kit_models.py check $(B)/checks/kit_models/check \
-	    $(foreach c,$(KITM_CELLS),$(B)/$(c)/$(c)_rc.spice:$(c))
+	    $(foreach c,$(KIT_MODELS_CELLS),$(B)/$(c)/$(c)_rc.spice:$(c))
 	@$(CHECK) $(R)/kit_models_damage python3 scripts/checks/kit_models.py damages $(B)/checks/kit_models/damage \
-	    $(foreach c,$(KITM_CELLS),$(B)/$(c)/$(c)_rc.spice:$(c))
+	    $(foreach c,$(KIT_MODELS_CELLS),$(B)/$(c)/$(c)_rc.spice:$(c))
 	@touch $@
 TRAN_CHECKS := $(foreach c,$(SHIFT),$(R)/tran/$(c).done $(R)/logic/$(c).done) $(R)/iso/$(ISO).done $(R)/vmin.done \
                $(R)/kit_models.done

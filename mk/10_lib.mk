@@ -8,7 +8,7 @@
 reverse_words = $(if $(1),$(call reverse_words,$(wordlist 2,$(words $(1)),$(1))) $(firstword $(1)))
 LIBFILES   := $(foreach k,$(LIBCORNERS),$(B)/liberty/$(LIB)__$(k).lib)
 CHAR_SRC   := scripts/char/char_cell.py scripts/char/arc_tb.spice \
-              scripts/sim/spice.py $(SPEC_CHAR) scripts/spec.py $(KITM)
+              scripts/sim/spice.py $(SPEC_CHAR) scripts/spec.py $(KIT_MODELS)
 
 .PHONY: liberty lib-update test-lib corner
 corner: $(B)/liberty/$(LIB)__$(CORNER).lib

@@ -93,7 +93,7 @@ $(error no bank transient corners from the spec ($(SPECPY) corners bank_tran))
 endif
 BANK_TRAN := $(foreach k,$(BANK_TRAN_CORNERS),$(R)/bank/tran/$(LIB)__bank8_$(k).done)
 $(BANK_TRAN): $(R)/bank/tran/$(LIB)__bank8_%.done: $(B)/$(LIB)__bank8/$(LIB)__bank8_rc.spice scripts/checks/bank_tran.py \
-        $(BANK_D)/$(LIB)__bank8_tran.spice scripts/sim/spice.py $(SPEC) $(KITM)
+        $(BANK_D)/$(LIB)__bank8_tran.spice scripts/sim/spice.py $(SPEC) $(KIT_MODELS)
 	@$(CHECK) $(R)/bank/tran/$(LIB)__bank8_$* python3 scripts/checks/bank_tran.py $(LIB)__bank8 $< $(B)/$(LIB)__bank8/sim/$* $*
 	@touch $@
 
@@ -111,7 +111,7 @@ BANK_APARTS := $(addprefix a,$(shell seq 0 $$(($(BANK_NSLEW) - 1))))
 BANK_SPARTS := $(addprefix s,$(shell seq 0 $$(($(words $(shell $(SPECPY) get characterisation.sleep_slews)) - 1))))
 # the parts of a bank: SLEEP arcs for the bank with SLEEP
 bank_parts = leak $(BANK_APARTS) $(if $(findstring _iso,$(1)),$(BANK_SPARTS))
-BANK_CHAR_SRC := scripts/char/bank_char.py scripts/char/char_cell.py scripts/sim/spice.py $(SPEC_CHAR) scripts/spec.py $(KITM)
+BANK_CHAR_SRC := scripts/char/bank_char.py scripts/char/char_cell.py scripts/sim/spice.py $(SPEC_CHAR) scripts/spec.py $(KIT_MODELS)
 BANK_CHAR = $(foreach c,$(BANKS),$(foreach p,$(call bank_parts,$(c)),$(B)/$(c)/char/$(1)/$(p).json))
 
 define ULVLS_BANK_CHAR_RULE

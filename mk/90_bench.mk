@@ -10,7 +10,7 @@ BENCHW    := $(B)/bench
 BENCHR    := $(R)/bench
 BENCHPY   := python3 scripts/bench/lib_bench.py
 # the simulation reads only lib_bench.py and ngs.py of scripts/bench/ (not the other benches there)
-BENCH_SRC := scripts/bench/lib_bench.py scripts/bench/ngs.py $(SPEC_CHAR) scripts/spec.py $(KITM)
+BENCH_SRC := scripts/bench/lib_bench.py scripts/bench/ngs.py $(SPEC_CHAR) scripts/spec.py $(KIT_MODELS)
 BENCH_CHK := $(SPEC) scripts/bench/lib_bench.py scripts/bench/libread.py
 # damaged copies: the iso cell (its SLEEP arc and four leakage states) at the first corner
 BENCH_K1   := $(firstword $(LIBCORNERS))
@@ -53,7 +53,7 @@ $(BENCHR)/mut_%.done: $(BENCH_LIB) $(BENCH_JSON) $(BENCH_CHK) scripts/bench/lib_
 # simulation per cell and corner, one check per shipped Liberty file.
 FUNCW     := $(BENCHW)/function
 FUNCPY    := python3 scripts/bench/lib_function.py
-FUNC_SRC  := scripts/bench/lib_function.py scripts/bench/ngs.py scripts/bench/libread.py $(SPEC) $(KITM)
+FUNC_SRC  := scripts/bench/lib_function.py scripts/bench/ngs.py scripts/bench/libread.py $(SPEC) $(KIT_MODELS)
 FUNC_LEAF := $(LIB)__tie_1 $(SHIFT)
 FUNC_BANK := $(or $(BANKS),$(LIB)__bank8 $(LIB)__bank8_iso $(LIB)__bank32)
 define ULVLS_FUNC_RULE

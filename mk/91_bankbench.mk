@@ -18,7 +18,7 @@ BBW     := $(B)/bench
 BBR     := $(R)/bankbench
 BBPY    := python3 scripts/bench/bank_bench.py
 RCPY    := python3 scripts/bench/report_check.py
-BB_SRC  := scripts/bench/bank_bench.py scripts/bench/ngs.py scripts/bench/libread.py scripts/spec.py $(SPEC_CHAR) $(KITM)
+BB_SRC  := scripts/bench/bank_bench.py scripts/bench/ngs.py scripts/bench/libread.py scripts/spec.py $(SPEC_CHAR) $(KIT_MODELS)
 BB_CHK  := $(SPEC) scripts/bench/bank_bench.py scripts/bench/libread.py
 BB_FAIL := scripts/checks/expect_fail.sh
 BB_CELLS := $(BANKS)
@@ -49,7 +49,7 @@ $(BBR)/mut_cell_rise.done: liberty/$(LIB)_bank__$(BB_K1).lib $(BBW)/$(BB_MUTCELL
 # ---- reports. liberty.md: its sources are the committed Liberty, the leaf bench
 # (mk/90_bench.mk), the characterisation's decks and the lib_arc verdicts of stage lib.
 RPW      := $(B)/bench/reports
-RP_DEPS  := $(SPEC) scripts/bench/report_check.py scripts/bench/bank_bench.py scripts/bench/libread.py scripts/bench/ngs.py $(KITM)
+RP_DEPS  := $(SPEC) scripts/bench/report_check.py scripts/bench/bank_bench.py scripts/bench/libread.py scripts/bench/ngs.py $(KIT_MODELS)
 RP_LIB   := reports/liberty.md $(wildcard liberty/$(LIB)__*.lib) \
             $(foreach k,$(LIBCORNERS),$(foreach c,$(SHIFT),$(B)/bench/$(c)/$(k).json $(B)/$(c)/char/$(k).json)) \
             $(foreach c,$(SHIFT),$(R)/lib/arc/$(c).done) lef/$(LIB)__bank32.lef

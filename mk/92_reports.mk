@@ -12,7 +12,7 @@ RPTCHK    := $(R)/reports
 RPTB      := $(B)/bench/compare_kit
 RPTPY     := python3 scripts/bench/kit_compare.py
 RPT_MD    := reports/compare_kit.md
-RPT_SRC   := scripts/bench/kit_compare.py scripts/bench/ngs.py $(SPEC) $(KITM)
+RPT_SRC   := scripts/bench/kit_compare.py scripts/bench/ngs.py $(SPEC) $(KIT_MODELS)
 RPT_KINDS := delay energy leakage fo4 ratio area vmin target
 RPT_CHK   := $(RPT_MD) $(RPTB)/sim.json $(foreach c,$(SHIFT),$(B)/$(c)/$(c).gds) spec/unmet.yaml $(RPT_SRC)
 
@@ -37,7 +37,7 @@ $(RPTCHK)/every.done: $(RPT_CHK)
 # input it records (spec: reports) equals this checkout's (scripts/checks/report_inputs.py);
 # a copy with one recorded digest changed must fail
 $(RPTCHK)/inputs.done: $(RPT_MD) $(foreach c,$(SHIFT),$(B)/$(c)/$(c)_rc.spice) lef/$(LIB).lef spec/unmet.yaml \
-        scripts/report_compare_kit.py scripts/sim/kitbench.py scripts/sim/spice.py scripts/checks/report_inputs.py $(SPEC) $(KITM)
+        scripts/report_compare_kit.py scripts/sim/kitbench.py scripts/sim/spice.py scripts/checks/report_inputs.py $(SPEC) $(KIT_MODELS)
 	@$(CHECK) $(RPTCHK)/inputs python3 scripts/checks/report_inputs.py $(RPT_MD) $(RPTB)/inputs
 	@$(CHECK) $(RPTCHK)/inputs_stale sh -c 'python3 scripts/checks/report_inputs.py stale $(RPT_MD) $(RPTB)/inputs/compare_kit.md \
 	    && scripts/checks/expect_fail.sh python3 scripts/checks/report_inputs.py $(RPTB)/inputs/compare_kit.md $(RPTB)/inputs'

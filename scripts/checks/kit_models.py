@@ -97,9 +97,9 @@ def check(outdir, cs, models=None):
         if corner not in _KIT:
             _KIT[corner] = solve(full, corner, cs, os.path.join(d, "kit.spice"))
         a = _KIT[corner]
-        b = solve(sub, corner, cs, os.path.join(d, "subset.spice"))
         if a is None:
             raise SystemExit(f"kit_models: ngspice failed on the kit's own models ({d}/kit.log)")
+        b = solve(sub, corner, cs, os.path.join(d, "subset.spice"))
         if b is None:
             print(f"KITMODELS {corner}: ngspice failed on {sub} (see {d}/subset.log)")
             n = len(a)
